@@ -43,7 +43,7 @@ from tools import prbs  # noqa: E402
 BLOCKS = ["pad_esd", "tia", "s2d", "la", "ckbuf", "pi", "sampler", "demux", "xfer", "bias"]
 
 # ---- Hand-set codes (README "Lane codes" says how they were chosen) ----
-REACH = 3            # TIA reach code, long reach
+REACH = 0            # TIA reach code, long reach: the code of bench tia_ac (README "Lane codes")
 PHI = 0              # CDR phase: edge slice pie = PHI
 PID_OFFSET = 0       # mission offset; pid = PHI + 8 + offset (mod 64)
 
