@@ -12,7 +12,7 @@ Printed figures (each measured in this run, or the bench exits non-zero):
   errors          bit errors among them; printed only when bits >= 127 and the stream aligned [R7]
   edge_checked, edge_errors
                   edge bits e[m] held against their data neighbours d[m-1], d[m] where those agree,
-                  with the word alignment as built (issue 4, case 2)
+                  with the word alignment as built: e lags d by EDGE_LAG words (issue 4, case 2)
   eye_mvppd, eye_ui
                   inner eye of the LA output (the sampler input), folded on the sent bits
   power_mw        mean power of the IP's own supply over the compared window
@@ -44,7 +44,7 @@ BLOCKS = ["pad_esd", "tia", "s2d", "la", "ckbuf", "pi", "sampler", "demux", "xfe
 
 # ---- Hand-set codes (README "Lane codes" says how they were chosen) ----
 REACH = 0            # TIA reach code, long reach: the code of bench tia_ac (README "Lane codes")
-PHI = 0              # CDR phase: edge slice pie = PHI
+PHI = 6              # CDR phase: edge slice pie = PHI (README "Lane codes")
 PID_OFFSET = 0       # mission offset; pid = PHI + 8 + offset (mod 64)
 
 IPP = 20e-6          # photocurrent swing, long reach
@@ -52,8 +52,11 @@ C_PD = 300e-15       # long-reach photodiode
 T_EDGE = 100e-12     # photocurrent edges 0-100 % (20-80 %: 60 ps)
 T_START = 1.0e-9     # mean photocurrent held until here: the .op is at the mean
 SEED = 0x5A          # PRBS7 start state (fixed)
-N_BITS = 190         # bits sent
-T_GUARD = 14e-9      # words captured before this are dropped (pipeline fill)
+N_BITS = 160         # bits sent: 18 words (144 bits) are compared after T_GUARD
+T_GUARD = 8.5e-9     # words captured before this are dropped (pipeline fill; the first good word
+                     # arrives at 9.7 ns at tt)
+EDGE_LAG = 1         # the edge transfer costs one ck311 word (spice/xfer.sp): e of word n+1 pairs
+                     # with d of word n, so the RTL delays d by one word (issue 4, case 2)
 CLK_VPPD = 0.6       # quadrature clocks, open-circuit differential swing
 CLK_CM = 0.8
 CLK_EDGE = 100e-12   # 0-100 % (20-80 %: 60 ps)
@@ -93,18 +96,46 @@ def deck(corner_includes, bits, tstop, reach, pid, pie):
              "+ pie5 pie4 pie3 pie2 pie1 pie0 d7 d6 d5 d4 d3 d2 d1 d0 e7 e6 e5 e4 e3 e2 e1 e0 ck311 vdd 0 rx_slice"]
     for net in [f"d{m}" for m in range(8)] + [f"e{m}" for m in range(8)] + ["ck311"]:
         lines.append(f"C_{net} {net} 0 {C_RTL:g}  $ estimated RTL input load")
+    return "\n".join(lines) + "\n"
+
+
+def control(tstop):
     vectors = (["v(xrx.lap)", "v(xrx.lan)", "v(ck311)"] + [f"v(d{m})" for m in range(8)]
                + [f"v(e{m})" for m in range(8)]
                + [f"v(xrx.dph{p})" for p in (0, 90, 180, 270)] + ["i(vdd)"])
-    lines += [".options method=gear reltol=1e-3",
-              ".control",
-              "save " + " ".join(vectors),
-              f"tran 5p {tstop:.4e}",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "wrdata lane.dat " + " ".join(vectors),
-              ".endc",
-              ".end"]
+    lines = [".options method=gear reltol=1e-3",
+             ".control",
+             "save " + " ".join(vectors),
+             f"tran 5p {tstop:.4e}",
+             "set wr_singlescale",
+             "set wr_vecnames",
+             "wrdata lane.dat " + " ".join(vectors),
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def operating_point(circuit, folder):
+    """The operating point at the mean photocurrent, as .nodeset lines for the transient.
+
+    ngspice's own start of a transient on this deck can fall back to a pseudo-transient that stops
+    with the slow loops (TIA mean loop, S2D reference, LA offset loop) unsettled; the lane then
+    starts from a state that is no operating point (notes/lane-transient-op.md). So a plain .op runs
+    first, by gmin or source stepping only, and its node voltages seed the transient's own .op,
+    which converges on them at once: the lane still starts from a solved operating point.
+    """
+    text = run_ngspice(circuit + ".options method=gear reltol=1e-3\n.control\nop\nprint all > op_all.txt\n.endc\n.end\n",
+                       "lane_op", folder)
+    if re.search(r"transient op", text, re.I):
+        raise BenchError("the operating point was not found by gmin or source stepping (see lane_op.log)")
+    lines = [".nodeset"]
+    for line in (Path(folder) / "op_all.txt").read_text().splitlines():
+        name, _, value = line.partition("=")
+        if not value or "#" in name:
+            continue
+        lines.append(f"+ v({name.strip()})={float(value):.6g}")
+    if len(lines) < 50:
+        raise BenchError("the operating point printed too few nodes")
     return "\n".join(lines) + "\n"
 
 
@@ -187,12 +218,12 @@ def analyse(datfile, bits_tx, vdd, tstop, plot=None):
 
     # edge bits against their data neighbours where those agree
     checked = wrong = 0
-    for n in range(1, len(d)):
+    for n in range(1, len(d) - EDGE_LAG):
         for m in range(8):
             before = d[n, m - 1] if m > 0 else d[n - 1, 7]
             if before == d[n, m]:
                 checked += 1
-                wrong += int(e[n, m] != d[n, m])
+                wrong += int(e[n + EDGE_LAG, m] != d[n, m])
 
     # eye at the sampler input
     vd = col["v(xrx.lap)"] - col["v(xrx.lan)"]
@@ -298,7 +329,11 @@ def main():
     pid = (a.phi + 8 + PID_OFFSET) % 64
     pie = a.phi % 64
     try:
-        run_ngspice(deck(includes, bits_tx, tstop, a.reach, pid, pie), "lane", folder)
+        circuit = deck(includes, bits_tx, tstop, a.reach, pid, pie)
+        nodeset = operating_point(circuit, folder)
+        log = run_ngspice(circuit + nodeset + control(tstop), "lane", folder)
+        if re.search(r"transient op", log, re.I):
+            raise BenchError("the transient did not start from the operating point (see lane.log)")
         r = analyse(Path(folder) / "lane.dat", bits_tx, vdd, tstop, a.plot)
     except (BenchError, prbs.NoAlignment) as error:
         fail(str(error))

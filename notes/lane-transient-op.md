@@ -1,0 +1,13 @@
+# Lane: the transient started from a state that was no operating point
+
+- Symptom: the first lane with every block on transistors (`python3 bench/lane.py --dev tt`) compared
+  160 bits and could not align them: the LA output sat at +0.47 V differential from 0.5 ns on, before
+  the data had started. A 3 ns run showed the TIA output at 1.2 V at t = 0 falling to 0.12 V.
+- Cause: ngspice's operating point for the transient failed gmin and source stepping and fell back to
+  its pseudo-transient ("Transient op finished successfully"), which stopped with the slow loops (TIA
+  mean-photocurrent loop, S2D reference, LA offset loop, microseconds each) far from equilibrium. A
+  plain `op` on the same deck found the right point (TIA out 0.761 V, LA balanced) by source stepping.
+- Fix: bench/lane.py runs a plain `op` first and hands its node voltages to the transient as
+  `.nodeset`; the transient's own operating point then converges at once on the solved point. Either
+  run falling back to the pseudo-transient now fails the lane. With the fix the same 3 ns run held
+  the TIA at 0.761 V and the LA balanced until the data arrived.
