@@ -75,6 +75,36 @@ def run_ngspice(deck_text, name, folder):
     return text
 
 
+def solved_nodeset(circuit, name, folder, options=".options method=gear reltol=1e-3"):
+    """Solve the operating point of `circuit` (a deck without .control or .end) with a plain op, and
+    return its node voltages as a .nodeset block for the transient that follows.
+
+    On the larger decks ngspice's transient start can fail gmin and source stepping and fall back to a
+    pseudo-transient that stops with slow loops unsettled, a state that is no operating point
+    (notes/lane-transient-op.md). A plain op found the right point where that happened; its node
+    voltages make the transient's own op converge at once. A plain op that itself needs the
+    pseudo-transient fails the bench.
+    """
+    text = run_ngspice(f"{circuit}{options}\n.control\nop\nprint all > {name}_all.txt\n.endc\n.end\n",
+                       name, folder)
+    if re.search(r"transient op", text, re.I):
+        raise BenchError(f"the operating point was not found by gmin or source stepping (see {name}.log)")
+    lines = [".nodeset"]
+    for line in (Path(folder) / f"{name}_all.txt").read_text().splitlines():
+        node, _, value = line.partition("=")
+        if value and "#" not in node:
+            lines.append(f"+ v({node.strip()})={float(value):.6g}")
+    if len(lines) < 2:
+        raise BenchError(f"the operating point of {name} printed no node")
+    return "\n".join(lines) + "\n"
+
+
+def started_from_op(log_text, what):
+    """A transient whose own op fell back to the pseudo-transient did not start from the op."""
+    if re.search(r"transient op", log_text, re.I):
+        raise BenchError(f"{what}: the transient did not start from the operating point")
+
+
 def read_wrdata(path):
     """Columns of an ngspice wrdata file (pairs of x, y per vector): returns (x, [y1, y2, ...])."""
     import numpy as np

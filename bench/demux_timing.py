@@ -27,9 +27,8 @@ tcq_sampler_edge_max_ps, tcq_sampler_data_min_ps, tcq_d_min_ps, tcq_d_max_ps, tc
 tcq_e_max_ps (from ck311's falling edge at its pin to d / e_out), word_errors, e_word_lag.
 
     signoff sim signoff/rx.toml demux_timing --corner tt
-    Open: with ckbuf + pi in the deck the .op reaches its solution only by source stepping after
-    gmin stepping fails; run_ngspice reads those warnings as a failed run, so the bench exits 1 until
-    the .op converges directly (notes/demux-timing-start.md).
+    Each case first solves its operating point with a plain op and starts the transient from it
+    (bench/common.py solved_nodeset; notes/demux-timing-start.md).
     (design time only: --bench-clocks replaces ckbuf + pi by ideal CMOS phases, 40 ps edges)
 """
 import argparse
@@ -40,7 +39,8 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import ROOT, T, UI, CODE, BenchError, Corner, figure, main, run_ngspice  # noqa: E402
+from common import (ROOT, T, UI, CODE, BenchError, Corner, figure, main, run_ngspice,  # noqa: E402
+                    solved_nodeset, started_from_op)
 import sources  # noqa: E402
 
 CASES = [(16, 16), (16, 31)]               # (pie, pid)
@@ -308,7 +308,10 @@ def body(corner, bench_clocks=False, cases=CASES):
     for case in cases:
         name = f"demux_timing_{case[0]}_{case[1]}"
         wrfile = f"{name}.txt"
-        run_ngspice(deck(corner, case, bench_clocks, wrfile), name, corner.dir)
+        text = deck(corner, case, bench_clocks, wrfile)
+        cut = text.index(".control")
+        nodeset = solved_nodeset(text[:cut], f"{name}_op", corner.dir)
+        started_from_op(run_ngspice(text[:cut] + nodeset + text[cut:], name, corner.dir), name)
         res, tcq, tq, err, lag, nw, serr = analyse(corner, Path(corner.dir) / wrfile, case, bench_clocks)
         for k, (s, h, n) in res.items():
             old = worst.get(k, (math.inf, math.inf, 0))

@@ -36,7 +36,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 from common import (UI, T, CODE, BenchError, Corner, cpu_seconds, fail, figure,  # noqa: E402
-                    run_ngspice)
+                    run_ngspice, solved_nodeset, started_from_op)
 import sources  # noqa: E402
 from tools import prbs  # noqa: E402
 
@@ -112,30 +112,6 @@ def control(tstop):
              "wrdata lane.dat " + " ".join(vectors),
              ".endc",
              ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def operating_point(circuit, folder):
-    """The operating point at the mean photocurrent, as .nodeset lines for the transient.
-
-    ngspice's own start of a transient on this deck can fall back to a pseudo-transient that stops
-    with the slow loops (TIA mean loop, S2D reference, LA offset loop) unsettled; the lane then
-    starts from a state that is no operating point (notes/lane-transient-op.md). So a plain .op runs
-    first, by gmin or source stepping only, and its node voltages seed the transient's own .op,
-    which converges on them at once: the lane still starts from a solved operating point.
-    """
-    text = run_ngspice(circuit + ".options method=gear reltol=1e-3\n.control\nop\nprint all > op_all.txt\n.endc\n.end\n",
-                       "lane_op", folder)
-    if re.search(r"transient op", text, re.I):
-        raise BenchError("the operating point was not found by gmin or source stepping (see lane_op.log)")
-    lines = [".nodeset"]
-    for line in (Path(folder) / "op_all.txt").read_text().splitlines():
-        name, _, value = line.partition("=")
-        if not value or "#" in name:
-            continue
-        lines.append(f"+ v({name.strip()})={float(value):.6g}")
-    if len(lines) < 50:
-        raise BenchError("the operating point printed too few nodes")
     return "\n".join(lines) + "\n"
 
 
@@ -330,10 +306,8 @@ def main():
     pie = a.phi % 64
     try:
         circuit = deck(includes, bits_tx, tstop, a.reach, pid, pie)
-        nodeset = operating_point(circuit, folder)
-        log = run_ngspice(circuit + nodeset + control(tstop), "lane", folder)
-        if re.search(r"transient op", log, re.I):
-            raise BenchError("the transient did not start from the operating point (see lane.log)")
+        nodeset = solved_nodeset(circuit, "lane_op", folder)
+        started_from_op(run_ngspice(circuit + nodeset + control(tstop), "lane", folder), "lane")
         r = analyse(Path(folder) / "lane.dat", bits_tx, vdd, tstop, a.plot)
     except (BenchError, prbs.NoAlignment) as error:
         fail(str(error))

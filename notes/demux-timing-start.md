@@ -12,6 +12,8 @@
 - Cause: the .op of the interpolators (CML mixers with registered code lines) at full supply; the
   slow start after a ramp was not traced further (pi is not this block).
 - Tried (bench side): no .op, the transient started from zero node voltages at full supply (`uic`):
-  the interpolators again gave no clock until ~11 ns (ff) and ~15 ns (ss). Open: the bench keeps the
-  .op at full supply (clocks at once, figures complete) and exits 1 on the warnings until the .op
-  converges directly; the lead or the pi owner to decide (a .nodeset of the pi, or common.py).
+  the interpolators again gave no clock until ~11 ns (ff) and ~15 ns (ss).
+- Fix: the warnings of gmin and source stepping are no failures when the op is then found
+  (bench/common.py); every case now solves its op with a plain `op` first and seeds the transient's own
+  op with it (`solved_nodeset`), and a run whose op fell back to ngspice's pseudo-transient fails, as
+  the lane does (notes/lane-transient-op.md). The clocks run from t = 0.
