@@ -1,0 +1,278 @@
+* pi - CML phase interpolator slice (one file serves the data and the edge slice).
+* Phase of ph0 = I delayed by c x T/64 plus a fixed delay, c = 0..63, code up = clock later.
+* The code pins carry gray(c) = c ^ (c >> 1), CMOS, asynchronous to the slice.
+*
+* Mixer A makes phase c: out = sI*wI*I + sQ*wQ*Q with wQ = triangle(c), wI = 16 - wQ (16 unit tails
+* of 50 uA, each steered by one thermometer line to the I tail or the Q tail); mixer B is the same circuit
+* fed (Q, -I) and makes c + 16. Quadrant signs: sQ = gray bit 5 (negative for c = 32..63, swaps at
+* c = 0 and 32 where wQ = 0), sI = gray bit 4 (negative for c = 16..47, swaps at c = 16 and 48 where
+* wI = 0) [R4]. Every line drives complementary steering, so every register state gives a clock.
+* Code path: gray pins -> two flip-flops on the slice's own /2 clock (made here from ph0) [issue 4,
+* case 1] -> static CMOS decode -> 18 line flip-flops (sI, sQ, t0..t15) on the same /2 clock, which
+* switch all lines at one edge, about 45 deg after a mixer A crossing and 45 deg before the next
+* mixer B crossing, so a +-1 step reaches the mixers at once and glitch-free [R4].
+* Current: 32 x 50 uA mixer tails + 4 x 100 uA converter tails + 50 uA reference + CMOS (~0.3 mA).
+* iref: 50 uA flows into the pin (bias.out4 data slice, bias.out5 edge slice), terminated in XMD.
+
+* ---- static CMOS cells (sizes in um; diffusion 0.34 um a side) ----
+.subckt pi_inv a y vdd vss wn=0.5 wp=1
+XMN y a vss vss sg13_lv_nmos w={wn*1u} l=0.13u ng=1 ad={wn*0.34p} as={wn*0.34p} pd={2*(wn+0.34)*1u} ps={2*(wn+0.34)*1u}
+XMP y a vdd vdd sg13_lv_pmos w={wp*1u} l=0.13u ng=1 ad={wp*0.34p} as={wp*0.34p} pd={2*(wp+0.34)*1u} ps={2*(wp+0.34)*1u}
+.ends pi_inv
+
+* transmission gate a-b, on when gn = 1 (gp = not gn)
+.subckt pi_tg a b gn gp vdd vss
+XMN a gn b vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMP a gp b vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+.ends pi_tg
+
+* y = not(a and b)
+.subckt pi_nand2 a b y vdd vss
+XMN1 y a n1 vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMN2 n1 b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMP1 y a vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMP2 y b vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+.ends pi_nand2
+
+* y = not(a or b)
+.subckt pi_nor2 a b y vdd vss
+XMN1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMN2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMP1 y a p1 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+XMP2 p1 b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+.ends pi_nor2
+
+* y = not(a and b and c)
+.subckt pi_nand3 a b c y vdd vss
+XMN1 y a n1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMN2 n1 b n2 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMN3 n2 c vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMP1 y a vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMP2 y b vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMP3 y c vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+.ends pi_nand3
+
+* y = not(a or b or c)
+.subckt pi_nor3 a b c y vdd vss
+XMN1 y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMN2 y b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMN3 y c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMP1 y a p1 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMP2 p1 b p2 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XMP3 p2 c vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+.ends pi_nor3
+
+* y = not(a and b or c)
+.subckt pi_aoi21 a b c y vdd vss
+XMN1 y a n1 vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMN2 n1 b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMN3 y c vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+XMP1 p1 a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+XMP2 p1 b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+XMP3 y c p1 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+.ends pi_aoi21
+
+* y = not((a or b) and c)
+.subckt pi_oai21 a b c y vdd vss
+XMN1 n1 a vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMN2 n1 b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMN3 y c n1 vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMP1 y a p1 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+XMP2 p1 b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+XMP3 y c vdd vdd sg13_lv_pmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+.ends pi_oai21
+
+* y = not(a and b or c and d): with complementary inputs it is the XOR / XNOR of the decoder
+.subckt pi_aoi22 a b c d y vdd vss
+XMN1 y a n1 vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMN2 n1 b vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMN3 y c n2 vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMN4 n2 d vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
+XMP1 p1 a vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+XMP2 p1 b vdd vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+XMP3 y c p1 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+XMP4 y d p1 vdd sg13_lv_pmos w=1.4u l=0.13u ng=1 ad=0.476p as=0.476p pd=3.48u ps=3.48u
+.ends pi_aoi22
+
+* ---- pi_dff: static master-slave flip-flop, captures d on the rising edge of ck (ckb = not ck) ----
+* master transparent while ck = 0, slave while ck = 1; both latches hold through clocked feedback
+* (no ratioed fight), so the state is kept at any clock rate. q and qb are both inverter outputs.
+.subckt pi_dff d q qb ck ckb vdd vss
+XT1 d m1 ckb ck vdd vss pi_tg
+XI1 m1 m2 vdd vss pi_inv
+XI2 m2 m3 vdd vss pi_inv
+XT2 m3 m1 ck ckb vdd vss pi_tg
+XT3 m2 s1 ck ckb vdd vss pi_tg
+XI3 s1 q vdd vss pi_inv wn=0.7 wp=1.4
+XI4 q qb vdd vss pi_inv wn=0.7 wp=1.4
+XT4 qb s1 ckb ck vdd vss pi_tg
+.ends pi_dff
+
+* ---- one unit of a mixer: 50 uA (mirror of the 50 uA reference), steered to the I or the Q tail ----
+* t = 1 sends the unit to Q; the switches see full CMOS levels, so each is a low-drop switch, never off
+* together for longer than the register's q/qb skew.
+.subckt pi_unit ti tq t tb nb vss
+XMS cs nb vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+XMI ti tb cs vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMQ tq t cs vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends pi_unit
+
+* ---- mixer: outp - outn = sI*wI*(ip - in) + sQ*wQ*(qp - qn), 16 units of 50 uA ----
+* si = 1 makes the I pair negative (sib = not si); sq likewise. t15..t0: thermometer lines to Q.
+.subckt pi_mixer ip in qp qn outp outn si sib sq sqb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 nb vdd vss
+* loads: 600 ohm (rppd 1u x 2.06u), 0.8 mA -> 0.48 V single-ended at full weight, common mode ~0.96 V
+XRP vdd outp vss rppd w=1u l=2.06u b=0
+XRN vdd outn vss rppd w=1u l=2.06u b=0
+* 0.94 pF a side (cap_cmim 25u x 25u): output time constant ~0.58 ns (> T/4 = 0.40 ns), so I and Q
+* reach the output as near-triangular waves that overlap over the 90 deg between them and the weighted
+* sum interpolates evenly: INL over a quadrant 18 deg with 0.2 pF, 11 deg with 0.49 pF, 5.8 deg here
+* (runs/clock/quad, tt, schematic); the swing drops to ~0.16-0.22 Vpp a side, enough for the converters
+XCP outp vss cap_cmim w=25u l=25u
+XCN outn vss cap_cmim w=25u l=25u
+* input pairs, 16u/0.13u: ~50 uA/um at full weight keeps Vgs near 0.6 V, so the tail stays at ~0.4 V
+* and the unit sources below keep their saturation margin
+XMIP1 outn ip tip vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=37.44u ps=37.44u
+XMIP2 outp in tip vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=37.44u ps=37.44u
+XMIN1 outp ip tin vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=37.44u ps=37.44u
+XMIN2 outn in tin vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=37.44u ps=37.44u
+XMQP1 outn qp tqp vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=37.44u ps=37.44u
+XMQP2 outp qn tqp vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=37.44u ps=37.44u
+XMQN1 outp qp tqn vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=37.44u ps=37.44u
+XMQN2 outn qn tqn vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=37.44u ps=37.44u
+* sign switches, 8u/0.13u: up to 0.8 mA at ~50 mV drop
+XMSIP tip sib ti vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XMSIN tin si ti vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XMSQP tqp sqb tq vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XMSQN tqn sq tq vss sg13_lv_nmos w=8u l=0.13u ng=4 ad=2.72p as=2.72p pd=18.72u ps=18.72u
+XU0 ti tq t0 tb0 nb vss pi_unit
+XU1 ti tq t1 tb1 nb vss pi_unit
+XU2 ti tq t2 tb2 nb vss pi_unit
+XU3 ti tq t3 tb3 nb vss pi_unit
+XU4 ti tq t4 tb4 nb vss pi_unit
+XU5 ti tq t5 tb5 nb vss pi_unit
+XU6 ti tq t6 tb6 nb vss pi_unit
+XU7 ti tq t7 tb7 nb vss pi_unit
+XU8 ti tq t8 tb8 nb vss pi_unit
+XU9 ti tq t9 tb9 nb vss pi_unit
+XU10 ti tq t10 tb10 nb vss pi_unit
+XU11 ti tq t11 tb11 nb vss pi_unit
+XU12 ti tq t12 tb12 nb vss pi_unit
+XU13 ti tq t13 tb13 nb vss pi_unit
+XU14 ti tq t14 tb14 nb vss pi_unit
+XU15 ti tq t15 tb15 nb vss pi_unit
+.ends pi_mixer
+
+* ---- CML to CMOS: 5-transistor amplifier (100 uA) then three inverters; y and a2 in phase with inp ----
+.subckt pi_c2c inp inn y a2 nb vdd vss
+XMT tail nb vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=19.36u ps=19.36u
+XM1 d1 inn tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM2 a1 inp tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM3 d1 d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM4 a1 d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* a1 follows inn; the three inverters square it and drive ~40 fF (sampler, demux flops, wire)
+XI1 a1 a2 vdd vss pi_inv wn=0.7 wp=1.4
+XI2 a2 a3 vdd vss pi_inv wn=1.4 wp=2.8
+XI3 a3 y vdd vss pi_inv wn=4 wp=8
+.ends pi_c2c
+
+* ---- the slice ----
+.subckt pi i_p i_n q_p q_n code5 code4 code3 code2 code1 code0 ph0 ph90 ph180 ph270 vdd vss iref
+* reference diode, same device as every unit source (1:1) and half a converter tail (1:2)
+XMD iref iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+* mixer A: phase c ; mixer B: fed (Q, -I), phase c + 16
+XMA i_p i_n q_p q_n ap an si sib sq sqb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 iref vdd vss pi_mixer
+XMB q_p q_n i_n i_p bp bn si sib sq sqb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 iref vdd vss pi_mixer
+* converters: ph0 in phase with ap, ph180 with an, ph90 with bp, ph270 with bn
+XC0 ap an ph0 k0 iref vdd vss pi_c2c
+XC180 an ap ph180 k180 iref vdd vss pi_c2c
+XC90 bp bn ph90 k90 iref vdd vss pi_c2c
+XC270 bn bp ph270 k270 iref vdd vss pi_c2c
+* /2 of the slice's own clock, on the rising edge of ph0: taken from the inner nodes k0, k180 of the
+* ph0 and ph180 chains through one small inverter each, so that the divider's state-dependent gate load
+* does not reach the outputs (it moved ph0 by +-9 ps on alternate cycles when hung on k0 directly)
+XKC k180 dck vdd vss pi_inv
+XKCB k0 dckb vdd vss pi_inv
+XDIV dqb dq dqb dck dckb vdd vss pi_dff
+* divided clock buffers for the 30 register flip-flops (~0.1 pF of transmission gates a phase)
+XKB1 dqb kx vdd vss pi_inv wn=1 wp=2
+XKB2 kx kd vdd vss pi_inv wn=3 wp=6
+XKB3 dq ky vdd vss pi_inv wn=1 wp=2
+XKB4 ky kdb vdd vss pi_inv wn=3 wp=6
+* synchroniser: the gray lines twice on the divided clock [issue 4, case 1]
+XS15 code5 r5 r5b kd kdb vdd vss pi_dff
+XS14 code4 r4 r4b kd kdb vdd vss pi_dff
+XS13 code3 r3 r3b kd kdb vdd vss pi_dff
+XS12 code2 r2 r2b kd kdb vdd vss pi_dff
+XS11 code1 r1 r1b kd kdb vdd vss pi_dff
+XS10 code0 r0 r0b kd kdb vdd vss pi_dff
+XS25 r5 g5 g5b kd kdb vdd vss pi_dff
+XS24 r4 g4 g4b kd kdb vdd vss pi_dff
+XS23 r3 g3 g3b kd kdb vdd vss pi_dff
+XS22 r2 g2 g2b kd kdb vdd vss pi_dff
+XS21 r1 g1 g1b kd kdb vdd vss pi_dff
+XS20 r0 g0 g0b kd kdb vdd vss pi_dff
+* decoder (static CMOS). b4 = g5^g4 (second half of a 32-code half period);
+* n = gray->binary of g3..g0, which is c mod 16 for c mod 32 < 16 and 31 - (c mod 32) above, so
+* wQ = n + b4. E_i = (n >= 2i) from n3 n2 n1; x = n0 & b4, y = n0 | b4;
+* t_2i = E_(i+1) | E_i & y, t_(2i+1) = E_(i+1) | E_i & x. The gates make tb; the line flops give t on qb.
+XB4 g5 g4 g5b g4b b4 vdd vss pi_aoi22
+XN2 g3 g2 g3b g2b n2 vdd vss pi_aoi22
+XN2B g3 g2b g3b g2 n2b vdd vss pi_aoi22
+XN1 n2 g1 n2b g1b n1 vdd vss pi_aoi22
+XN1B n2 g1b n2b g1 n1b vdd vss pi_aoi22
+XN0 n1 g0 n1b g0b n0 vdd vss pi_aoi22
+XXB n0 b4 xb vdd vss pi_nand2
+XX xb x vdd vss pi_inv
+XYB n0 b4 yb vdd vss pi_nor2
+XY yb y vdd vss pi_inv
+XE1B g3 n2 n1 e1b vdd vss pi_nor3
+XE1 e1b e1 vdd vss pi_inv
+XE2B g3 n2 e2b vdd vss pi_nor2
+XE2 e2b e2 vdd vss pi_inv
+XE3B n2 n1 g3 e3b vdd vss pi_aoi21
+XE3 e3b e3 vdd vss pi_inv
+XE5B n2 n1 g3 e5b vdd vss pi_oai21
+XE5 e5b e5 vdd vss pi_inv
+XE6B g3 n2 e6b vdd vss pi_nand2
+XE6 e6b e6 vdd vss pi_inv
+XE7B g3 n2 n1 e7b vdd vss pi_nand3
+XE7 e7b e7 vdd vss pi_inv
+XD0 e1 y d0 vdd vss pi_nor2
+XD1 e1 x d1 vdd vss pi_nor2
+XD2 e1 y e2 d2 vdd vss pi_aoi21
+XD3 e1 x e2 d3 vdd vss pi_aoi21
+XD4 e2 y e3 d4 vdd vss pi_aoi21
+XD5 e2 x e3 d5 vdd vss pi_aoi21
+XD6 e3 y g3 d6 vdd vss pi_aoi21
+XD7 e3 x g3 d7 vdd vss pi_aoi21
+XD8 g3 y e5 d8 vdd vss pi_aoi21
+XD9 g3 x e5 d9 vdd vss pi_aoi21
+XD10 e5 y e6 d10 vdd vss pi_aoi21
+XD11 e5 x e6 d11 vdd vss pi_aoi21
+XD12 e6 y e7 d12 vdd vss pi_aoi21
+XD13 e6 x e7 d13 vdd vss pi_aoi21
+XD14 e7 y d14 vdd vss pi_nand2
+XD15 e7 x d15 vdd vss pi_nand2
+* line registers: every decoded line once more, so all of them switch at one divided-clock edge [R4]
+XLSI g4 si sib kd kdb vdd vss pi_dff
+XLSQ g5 sq sqb kd kdb vdd vss pi_dff
+XL0 d0 tb0 t0 kd kdb vdd vss pi_dff
+XL1 d1 tb1 t1 kd kdb vdd vss pi_dff
+XL2 d2 tb2 t2 kd kdb vdd vss pi_dff
+XL3 d3 tb3 t3 kd kdb vdd vss pi_dff
+XL4 d4 tb4 t4 kd kdb vdd vss pi_dff
+XL5 d5 tb5 t5 kd kdb vdd vss pi_dff
+XL6 d6 tb6 t6 kd kdb vdd vss pi_dff
+XL7 d7 tb7 t7 kd kdb vdd vss pi_dff
+XL8 d8 tb8 t8 kd kdb vdd vss pi_dff
+XL9 d9 tb9 t9 kd kdb vdd vss pi_dff
+XL10 d10 tb10 t10 kd kdb vdd vss pi_dff
+XL11 d11 tb11 t11 kd kdb vdd vss pi_dff
+XL12 d12 tb12 t12 kd kdb vdd vss pi_dff
+XL13 d13 tb13 t13 kd kdb vdd vss pi_dff
+XL14 d14 tb14 t14 kd kdb vdd vss pi_dff
+XL15 d15 tb15 t15 kd kdb vdd vss pi_dff
+.ends pi
