@@ -75,14 +75,16 @@ def run_ngspice(deck_text, name, folder):
     return text
 
 
-def solved_nodeset(circuit, name, folder, options=".options method=gear reltol=1e-3"):
+def solved_nodeset(circuit, name, folder, options=".options method=gear reltol=1e-3 gminsteps=0"):
     """Solve the operating point of `circuit` (a deck without .control or .end) with a plain op, and
     return its node voltages as a .nodeset block for the transient that follows.
 
     On the larger decks ngspice's transient start can fail gmin and source stepping and fall back to a
     pseudo-transient that stops with slow loops unsettled, a state that is no operating point
     (notes/lane-transient-op.md). A plain op found the right point where that happened; its node
-    voltages make the transient's own op converge at once. A plain op that itself needs the
+    voltages make the transient's own op converge at once. gmin stepping is skipped (gminsteps=0):
+    on the lane it failed and left source stepping a worse start, while source stepping alone found
+    the point at every code tried (notes/lane-transient-op.md). A plain op that itself needs the
     pseudo-transient fails the bench.
     """
     text = run_ngspice(f"{circuit}{options}\n.control\nop\nprint all > {name}_all.txt\n.endc\n.end\n",

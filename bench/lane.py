@@ -103,7 +103,7 @@ def control(tstop):
     vectors = (["v(xrx.lap)", "v(xrx.lan)", "v(ck311)"] + [f"v(d{m})" for m in range(8)]
                + [f"v(e{m})" for m in range(8)]
                + [f"v(xrx.dph{p})" for p in (0, 90, 180, 270)] + ["i(vdd)"])
-    lines = [".options method=gear reltol=1e-3",
+    lines = [".options method=gear reltol=1e-3 gminsteps=0",
              ".control",
              "save " + " ".join(vectors),
              f"tran 5p {tstop:.4e}",

@@ -11,3 +11,10 @@
   `.nodeset`; the transient's own operating point then converges at once on the solved point. Either
   run falling back to the pseudo-transient now fails the lane. With the fix the same 3 ns run held
   the TIA at 0.761 V and the LA balanced until the data arrived.
+- Second symptom: with the codes moved (pid 14, pie 6), the plain `op` itself failed at tt and ss
+  (`signoff sim signoff/rx.toml lane --corner tt,ss,ff`: gmin stepping, source stepping and the
+  pseudo-transient all failed, NaN everywhere), while ff ran. A pseudo-transient of 20 us left the TIA
+  output at the rail: the mean loop's integrator slews at only ~30 mV/us (0.25 uA into 8 pF), so no
+  short pseudo-transient settles it. Fix: skip gmin stepping (`.options gminsteps=0`, as benches pi
+  and pi_step already did); source stepping alone then found the right point in 60 s (TIA out
+  0.761 V, LA balanced; runs/optest v4, v5).
