@@ -58,12 +58,9 @@ def clock_source(name, node, td, sign, cm=0.8):
             f"{T / 2 - EDGE_IN:.6e} {T:.6e})")
 
 
-def deck(corner, data_codes, edge_codes, t_code, t_stop):
-    vdd = corner.vdd
-    lines = [f"* bench pi: 64 codes of both slices in one stepped transient, corner {corner.name}",
-             corner.includes(),
-             f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}", f"vdde vdde 0 {vdd}",
-             "iref vdd ib 50u",
+def clock_front():
+    """Bias, the bench's quadrature clocks through 50 ohm, ckbuf and its estimated wire loads."""
+    lines = ["iref vdd ib 50u",
              "xbias ib b0 b1 b2 b3 b4 b5 vdd 0 bias",
              clock_source("vip", "sip", 0.0, +1), clock_source("vin", "sin", 0.0, -1),
              clock_source("vqp", "sqp", T / 4, +1), clock_source("vqn", "sqn", T / 4, -1),
@@ -71,6 +68,15 @@ def deck(corner, data_codes, edge_codes, t_code, t_stop):
              "xck ckip ckin ckqp ckqn i_p i_n q_p q_n vdd 0 b3 ckbuf"]
     for net in ("i_p", "i_n", "q_p", "q_n"):
         lines += ["* estimated wire load, ckbuf to both slices", f"cw_{net} {net} 0 30f"]
+    return lines
+
+
+def deck(corner, data_codes, edge_codes, t_code, t_stop):
+    vdd = corner.vdd
+    lines = [f"* bench pi: 64 codes of both slices in one stepped transient, corner {corner.name}",
+             corner.includes(),
+             f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}", f"vdde vdde 0 {vdd}",
+             *clock_front()]
     for tag, codes in (("d", data_codes), ("e", edge_codes)):
         for bit, pts in zip(range(5, -1, -1), pwl_bits(codes, t_code, vdd)):
             lines.append(f"v{tag}c{bit} {tag}c{bit} 0 pwl({pts})")

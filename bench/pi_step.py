@@ -28,7 +28,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import common  # noqa: E402
 import pi_read  # noqa: E402
-from pi import clock_source, pwl_bits, EDGE_IN  # noqa: E402
+from pi import clock_front, pwl_bits  # noqa: E402
 
 T = common.T
 WORD = 2 * T            # the logic moves a code at most once a word
@@ -70,13 +70,7 @@ def body(corner):
     t_stop = t_end_walk + SETTLE + 4 * T
     lines = [f"* bench pi_step: 0 -> 63 -> 0 in +-1 steps, one a word, corner {corner.name}",
              corner.includes(),
-             f"vdd vdd 0 {vdd}", "iref vdd ib 50u", "xbias ib b0 b1 b2 b3 b4 b5 vdd 0 bias",
-             clock_source("vip", "sip", 0.0, +1), clock_source("vin", "sin", 0.0, -1),
-             clock_source("vqp", "sqp", T / 4, +1), clock_source("vqn", "sqn", T / 4, -1),
-             "rip sip ckip 50", "rin sin ckin 50", "rqp sqp ckqp 50", "rqn sqn ckqn 50",
-             "xck ckip ckin ckqp ckqn i_p i_n q_p q_n vdd 0 b3 ckbuf"]
-    for net in ("i_p", "i_n", "q_p", "q_n"):
-        lines += ["* estimated wire load, ckbuf to both slices", f"cw_{net} {net} 0 30f"]
+             f"vdd vdd 0 {vdd}", *clock_front()]
     for tag, cds in (("d", codes), ("e", edge_codes)):
         for bit, pts in zip(range(5, -1, -1), pwl_bits(cds, t_code, vdd)):
             lines.append(f"v{tag}c{bit} {tag}c{bit} 0 pwl({pts})")
