@@ -64,12 +64,13 @@ def run_ngspice(deck_text, name, folder):
         code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
-    # gmin and source stepping may fail on the way to an operating point that the transient op then
-    # finds ("Transient op finished successfully"); those warnings are not failures
+    # gmin and source stepping may fail, and a step of source stepping may meet a singular matrix, on
+    # the way to an operating point that a later method finds: those warnings are not failures (an
+    # analysis that does not recover prints an error, which is)
     bad = [line for line in text.splitlines()
            if re.search(r"\b(error|fatal|singular|timestep too small|failed|aborted)\b", line, re.I)
            and "no error" not in line.lower()
-           and not re.match(r"\s*Warning: (dynamic gmin|true gmin|gmin|source) stepping failed", line, re.I)]
+           and not re.match(r"\s*Warning: ((dynamic gmin|true gmin|gmin|source) stepping failed|singular matrix)", line, re.I)]
     if code != 0 or bad:
         raise BenchError(f"ngspice on {deck} exited {code}: " + "; ".join(bad[:5]) + f" (log {log})")
     return text

@@ -52,9 +52,10 @@ C_PD = 300e-15       # long-reach photodiode
 T_EDGE = 100e-12     # photocurrent edges 0-100 % (20-80 %: 60 ps)
 T_START = 1.0e-9     # mean photocurrent held until here: the .op is at the mean
 SEED = 0x5A          # PRBS7 start state (fixed)
-N_BITS = 160         # bits sent: 18 words (144 bits) are compared after T_GUARD
-T_GUARD = 8.5e-9     # words captured before this are dropped (pipeline fill; the first good word
-                     # arrives at 9.7 ns at tt)
+N_BITS = 184         # bits sent: 17 or 18 words (136 or 144 bits) are compared after T_GUARD
+T_GUARD = 18e-9      # words captured before this are dropped: the interpolators load their codes
+                     # within 6 T of the start (their registers start as the .op left them) and the
+                     # demux adds up to 2.1 words (notes/lane-startup-guard.md)
 EDGE_LAG = 1         # the edge transfer costs one ck311 word (spice/xfer.sp): e of word n+1 pairs
                      # with d of word n, so the RTL delays d by one word (issue 4, case 2)
 CLK_VPPD = 0.6       # quadrature clocks, open-circuit differential swing
@@ -113,6 +114,80 @@ def control(tstop):
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
+
+
+# The lane's operating point (notes/lane-transient-op.md). At DC the LA is balanced by its offset
+# loop, so every sampler sees no input, and the flip-flops of the interpolators and demuxes hold
+# whatever their clocks' levels leave them: hundreds of symmetric bistable loops, on which gmin and
+# source stepping wander and fail at some corners and samples. So the op starts (.nodeset) with every
+# storage loop in one definite, self-consistent state; the nodesets are released during the op and
+# the solution is the circuit's own. Its node voltages then seed the transient.
+LATCH_STATE = {
+    # master holds 0, so the slave (fed by the master's inverse) holds 1 and q is 0
+    "dmx_ff": {"m": 0, "mb": 1, "mf": 0, "sl": 1, "sf": 1},
+    "xfr_ff": {"m": 0, "mb": 1, "mf": 0, "sl": 1, "sf": 1},
+    "pi_dff": {"m1": 0, "m2": 1, "m3": 0, "s1": 1},
+    # StrongARM precharged, set and reset paths idle, output latch holding 0
+    "sampler": {"om": 1, "op": 1, "s": 0, "r": 0, "sb": 1, "rb": 1, "q": 0, "qb": 1},
+}
+
+
+def subcircuits(*texts):
+    """{name: (ports, [(instance, nodes, model)])} of every .subckt in the texts."""
+    found = {}
+    for text in texts:
+        lines = []
+        for raw in text.splitlines():
+            if raw.startswith("+") and lines:
+                lines[-1] += " " + raw[1:]
+            elif raw.strip() and not raw.lstrip().startswith("*"):
+                lines.append(raw.split("$")[0])
+        current = None
+        for line in lines:
+            words = line.split()
+            if words[0].lower() == ".subckt":
+                current = (words[1].lower(), [w.lower() for w in words[2:] if "=" not in w], [])
+            elif words[0].lower() == ".ends" and current:
+                found[current[0]] = (current[1], current[2])
+                current = None
+            elif current and words[0][0] in "xX":
+                plain = [w.lower() for w in words if "=" not in w]
+                current[2].append((plain[0], plain[1:-1], plain[-1]))
+    return found
+
+
+def latch_nodeset(netlist_text, top_text, vdd):
+    """.nodeset lines putting every storage loop under Xrx (rx_slice) in the LATCH_STATE state."""
+    subs = subcircuits(netlist_text, top_text)
+    ports, _ = subs["rx_slice"]
+    top_nets = "pad iref ckip ckin ckqp ckqn reach2 reach1 reach0 pid5 pid4 pid3 pid2 pid1 pid0 " \
+               "pie5 pie4 pie3 pie2 pie1 pie0 d7 d6 d5 d4 d3 d2 d1 d0 e7 e6 e5 e4 e3 e2 e1 e0 ck311 vdd 0"
+    values = {}
+
+    def walk(name, path, netmap):
+        for inst, nodes, model in subs[name][1]:
+            if model not in subs:
+                continue
+            inner_ports = subs[model][0]
+            here = f"{path}.{inst}"
+            mapping = {p: netmap.get(n, f"{path}.{n}") for p, n in zip(inner_ports, nodes)}
+            if model in LATCH_STATE:
+                for node, level in LATCH_STATE[model].items():
+                    net = mapping.get(node, f"{here}.{node}")
+                    if net not in ("0", "vdd"):
+                        values[net] = level * vdd
+            walk(model, here, mapping)
+
+    walk("rx_slice", "xrx", dict(zip(ports, top_nets.split())))
+    if not values:
+        raise BenchError("no storage loop was found under rx_slice")
+    return ".nodeset\n" + "\n".join(f"+ v({net})={value:.4g}" for net, value in values.items()) + "\n"
+
+
+def operating_point(circuit, netlist, folder, vdd):
+    """The lane's operating point at the mean photocurrent, as .nodeset lines for the transient."""
+    seed = latch_nodeset(Path(netlist).read_text(), (ROOT / "spice" / "rx_slice.sp").read_text(), vdd)
+    return solved_nodeset(circuit + seed, "lane_op", folder)
 
 
 def crossings(t, v, level, rising=True):
@@ -207,7 +282,7 @@ def analyse(datfile, bits_tx, vdd, tstop, plot=None):
 
     # the data slice's sampling instants against the eye centre
     inst = np.concatenate([crossings(t, col[f"v(xrx.dph{p})"], half) for p in (0, 90, 180, 270)])
-    inst = inst[(inst > T_GUARD - 6e-9) & (inst < t_end)]
+    inst = inst[(inst > T_GUARD) & (inst < t_end)]
     rel = (inst - T_START - centre) / UI
     offset = np.angle(np.mean(np.exp(2j * np.pi * rel))) / (2 * np.pi) * UI   # circular mean
     distance = offset / CODE
@@ -287,14 +362,17 @@ def main():
         (folder / ".spiceinit").write_text(ngrun.spiceinit())
         vdd = ngrun.corners()[a.dev]["vdd"]
         net = netlist_with_standins(folder, standins)
+        netlist = net
         includes = f".include {folder / 'header.spice'}\n.include {net}"
     else:
         corner = Corner()
         folder, vdd = corner.dir, corner.vdd
         if standins:
             net = netlist_with_standins(folder, standins, corner.netlist)
+            netlist = net
             includes = f".include {corner.header}\n.include {net}"
         else:
+            netlist = corner.netlist
             includes = corner.includes()
     for name in BLOCKS:
         if name not in standins and not (ROOT / "spice" / f"{name}.sp").exists():
@@ -306,7 +384,7 @@ def main():
     pie = a.phi % 64
     try:
         circuit = deck(includes, bits_tx, tstop, a.reach, pid, pie)
-        nodeset = solved_nodeset(circuit, "lane_op", folder)
+        nodeset = operating_point(circuit, netlist, folder, vdd)
         started_from_op(run_ngspice(circuit + nodeset + control(tstop), "lane", folder), "lane")
         r = analyse(Path(folder) / "lane.dat", bits_tx, vdd, tstop, a.plot)
     except (BenchError, prbs.NoAlignment) as error:

@@ -107,7 +107,7 @@ def test_lane_command_exits_nonzero_on_a_misaligned_run(tmp_path, monkeypatch, c
     words = [list(rng.permutation(w)) for w in sent_words(30)]
     waveforms(tmp_path / "lane.dat", lane.N_BITS, words)
     monkeypatch.setattr(lane, "run_ngspice", lambda *a, **k: "")
-    monkeypatch.setattr(lane, "solved_nodeset", lambda *a, **k: "")
+    monkeypatch.setattr(lane, "operating_point", lambda *a, **k: "")
     for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": tmp_path / "h", "SIGNOFF_NETLIST": tmp_path / "n",
                         "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"}.items():
         monkeypatch.setenv(name, str(value))

@@ -1,0 +1,95 @@
+# anser-rx
+
+anser-rx is a 2.48832 Gb/s NRZ optical-receiver slice in IHP SG13G2 1.2 V CMOS (sg13_lv devices, no
+inductors): photodiode current in, a 32-bit word at 77.76 MHz out. A regulated-cascode TIA with three
+common-source stages and intersecting active feedback (its reach code trades bandwidth for gain), a
+single-to-differential stage and a four-stage limiting amplifier feed eight StrongARM samplers clocked
+at quarter rate by two CML phase-interpolator slices (data and edge, 64 codes a period); transistor
+1:2 stages deliver sixteen 311.04 Mb/s streams to the logic. One die serves a short-reach input
+(130 fF photodiode, 400 uApp) and a long-reach one (300 fF photodiode behind a lossy package trace,
+20 uApp). No compliance with any standard is claimed.
+
+```
+ bench                            IP (spice/rx_slice.sp)                               RTL (pending)
+ PD I(t), mean Ipp/2, C_PD ─[trace]─ pad_esd ─ tia ─ s2d ─ la ─┬─ sampler x4 (data) ─ demux (data) ─┐ d[7:0]
+                                     150 fF   ^reach          └─ sampler x4 (edge) ─ demux (edge) ─ xfer ─┤ e[7:0]
+ I/Q 622.08 MHz, 50 ohm ─ ckbuf ─┬─ pi (data slice) ─ ph0..ph270 ─> data samplers, demux(data) -> ck311 ─┤ ck311
+                                 └─ pi (edge slice) ─ ph0..ph270 ─> edge samplers, demux(edge)            v
+ iref 50 uA ─ bias ─> every block's iref                       deser 8:32, cdr, reach search, sequencer,
+                                                               prbs, registers -> pid, pie, reach
+```
+
+## Results
+
+Figures of the transistor lane and the block benches: schematic (transistors and kit devices, estimated
+wire loads, no layout yet), run through `signoff sim signoff/rx.toml BENCH --corner C --samples 0` on
+2026-12-20 unless the row says otherwise. "met" means met at every corner that the row names and that was
+run; every open item is in `signoff/pending`. The verdict of record is `signoff run signoff/rx.toml` in CI.
+
+| row (lock name) | limit | figure (worst over the corners run) | status | run | from |
+|---|---|---|---|---|---|
+| prbs_tt | 0 errors, tt | 0 errors in 136 bits | met | lane, tt | transistors |
+| prbs | 0 errors, every corner | PRBS_ROW | PRBS_STATUS | lane, tt ss ff | transistors |
+| prbs_bits | >= 127 bits | 136 | met | lane, tt ff | transistors |
+| prbs_mismatch | 0 errors, 5 samples, tt | MISMATCH_ROW | MISMATCH_STATUS | lane, tt, samples 1..5 | transistors |
+| eye_height | >= 150 mVppd | 918 mVppd (tt), 921 (ff) | met at tt, ff | lane | transistors |
+| eye_width | >= 0.6 UI | 0.984 UI (tt, ff) | met at tt, ff | lane | transistors |
+| power | <= 65 mW, tt | 25.4 mW | met | lane, tt | transistors |
+| model_agreement | <= 20 % | none: the model is not built | pending | - | model vs transistors |
+| tia_gain | >= 48 dBOhm, ss | 67.96 dBOhm | met on the schematic; the layout is pending | tia_ac, ss | schematic (the row asks for the extracted layout) |
+| tia_bw | >= 1.75 GHz, ss | 2.85 GHz | met on the schematic; the layout is pending | tia_ac, ss | schematic (the row asks for the extracted layout) |
+| sr_eye_width | >= 0.6 UI | none: frontend_sr is not built | pending | - | transistors |
+| pi_monotonic | 0 backward steps | 0 (tt, ss, ff; both slices, 64 codes each) | met | pi, tt ss ff | transistors |
+| pi_inl | <= 15 deg | 7.34 deg (ff); 5.28 tt, 4.72 ss | met | pi, tt ss ff | transistors |
+| sensitivity | <= 30 uApp | none: bench blocks is not built | pending | - | model (estimate) |
+| lock | <= 4000 words | none: the model is not built | pending | - | model |
+| logic_bench, logic_reset | 0 failures, 0 unknown outputs | none: the logic is not built | pending | - | RTL |
+| slack_setup, slack_hold, flow_derate, route_violations | >= 0 ns, >= 0 ns, >= 5 %, 0 | none: the flow is not built | pending | - | OpenROAD flow |
+| sensitivity_stretch, overload_stretch | stretch | not built | printed, gates nothing | - | model, transistors |
+
+Lane figures beside the rows (lane, tt, schematic): 0 errors among 59 edge bits held against their data
+neighbours with the word alignment as built (the transfer costs one word); the data sampling instant
+0.47 codes before the eye centre (`code_distance` -0.47; ff: -1.78). The lane's eye at typical is in
+`docs/eye_tt.png`; the trace's loss in `docs/channel_loss.png`.
+
+
+## Set-up
+
+Two commands, from the repository's root, after `bash .ci/run` has installed what the project uses
+(or `python3 -m pip install numpy scipy matplotlib pytest`):
+
+    make lane CORNER=tt     # the transistor lane at one corner: prints the bits compared and the errors
+    make test               # the project's own tests (pytest)
+
+Other targets: `make bench B=tia_ac CORNER=ss` runs one bench at one corner; `make signoff` runs the
+whole sign-off; `make pending` prints the open items.
+
+## Tools the project needs
+
+- **signoff** (on the machine's PATH): the project's sign-off. `signoff run signoff/rx.toml` runs every
+  bench of `signoff/rx.toml` at the tt, ss and ff corners and the mismatch samples, and holds each
+  figure to the locked rows in `signoff/rx.limits.toml` (a copy of the specification's lock, never
+  edited). Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
+  everything that failed is on the pending list, `signoff/pending`.
+- ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models loaded from the corner by signoff);
+  Python 3 with numpy, scipy, matplotlib and pytest.
+
+## Lane codes
+
+The lane runs open loop at 0 ppm with hand-set codes, until the logic finds them on the model:
+- reach = 0: bench frontend_lr at tt gave the largest pulse peak over output noise at code 0 (11.1,
+  against 10.7 to 10.9 for codes 1, 3 and 7) behind the trace, and code 0 still meets 2.85 GHz at ss in
+  tia_ac (notes/tia-reach-code.md).
+- phi = 6 (pie = 6, pid = 14): the first whole-transistor lane at tt ran at phi = 0 and printed
+  `code_distance` -5.76 codes (the data sampling instant 5.76 codes before the eye centre); phi was moved
+  up by 6 codes and the lane then printed -0.47 at tt and -1.78 at ff, inside the +-2 codes of [R3].
+
+
+## Layout of the repository
+
+`spice/` one block a file (ports in `docs/interfaces.md`) · `bench/` benches, the channel, the sources
+and the lane script (`bench/standin/`: the behavioural stand-ins the lane was first closed on, bench
+side, never in signoff) · `tools/` PRBS, bench runner, plots · `signoff/` the configuration, the locked
+limits, the pending list · `tests/` the project's own tests · `notes/` one design failure a file ·
+`docs/` the review table, plots, interfaces · `doc/design_review.rst` the second review's cases.
+`rtl/`, `model/`, `tb/`, `flow/` and `layout/` are pending (see `signoff/pending`).
