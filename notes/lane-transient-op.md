@@ -18,3 +18,13 @@
   short pseudo-transient settles it. Fix: skip gmin stepping (`.options gminsteps=0`, as benches pi
   and pi_step already did); source stepping alone then found the right point in 60 s (TIA out
   0.761 V, LA balanced; runs/optest v4, v5).
+- Third symptom: in mismatch samples 1, 4 and 5 at tt, and at ss, source stepping still failed
+  (`signoff sim signoff/rx.toml lane --corner tt --samples 5`, in a copy of the tree). Cause: at DC the
+  LA is balanced by its offset loop, so all eight samplers see no input, and every flip-flop holds what
+  its clock level leaves it: hundreds of symmetric bistable loops. Fix, partial: bench/lane.py seeds the
+  op with every storage loop (flip-flops of pi, demux and xfer, the samplers' latches) in one definite,
+  self-consistent state (`.nodeset`, released during the op). With it the op converged at tt, ss, ff
+  and in samples 2 and 3 (runs/optest2), but not in samples 1, 4 and 5, where ngspice reports trouble
+  in the TIA (its booster load, the pad's ESD diode) during source stepping; clamping the latches
+  (`.ic`) and gmin stepping did not help there (runs/optest4), and a 60 us pseudo-transient ran over
+  7 CPU minutes without ending (runs/optest3). Open: row prbs_mismatch is in signoff/pending.
