@@ -22,19 +22,20 @@ at quarter rate by two CML phase-interpolator slices (data and edge, 64 codes a 
 ## Results
 
 Figures of the transistor lane and the block benches: schematic (transistors and kit devices, estimated
-wire loads, no layout yet), run through `signoff sim signoff/rx.toml BENCH --corner C --samples 0` on
-2026-12-20 unless the row says otherwise. "met" means met at every corner that the row names and that was
+wire loads, no layout yet), from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone on
+2026-12-20 (lane, pi, tia_ac) and from `signoff sim signoff/rx.toml BENCH --corner C --samples 0`
+where the row says so. "met" means met at every corner that the row names and that was
 run; every open item is in `signoff/pending`. The verdict of record is `signoff run signoff/rx.toml` in CI.
 
 | row (lock name) | limit | figure (worst over the corners run) | status | run | from |
 |---|---|---|---|---|---|
 | prbs_tt | 0 errors, tt | 0 errors in 136 bits | met | lane, tt | transistors |
-| prbs | 0 errors, every corner | PRBS_ROW | PRBS_STATUS | lane, tt ss ff | transistors |
-| prbs_bits | >= 127 bits | 136 | met | lane, tt ff | transistors |
-| prbs_mismatch | 0 errors, 5 samples, tt | MISMATCH_ROW | MISMATCH_STATUS | lane, tt, samples 1..5 | transistors |
-| eye_height | >= 150 mVppd | 918 mVppd (tt), 921 (ff) | met at tt, ff | lane | transistors |
-| eye_width | >= 0.6 UI | 0.984 UI (tt, ff) | met at tt, ff | lane | transistors |
-| power | <= 65 mW, tt | 25.4 mW | met | lane, tt | transistors |
+| prbs | 0 errors, every corner | 0 errors at tt, ss, ff (136, 144, 136 bits), hand-set codes | met with hand-set codes; the codes found by the logic wait for the logic and model | lane, tt ss ff | transistors |
+| prbs_bits | >= 127 bits | 136 (tt, ff), 144 (ss) | met | lane, tt ss ff | transistors |
+| prbs_mismatch | 0 errors, 5 samples, tt | samples 2 and 3: 0 errors in 136 and 144 bits; samples 1, 4, 5: no operating point found, no figure | pending | lane, tt, samples 1..5 | transistors |
+| eye_height | >= 150 mVppd | 891.6 mVppd (ss); 917.3 tt, 919.1 ff | met | lane, tt ss ff | transistors |
+| eye_width | >= 0.6 UI | 0.953 UI (ss); 0.984 tt, ff | met | lane, tt ss ff | transistors |
+| power | <= 65 mW, tt | 25.36 mW (21.2 at ss, 30.1 at ff) | met | lane, tt | transistors |
 | model_agreement | <= 20 % | none: the model is not built | pending | - | model vs transistors |
 | tia_gain | >= 48 dBOhm, ss | 67.96 dBOhm | met on the schematic; the layout is pending | tia_ac, ss | schematic (the row asks for the extracted layout) |
 | tia_bw | >= 1.75 GHz, ss | 2.85 GHz | met on the schematic; the layout is pending | tia_ac, ss | schematic (the row asks for the extracted layout) |
@@ -47,9 +48,10 @@ run; every open item is in `signoff/pending`. The verdict of record is `signoff 
 | slack_setup, slack_hold, flow_derate, route_violations | >= 0 ns, >= 0 ns, >= 5 %, 0 | none: the flow is not built | pending | - | OpenROAD flow |
 | sensitivity_stretch, overload_stretch | stretch | not built | printed, gates nothing | - | model, transistors |
 
-Lane figures beside the rows (lane, tt, schematic): 0 errors among 59 edge bits held against their data
-neighbours with the word alignment as built (the transfer costs one word); the data sampling instant
-0.47 codes before the eye centre (`code_distance` -0.47; ff: -1.78). The lane's eye at typical is in
+Lane figures beside the rows (same run, schematic): 0 errors among 62, 64 and 62 edge bits (tt, ss, ff)
+held against their data neighbours with the word alignment as built (the transfer costs one word); the
+data sampling instant's distance from the eye centre, `code_distance`, -0.46 codes at tt, +1.18 at ss,
+-1.77 at ff (within the +-2 codes of [R3]). The lane's eye at typical is in
 `docs/eye_tt.png`; the trace's loss in `docs/channel_loss.png`.
 
 
@@ -82,7 +84,8 @@ The lane runs open loop at 0 ppm with hand-set codes, until the logic finds them
   tia_ac (notes/tia-reach-code.md).
 - phi = 6 (pie = 6, pid = 14): the first whole-transistor lane at tt ran at phi = 0 and printed
   `code_distance` -5.76 codes (the data sampling instant 5.76 codes before the eye centre); phi was moved
-  up by 6 codes and the lane then printed -0.47 at tt and -1.78 at ff, inside the +-2 codes of [R3].
+  up by 6 codes and the lane then printed -0.46 at tt, +1.18 at ss and -1.77 at ff, inside the +-2
+  codes of [R3].
 
 
 ## Layout of the repository
