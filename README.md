@@ -96,3 +96,10 @@ side, never in signoff) · `tools/` PRBS, bench runner, plots · `signoff/` the 
 limits, the pending list · `tests/` the project's own tests · `notes/` one design failure a file ·
 `docs/` the review table, plots, interfaces · `doc/design_review.rst` the second review's cases.
 `rtl/`, `model/`, `tb/`, `flow/` and `layout/` are pending (see `signoff/pending`).
+
+## Sign-off state
+
+The clean-clone `.ci/run` of 2026-12-20 ended `SIGNOFF OPEN rx (not signed off)`: 10 of the 21 rows
+of check spec met, the other 11 on the pending list (the mismatch row, whose samples 1, 4 and 5 find no
+operating point, and the rows whose parts are not built yet). Its wall time was 2152 s. Nothing is
+signed off until the last line reads SIGNOFF PASS.
