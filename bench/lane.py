@@ -179,8 +179,10 @@ def latch_nodeset(netlist_text, top_text, vdd):
             walk(model, here, mapping)
 
     walk("rx_slice", "xrx", dict(zip(ports, top_nets.split())))
-    if not values:
+    if not values and any(name in subs for name in LATCH_STATE):
         raise BenchError("no storage loop was found under rx_slice")
+    if not values:   # behavioural stand-ins only (development)
+        return ""
     return ".nodeset\n" + "\n".join(f"+ v({net})={value:.4g}" for net, value in values.items()) + "\n"
 
 
