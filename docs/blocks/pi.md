@@ -2,9 +2,10 @@
 
 Blocks: spice/ckbuf.sp (quadrature clock receivers), spice/pi.sp (one interpolator slice, used twice).
 Figures below are from the schematic (no layout), bench pi and pi_step as written in bench/, run at
-design time through runs/clock/runbench.sh (the benches with the kit's corner header from
-tools/ngrun.py, the netlist spice/ckbuf.sp + spice/pi.sp + spice/bias.sp, and spice/demux.sp for
-pi_step). Inputs 400 mVppd, common mode 0.8 V, 100 ps edges through 50 ohm.
+design time with the corner header of tools/ngrun.py and the netlist spice/ckbuf.sp + spice/pi.sp +
+spice/bias.sp (and spice/demux.sp for pi_step), from a helper script that was not committed. Bench pi
+was run again by `signoff run signoff/rx.toml` on a clean clone (2026-12-20) with the same figures.
+Inputs 400 mVppd, common mode 0.8 V, 100 ps edges through 50 ohm.
 
 ## Conventions as built
 - Code pins code5..code0 carry gray(c) = c ^ (c >> 1) of c = 0..63; code up = ph0 later by T/64.
