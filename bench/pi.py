@@ -71,6 +71,16 @@ def clock_front():
     return lines
 
 
+def slice_lines(tag, codes, t_code, vdd, supply):
+    """One slice (tag d or e): its Gray-code pins stepped by the bench, and the pi on them."""
+    lines = [f"v{tag}c{bit} {tag}c{bit} 0 pwl({pts})"
+             for bit, pts in zip(range(5, -1, -1), pwl_bits(codes, t_code, vdd))]
+    pins = " ".join(f"{tag}c{b}" for b in range(5, -1, -1))
+    outs = " ".join(f"{tag}ph{p}" for p in (0, 90, 180, 270))
+    lines.append(f"x{tag} i_p i_n q_p q_n {pins} {outs} {supply} 0 {'b4' if tag == 'd' else 'b5'} pi")
+    return lines
+
+
 def deck(corner, data_codes, edge_codes, t_code, t_stop):
     vdd = corner.vdd
     lines = [f"* bench pi: 64 codes of both slices in one stepped transient, corner {corner.name}",
@@ -78,11 +88,7 @@ def deck(corner, data_codes, edge_codes, t_code, t_stop):
              f"vdd vdd 0 {vdd}", f"vddd vddd 0 {vdd}", f"vdde vdde 0 {vdd}",
              *clock_front()]
     for tag, codes in (("d", data_codes), ("e", edge_codes)):
-        for bit, pts in zip(range(5, -1, -1), pwl_bits(codes, t_code, vdd)):
-            lines.append(f"v{tag}c{bit} {tag}c{bit} 0 pwl({pts})")
-        pins = " ".join(f"{tag}c{b}" for b in range(5, -1, -1))
-        outs = " ".join(f"{tag}ph{p}" for p in (0, 90, 180, 270))
-        lines.append(f"x{tag} i_p i_n q_p q_n {pins} {outs} vdd{tag} 0 {'b4' if tag == 'd' else 'b5'} pi")
+        lines += slice_lines(tag, codes, t_code, vdd, f"vdd{tag}")
         for p in (0, 90, 180, 270):
             lines += ["* StrongARM sampler clock, demux retime flops, estimated wire load",
                       f"c{tag}s{p} {tag}ph{p} 0 10f", f"c{tag}m{p} {tag}ph{p} 0 10f", f"c{tag}w{p} {tag}ph{p} 0 20f"]

@@ -28,7 +28,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import common  # noqa: E402
 import pi_read  # noqa: E402
-from pi import clock_front, pwl_bits  # noqa: E402
+from pi import clock_front, slice_lines  # noqa: E402
 
 T = common.T
 WORD = 2 * T            # the logic moves a code at most once a word
@@ -72,16 +72,13 @@ def body(corner):
              corner.includes(),
              f"vdd vdd 0 {vdd}", *clock_front()]
     for tag, cds in (("d", codes), ("e", edge_codes)):
-        for bit, pts in zip(range(5, -1, -1), pwl_bits(cds, t_code, vdd)):
-            lines.append(f"v{tag}c{bit} {tag}c{bit} 0 pwl({pts})")
-        pins = " ".join(f"{tag}c{b}" for b in range(5, -1, -1))
+        lines += slice_lines(tag, cds, t_code, vdd, "vdd")
         outs = " ".join(f"{tag}ph{p}" for p in (0, 90, 180, 270))
-        lines.append(f"x{tag} i_p i_n q_p q_n {pins} {outs} vdd 0 {'b4' if tag == 'd' else 'b5'} pi")
         for p in (0, 90, 180, 270):
             lines += ["* StrongARM sampler clock, estimated wire load (the demux is connected)",
                       f"c{tag}s{p} {tag}ph{p} 0 10f", f"c{tag}w{p} {tag}ph{p} 0 20f"]
-        split = "dck311" if tag == "d" else "dck311"
-        lines.append(f"xm{tag} 0 0 0 0 {outs} {split} " + " ".join(f"{tag}o{m}" for m in range(7, -1, -1))
+        # both demuxes split on the data slice's ck311, as in rx_slice
+        lines.append(f"xm{tag} 0 0 0 0 {outs} dck311 " + " ".join(f"{tag}o{m}" for m in range(7, -1, -1))
                      + f" {tag}ck311 vdd 0 demux")
     # source stepping straight away: gmin stepping fails on the flip-flops' bistable loops
     lines += [".options gminsteps=0", f".tran 5p {t_stop:.6e} 0 10p",
