@@ -249,7 +249,7 @@ def test_pwl_edges_and_mean():
     t20, t80 = fine[np.argmax(w >= 0.2)], fine[np.argmax(w >= 0.8)]
     assert (t80 - t20) == pytest.approx(0.6 * t_edge, rel=1e-3)
     assert np.interp(edge, t, v) == pytest.approx(0.5)
-    # mean over the bits (a balanced pattern) is ipp/2, and the lead holds ipp/2
+    # mean over the bits (a balanced pattern) is ipp/2, and the lead-in holds ipp/2
     bal = [0, 1] * 8
     text = src.pd_pwl(bal, ipp, UI, t_start, t_edge).replace("PWL(", "").replace(")", "").replace("+", "")
     vals = np.array(text.split(), float).reshape(-1, 2)
