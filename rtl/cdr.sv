@@ -1,0 +1,147 @@
+// cdr - bang-bang phase detector over a word, second-order loop filter, phase codes out (anser-rx)
+//
+// Detector, each word w (32 data bits dw, their 32 edge samples ew; ew[k] half a UI before dw[k]):
+//   p_k = dw[k-1] (for k = 0: bit 31 of the word before), c_k = dw[k]
+//   where p_k != c_k:  up_k = (ew[k] == p_k)   edge sample still on the earlier bit: clock early
+//                      dn_k = (ew[k] == c_k)   edge sample already on the later bit: clock late
+//   U = sum up_k, D = sum dn_k, vote v = sign(U - D) in {-1, 0, +1}   (code up = clock later)
+//
+// Filter, once a word, with the phase phi in codes (6 integer bits, FRAC fractional, modulo 64):
+//   I[w+1]   = clamp(I[w] + KI v, +-IMAX)          KI   = 2^-KI_SHIFT code/word per vote
+//   phi[w+1] = phi[w] + KP v + I[w+1]              KP   = 2^-KP_SHIFT code per vote
+//                                                  IMAX = 3/8 code/word (about 730 ppm)
+// 200 ppm of the bit rate is 32 x 200e-6 x 16 = 0.1024 code a word, inside IMAX; KP + IMAX = 1/2 code,
+// so phi's integer part moves by at most one code a word. With votes frozen (margin scan, hold) v = 0
+// and phi advances by the integrator alone. integ_clr holds I at 0 (and so phi still); force_en walks
+// phi one code a word to force_phi and holds it there with I = 0.
+//
+// Codes: pie = int(phi), pid = pie + 8 + offset (mod 64). pid is walked toward that target by at most
+// one code a word, along the shorter way round, so an offset step and a phi step in the same word are
+// taken one after the other. Both codes leave as reflected Gray codes, gray(c) = c ^ (c >> 1), from
+// flip-flops that are updated together with the binary codes (no logic after the flops).
+module cdr #(
+  parameter int FRAC     = 14,  // fractional bits of phi (2^-14 code: 0.12 ppm of integrator resolution)
+  parameter int KP_SHIFT = 3,   // KP = 1/8 code: dither small against a 10-code eye, slews 8 codes in 64 words
+  parameter int KI_SHIFT = 10   // KI = 1/1024 code/word per vote: 200 ppm tracked after about 105 votes
+) (
+  input  logic              clk,        // word_clk
+  input  logic              rst_n,
+  input  logic [31:0]       dw,         // data word, bit 0 the earliest
+  input  logic [31:0]       ew,         // edge word paired with dw
+  input  logic              votes_en,   // loop running; 0: votes frozen, phi advanced by I alone
+  input  logic              integ_clr,  // hold I at 0
+  input  logic              force_en,   // walk phi to force_phi and hold it there
+  input  logic [5:0]        force_phi,
+  input  logic signed [4:0] offset,     // data offset, -8..+7 in the scan, 0 in mission
+  output logic [5:0]        pie_code,   // binary, = int(phi)
+  output logic [5:0]        pid_code,   // binary
+  output logic [5:0]        pie_gray,   // to the edge slice's code pins
+  output logic [5:0]        pid_gray,   // to the data slice's code pins
+  output logic              settled,    // pid has reached pie + 8 + offset
+  output logic signed [1:0] vote,       // registered vote of the last word
+  output logic signed [15:0] integ      // I, in 2^-FRAC code a word
+);
+  localparam int PW   = 6 + FRAC;                    // phase width
+  localparam int KP   = 1 << (FRAC - KP_SHIFT);
+  localparam int KI   = 1 << (FRAC - KI_SHIFT);
+  localparam int IMAX = 3 << (FRAC - 3);             // 3/8 code a word
+
+  // the parameters must keep |KP v + I| below one code and I inside its register
+  initial begin
+    if (KP + IMAX >= (1 << FRAC) || FRAC > 14 || KI_SHIFT > FRAC || KP_SHIFT > FRAC)
+      $fatal(1, "cdr: parameters let phi move a code or more a word, or overflow I");
+  end
+
+  function automatic logic [5:0] gray(input logic [5:0] c);
+    return c ^ (c >> 1);
+  endfunction
+
+  // one code toward target along the shorter way round (a tie of 32 goes down)
+  function automatic logic [5:0] step_toward(input logic [5:0] cur, input logic [5:0] target);
+    logic [5:0] diff;
+    diff = target - cur;
+    if (diff == 6'd0)       return cur;
+    else if (diff < 6'd32)  return cur + 6'd1;
+    else                    return cur - 6'd1;
+  endfunction
+
+  // ---------------- detector ----------------
+  logic        d_last;                 // bit 31 of the word before
+  logic [31:0] prev, trn, up, dn;
+  logic [5:0]  nup, ndn;
+
+  assign prev = {dw[30:0], d_last};
+  assign trn  = prev ^ dw;
+  assign up   = trn & ~(ew ^ prev);
+  assign dn   = trn & ~(ew ^ dw);
+
+  always_comb begin
+    nup = '0;
+    ndn = '0;
+    for (int k = 0; k < 32; k++) begin
+      nup = nup + {5'b0, up[k]};
+      ndn = ndn + {5'b0, dn[k]};
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      d_last <= 1'b0;
+      vote   <= '0;
+    end else begin
+      d_last <= dw[31];
+      vote   <= (nup > ndn) ? 2'sd1 : (ndn > nup) ? -2'sd1 : 2'sd0;
+    end
+  end
+
+  // ---------------- filter ----------------
+  logic [PW-1:0]      phi, phi_n;
+  logic signed [16:0] isum, kiv;
+  logic signed [15:0] integ_n;
+  logic signed [1:0]  v;
+  logic [PW-1:0]      delta, kpv;
+  logic [5:0]         pie_n, target_n, pid_n;
+
+  always_comb begin
+    v   = votes_en ? vote : 2'sd0;
+    kiv = (v == 2'sd1) ? 17'(KI) : (v == -2'sd1) ? -17'(KI) : 17'sd0;
+    kpv = (v == 2'sd1) ? PW'(KP) : (v == -2'sd1) ? -PW'(KP) : '0;        // modulo 64 codes
+    isum = 17'(integ) + kiv;
+    if (integ_clr || force_en)      integ_n = '0;
+    else if (isum >  17'(IMAX))     integ_n = 16'(IMAX);
+    else if (isum < -17'(IMAX))     integ_n = -16'(IMAX);
+    else                            integ_n = isum[15:0];
+    delta = PW'(integ_n) + kpv;                // integ_n sign-extended
+    if (force_en)
+      phi_n = {step_toward(phi[PW-1:FRAC], force_phi), {FRAC{1'b0}}};
+    else
+      phi_n = phi + delta;                     // modulo 64 codes
+    pie_n    = phi_n[PW-1:FRAC];
+    target_n = pie_n + 6'd8 + 6'(offset);   // modulo 64
+    pid_n    = step_toward(pid_code, target_n);
+  end
+
+  logic [5:0] pid_target;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phi        <= '0;
+      integ      <= '0;
+      pie_code   <= 6'd0;
+      pie_gray   <= 6'd0;
+      pid_code   <= 6'd8;
+      pid_gray   <= gray(6'd8);
+      pid_target <= 6'd8;
+    end else begin
+      phi        <= phi_n;
+      integ      <= integ_n;
+      pie_code   <= pie_n;
+      pie_gray   <= gray(pie_n);
+      pid_code   <= pid_n;
+      pid_gray   <= gray(pid_n);
+      pid_target <= target_n;
+    end
+  end
+
+  assign settled = (pid_code == pid_target);
+endmodule

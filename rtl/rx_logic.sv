@@ -1,0 +1,155 @@
+// rx_logic - the receiver's logic: 8:32 deserialiser, CDR, reach search, bring-up, PRBS7 and
+// registers (anser-rx). Parameters, registers, equations and rules: docs/logic.md.
+//
+// Clocks: ck311 (311.04 MHz, from the data demux) clocks the deserialiser alone; every other flip-flop
+// runs on word_clk = ck311 / 4 (77.76 MHz), made by the deserialiser from a flip-flop, so the two are
+// synchronous (the SDC declares word_clk as a clock generated from ck311, divide by 4).
+// Reset: rst_n asserts every flip-flop at once, asynchronously; each clock domain releases its own
+// reset two of its edges after rst_n rises. The ck311 domain releases first and starts word_clk.
+// Word path: deser (ck311) -> word register (word_clk, the `word` port, stage A) -> checker and
+// detector registers (stage B) -> filter, sequencer and reach search (stage C).
+module rx_logic #(
+  parameter int          BIAS_WORDS     = 2048,  // bias wait after reset: 26.3 us
+  parameter int          SETTLE_WORDS   = 256,   // wait after a reach-code step: 3.3 us [R6]
+  parameter int          ACQ_TIMEOUT    = 2048,  // acquire time-out of each code in the search
+  parameter int          FINAL_TIMEOUT  = 4096,  // final acquire time-out (the lock row is 4,000)
+  parameter int          LOCK_WORDS     = 64,    // consecutive clean words that make lock (2,048 bits)
+  parameter int          RELOCK_WORDS   = 16,    // consecutive clean words that re-lock between offsets
+  parameter int          RELOCK_TIMEOUT = 1024,  // re-lock time-out
+  parameter int          PIPE_WORDS     = 6,     // code-to-checker latency allowance, words
+  parameter int          SCAN_WORDS     = 64,    // words counted at each scan offset (2,048 bits)
+  parameter int          WALK_TIMEOUT   = 64,    // time-out for pid to reach a scan offset
+  parameter int          KP_SHIFT       = 3,     // KP = 2^-3 code a vote
+  parameter int          KI_SHIFT       = 10,    // KI = 2^-10 code a word a vote
+  parameter int          MIN_TRANS      = 8,     // fewer transitions in a word: errored [R5]
+  parameter logic [6:0]  PRBS_SEED      = 7'h7F, // generator start state
+  parameter bit          AUTO_START     = 1'b1,  // train after reset without a start command
+  parameter logic [15:0] ID             = 16'hA511
+) (
+  input  logic        ck311,      // 311.04 MHz from the data demux; d and e launch on its falling edge
+  input  logic        rst_n,      // asynchronous assert, synchronous release inside
+  input  logic [7:0]  d,          // data slice: d[m] = bit 8n+m of the stream, d[0] the earliest
+  input  logic [7:0]  e,          // edge slice: e[m] = the edge sample half a UI before d[m]; it
+                                  // arrives one ck311 cycle after the d word it belongs to (xfer)
+  input  logic        reg_we,     // register port, synchronous to word_clk
+  input  logic [3:0]  reg_addr,
+  input  logic [15:0] reg_wdata,
+  output logic [15:0] reg_rdata,
+  output logic [31:0] word,       // word[k] = bit 32w+k, word[0] the earliest
+  output logic        word_clk,   // 77.76 MHz = ck311 / 4, made here
+  output logic [5:0]  pid,        // data slice code, reflected Gray, registered on word_clk
+  output logic [5:0]  pie,        // edge slice code, reflected Gray, registered on word_clk
+  output logic [2:0]  reach,      // TIA reach code (binary), registered
+  output logic        locked,
+  output logic        fail
+);
+  // the search's longest legitimate run, for the sequencer's watchdog
+  localparam int SEARCH_TIMEOUT = 8 * (SETTLE_WORDS + ACQ_TIMEOUT + 4
+                                  + 16 * (2 * WALK_TIMEOUT + 2 * PIPE_WORDS + SCAN_WORDS
+                                          + RELOCK_TIMEOUT + 4)) + 64;
+
+  // ---------------- resets ----------------
+  logic [1:0] rs311, rsw;
+  logic       rst311_n, rstw_n;
+
+  always_ff @(posedge ck311 or negedge rst_n)
+    if (!rst_n) rs311 <= '0;
+    else        rs311 <= {rs311[0], 1'b1};
+  assign rst311_n = rs311[1];
+
+  always_ff @(posedge word_clk or negedge rst_n)
+    if (!rst_n) rsw <= '0;
+    else        rsw <= {rsw[0], 1'b1};
+  assign rstw_n = rsw[1];
+
+  // ---------------- deserialiser (ck311) ----------------
+  logic [31:0] dword, eword;
+
+  deser8to32 u_deser (
+    .ck311, .rst_n(rst311_n), .d, .e, .dword, .eword, .word_clk
+  );
+
+  // ---------------- stage A: the word register (word_clk) ----------------
+  logic [31:0] w_e;
+
+  always_ff @(posedge word_clk or negedge rstw_n)
+    if (!rstw_n) begin
+      word <= '0;
+      w_e  <= '0;
+    end else begin
+      word <= dword;
+      w_e  <= eword;
+    end
+
+  // ---------------- registers ----------------
+  logic               start, hold, force_reach_en, force_phi_en, centre_en, loopback, inject;
+  logic [2:0]         force_reach;
+  logic [5:0]         force_phi;
+
+  // ---------------- PRBS7 ----------------
+  logic [31:0] gen_word;
+  logic        werr;
+  logic [5:0]  err_bits;
+
+  prbs7 #(.SEED(PRBS_SEED), .MIN_TRANS(MIN_TRANS)) u_prbs (
+    .clk(word_clk), .rst_n(rstw_n), .gen_inject(inject), .gen_word,
+    .rx_word(loopback ? gen_word : word), .werr, .err_bits
+  );
+
+  // ---------------- CDR ----------------
+  logic               votes_en, integ_clr, settled;
+  logic signed [4:0]  offset;
+  logic [5:0]         pie_code, pid_code;
+  logic signed [1:0]  vote;
+  logic signed [15:0] integ;
+
+  cdr #(.KP_SHIFT(KP_SHIFT), .KI_SHIFT(KI_SHIFT)) u_cdr (
+    .clk(word_clk), .rst_n(rstw_n), .dw(word), .ew(w_e),
+    .votes_en(votes_en && !hold), .integ_clr, .force_en(force_phi_en), .force_phi, .offset,
+    .pie_code, .pid_code, .pie_gray(pie), .pid_gray(pid), .settled, .vote, .integ
+  );
+
+  // ---------------- reach search and sequencer ----------------
+  logic               s_start, s_abort, s_busy, s_done, s_found, s_votes, s_iclr;
+  logic [2:0]         s_code, s_best;
+  logic [4:0]         s_margin;
+  logic signed [4:0]  s_centre, s_offset, mission_offset;
+  logic [127:0]       maps;
+  logic [39:0]        margins;
+  logic [7:0]         acquired;
+  logic [3:0]         s_state, q_state;
+  logic [1:0]         fail_cause;
+  logic [15:0]        lock_time, bringup_time;
+
+  reach_search #(
+    .SETTLE_WORDS(SETTLE_WORDS), .ACQ_TIMEOUT(ACQ_TIMEOUT), .LOCK_WORDS(LOCK_WORDS),
+    .RELOCK_WORDS(RELOCK_WORDS), .RELOCK_TIMEOUT(RELOCK_TIMEOUT), .PIPE_WORDS(PIPE_WORDS),
+    .SCAN_WORDS(SCAN_WORDS), .WALK_TIMEOUT(WALK_TIMEOUT)
+  ) u_search (
+    .clk(word_clk), .rst_n(rstw_n), .start(s_start), .abort(s_abort), .hold, .werr, .settled,
+    .busy(s_busy), .done(s_done), .code(s_code), .votes_en(s_votes), .integ_clr(s_iclr),
+    .offset(s_offset), .found(s_found), .best_code(s_best), .best_margin(s_margin),
+    .best_centre(s_centre), .maps, .margins, .acquired, .state(s_state)
+  );
+
+  sequencer #(
+    .BIAS_WORDS(BIAS_WORDS), .SETTLE_WORDS(SETTLE_WORDS), .LOCK_WORDS(LOCK_WORDS),
+    .FINAL_TIMEOUT(FINAL_TIMEOUT), .SEARCH_TIMEOUT(SEARCH_TIMEOUT), .AUTO_START(AUTO_START)
+  ) u_seq (
+    .clk(word_clk), .rst_n(rstw_n), .start, .hold, .force_reach_en, .force_reach, .centre_en, .werr,
+    .search_start(s_start), .search_abort(s_abort), .search_done(s_done), .search_found(s_found),
+    .search_code(s_code), .search_best_code(s_best), .search_best_centre(s_centre),
+    .search_votes_en(s_votes), .search_integ_clr(s_iclr), .search_offset(s_offset),
+    .votes_en, .integ_clr, .offset, .reach, .locked, .fail, .fail_cause, .mission_offset,
+    .lock_time, .bringup_time, .state(q_state)
+  );
+
+  regs #(.ID(ID)) u_regs (
+    .clk(word_clk), .rst_n(rstw_n), .reg_we, .reg_addr, .reg_wdata, .reg_rdata,
+    .start, .hold, .force_reach_en, .force_reach, .force_phi_en, .force_phi, .centre_en, .loopback,
+    .inject, .locked, .fail, .fail_cause, .reach, .search_busy(s_busy), .seq_state(q_state),
+    .search_state(s_state), .pie_code, .pid_code, .vote, .best_code(s_best), .best_margin(s_margin),
+    .mission_offset, .found(s_found), .maps, .margins, .acquired, .werr, .err_bits,
+    .lock_time, .bringup_time, .integ
+  );
+endmodule
