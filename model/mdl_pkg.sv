@@ -1,0 +1,163 @@
+// anser-rx real-number model: what every block of the model shares.
+//
+//   - the parameter file written by model/fit.py (one record a line: "name count v1 .. vcount"),
+//     read once at run time, so one build serves every corner and mismatch sample;
+//   - a seeded generator (splitmix64, Box-Muller normals), so a run repeats exactly;
+//   - a monotone table y = f(x) with linear interpolation, clamped at its ends, and its inverse.
+// Equations and the origin of every parameter: docs/model.md.
+// verilator lint_off DECLFILENAME
+package mdl_pkg;
+
+  localparam int    OS     = 64;            // kernel grid: UI/64 = 6.28 ps, the lane's eye grid
+  localparam int    MAXTAP = 64;            // a kernel may span up to 64 UI
+  localparam int    KMAX   = OS * MAXTAP;
+  localparam int    NCODE  = 8;             // reach codes 0..7
+  localparam int    NSEC   = 3;             // slow-loop sections a code (padded with 1s)
+  localparam real   PI     = 3.14159265358979323846;
+
+  // ------------------------------------------------------------------------- the parameter file
+  int    p_start[string];
+  int    p_count[string];
+  real   p_flat[$];
+  string p_source;
+
+  function automatic void params_load(string path);
+    int fd, r, n;
+    string name, rest;
+    real v;
+    fd = $fopen(path, "r");
+    if (fd == 0) $fatal(1, "model: no parameter file '%s' (run model/fit.py)", path);
+    p_start.delete();
+    p_count.delete();
+    p_flat.delete();
+    p_source = path;
+    forever begin
+      r = $fscanf(fd, "%s", name);
+      if (r != 1) break;
+      if (name.substr(0, 0) == "#") begin          // a comment: the rest of the line
+        r = $fgets(rest, fd);
+        if (rest.len() < 0) break;
+        continue;
+      end
+      r = $fscanf(fd, "%d", n);
+      if (r != 1 || n < 0) $fatal(1, "model: %s: record '%s' has no count", path, name);
+      if (p_start.exists(name)) $fatal(1, "model: %s: record '%s' twice", path, name);
+      p_start[name] = p_flat.size();
+      p_count[name] = n;
+      for (int i = 0; i < n; i++) begin
+        r = $fscanf(fd, "%f", v);
+        if (r != 1) $fatal(1, "model: %s: record '%s' ends after %0d of %0d values", path, name, i, n);
+        p_flat.push_back(v);
+      end
+    end
+    $fclose(fd);
+    if (!p_start.exists("end")) $fatal(1, "model: %s is cut short (no 'end' record)", path);
+  endfunction
+
+  function automatic int pcount(string name);
+    if (!p_count.exists(name)) $fatal(1, "model: parameter '%s' is not in %s", name, p_source);
+    return p_count[name];
+  endfunction
+
+  function automatic real pget(string name, int i);
+    if (i < 0 || i >= pcount(name))
+      $fatal(1, "model: parameter '%s' has %0d values, value %0d asked for", name, pcount(name), i);
+    return p_flat[p_start[name] + i];
+  endfunction
+
+  // ------------------------------------------------------------- seeded generator, normal draws
+  class prng;
+    longint unsigned s;
+    bit              have;
+    real             spare;
+
+    function new(longint unsigned seed);
+      s = seed;
+      have = 0;
+    endfunction
+
+    function longint unsigned next();          // splitmix64
+      longint unsigned z;
+      s = s + 64'h9E3779B97F4A7C15;
+      z = s;
+      z = (z ^ (z >> 30)) * 64'hBF58476D1CE4E5B9;
+      z = (z ^ (z >> 27)) * 64'h94D049BB133111EB;
+      return z ^ (z >> 31);
+    endfunction
+
+    function real uniform();                   // (0, 1), 53 bits
+      return (real'(next() >> 11) + 0.5) / 9007199254740992.0;
+    endfunction
+
+    function real normal();                    // N(0, 1), Box-Muller
+      real u1, u2, r;
+      if (have) begin
+        have = 0;
+        return spare;
+      end
+      u1 = uniform();
+      u2 = uniform();
+      r = $sqrt(-2.0 * $ln(u1));
+      spare = r * $sin(2.0 * PI * u2);
+      have = 1;
+      return r * $cos(2.0 * PI * u2);
+    endfunction
+  endclass
+
+  // ---------------------------------------------------- monotone table, clamped at its two ends
+  class table1d;
+    real xs[$];
+    real ys[$];
+
+    function void load(string xname, string yname);
+      int n;
+      n = pcount(xname);
+      if (n < 2 || pcount(yname) != n) $fatal(1, "model: tables %s and %s differ in length", xname, yname);
+      xs.delete();
+      ys.delete();
+      for (int i = 0; i < n; i++) begin
+        xs.push_back(pget(xname, i));
+        ys.push_back(pget(yname, i));
+        if (i > 0) assert (xs[i] > xs[i-1] && ys[i] >= ys[i-1])
+          else $fatal(1, "model: table %s/%s is not monotone at %0d", xname, yname, i);
+      end
+    endfunction
+
+    function real at(real x);                  // y(x)
+      int lo, hi, mid;
+      if (x <= xs[0]) return ys[0];
+      if (x >= xs[xs.size()-1]) return ys[ys.size()-1];
+      lo = 0;
+      hi = xs.size() - 1;
+      while (hi - lo > 1) begin
+        mid = (lo + hi) / 2;
+        if (xs[mid] <= x) lo = mid; else hi = mid;
+      end
+      return ys[lo] + (ys[hi] - ys[lo]) * (x - xs[lo]) / (xs[hi] - xs[lo]);
+    endfunction
+
+    function real inv(real y);                 // x(y); beyond the range, +-1e30 (never reached)
+      int lo, hi, mid;
+      if (y < ys[0]) return -1.0e30;
+      if (y > ys[ys.size()-1]) return 1.0e30;
+      lo = 0;
+      hi = ys.size() - 1;
+      while (hi - lo > 1) begin
+        mid = (lo + hi) / 2;
+        if (ys[mid] < y) lo = mid; else hi = mid;
+      end
+      if (ys[hi] == ys[lo]) return xs[lo];
+      return xs[lo] + (xs[hi] - xs[lo]) * (y - ys[lo]) / (ys[hi] - ys[lo]);
+    endfunction
+  endclass
+
+  // reflected Gray code -> binary
+  function automatic int gray2bin(logic [5:0] g);
+    logic [5:0] b;
+    b[5] = g[5];
+    for (int i = 4; i >= 0; i--) b[i] = b[i+1] ^ g[i];
+    return int'(b);
+  endfunction
+
+endpackage
+// verilator lint_on DECLFILENAME
