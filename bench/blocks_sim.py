@@ -1,0 +1,1014 @@
+#!/usr/bin/env python3
+"""Bench blocks: the block simulations that parameterise the real-number model, from transistors.
+
+simulate_blocks(corner, folder) runs the corner's (and mismatch sample's) own transistor simulations
+of the blocks, with every block a listed cell of the bench (the decks .include $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST), and writes folder/blocks.json in the form model/fit.py reads (the block data
+contract: SI units, complex numbers as [re, im]); validate() and read_blocks() hold a file to that
+contract. Nothing is cached or shared between runs.
+
+Runs (schematic: kit models, estimated wire loads), one ngspice process at a time:
+  load run: the long-reach front end at code 0 with the eight real samplers on the LA output, four
+      clocked high (latched) and four low (precharge), as at any instant of the four quarter-rate
+      phases, plus the slice's 30 fF of wire a side: the S2D's and the LA's output common modes, and
+      the samplers' input capacitance a side (their input current over the LA output voltage at
+      1 GHz; it is flat to 10 GHz). That capacitance stands for the eight samplers in the runs below,
+      which it makes about four times cheaper; `--check` compares the front end with the real
+      samplers against it.
+  front end, one ngspice run a reach, the eight reach codes altered in turn in one .control block:
+      long reach: 300 fF photodiode -> lr_trace (bench/trace.sp) -> pad; short reach: 130 fF at the
+      pad; then pad_esd -> tia -> s2d -> la and the load above; bias block fed 50 uA, its clock-path
+      outputs ending in copies of the ckbuf and pi input diodes. For each code: operating point at
+      the mean photocurrent (long 10 uA, short 200 uA): DC levels [R6] and the reach DAC's tail sum,
+      the current of the four tails mirrored from the DAC's feedback and dummy diodes (nets nf, nd of
+      the tia) [L6]; .ac from the photodiode to the TIA, S2D and LA outputs, 1 kHz to 20 GHz, 20
+      points a decade; .noise at the LA output over the same band (SPARSE solver; the run fails on
+      KLU), referred to the photodiode by the 20 MHz transimpedance to the LA output [L1, R9], which
+      must exceed sqrt(4kT/R_T x f_3dB), R_T the 20 MHz transimpedance to the TIA output and f_3dB
+      the chain's bandwidth [R7]; one transient: one UI of 0.1 uA above the mean with the lane's
+      edges (bench/lane.py T_EDGE), small enough that the S2D and the LA stay linear: the pulse must
+      agree with its own .ac within 2 % of its peak or the run fails; at short reach the same
+      transient goes on with 48 bits of the lane's PRBS7 (bench/lane.py SEED) at 400 uApp about the
+      mean, from T_LARGE, the large-signal curve [R8].
+  LA alone: driven through 370 ohm a side (the S2D's load resistors) at the S2D's output common mode,
+      loaded as above: .op (the output offset with no input), .ac, a static transfer (a triangle
+      sweep 0 -> +40 -> -40 -> 0 mV over 80 ns, far slower than the LA and far faster than its offset
+      loop; the two directions averaged on one input grid, so the loop stays at its operating point
+      and the curve is the limiter's own), and a large step -50 -> +50 mV with the lane's edges.
+  samplers: one (a corner) or the slice's eight (a mismatch sample: eight instances, each its own
+      draw), each fed through 150 ohm a side (the LA's output load resistors) with 30 fF of wire, at
+      the LA's output common mode, clocked at 622.08 MHz through 200 ohm (the interpolator's last
+      inverter, estimated) with 20 fF of wire, q and qb loaded with 4 fF (a demux flop input and wire,
+      estimated). The input is a staircase, one level an evaluation, its steps in the precharge half:
+      a coarse pass up over +-48 mV (3 mV steps), then a fine pass up and down over the coarse trip
+      +-3 mV (0.25 mV steps). offset = mean of the up and down trips, hyst = up trip - down trip
+      (each trip the midpoint of the two levels around it: offset to +-0.125 mV, hyst to +-0.25 mV).
+      An evaluation whose q is not at a rail 0.9 T after the clock edge fails the run.
+  interpolators: bench/pi_table.py's pi_tables(), both slices, all four phases, 64 codes.
+
+Transient settings: TMAX (the largest step; ngspice otherwise caps the step at TSTEP) is TMAX_FE,
+TMAX_LA, TMAX_SA below; `--check` reruns every transient at a quarter of its TMAX and prints the largest
+differences (recorded in STEP_CHECK).
+
+Figures printed by __main__ (schematic; run through signoff as bench `blocks`):
+  {lr,sr}_gain_dbohm_N, _bw_ghz_N, _in_uarms_N, _tail_ua_N   per reach and code N: midband gain to
+      the LA output, its -3 dB bandwidth (behind the trace at long reach), input noise, tail sum
+  tail_spread_pct   (max - min) / mean of the tail sum over both reaches' codes [L6]
+  pulse_ac_err_pct  the largest disagreement of a pulse with its own .ac, % of its peak
+  sampler_load_ff   the eight samplers' input capacitance a side
+  la_gain_db, la_bw_ghz, la_limit_mvppd, la_delay_ps, la_offset_mv
+  sampler_offset_mv[_K], sampler_hyst_mv[_K]
+  pi_tables (1 when bench/pi_table.py gave the tables), cpu_<part>_s, blocks_cpu_s, cpu_s
+Every failed run or measure, or a non-finite value, raises BenchError and the bench exits non-zero.
+"""
+import argparse
+import json
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+for path in (str(ROOT), str(HERE)):
+    if path not in sys.path:
+        sys.path.insert(0, path)
+
+from common import (UI, T, BenchError, Corner, cpu_seconds, fail, figure,  # noqa: E402
+                    run_ngspice, started_from_op)
+import sources  # noqa: E402
+import lane as lane_bench  # noqa: E402
+
+K_B = 1.380649e-23
+CODES = range(8)
+
+# ---- the lane's constants (bench/lane.py): its time origin, seed, long-reach swing and photodiode ----
+def _lane(name):
+    if not hasattr(lane_bench, name):
+        raise BenchError(f"bench/lane.py has no constant {name}; the lane's time origin is not known")
+    return getattr(lane_bench, name)
+
+
+# short reach (specification, inputs and channel; architecture, "Numbers every block shares"): bench/lane.py
+# runs long reach only, so these are taken from it when it defines them and from the specification here
+IPP_SR = getattr(lane_bench, "IPP_SR", 400e-6)
+C_PD_SR = getattr(lane_bench, "C_PD_SR", 130e-15)
+
+I_MEAN = {"lr": 10e-6, "sr": 200e-6}     # mean photocurrents: half of 20 uApp and of 400 uApp
+F_LO, F_HI = 1e3, 2e10                    # .ac and .noise band: the slow loops' corners to well past the LA
+AC_PER_DEC = 20
+F_MID = 20e6                              # midband: above the slow loops, far below the roll-off
+F_CSA = 1e9                               # the samplers' input capacitance is read here (flat to 10 GHz)
+
+# ---- the pulse and the large-signal run (one transient a code) ----
+I_PULSE = 0.1e-6                           # one UI from the mean: small enough that s2d and la stay linear
+P0 = 0.5e-9                               # pulse start (50 % of its rising edge) after the op's mean
+P_AFTER = 16 * UI                         # kept after the start: the response has settled well before
+P_BEFORE = 0.25e-9                        # kept before the start (baseline)
+DT_OUT = UI / 64                          # output grid of every waveform in blocks.json
+N_LARGE = 48                              # short PRBS7 at 400 uApp (short reach), after the pulse
+T_LARGE = P0 + P_AFTER + 2 * UI           # its start: the mean is held from the pulse's end to here
+TMAX_FE = 10e-12                          # front-end transients (100 ps edges)
+PULSE_AC_MAX = 0.02                       # the pulse transient must match its own .ac within 2 % of its peak
+RELTOL = 1e-3                             # the pulse is ~1e-3 of the node voltages
+
+# ---- the LA alone ----
+RS_LA = 370.0                             # S2D's load resistors (rppd ~370 ohm a side): the LA's source
+LA_SWEEP = 40e-3                          # static transfer over +-40 mV differential input
+LA_SWEEP_T = 20e-9                        # each quarter of the triangle 0 -> +A -> -A -> 0 (80 ns in all)
+LA_STEP = 50e-3                           # large step: -50 -> +50 mV differential, ~the lane's LA input at 20 uApp
+TMAX_LA = 10e-12
+N_DC = 161                                # points of the static transfer (0.5 mV apart)
+# ---- the samplers ----
+RS_SA = 150.0                             # LA output loads (rppd 154 ohm) as the samplers' source
+C_WIRE_SA = 30e-15                        # wire on the LA output (spice/rx_slice.sp)
+R_CLK = 200.0                             # the interpolator's last inverter (wn 4u, wp 8u), estimated
+C_CLK = 20e-15                            # phase line wire (spice/rx_slice.sp)
+T_CLK_EDGE = 40e-12                       # 0-100 % clock edges into the driver resistance
+C_Q = 4e-15                               # one demux flop input and wire on q and qb (estimated)
+SA_RANGE = 48e-3                          # coarse pass: -48 .. +48 mV
+SA_COARSE = 33                            # evaluations of the coarse pass (3 mV apart)
+SA_FINE = 25                              # evaluations of each leg of the fine pass
+SA_FINE_HALF = 3e-3                       # the fine pass spans the coarse trip +- 3 mV (0.25 mV apart)
+TMAX_SA = 10e-12
+T_SA0 = 0.5e-9                            # first rising clock edge of the sampler runs
+
+# the largest differences of a quarter-TMAX rerun (bench blocks --step-check), by corner
+STEP_CHECK = {}
+
+
+# ------------------------------------------------------------------------------------------------
+def _t(x):
+    return f"{x:.10g}"
+
+
+def _code_bits(k):
+    return (k >> 2) & 1, (k >> 1) & 1, k & 1
+
+
+def bias_lines():
+    """Bench reference and the bias block; its clock-path outputs end in copies of those blocks' diodes."""
+    return ["Vdd vdd 0 {vdd}",
+            "Vbench vb 0 {vdd}",
+            "* bench reference into the bias block",
+            "Iref vb iref 50u",
+            "Xbias iref ib_tia ib_s2d ib_la ib_ck ib_pid ib_pie vdd 0 bias",
+            "* bench ends of the clock path's bias lines: the ckbuf and pi input diodes (spice/ckbuf.sp XMD,",
+            "* spice/pi.sp XMD), so the bias block carries its slice load",
+            "XDck ib_ck ib_ck 0 0 sg13_lv_nmos w=4u l=0.4u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u",
+            "XDpid ib_pid ib_pid 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u",
+            "XDpie ib_pie ib_pie 0 0 sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u"]
+
+
+def sampler_load_lines(p, n, vdd, csa):
+    """The LA output's load in the slice: 30 fF of wire a side and the eight samplers' inputs.
+
+    csa None: the eight real samplers, four clocked high (latched) and four low (precharge) as at any
+    instant of the quarter-rate clocks, through 0 V probes (Vsa_p, Vsa_n) that measure their input
+    current; returns (lines, nodeset lines). csa a number: the samplers as that capacitance a side,
+    measured at this corner by the load run (run_load) on the real instances."""
+    lines = ["* LA output load as in spice/rx_slice.sp: estimated wire and the eight samplers' inputs",
+             f"Cw_{p} {p} 0 30f  $ estimated wire load", f"Cw_{n} {n} 0 30f  $ estimated wire load"]
+    if csa is not None:
+        return lines + [f"Csa_{p} {p} 0 {csa:.6g}  $ eight sampler inputs, measured at this corner (run_load)",
+                        f"Csa_{n} {n} 0 {csa:.6g}"], []
+    lines += [f"Vsa_p {p} sip 0  $ probe", f"Vsa_n {n} sin 0  $ probe",
+              "* four clocks high (latched) and four low (precharge), as at any instant of the four phases",
+              "Vck_hi ckhi 0 {vdd}", "Vck_lo cklo 0 0"]
+    nodeset = []
+    for k in range(8):
+        ck = "ckhi" if k < 4 else "cklo"
+        lines += [f"Xsl{k} sip sin {ck} sq{k} sqb{k} vdd 0 sampler",
+                  f"Cq{k} sq{k} 0 {C_Q:g}  $ estimated: a demux flop input and wire", f"Cqb{k} sqb{k} 0 {C_Q:g}"]
+        nodeset.append(f"+ v(sq{k})={vdd if k < 4 else 0:.4g} v(sqb{k})={0 if k < 4 else vdd:.4g}")
+    return lines, nodeset
+
+
+def _subckt_lines(netlist_text, name):
+    lines, inside = [], False
+    for raw in netlist_text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and inside and lines:
+            lines[-1] += " " + line[1:]
+            continue
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+            continue
+        if inside and words[0].lower() == ".ends":
+            break
+        if inside:
+            lines.append(line)
+    if not lines:
+        raise BenchError(f"subcircuit {name} is not in the bench's netlist")
+    return lines
+
+
+def dac_tails(netlist_text):
+    """The reach DAC's tails in the tia: the mirrors of its feedback and dummy diodes (nets nf, nd).
+
+    Returns the instance names (lower case). A netlist without both diodes and their mirrors raises."""
+    tails, diodes = [], set()
+    for line in _subckt_lines(netlist_text, "tia"):
+        words = [w for w in line.split() if "=" not in w]
+        if not words[0].lower().startswith("x") or len(words) < 6:
+            continue
+        d, g = words[1].lower(), words[2].lower()
+        if words[-1].lower() != "sg13_lv_nmos" or g not in ("nf", "nd"):
+            continue
+        if d == g:
+            diodes.add(g)
+        else:
+            tails.append(words[0].lower())
+    if diodes != {"nf", "nd"} or len(tails) < 2:
+        raise BenchError("the reach DAC's feedback and dummy diodes (nets nf, nd) and their tails are not "
+                         "found in the tia's netlist")
+    return tails
+
+
+# ------------------------------------------------------------------------------------------------
+# front end
+def photodiode_pwl(reach, t_edge):
+    """The photodiode's transient: the mean, one UI of I_PULSE at P0, and at short reach the lane's
+    PRBS7 source (bench/sources.py) at 400 uApp from T_LARGE, its mean held before. Edges as the lane's
+    (linear, t_edge 0-100 %, centred on the bit boundaries). Returns (PWL text, t_stop, large)."""
+    im, h = I_MEAN[reach], t_edge / 2
+    pts = [(0.0, im), (P0 - h, im), (P0 + h, im + I_PULSE), (P0 + UI - h, im + I_PULSE), (P0 + UI + h, im)]
+    large = None
+    if reach == "sr":
+        bits = sources.prbs7_bits(N_LARGE, _lane("SEED"))
+        text = sources.pd_pwl(bits, IPP_SR, UI, T_LARGE, t_edge, mean_lead=True)
+        body = text[text.index("(") + 1:text.rindex(")")].replace("\n+", " ").split()
+        lg = [(float(body[i]), float(body[i + 1])) for i in range(0, len(body), 2)]
+        if abs(IPP_SR / 2 - im) > 1e-12 or abs(lg[1][0] - T_LARGE) > 1e-15:
+            raise BenchError("the short-reach PRBS does not start from the mean at T_LARGE")
+        pts += lg[1:]
+        t_stop = lg[-1][0] + 4 * UI
+        large = {"bits": bits, "t_stop": t_stop}
+    else:
+        t_stop = P0 + P_AFTER + 2 * DT_OUT
+    pts.append((t_stop, pts[-1][1]))
+    pairs = [f"{_t(t)} {v:.6g}" for t, v in pts]
+    rows = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+    return "PWL(" + "\n+ ".join(rows) + ")", t_stop, large
+
+
+def frontend_circuit(corner, reach, pwl, csa):
+    """Netlist lines: bias, reach code sources, photodiode, trace (long reach), pad, tia, s2d, la, load."""
+    c_pd = _lane("C_PD") if reach == "lr" else C_PD_SR
+    lines = [corner.includes(["bench/trace.sp"] if reach == "lr" else []),
+             *bias_lines(),
+             "* reach code from the bench (CMOS levels; the .control loop alters them)",
+             "Vr2 reach2 0 dc 0", "Vr1 reach1 0 dc 0", "Vr0 reach0 0 dc 0",
+             "* photodiode: the mean at DC, 1 A ac, the transient from the lane's source",
+             f"Ipd 0 pd dc {I_MEAN[reach]:g} ac 1 {pwl}",
+             f"Cpd pd 0 {c_pd:g}  $ photodiode capacitance",
+             "Xtrace pd pad lr_trace" if reach == "lr" else "Vpad pd pad 0  $ the photodiode at the pad",
+             "Xpad pad core vdd 0 pad_esd",
+             "Xtia core tout vdd 0 ib_tia reach2 reach1 reach0 tia",
+             "Xs2d tout s2p s2n vdd 0 ib_s2d s2d",
+             "Xla s2p s2n lap lan vdd 0 ib_la la"]
+    load, nodeset = sampler_load_lines("lap", "lan", corner.vdd, csa)
+    lines += load
+    if nodeset:
+        lines += [".nodeset", *nodeset]
+    return lines
+
+
+def _code_alters(k, vdd):
+    b2, b1, b0 = _code_bits(k)
+    return [f"alter vr2 dc = {b2 * vdd:g}", f"alter vr1 dc = {b1 * vdd:g}", f"alter vr0 dc = {b0 * vdd:g}"]
+
+
+def frontend_deck(corner, reach, netlist_text, tmax, csa, codes=CODES):
+    """One deck for one reach, all codes: op, ac, noise and one transient (pulse; short reach: then the
+    PRBS) a code. Returns (deck, t_stop, large)."""
+    pwl, t_stop, large = photodiode_pwl(reach, _lane("T_EDGE"))
+    tails = dac_tails(netlist_text)
+    tail_expr = " + ".join(f"@n.xtia.{d}.nsg13_lv_nmos[ids]" for d in tails)
+    lines = [f"* blocks: front end, {'long reach (300 fF -> trace -> pad)' if reach == 'lr' else 'short reach (130 fF at the pad)'}, "
+             f"reach codes {codes[0]}..{codes[-1]}, {corner.name}",
+             *frontend_circuit(corner, reach, pwl, csa),
+             f".options sparse reltol={RELTOL:g}",
+             ".control", "set wr_singlescale", "set wr_vecnames"]
+    for k in codes:
+        lines += [*_code_alters(k, corner.vdd),
+                  f"echo \"@@ code {k}\"",
+                  "op",
+                  "let tia_out = v(tout)", "let tia_in = v(core)",
+                  "let s2d_diff = v(s2p) - v(s2n)", "let s2d_cm = (v(s2p) + v(s2n))/2",
+                  "let la_diff = v(lap) - v(lan)", "let la_cm = (v(lap) + v(lan))/2",
+                  f"let tail_sum = {tail_expr}",
+                  "print tia_out tia_in s2d_diff s2d_cm la_diff la_cm tail_sum",
+                  f"ac dec {AC_PER_DEC} {F_LO:g} {F_HI:g}",
+                  f"wrdata fe_{reach}_ac_{k}.dat v(tout) v(s2p)-v(s2n) v(lap)-v(lan)",
+                  f"noise v(lap,lan) Ipd dec {AC_PER_DEC} {F_LO:g} {F_HI:g}",
+                  "print onoise_total",
+                  f"tran {_t(DT_OUT / 4)} {_t(t_stop)} 0 {_t(tmax)}",
+                  f"wrdata fe_{reach}_tran_{k}.dat v(tout) v(s2p)-v(s2n) v(lap)-v(lan)",
+                  "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", t_stop, large
+
+
+def _sections(log, marker):
+    """Split a log at '@@ marker K' lines: {K: text}."""
+    parts = re.split(rf"^@@ {marker} (\S+)\s*$", log, flags=re.M)
+    return {parts[i]: parts[i + 1] for i in range(1, len(parts) - 1, 2)}
+
+
+def _values(text, names):
+    found = {}
+    for line in text.splitlines():
+        m = re.match(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            found[m.group(1).lower()] = float(m.group(2))
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError("not measured: " + ", ".join(missing))
+    bad = [n for n in names if not math.isfinite(found[n])]
+    if bad:
+        raise BenchError("not finite: " + ", ".join(bad))
+    return found
+
+
+def read_table(path, ncols_min):
+    """An ngspice wrdata file written with wr_singlescale and wr_vecnames: (header words, array)."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path.name} was not written")
+    with open(path) as stream:
+        head = stream.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] < ncols_min:
+        raise BenchError(f"{path.name} holds {data.shape} values, expected >= {ncols_min} columns")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name} holds non-finite values")
+    return head, data
+
+
+def _grid(t, v, grid):
+    if grid[0] < t[0] - 1e-15 or grid[-1] > t[-1] + 1e-15:
+        raise BenchError("a transient ended before its output window")
+    return np.interp(grid, t, v)
+
+
+def _complex_cols(data, n):
+    """Columns 1.. of an ac table as n complex vectors (re, im pairs)."""
+    return [data[:, 1 + 2 * j] + 1j * data[:, 2 + 2 * j] for j in range(n)]
+
+
+def _bandwidth(f, h, f_mid=F_MID):
+    """-3 dB frequency of |h| against its value at f_mid: the last falling crossing."""
+    mag = 20 * np.log10(np.abs(h))
+    ref = float(np.interp(np.log10(f_mid), np.log10(f), mag))
+    above = mag >= ref - 3
+    idx = np.nonzero(above[:-1] & ~above[1:])[0]
+    idx = idx[f[idx] > f_mid]
+    if len(idx) == 0:
+        raise BenchError("no -3 dB crossing above the midband")
+    i = idx[-1]
+    x = np.log10(f[i]) + (ref - 3 - mag[i]) / (mag[i + 1] - mag[i]) * (np.log10(f[i + 1]) - np.log10(f[i]))
+    return 10 ** x, 10 ** (ref / 20)
+
+
+def pulse_from_ac(f, h, t, t_edge):
+    """The linear response to the bench's pulse (one UI of I_PULSE at P0, linear edges t_edge) computed
+    from the .ac response h(f) per A: the transient's own small-signal prediction, for the check
+    PULSE_AC_MAX. h is interpolated in magnitude and unwrapped phase on log f; nothing above f[-1]."""
+    df = 2e6                                      # a 500 ns period: the pulse's tail has long died out
+    n = 2 * int(round(4 * F_HI / df))             # zero-padded to 4 x F_HI: a 6.25 ps time grid
+    fl = np.arange(n // 2 + 1) * df
+    lf = np.log10(np.maximum(fl, f[0]))
+    mag = np.interp(lf, np.log10(f), np.log(np.abs(h)))
+    ph = np.interp(lf, np.log10(f), np.unwrap(np.angle(h)))
+    hh = np.where(fl <= f[-1], np.exp(mag + 1j * ph), 0)
+    hh[0] = h[0].real
+    p = I_PULSE * UI * np.sinc(fl * UI) * np.sinc(fl * t_edge) * np.exp(-2j * np.pi * fl * (P0 + UI / 2))
+    y = np.fft.irfft(hh * p, n) * n * df
+    return np.interp(t, np.arange(n) / (n * df), y)
+
+
+def run_frontend(corner, reach, folder, netlist_text, csa, tmax=TMAX_FE, tag="", codes=CODES):
+    """The front end of one reach at every code: a list of contract ENTRY dicts (with a "_fig" key of
+    figures for the printout, dropped from blocks.json)."""
+    deck, t_stop, large = frontend_deck(corner, reach, netlist_text, tmax, csa, codes)
+    log = run_ngspice(deck, f"blocks_fe_{reach}{tag}", folder)
+    if "Using SPARSE" not in log or re.search(r"\bKLU\b", log):
+        raise BenchError(f"the {reach} front end's .noise did not run on the SPARSE solver")
+    started_from_op(log, f"front end {reach}")
+    sec = _sections(log, "code")
+    if sorted(sec) != sorted(str(k) for k in codes):
+        raise BenchError(f"the {reach} front end ran codes {sorted(sec)}, not {list(codes)}")
+    entries = []
+    p_grid = np.arange(-round(P_BEFORE / DT_OUT), round(P_AFTER / DT_OUT) + 1) * DT_OUT
+    for k in codes:
+        v = _values(sec[str(k)], ["tia_out", "tia_in", "s2d_diff", "s2d_cm", "la_diff", "la_cm",
+                                  "tail_sum", "onoise_total"])
+        _, ac = read_table(Path(folder) / f"fe_{reach}_ac_{k}.dat", 7)
+        f = ac[:, 0]
+        h_tia, h_s2d, h_la = _complex_cols(ac, 3)
+        if f[0] > F_LO * 1.001 or f[-1] < F_HI * 0.999 or np.any(np.diff(f) <= 0):
+            raise BenchError(f"{reach} code {k}: the .ac does not span {F_LO:g} to {F_HI:g} Hz")
+        bw, mid = _bandwidth(f, h_la)
+        _, r_t = _bandwidth(f, h_tia)
+        out_vrms = v["onoise_total"]
+        if not out_vrms > 0:
+            raise BenchError(f"{reach} code {k}: output noise {out_vrms} is not positive")
+        in_arms = out_vrms / mid
+        floor = math.sqrt(4 * K_B * (corner.temp + 273.15) / r_t * bw)
+        if not in_arms > floor:
+            raise BenchError(f"{reach} code {k}: input noise {in_arms:.3g} A does not exceed the floor "
+                             f"sqrt(4kT/R_T x f_3dB) = {floor:.3g} A [R7]")
+        _, tr = read_table(Path(folder) / f"fe_{reach}_tran_{k}.dat", 4)
+        t = tr[:, 0]
+        if t[-1] < t_stop * 0.999:
+            raise BenchError(f"{reach} code {k}: the transient stopped at {t[-1]:.4g} s of {t_stop:.4g} s")
+        base_win = (t > P0 - 0.3e-9) & (t < P0 - 0.1e-9)
+        if base_win.sum() < 3:
+            raise BenchError(f"{reach} code {k}: the pulse run holds no baseline")
+        pulse = {}
+        for name, col in (("s2d", 2), ("la", 3)):
+            base = float(tr[base_win, col].mean())
+            pulse[name] = _grid(t, tr[:, col] - base, P0 + p_grid)
+        err = 0.0
+        for name, h in (("s2d", h_s2d), ("la", h_la)):
+            pred = pulse_from_ac(f, h, P0 + p_grid, _lane("T_EDGE"))
+            peak = float(np.max(np.abs(pred)))
+            if not peak > 0:
+                raise BenchError(f"{reach} code {k}: the {name} pulse predicted from the .ac is empty")
+            err = max(err, float(np.max(np.abs(pulse[name] - pred))) / peak)
+        if err > PULSE_AC_MAX:
+            raise BenchError(f"{reach} code {k}: the pulse transient differs from its own .ac by "
+                             f"{err * 100:.2f} % of the peak (> {PULSE_AC_MAX * 100:g} %): not linear or not accurate")
+        entry = {"code": k, "i_mean": I_MEAN[reach],
+                 "dc": {"tia_out": v["tia_out"], "s2d_diff": v["s2d_diff"], "la_diff": v["la_diff"]},
+                 "ac": {"f": f.tolist(), "tia": _pairs(h_tia), "s2d": _pairs(h_s2d), "la": _pairs(h_la)},
+                 "noise": {"la_out_vrms": out_vrms, "f_lo": F_LO, "f_hi": F_HI, "midband_ohm": mid,
+                           "in_arms": in_arms},
+                 "pulse": {"ipulse": I_PULSE, "t": p_grid.tolist(), "s2d": pulse["s2d"].tolist(),
+                           "la": pulse["la"].tolist()},
+                 "tail_sum": v["tail_sum"]}
+        if large:
+            g = T_LARGE - 2 * UI + np.arange(0, round((t_stop - T_LARGE + 2 * UI) / DT_OUT)) * DT_OUT
+            entry["large"] = {"ipp": IPP_SR, "t_start": T_LARGE, "bits": large["bits"], "t": g.tolist(),
+                              "s2d": _grid(t, tr[:, 2], g).tolist(), "la": _grid(t, tr[:, 3], g).tolist()}
+        # figures for the printout and the checks (not in the contract)
+        entry["_fig"] = {"bw": bw, "r_t": r_t, "pulse_ac_err": err, "s2d_cm": v["s2d_cm"], "la_cm": v["la_cm"], "floor": floor,
+                         "tia_in": v["tia_in"]}
+        entries.append(entry)
+    return entries
+
+
+def _pairs(h):
+    return [[float(z.real), float(z.imag)] for z in h]
+
+
+# ------------------------------------------------------------------------------------------------
+# the load run: the real samplers on the LA output, long reach at code 0
+def run_load(corner, folder, netlist_text):
+    """The front end at long reach, code 0, with the eight real samplers on the LA output: the S2D's and
+    the LA's output common modes at the corner, and the samplers' input capacitance a side (the
+    imaginary part of their input current over the LA output voltage, at F_CSA) that stands for them in
+    every other front-end and LA run. Returns a dict."""
+    pwl, _, _ = photodiode_pwl("lr", _lane("T_EDGE"))
+    lines = [f"* blocks: load run: long reach, code 0, eight real samplers on the LA output, {corner.name}",
+             *frontend_circuit(corner, "lr", pwl, None),
+             f".options sparse reltol={RELTOL:g}",
+             ".control", *_code_alters(0, corner.vdd),
+             "op",
+             "let s2d_cm = (v(s2p) + v(s2n))/2", "let la_cm = (v(lap) + v(lan))/2",
+             "print s2d_cm la_cm",
+             f"ac lin 1 {F_CSA:g} {F_CSA:g}",
+             f"let csa_p = imag(i(vsa_p) / v(lap)) / (2*pi*{F_CSA:g})",
+             f"let csa_n = imag(i(vsa_n) / v(lan)) / (2*pi*{F_CSA:g})",
+             "let gsa_p = real(i(vsa_p) / v(lap))",
+             "print csa_p csa_n gsa_p",
+             ".endc", ".end"]
+    log = run_ngspice("\n".join(lines) + "\n", "blocks_load", folder)
+    v = _values(log, ["s2d_cm", "la_cm", "csa_p", "csa_n", "gsa_p"])
+    csa = 0.5 * (v["csa_p"] + v["csa_n"])
+    if not 1e-15 < csa < 1e-12:
+        raise BenchError(f"the samplers' input capacitance {csa:.3g} F is not a load of eight samplers")
+    return {"s2d_cm": v["s2d_cm"], "la_cm": v["la_cm"], "csa": csa, "gsa": v["gsa_p"]}
+
+
+# ------------------------------------------------------------------------------------------------
+# the LA alone
+def la_deck(corner, vcm, csa, tmax):
+    a, q = LA_SWEEP, LA_SWEEP_T
+    t0 = 0.5e-9
+    sweep = [(0, 0), (t0, 0), (t0 + q, a), (t0 + 3 * q, -a), (t0 + 4 * q, 0), (t0 + 4 * q + 0.5e-9, 0)]
+    # large step: slowly to -A (the LA follows), hold, step to +A with the lane's edges, hold
+    e = _lane("T_EDGE")
+    s0 = 3.0e-9
+    step = [(0, 0), (0.3e-9, 0), (1.5e-9, -LA_STEP), (s0 - e / 2, -LA_STEP), (s0 + e / 2, LA_STEP),
+            (s0 + 3.1e-9, LA_STEP)]
+
+    def pwl(pts, expr):
+        return "PWL(" + " ".join(f"{_t(t)} {{{expr.format(v=f'({v:.6g})')}}}" for t, v in pts) + ")"
+
+    lines = [f"* blocks: the LA alone, loaded as in the slice, {corner.name}",
+             corner.includes(),
+             f".param vcm={vcm:.6g} kd=0 ks=0",
+             *bias_lines(),
+             "* differential source at the S2D's output common mode, through the S2D's load resistance:",
+             "* the static sweep (kd = 1) and the large step (ks = 1) in series",
+             f"Vsp sp 0 dc {{vcm}} ac 0.5 {pwl(sweep, 'vcm+0.5*kd*{v}')}",
+             f"Vsn sn 0 dc {{vcm}} ac -0.5 {pwl(sweep, 'vcm-0.5*kd*{v}')}",
+             f"Vtp stp sp dc 0 {pwl(step, '0.5*ks*{v}')}",
+             f"Vtn stn sn dc 0 {pwl(step, '-0.5*ks*{v}')}",
+             f"Rsp stp inp {RS_LA:g}  $ source resistance: the S2D's load",
+             f"Rsn stn inn {RS_LA:g}",
+             "Xla inp inn outp outn vdd 0 ib_la la"]
+    load, _ = sampler_load_lines("outp", "outn", corner.vdd, csa)
+    lines += load
+    ctl = [f".options reltol={RELTOL:g}",
+           ".control", "set wr_singlescale", "set wr_vecnames",
+           "op",
+           "let offset_out = v(outp) - v(outn)", "let out_cm = (v(outp) + v(outn))/2",
+           "let in_cm = (v(inp) + v(inn))/2",
+           "print offset_out out_cm in_cm",
+           f"ac dec {AC_PER_DEC} {F_LO:g} {F_HI:g}",
+           "wrdata la_ac.dat v(outp)-v(outn) v(inp)-v(inn)",
+           "alterparam kd=1", "reset",
+           f"tran {_t(DT_OUT)} {_t(t0 + 4 * q + 0.5e-9)} 0 {_t(2 * tmax)}",
+           "wrdata la_dc.dat v(inp)-v(inn) v(outp)-v(outn)",
+           "alterparam kd=0", "alterparam ks=1", "reset",
+           f"tran {_t(DT_OUT / 4)} {_t(s0 + 3.1e-9)} 0 {_t(tmax)}",
+           "wrdata la_step.dat v(inp)-v(inn) v(outp)-v(outn)",
+           ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n", {"t0": t0, "q": q, "s0": s0}
+
+
+def run_la(corner, vcm, csa, folder, tmax=TMAX_LA, tag=""):
+    deck, ctx = la_deck(corner, vcm, csa, tmax)
+    log = run_ngspice(deck, f"blocks_la{tag}", folder)
+    started_from_op(log, "LA alone")
+    v = _values(log, ["offset_out", "out_cm", "in_cm"])
+    _, ac = read_table(Path(folder) / "la_ac.dat", 5)
+    f = ac[:, 0]
+    out, vin = _complex_cols(ac, 2)
+    h = out / vin
+    # static transfer: both directions of the triangle, averaged on one input grid
+    _, dc = read_table(Path(folder) / "la_dc.dat", 3)
+    t, vi, vo = dc[:, 0], dc[:, 1], dc[:, 2]
+    t0, q = ctx["t0"], ctx["q"]
+    span = min(vi.max(), -vi.min())
+    grid = np.linspace(-1, 1, N_DC) * math.floor(span * 2e4) / 2e4      # whole 0.05 mV inside the sweep
+    # rising: 0 -> +A and -A -> 0; falling: +A -> -A
+    rise = (t >= t0 + 3 * q) | ((t >= t0) & (t <= t0 + q))
+    fall = (t >= t0 + q) & (t <= t0 + 3 * q)
+    branches = []
+    for sel in (rise, fall):
+        x, y = vi[sel], vo[sel]
+        order = np.argsort(x, kind="stable")
+        branches.append(np.interp(grid, x[order], y[order]))
+    vout_dc = 0.5 * (branches[0] + branches[1])
+    _, st = read_table(Path(folder) / "la_step.dat", 3)
+    s0 = ctx["s0"]
+    g = np.arange(-round(1e-9 / DT_OUT), round(3e-9 / DT_OUT) + 1) * DT_OUT
+    step = {"t": g.tolist(), "vin": _grid(st[:, 0], st[:, 1], s0 + g).tolist(),
+            "vout": _grid(st[:, 0], st[:, 2], s0 + g).tolist()}
+    return {"ac": {"f": f.tolist(), "h": _pairs(h)},
+            "dc": {"vin": grid.tolist(), "vout": vout_dc.tolist()},
+            "step": step,
+            "offset_out": v["offset_out"],
+            "_fig": {"out_cm": v["out_cm"], "in_cm": v["in_cm"],
+                     "branch_diff": float(np.max(np.abs(branches[0] - branches[1])))}}
+
+
+def la_figures(la):
+    f = np.array(la["ac"]["f"])
+    h = np.array([complex(*z) for z in la["ac"]["h"]])
+    bw, gain = _bandwidth(f, h, 1e8)
+    vout = np.array(la["dc"]["vout"])
+    limit = float(vout.max() - vout.min())
+    t = np.array(la["step"]["t"])
+    vi, vo = np.array(la["step"]["vin"]), np.array(la["step"]["vout"])
+    mid_i = 0.5 * (vi[0] + vi[-1])
+    mid_o = 0.5 * (vo[0] + vo[-1])
+    ti = _cross(t, vi, mid_i)
+    to = _cross(t, vo, mid_o)
+    return {"gain_db": 20 * math.log10(gain), "bw_hz": bw, "limit_vppd": limit, "delay_s": to - ti}
+
+
+def _cross(t, v, level):
+    above = v > level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(idx) != 1:
+        raise BenchError(f"the LA step crosses its midpoint {len(idx)} times rising, not once")
+    i = idx[0]
+    return t[i] + (level - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i])
+
+
+# ------------------------------------------------------------------------------------------------
+# samplers
+def sampler_deck(corner, vcm, n, levels, tmax, title):
+    """n samplers, each with its own staircase of differential input levels (one level an evaluation)."""
+    steps = len(levels[0])
+    t_stop = T_SA0 + steps * T + 0.1e-9
+    lines = [f"* blocks: samplers ({title}), {n} instance(s), {corner.name}",
+             corner.includes(),
+             "Vdd vdd 0 {vdd}",
+             "* CMOS clock at 622.08 MHz, first rising edge (50 %) at T_SA0",
+             f"Vck ck_s 0 PULSE(0 {{vdd}} {_t(T_SA0 - T_CLK_EDGE / 2)} {_t(T_CLK_EDGE)} {_t(T_CLK_EDGE)} "
+             f"{_t(T / 2 - T_CLK_EDGE)} {_t(T)})"]
+    nodeset = []
+    for k in range(n):
+        # level j holds from the middle of the precharge before evaluation j to that after it
+        pts = [(0.0, levels[k][0])]
+        for j in range(1, steps):
+            tj = T_SA0 + (j - 0.5) * T
+            pts += [(tj - 25e-12, levels[k][j - 1]), (tj + 25e-12, levels[k][j])]
+        pts.append((t_stop, levels[k][-1]))
+        for side, sign in (("p", "+"), ("n", "-")):
+            vals = " ".join(f"{_t(t)} {vcm + (0.5 if sign == '+' else -0.5) * v:.7g}" for t, v in pts)
+            rows = vals.split(" ")
+            body = "\n+ ".join(" ".join(rows[i:i + 8]) for i in range(0, len(rows), 8))
+            lines.append(f"Vs{side}{k} s{side}{k} 0 PWL({body})")
+            lines.append(f"Rs{side}{k} s{side}{k} i{side}{k} {RS_SA:g}  $ the LA's output load")
+            lines.append(f"Cw{side}{k} i{side}{k} 0 {C_WIRE_SA:g}  $ estimated wire load")
+        lines += [f"Rck{k} ck_s ck{k} {R_CLK:g}  $ the interpolator's last inverter, estimated",
+                  f"Cck{k} ck{k} 0 {C_CLK:g}  $ estimated wire load of the phase line",
+                  f"Xsa{k} ip{k} in{k} ck{k} q{k} qb{k} vdd 0 sampler",
+                  f"Cq{k} q{k} 0 {C_Q:g}", f"Cqb{k} qb{k} 0 {C_Q:g}"]
+        nodeset.append(f"+ v(q{k})=0 v(qb{k})={corner.vdd:.4g}")
+    lines += [".nodeset", *nodeset,
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran {_t(T / 64)} {_t(t_stop)} 0 {_t(tmax)}",
+              "wrdata sa_" + title + ".dat " + " ".join(f"v(q{k})" for k in range(n)),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _decisions(folder, title, n, steps, vdd):
+    _, d = read_table(Path(folder) / f"sa_{title}.dat", 1 + n)
+    t = d[:, 0]
+    when = T_SA0 + np.arange(steps) * T + 0.9 * T
+    out = []
+    for k in range(n):
+        q = np.interp(when, t, d[:, 1 + k])
+        if np.any((q > 0.2 * vdd) & (q < 0.8 * vdd)):
+            raise BenchError(f"sampler {k} ({title}): an evaluation left q undecided at 0.9 T")
+        out.append((q > vdd / 2).astype(int))
+    return out
+
+
+def run_samplers(corner, vcm, folder, n, tmax=TMAX_SA, tag=""):
+    coarse = np.linspace(-SA_RANGE, SA_RANGE, SA_COARSE)
+    run_ngspice(sampler_deck(corner, vcm, n, [coarse] * n, tmax, "coarse" + tag), f"blocks_sa_coarse{tag}", folder)
+    dec = _decisions(folder, "coarse" + tag, n, SA_COARSE, corner.vdd)
+    centres = []
+    for k in range(n):
+        flips = np.nonzero((dec[k][:-1] == 0) & (dec[k][1:] == 1))[0]
+        if dec[k][0] != 0 or dec[k][-1] != 1 or len(flips) != 1:
+            raise BenchError(f"sampler {k}: no single trip within +-{SA_RANGE * 1e3:.0f} mV "
+                             f"(decisions {''.join(map(str, dec[k]))})")
+        centres.append(0.5 * (coarse[flips[0]] + coarse[flips[0] + 1]))
+    up = [np.linspace(c - SA_FINE_HALF, c + SA_FINE_HALF, SA_FINE) for c in centres]
+    levels = [np.concatenate([u, u[::-1]]) for u in up]
+    run_ngspice(sampler_deck(corner, vcm, n, levels, tmax, "fine" + tag), f"blocks_sa_fine{tag}", folder)
+    dec = _decisions(folder, "fine" + tag, n, 2 * SA_FINE, corner.vdd)
+    result = []
+    for k in range(n):
+        a, b = dec[k][:SA_FINE], dec[k][SA_FINE:]
+        ua = np.nonzero((a[:-1] == 0) & (a[1:] == 1))[0]
+        db = np.nonzero((b[:-1] == 1) & (b[1:] == 0))[0]
+        if a[0] != 0 or a[-1] != 1 or len(ua) != 1 or b[-1] != 0 or len(db) != 1:
+            raise BenchError(f"sampler {k}: the fine pass did not trip once each way "
+                             f"(up {''.join(map(str, a))}, down {''.join(map(str, b))})")
+        u, lv = up[k], levels[k][SA_FINE:]
+        trip_up = 0.5 * (u[ua[0]] + u[ua[0] + 1])
+        trip_dn = 0.5 * (lv[db[0]] + lv[db[0] + 1])
+        result.append({"offset": 0.5 * (trip_up + trip_dn), "hyst": trip_up - trip_dn})
+    return result
+
+
+# ------------------------------------------------------------------------------------------------
+def lane_constants():
+    return {"ui": UI, "t_start": _lane("T_START"), "t_clk0": _lane("T_CLK0"), "seed": int(_lane("SEED")),
+            "ipp_lr": _lane("IPP"), "ipp_sr": IPP_SR, "c_pd_lr": _lane("C_PD"), "c_pd_sr": C_PD_SR}
+
+
+def pi_part(corner, folder):
+    """bench/pi_table.py's tables, or None while that file is not in the tree."""
+    if not (HERE / "pi_table.py").exists():
+        return None
+    import pi_table
+    tables = pi_table.pi_tables(corner.includes(), folder, corner.vdd, slices=("data", "edge"))
+    return tables
+
+
+def simulate_blocks(corner, folder):
+    """Run the block simulations at the corner (and sample) and write folder/blocks.json; return the dict."""
+    start = cpu_seconds()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = Path(corner.netlist).read_text()
+    cpu = {}
+    mark = start
+
+    def lap(name):
+        nonlocal mark
+        now = cpu_seconds()
+        cpu[name] = now - mark
+        mark = now
+
+    load = run_load(corner, folder, netlist_text)
+    lap("load")
+    fe = {}
+    for reach in ("lr", "sr"):
+        fe[reach] = run_frontend(corner, reach, folder, netlist_text, load["csa"])
+        lap(f"fe_{reach}")
+    la = run_la(corner, load["s2d_cm"], load["csa"], folder)
+    lap("la")
+    samplers = run_samplers(corner, load["la_cm"], folder, 8 if corner.seed else 1)
+    lap("sampler")
+    pi = pi_part(corner, folder)
+    lap("pi")
+    out = {"corner": {"name": corner.name, "vdd": corner.vdd, "temp": corner.temp, "seed": corner.seed},
+           "lane": lane_constants(),
+           "frontend": {r: [{k: v for k, v in e.items() if not k.startswith("_")} for e in fe[r]]
+                        for r in ("lr", "sr")},
+           "la": {k: v for k, v in la.items() if not k.startswith("_")},
+           "sampler": samplers}
+    if pi is not None:
+        out["pi"] = pi
+    out["cpu_s"] = cpu_seconds() - start
+    validate(out, need_pi=pi is not None)
+    (folder / "blocks.json").write_text(json.dumps(out))
+    out["_fig"] = {"fe": {r: [e["_fig"] for e in fe[r]] for r in fe}, "la": la["_fig"], "load": load, "cpu": cpu}
+    return out
+
+
+# ------------------------------------------------------------------------------------------------
+# the contract
+class ContractError(BenchError):
+    pass
+
+
+def _need(cond, what):
+    if not cond:
+        raise ContractError(f"blocks.json: {what}")
+
+
+def _num(x, lo, hi, what):
+    _need(isinstance(x, (int, float)) and not isinstance(x, bool), f"{what} is not a number ({x!r})")
+    _need(math.isfinite(x), f"{what} is not finite")
+    _need(lo <= x <= hi, f"{what} = {x:g} is outside {lo:g} .. {hi:g}")
+    return x
+
+
+def _vec(xs, what, lo=-1e30, hi=1e30, n=None, increasing=False, min_len=2):
+    _need(isinstance(xs, list), f"{what} is not a list")
+    _need(len(xs) >= min_len, f"{what} has {len(xs)} values")
+    if n is not None:
+        _need(len(xs) == n, f"{what} has {len(xs)} values, not {n}")
+    for i, x in enumerate(xs):
+        _num(x, lo, hi, f"{what}[{i}]")
+    if increasing:
+        _need(all(b > a for a, b in zip(xs, xs[1:])), f"{what} is not increasing")
+    return xs
+
+
+def _cvec(xs, what, n, lo=-1e12, hi=1e12):
+    _need(isinstance(xs, list) and len(xs) == n, f"{what} does not have {n} values")
+    for i, z in enumerate(xs):
+        _need(isinstance(z, list) and len(z) == 2, f"{what}[{i}] is not [re, im]")
+        _num(z[0], lo, hi, f"{what}[{i}].re")
+        _num(z[1], lo, hi, f"{what}[{i}].im")
+
+
+def _keys(d, keys, what, optional=()):
+    _need(isinstance(d, dict), f"{what} is not an object")
+    missing = [k for k in keys if k not in d]
+    _need(not missing, f"{what} lacks {', '.join(missing)}")
+    extra = [k for k in d if k not in keys and k not in optional]
+    _need(not extra, f"{what} has unknown keys {', '.join(extra)}")
+
+
+def validate(d, need_pi=True):
+    """Check a blocks.json dict against the contract: shape, units' ranges, finite values.
+
+    Raises ContractError (a BenchError) on the first fault. need_pi=False accepts a file without "pi"
+    (while bench/pi_table.py is not in the tree)."""
+    top = ["corner", "lane", "frontend", "la", "sampler", "cpu_s"] + (["pi"] if need_pi else [])
+    _keys(d, top, "the file", optional=() if need_pi else ("pi",))
+    c = d["corner"]
+    _keys(c, ["name", "vdd", "temp", "seed"], "corner")
+    _need(isinstance(c["name"], str) and c["name"], "corner.name is not a name")
+    _num(c["vdd"], 0.9, 1.5, "corner.vdd")
+    _num(c["temp"], -60, 150, "corner.temp")
+    _need(isinstance(c["seed"], str), "corner.seed is not a string")
+    ln = d["lane"]
+    _keys(ln, ["ui", "t_start", "t_clk0", "seed", "ipp_lr", "ipp_sr", "c_pd_lr", "c_pd_sr"], "lane")
+    _need(abs(_num(ln["ui"], 1e-10, 1e-9, "lane.ui") / UI - 1) < 1e-6, "lane.ui is not the bit period")
+    _num(ln["t_start"], 0, 1e-6, "lane.t_start")
+    _num(ln["t_clk0"], 0, 1e-6, "lane.t_clk0")
+    _need(isinstance(ln["seed"], int) and 1 <= ln["seed"] <= 127, "lane.seed is not a PRBS7 state")
+    for k in ("ipp_lr", "ipp_sr"):
+        _num(ln[k], 1e-7, 2e-3, f"lane.{k}")
+    for k in ("c_pd_lr", "c_pd_sr"):
+        _num(ln[k], 1e-15, 2e-12, f"lane.{k}")
+    vdd = c["vdd"]
+    fe = d["frontend"]
+    _keys(fe, ["lr", "sr"], "frontend")
+    for reach in ("lr", "sr"):
+        entries = fe[reach]
+        _need(isinstance(entries, list) and len(entries) == 8, f"frontend.{reach} does not hold 8 codes")
+        for k, e in enumerate(entries):
+            w = f"frontend.{reach}[{k}]"
+            keys = ["code", "i_mean", "dc", "ac", "noise", "pulse", "tail_sum"] + (["large"] if reach == "sr" else [])
+            _keys(e, keys, w)
+            _need(e["code"] == k and isinstance(e["code"], int), f"{w}.code is not {k}")
+            _num(e["i_mean"], 1e-7, 2e-3, f"{w}.i_mean")
+            _keys(e["dc"], ["tia_out", "s2d_diff", "la_diff"], f"{w}.dc")
+            _num(e["dc"]["tia_out"], 0, vdd, f"{w}.dc.tia_out")
+            _num(e["dc"]["s2d_diff"], -vdd, vdd, f"{w}.dc.s2d_diff")
+            _num(e["dc"]["la_diff"], -vdd, vdd, f"{w}.dc.la_diff")
+            ac = e["ac"]
+            _keys(ac, ["f", "tia", "s2d", "la"], f"{w}.ac")
+            f = _vec(ac["f"], f"{w}.ac.f", 1.0, 1e12, increasing=True, min_len=3)
+            _need(f[0] <= 1.001e3 and f[-1] >= 0.999 * 2e10, f"{w}.ac.f does not span 1 kHz to 20 GHz")
+            for name in ("tia", "s2d", "la"):
+                _cvec(ac[name], f"{w}.ac.{name}", len(f))
+            nz = e["noise"]
+            _keys(nz, ["la_out_vrms", "f_lo", "f_hi", "midband_ohm", "in_arms"], f"{w}.noise")
+            _num(nz["la_out_vrms"], 1e-9, 1.0, f"{w}.noise.la_out_vrms")
+            _num(nz["f_lo"], 1.0, 1e7, f"{w}.noise.f_lo")
+            _num(nz["f_hi"], 5e9, 1e12, f"{w}.noise.f_hi")
+            _need(nz["f_hi"] > nz["f_lo"], f"{w}.noise band is empty")
+            _num(nz["midband_ohm"], 10.0, 1e9, f"{w}.noise.midband_ohm")
+            _num(nz["in_arms"], 1e-12, 1e-3, f"{w}.noise.in_arms")
+            _need(abs(nz["in_arms"] * nz["midband_ohm"] / nz["la_out_vrms"] - 1) < 1e-6,
+                  f"{w}.noise.in_arms is not la_out_vrms / midband_ohm")
+            p = e["pulse"]
+            _keys(p, ["ipulse", "t", "s2d", "la"], f"{w}.pulse")
+            _num(p["ipulse"], 1e-9, 1e-3, f"{w}.pulse.ipulse")
+            t = _vec(p["t"], f"{w}.pulse.t", -1e-6, 1e-6, increasing=True, min_len=8)
+            _need(t[0] <= 0 < t[-1], f"{w}.pulse.t does not hold the pulse start (t = 0)")
+            _vec(p["s2d"], f"{w}.pulse.s2d", -vdd, vdd, n=len(t))
+            _vec(p["la"], f"{w}.pulse.la", -vdd, vdd, n=len(t))
+            _num(e["tail_sum"], 1e-7, 0.1, f"{w}.tail_sum")
+            if reach == "sr":
+                lg = e["large"]
+                _keys(lg, ["ipp", "t_start", "bits", "t", "s2d", "la"], f"{w}.large")
+                _num(lg["ipp"], 1e-6, 2e-3, f"{w}.large.ipp")
+                _num(lg["t_start"], 0, 1e-6, f"{w}.large.t_start")
+                bits = lg["bits"]
+                _need(isinstance(bits, list) and len(bits) >= 8 and all(b in (0, 1) and isinstance(b, int)
+                                                                       for b in bits),
+                      f"{w}.large.bits is not a list of 0 and 1")
+                t = _vec(lg["t"], f"{w}.large.t", 0, 1e-6, increasing=True, min_len=8)
+                _need(t[-1] >= lg["t_start"] + len(bits) * UI * 0.999, f"{w}.large.t ends before its bits")
+                _vec(lg["s2d"], f"{w}.large.s2d", -vdd, vdd, n=len(t))
+                _vec(lg["la"], f"{w}.large.la", -vdd, vdd, n=len(t))
+    la = d["la"]
+    _keys(la, ["ac", "dc", "step", "offset_out"], "la")
+    _keys(la["ac"], ["f", "h"], "la.ac")
+    f = _vec(la["ac"]["f"], "la.ac.f", 1.0, 1e12, increasing=True, min_len=3)
+    _cvec(la["ac"]["h"], "la.ac.h", len(f), -1e6, 1e6)
+    _keys(la["dc"], ["vin", "vout"], "la.dc")
+    vin = _vec(la["dc"]["vin"], "la.dc.vin", -vdd, vdd, increasing=True, min_len=5)
+    _vec(la["dc"]["vout"], "la.dc.vout", -vdd, vdd, n=len(vin))
+    _keys(la["step"], ["t", "vin", "vout"], "la.step")
+    t = _vec(la["step"]["t"], "la.step.t", -1e-6, 1e-6, increasing=True, min_len=8)
+    _vec(la["step"]["vin"], "la.step.vin", -vdd, vdd, n=len(t))
+    _vec(la["step"]["vout"], "la.step.vout", -vdd, vdd, n=len(t))
+    _num(la["offset_out"], -vdd, vdd, "la.offset_out")
+    sa = d["sampler"]
+    _need(isinstance(sa, list) and len(sa) in (1, 8), "sampler does not hold 1 or 8 samplers")
+    for k, s in enumerate(sa):
+        _keys(s, ["offset", "hyst"], f"sampler[{k}]")
+        _num(s["offset"], -0.2, 0.2, f"sampler[{k}].offset")
+        _num(s["hyst"], -0.05, 0.05, f"sampler[{k}].hyst")
+    if "pi" in d:
+        _keys(d["pi"], ["data", "edge"], "pi")
+        for sl in ("data", "edge"):
+            _keys(d["pi"][sl], ["ph0", "ph90", "ph180", "ph270"], f"pi.{sl}")
+            for ph in ("ph0", "ph90", "ph180", "ph270"):
+                _vec(d["pi"][sl][ph], f"pi.{sl}.{ph}", 0.0, 1e-7, n=64)
+    _num(d["cpu_s"], 0.0, 1e5, "cpu_s")
+    return True
+
+
+def read_blocks(path, need_pi=True):
+    """Read a blocks.json and check it against the contract; a garbled file raises ContractError."""
+    try:
+        d = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise ContractError(f"blocks.json: {path} is not readable JSON ({error})")
+    validate(d, need_pi=need_pi)
+    return d
+
+
+# ------------------------------------------------------------------------------------------------
+def print_figures(out):
+    fig = out["_fig"]
+    tails = []
+    for reach in ("lr", "sr"):
+        for e, g in zip(out["frontend"][reach], fig["fe"][reach]):
+            k = e["code"]
+            figure(f"{reach}_gain_dbohm_{k}", 20 * math.log10(e["noise"]["midband_ohm"]), "{:.2f}")
+            figure(f"{reach}_bw_ghz_{k}", g["bw"] / 1e9, "{:.3f}")
+            figure(f"{reach}_in_uarms_{k}", e["noise"]["in_arms"] * 1e6, "{:.3f}")
+            figure(f"{reach}_tail_ua_{k}", e["tail_sum"] * 1e6, "{:.1f}")
+            tails.append(e["tail_sum"])
+    figure("tail_spread_pct", (max(tails) - min(tails)) / np.mean(tails) * 100, "{:.2f}")
+    figure("pulse_ac_err_pct", max(g["pulse_ac_err"] for r in fig["fe"] for g in fig["fe"][r]) * 100, "{:.3f}")
+    figure("sampler_load_ff", fig["load"]["csa"] * 1e15, "{:.2f}")
+    lf = la_figures(out["la"])
+    figure("la_gain_db", lf["gain_db"], "{:.2f}")
+    figure("la_bw_ghz", lf["bw_hz"] / 1e9, "{:.3f}")
+    figure("la_limit_mvppd", lf["limit_vppd"] * 1e3, "{:.1f}")
+    figure("la_delay_ps", lf["delay_s"] * 1e12, "{:.1f}")
+    figure("la_offset_mv", out["la"]["offset_out"] * 1e3, "{:.3f}")
+    sa = out["sampler"]
+    if len(sa) == 1:
+        figure("sampler_offset_mv", sa[0]["offset"] * 1e3, "{:.3f}")
+        figure("sampler_hyst_mv", sa[0]["hyst"] * 1e3, "{:.3f}")
+    else:
+        for k, s in enumerate(sa):
+            figure(f"sampler_offset_mv_{k}", s["offset"] * 1e3, "{:.3f}")
+            figure(f"sampler_hyst_mv_{k}", s["hyst"] * 1e3, "{:.3f}")
+    print(f"pi_tables = {1 if 'pi' in out else 0}")
+    for name, value in fig["cpu"].items():
+        figure(f"cpu_{name}_s", value, "{:.1f}")
+    figure("blocks_cpu_s", out["cpu_s"], "{:.1f}")
+
+
+def _fe_diff(a, b):
+    """Largest differences between two front-end entries of one code: ac (dB, to 5 GHz, at the LA output),
+    pulse (% of its peak) and, at short reach, the large run (% of its swing)."""
+    f = np.array(a["ac"]["f"])
+    keep = f <= 5e9
+    ha = np.array([complex(*z) for z in a["ac"]["la"]])[keep]
+    hb = np.array([complex(*z) for z in b["ac"]["la"]])[keep]
+    d = {"ac_db": float(np.max(np.abs(20 * np.log10(np.abs(ha) / np.abs(hb)))))}
+    for name in ("s2d", "la"):
+        pa, pb = np.array(a["pulse"][name]), np.array(b["pulse"][name])
+        d[f"pulse_{name}_pct"] = float(np.max(np.abs(pa - pb)) / np.max(np.abs(pb)) * 100)
+        if "large" in a:
+            la_, lb = np.array(a["large"][name]), np.array(b["large"][name])
+            d[f"large_{name}_pct"] = float(np.max(np.abs(la_ - lb)) / np.ptp(lb) * 100)
+    d["in_arms_pct"] = abs(a["noise"]["in_arms"] / b["noise"]["in_arms"] - 1) * 100
+    return d
+
+
+def checks(corner, out, folder):
+    """The bench's settings against finer or fuller runs at this corner (run with --check, recorded in
+    STEP_CHECK): every transient at a quarter of its TMAX (front end at codes 0 and 7 of both reaches,
+    the LA, the samplers), and the front end with the eight real samplers on the LA output against the
+    measured capacitance that stands for them (long and short reach, code 0)."""
+    folder = Path(folder) / "check"
+    folder.mkdir(parents=True, exist_ok=True)
+    netlist_text = Path(corner.netlist).read_text()
+    load = out["_fig"]["load"]
+    rows = []
+    for reach in ("lr", "sr"):
+        fine = run_frontend(corner, reach, folder, netlist_text, load["csa"], tmax=TMAX_FE / 4,
+                            tag="_fine", codes=(0, 7))
+        for e in fine:
+            d = _fe_diff(out["frontend"][reach][e["code"]], e)
+            rows += [(f"tmax_{reach}{e['code']}_{k}", v) for k, v in d.items() if k != "ac_db" and k != "in_arms_pct"]
+        real = run_frontend(corner, reach, folder, netlist_text, None, tag="_real", codes=(0,))
+        d = _fe_diff(out["frontend"][reach][0], real[0])
+        rows += [(f"load_{reach}0_{k}", v) for k, v in d.items()]
+        rows.append((f"load_{reach}0_bw_pct", abs(out["_fig"]["fe"][reach][0]["bw"] / real[0]["_fig"]["bw"] - 1) * 100))
+    la = run_la(corner, load["s2d_cm"], load["csa"], folder, tmax=TMAX_LA / 4, tag="_fine")
+    for name in ("dc", "step"):
+        a_, b_ = np.array(out["la"][name]["vout"]), np.array(la[name]["vout"])
+        rows.append((f"tmax_la_{name}_pct", float(np.max(np.abs(a_ - b_)) / np.ptp(b_) * 100)))
+    fa, fb = la_figures(out["la"]), la_figures(la)
+    rows.append(("tmax_la_delay_ps", abs(fa["delay_s"] - fb["delay_s"]) * 1e12))
+    sa = run_samplers(corner, load["la_cm"], folder, len(out["sampler"]), tmax=TMAX_SA / 4, tag="_fine")
+    rows.append(("tmax_sampler_offset_mv", max(abs(x["offset"] - y["offset"]) for x, y in zip(out["sampler"], sa)) * 1e3))
+    rows.append(("tmax_sampler_hyst_mv", max(abs(x["hyst"] - y["hyst"]) for x, y in zip(out["sampler"], sa)) * 1e3))
+    for name, value in rows:
+        figure(f"check_{name}", value, "{:.3f}")
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--check", action="store_true",
+                    help="also rerun every transient at a quarter of its TMAX, and the front end with the "
+                         "real samplers as its load, and print the differences (STEP_CHECK)")
+    a = ap.parse_args()
+    corner = Corner()
+    try:
+        out = simulate_blocks(corner, corner.dir)
+        print_figures(out)
+        if a.check:
+            checks(corner, out, corner.dir)
+    except BenchError as error:
+        fail(str(error))
+    figure("cpu_s", cpu_seconds(), "{:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,136 @@
+"""The block data contract (bench/blocks_sim.py validate / read_blocks) on a small case.
+
+tests/cases/blocks_small.json is written by hand (not from a run): the contract's shape with short
+arrays and plausible values, one sampler, no interpolator tables. The tests add ideal tables where a
+case needs them, then garble the case in the ways a broken run or a hand edit would, and check that
+each garbled file is refused.
+"""
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import blocks_sim  # noqa: E402
+from blocks_sim import ContractError, read_blocks, validate  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "blocks_small.json"
+T = 4 * blocks_sim.UI
+
+
+def case():
+    return json.loads(CASE.read_text())
+
+
+def with_pi(d):
+    """Ideal tables: T/64 a code, the four phases T/4 apart, the edge slice 8 codes earlier."""
+    d = copy.deepcopy(d)
+    table = {}
+    for name, lead in (("data", 0), ("edge", -8)):
+        table[name] = {f"ph{90 * p}": [0.3e-9 + (c + lead + 8) * T / 64 + p * T / 4 for c in range(64)]
+                       for p in range(4)}
+    d["pi"] = table
+    return d
+
+
+def test_case_meets_the_contract():
+    assert validate(case(), need_pi=False)
+    assert validate(with_pi(case()), need_pi=True)
+
+
+def test_case_without_pi_is_incomplete():
+    with pytest.raises(ContractError, match="lacks pi"):
+        validate(case(), need_pi=True)
+
+
+def test_read_blocks_refuses_a_truncated_file(tmp_path):
+    text = CASE.read_text()
+    bad = tmp_path / "blocks.json"
+    bad.write_text(text[: len(text) // 2])
+    with pytest.raises(ContractError, match="not readable JSON"):
+        read_blocks(bad, need_pi=False)
+    good = tmp_path / "good.json"
+    good.write_text(text)
+    assert read_blocks(good, need_pi=False)["corner"]["name"] == "tt"
+
+
+def _set(d, path, value):
+    *head, last = path
+    for k in head:
+        d = d[k]
+    if value is DELETE:
+        del d[last]
+    else:
+        d[last] = value
+
+
+DELETE = object()
+
+GARBLED = [
+    ("no la", ("la",), DELETE, "lacks la"),
+    ("unknown key", ("frontend", "lr", 0, "gain"), 3.0, "unknown keys gain"),
+    ("seven codes", ("frontend", "sr"), "DROP_LAST", "does not hold 8 codes"),
+    ("codes out of order", ("frontend", "lr", 3, "code"), 4, "code is not 3"),
+    ("nan in ac", ("frontend", "lr", 2, "ac", "la", 1, 0), math.nan, "not finite"),
+    ("infinite pulse", ("frontend", "sr", 5, "pulse", "la", 3), math.inf, "not finite"),
+    ("string number", ("la", "offset_out"), "0.0", "not a number"),
+    ("complex as a number", ("frontend", "lr", 0, "ac", "tia", 0), 10.0, r"not \[re, im\]"),
+    ("short complex list", ("frontend", "lr", 0, "ac", "s2d"), [[1, 0], [2, 0]], "does not have 3 values"),
+    ("band too short", ("frontend", "lr", 1, "ac", "f"), [1e3, 2e7, 1e9], "does not span"),
+    ("f not increasing", ("la", "ac", "f"), [1e3, 1e3, 2e10], "not increasing"),
+    ("vdd in mV", ("corner", "vdd"), 1200, "outside"),
+    ("noise in uA", ("frontend", "lr", 0, "noise", "in_arms"), 2.0, "outside"),
+    ("noise not referred", ("frontend", "lr", 0, "noise", "in_arms"), 3e-6, "is not la_out_vrms / midband_ohm"),
+    ("zero noise", ("frontend", "lr", 0, "noise", "la_out_vrms"), 0.0, "outside"),
+    ("pulse without its start", ("frontend", "lr", 0, "pulse", "t"), [1e-10 * k for k in range(1, 9)],
+     "does not hold the pulse start"),
+    ("pulse lengths differ", ("frontend", "lr", 0, "pulse", "s2d"), [0.0] * 7, "has 7 values, not 8"),
+    ("no large run at short reach", ("frontend", "sr", 0, "large"), DELETE, "lacks large"),
+    ("a large run at long reach", ("frontend", "lr", 0, "large"),
+     {"ipp": 4e-4, "t_start": 1e-9, "bits": [1, 0], "t": [0, 1e-9], "s2d": [0, 0], "la": [0, 0]}, "unknown keys large"),
+    ("bits not bits", ("frontend", "sr", 1, "large", "bits"), [1, 2, 0, 1, 1, 1, 1, 0], "list of 0 and 1"),
+    ("large record ends early", ("frontend", "sr", 1, "large", "t"), [7.0e-9, 7.7e-9, 8.5e-9, 9.3e-9, 1.01e-8, 1.05e-8, 1.06e-8, 1.07e-8],
+     "ends before its bits"),
+    ("tail in uA", ("frontend", "sr", 2, "tail_sum"), 409.0, "outside"),
+    ("three samplers", ("sampler",), [{"offset": 0, "hyst": 0}] * 3, "1 or 8"),
+    ("sampler offset in mV", ("sampler", 0, "offset"), 5.0, "outside"),
+    ("wrong UI", ("lane", "ui"), 4.0e-10, "not the bit period"),
+    ("seed out of range", ("lane", "seed"), 200, "not a PRBS7 state"),
+    ("seed as a number", ("corner", "seed"), 1, "not a string"),
+    ("no cpu_s", ("cpu_s",), DELETE, "lacks cpu_s"),
+]
+
+
+@pytest.mark.parametrize("name,path,value,message", GARBLED, ids=[g[0] for g in GARBLED])
+def test_garbled_case_is_refused(name, path, value, message):
+    d = case()
+    if value == "DROP_LAST":
+        _get = d
+        for k in path:
+            _get = _get[k]
+        _get.pop()
+    else:
+        _set(d, path, value)
+    with pytest.raises(ContractError, match=message):
+        validate(d, need_pi=False)
+
+
+@pytest.mark.parametrize("change,message", [
+    ("short", "has 63 values, not 64"),
+    ("phase", "lacks ph270"),
+    ("nan", "not finite"),
+])
+def test_garbled_pi_is_refused(change, message):
+    d = with_pi(case())
+    if change == "short":
+        d["pi"]["edge"]["ph90"].pop()
+    elif change == "phase":
+        del d["pi"]["data"]["ph270"]
+    else:
+        d["pi"]["data"]["ph0"][17] = math.nan
+    with pytest.raises(ContractError, match=message):
+        validate(d, need_pi=True)
