@@ -1,5 +1,5 @@
-* pi_powerup - power-up from the worst register states [issue 4, case 4] (design deck, tt)
-* Run: python3 tools/ngrun.py --corner tt --dir runs/clock/powerup bench/pi_powerup.sp
+* pi_powerup - power-up from the worst register states [second review of the plan, case 4] (design deck, tt)
+* Run: python3 tools/ngrun.py --corner tt --dir runs/pi/powerup bench/pi_powerup.sp
 * Two slices, one ckbuf, bias; the pins carry gray(37) = 110111 to both.
 *  xa: all 31 flip-flops (divider, synchroniser, line registers) held at vdd/2 on every storage node
 *      in the operating point (m1 m2 m3 s1 q qb): every steering pair is half on, so the sign pairs
@@ -50,7 +50,7 @@ cb1 bph90 0 40f
 cb2 bph180 0 40f
 cb3 bph270 0 40f
 * xa: every storage node of every flip-flop at vdd/2
-.ic v(xa.xdiv.m1)=0.6 v(xa.xdiv.m2)=0.6 v(xa.xdiv.m3)=0.6 v(xa.xdiv.s1)=0.6 v(xa.xdiv.q)=0.6 v(xa.xdiv.qb)=0.6
+.ic v(xa.xcore.xdiv.m1)=0.6 v(xa.xcore.xdiv.m2)=0.6 v(xa.xcore.xdiv.m3)=0.6 v(xa.xcore.xdiv.s1)=0.6 v(xa.xcore.xdiv.q)=0.6 v(xa.xcore.xdiv.qb)=0.6
 .ic v(xa.xs15.m1)=0.6 v(xa.xs15.m2)=0.6 v(xa.xs15.m3)=0.6 v(xa.xs15.s1)=0.6 v(xa.xs15.q)=0.6 v(xa.xs15.qb)=0.6
 .ic v(xa.xs14.m1)=0.6 v(xa.xs14.m2)=0.6 v(xa.xs14.m3)=0.6 v(xa.xs14.s1)=0.6 v(xa.xs14.q)=0.6 v(xa.xs14.qb)=0.6
 .ic v(xa.xs13.m1)=0.6 v(xa.xs13.m2)=0.6 v(xa.xs13.m3)=0.6 v(xa.xs13.s1)=0.6 v(xa.xs13.q)=0.6 v(xa.xs13.qb)=0.6
@@ -83,7 +83,7 @@ cb3 bph270 0 40f
 .ic v(xa.xl15.m1)=0.6 v(xa.xl15.m2)=0.6 v(xa.xl15.m3)=0.6 v(xa.xl15.s1)=0.6 v(xa.xl15.q)=0.6 v(xa.xl15.qb)=0.6
 * xb: divider at vdd/2; synchroniser = gray(5) = 000111 in both stages; lines t_k = 1 for even k,
 * 0 for odd k (q = tb); sI = sQ = 1
-.ic v(xb.xdiv.m1)=0.6 v(xb.xdiv.m2)=0.6 v(xb.xdiv.m3)=0.6 v(xb.xdiv.s1)=0.6 v(xb.xdiv.q)=0.6 v(xb.xdiv.qb)=0.6
+.ic v(xb.xcore.xdiv.m1)=0.6 v(xb.xcore.xdiv.m2)=0.6 v(xb.xcore.xdiv.m3)=0.6 v(xb.xcore.xdiv.s1)=0.6 v(xb.xcore.xdiv.q)=0.6 v(xb.xcore.xdiv.qb)=0.6
 .ic v(xb.xs10.m1)=1.2 v(xb.xs10.m2)=0.0 v(xb.xs10.s1)=0.0 v(xb.xs10.q)=1.2 v(xb.xs10.qb)=0.0
 .ic v(xb.xs11.m1)=1.2 v(xb.xs11.m2)=0.0 v(xb.xs11.s1)=0.0 v(xb.xs11.q)=1.2 v(xb.xs11.qb)=0.0
 .ic v(xb.xs12.m1)=1.2 v(xb.xs12.m2)=0.0 v(xb.xs12.s1)=0.0 v(xb.xs12.q)=1.2 v(xb.xs12.qb)=0.0
@@ -116,7 +116,7 @@ cb3 bph270 0 40f
 .ic v(xb.xlsq.m1)=1.2 v(xb.xlsq.m2)=0 v(xb.xlsq.s1)=0 v(xb.xlsq.q)=1.2 v(xb.xlsq.qb)=0
 .tran 5p 24n 0 10p
 .control
-save v(aph0) v(bph0) v(xa.ap) v(xa.an) v(xb.ap) v(xb.an) v(xa.kd) v(xb.kd) v(xa.si) v(xa.sq) v(xa.t4) v(xa.t5) v(xb.si) v(xb.t1) v(xb.t4) v(xb.t5)
+save v(aph0) v(bph0) v(xa.xcore.ap) v(xa.xcore.an) v(xb.xcore.ap) v(xb.xcore.an) v(xa.kd) v(xb.kd) v(xa.si) v(xa.sq) v(xa.t4) v(xa.t5) v(xb.si) v(xb.t1) v(xb.t4) v(xb.t5)
 run
 meas tran a_first when v(aph0)=0.6 rise=1
 meas tran b_first when v(bph0)=0.6 rise=1
@@ -124,6 +124,6 @@ meas tran a_last when v(aph0)=0.6 rise=last
 meas tran b_last when v(bph0)=0.6 rise=last
 print v(xa.si)[length(v(xa.si))-1] v(xa.sq)[length(v(xa.sq))-1] v(xa.t4)[length(v(xa.t4))-1] v(xa.t5)[length(v(xa.t5))-1]
 print v(xb.si)[length(v(xb.si))-1] v(xb.t1)[length(v(xb.t1))-1] v(xb.t4)[length(v(xb.t4))-1] v(xb.t5)[length(v(xb.t5))-1]
-wrdata powerup.dat v(aph0) v(bph0) v(xa.ap) v(xa.an) v(xb.ap) v(xb.an) v(xa.kd) v(xb.kd) v(xa.t4) v(xb.t1)
+wrdata powerup.dat v(aph0) v(bph0) v(xa.xcore.ap) v(xa.xcore.an) v(xb.xcore.ap) v(xb.xcore.an) v(xa.kd) v(xb.kd) v(xa.t4) v(xb.t1)
 .endc
 .end

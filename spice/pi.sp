@@ -7,12 +7,13 @@
 * fed (Q, -I) and makes c + 16. Quadrant signs: sQ = gray bit 5 (negative for c = 32..63, swaps at
 * c = 0 and 32 where wQ = 0), sI = gray bit 4 (negative for c = 16..47, swaps at c = 16 and 48 where
 * wI = 0) [R4]. Every line drives complementary steering, so every register state gives a clock.
-* Code path: gray pins -> two flip-flops on the slice's own /2 clock (made here from ph0) [issue 4,
-* case 1] -> static CMOS decode -> 18 line flip-flops (sI, sQ, t0..t15) on the same /2 clock, which
+* Code path: gray pins -> two flip-flops on the slice's own /2 clock (made from ph0) [second review
+* of the plan, case 1] -> static CMOS decode -> 18 line flip-flops (sI, sQ, t0..t15) on the same /2 clock, which
 * switch all lines at one edge, about 45 deg after a mixer A crossing and 45 deg before the next
 * mixer B crossing, so a +-1 step reaches the mixers at once and glitch-free [R4].
 * Current: 32 x 50 uA mixer tails + 4 x 100 uA converter tails + 50 uA reference + CMOS (~0.3 mA).
-* iref: 50 uA flows into the pin (bias.out4 data slice, bias.out5 edge slice), terminated in XMD.
+* iref: 50 uA flows into the pin (bias.out4 data slice, bias.out5 edge slice), terminated in
+* pi_core's XMD. pi_core holds the mixers and converters; this subcircuit adds the registers.
 
 * ---- static CMOS cells (sizes in um; diffusion 0.34 um a side) ----
 .subckt pi_inv a y vdd vss wn=0.5 wp=1
@@ -176,8 +177,16 @@ XI2 a2 a3 vdd vss pi_inv wn=1.4 wp=2.8
 XI3 a3 y vdd vss pi_inv wn=4 wp=8
 .ends pi_c2c
 
-* ---- the slice ----
-.subckt pi i_p i_n q_p q_n code5 code4 code3 code2 code1 code0 ph0 ph90 ph180 ph270 vdd vss iref
+* ---- pi_core: the analog heart of a slice, lines in, four CMOS phases out ----
+* Two mixers, four CML-to-CMOS converters, and all that loads the converters inside the slice: one tap
+* inverter on the inner node of every chain, the /2 divider on the taps of ph0/ph180 and an equal
+* dummy flip-flop on the taps of ph90/ph270, so the four chains carry the same load [L4].
+* The lines (si sib sq sqb t15..t0 tb15..tb0) come from the slice's line registers, or statically from
+* a bench (bench/pi_table.py). dq/dqb: the divided clock (toggles on ph0's rising edge) for the slice's
+* registers. iref: 50 uA in, terminated in XMD.
+.subckt pi_core i_p i_n q_p q_n si sib sq sqb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 ph0 ph90 ph180 ph270 dq dqb
++ vdd vss iref
 * reference diode, same device as every unit source (1:1) and half a converter tail (1:2)
 XMD iref iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
 * mixer A: phase c ; mixer B: fed (Q, -I), phase c + 16
@@ -190,18 +199,32 @@ XC0 ap an ph0 k0 iref vdd vss pi_c2c
 XC180 an ap ph180 k180 iref vdd vss pi_c2c
 XC90 bp bn ph90 k90 iref vdd vss pi_c2c
 XC270 bn bp ph270 k270 iref vdd vss pi_c2c
-* /2 of the slice's own clock, on the rising edge of ph0: taken from the inner nodes k0, k180 of the
-* ph0 and ph180 chains through one small inverter each, so that the divider's state-dependent gate load
-* does not reach the outputs (it moved ph0 by +-9 ps on alternate cycles when hung on k0 directly)
+* taps: one small inverter on each chain's inner node k (an inverter's input load is the same every
+* period, where the divider's transmission gates on k0 moved ph0 by +-9 ps, notes/pi-divider-load.md)
 XKC k180 dck vdd vss pi_inv
 XKCB k0 dckb vdd vss pi_inv
+XKD k270 nck vdd vss pi_inv
+XKDB k90 nckb vdd vss pi_inv
+* /2 of the slice's own clock, on the rising edge of ph0
 XDIV dqb dq dqb dck dckb vdd vss pi_dff
+* dummy: the same flip-flop, toggling on ph90, its outputs loaded as the divider's (first buffer
+* inverters); it only makes the ph90/ph270 taps see what the ph0/ph180 taps see
+XDUM nqb nq nqb nck nckb vdd vss pi_dff
+XDUB1 nqb nx vdd vss pi_inv wn=1 wp=2
+XDUB3 nq ny vdd vss pi_inv wn=1 wp=2
+.ends pi_core
+
+* ---- the slice ----
+.subckt pi i_p i_n q_p q_n code5 code4 code3 code2 code1 code0 ph0 ph90 ph180 ph270 vdd vss iref
+XCORE i_p i_n q_p q_n si sib sq sqb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
++ tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 ph0 ph90 ph180 ph270 dq dqb
++ vdd vss iref pi_core
 * divided clock buffers for the 30 register flip-flops (~0.1 pF of transmission gates a phase)
 XKB1 dqb kx vdd vss pi_inv wn=1 wp=2
 XKB2 kx kd vdd vss pi_inv wn=3 wp=6
 XKB3 dq ky vdd vss pi_inv wn=1 wp=2
 XKB4 ky kdb vdd vss pi_inv wn=3 wp=6
-* synchroniser: the gray lines twice on the divided clock [issue 4, case 1]
+* synchroniser: the gray lines twice on the divided clock [second review of the plan, case 1]
 XS15 code5 r5 r5b kd kdb vdd vss pi_dff
 XS14 code4 r4 r4b kd kdb vdd vss pi_dff
 XS13 code3 r3 r3b kd kdb vdd vss pi_dff

@@ -1,0 +1,467 @@
+#!/usr/bin/env python3
+"""Bench pi_table: the interpolators' code-to-phase tables, both slices, all four phases [L4, L10].
+
+    pi_tables(includes, folder, vdd, slices=("data", "edge"), mirror=None)
+        -> {"data": {"ph0": [64 delays, s], "ph90": [...], "ph180": [...], "ph270": [...]}, "edge": {...}}
+
+A delay is the time from the I clock's rising differential crossing at the bench source to the rising
+vdd/2 crossing of that phase at the sampler's clock pin, unwrapped: ph0 at code 0 lies in [0, T), each
+code up is later (about T/64 a code), ph90 about T/4 after ph0 at the same code, ph180 T/2, ph270 3T/4.
+The lane samples at T_CLK0 + n T + delay for every whole n.
+
+The deck is the lane's clock path with the slices' registers left out (spice/rx_slice.sp, bench/lane.py):
+- the bias block fed 50 uA; the lane's quadrature clocks (bench/sources.py clocks() with bench/lane.py's
+  T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE) through 50 ohm into ckbuf; ckbuf's outputs carry rx_slice's
+  estimated wire loads;
+- one pi_core a slice (two mixers, four converters, the divider's taps and their equal dummies); its
+  quadrant and thermometer lines are driven from the bench (PWL, 30 ps edges, held static over each
+  code's settling and measuring);
+- each phase line loaded as in rx_slice: a real sampler (its inputs held at the LA's output common mode,
+  0.86 V, with a settled 0.46 Vppd decision), the demux's clock load (the demux's own cells on that
+  pin: the local complement inverter dmx_inv and the clock pins of the two dmx_ff it clocks, their
+  data held), and rx_slice's estimated wire load. The capacitances are read from spice/rx_slice.sp,
+  and the demux's pin from spice/demux.sp: a change there that the bench can't follow stops it.
+The data slice sits 8 codes after the edge slice at every step, as in the lane (pid = pie + 8), so
+ckbuf is loaded as in the lane.
+
+The lines step through the codes one at a time; each code is held SETTLE (the mixer's output time
+constant, ~0.6 ns, has decayed to < 1 % of a step) and then one period, whose four rising edges of each
+phase are the measured ones. Symmetry (mirror=True, the default for a run without mismatch): at code
+c + 32 both quadrant signs are inverted and the weights are those of code c, so each mixer's outputs are
+those of code c exchanged (ap <-> an, bp <-> bn) and ph0(c + 32) = ph180(c), ph90(c + 32) = ph270(c),
+ph180(c + 32) = ph0(c) + T, ph270(c + 32) = ph90(c) + T. In a slice without mismatch that is exact in
+every device that the exchange maps onto its twin (mixers, converters, taps, loads, and ckbuf's load,
+which sees each pair's gates alike in both states); the one device that is not its own mirror is the
+/2 divider (and its dummy), whose ck and ckb pins load the ph180 and ph0 taps with different gates of
+equal size. The bench's own check (mirror_check) runs all 64 codes once and prints the largest
+difference. In a mismatch sample (mirror=False; pi_tables sees the header's mismatch sections) no device has a
+twin: all 64 codes of both slices are simulated, each slice with its own draws.
+
+Command use (signoff): `python3 bench/pi_table.py [--mirror-check]` prints each slice's figures
+(spacing of the four phases against 90 deg, INL of each phase, the delay at code 0) and cpu_s.
+Development: `python3 bench/pi_table.py --dev tt` runs in runs/pi/table-tt with tools/ngrun.py's header.
+"""
+import argparse
+import json
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(ROOT))
+
+import common  # noqa: E402
+import sources  # noqa: E402
+from lane import T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE  # noqa: E402
+
+T = sources.T_CLK
+PHASES = ("ph0", "ph90", "ph180", "ph270")
+TAGS = {"data": "d", "edge": "e"}
+EDGE_LEAD = 8              # the edge slice's code is the data slice's minus 8 (the lane's pid = pie + 8)
+SETTLE = 1.5 * T           # a code's lines to its measured period (the mixer pole ~0.6 ns: < 0.5 ps left)
+TMAX = 10e-12              # largest time step (coarser and finer runs compared in docs/blocks/pi.md)
+T_FIRST = 3.0 * T          # from the operating point to the first code's line change
+LINE_EDGE = 30e-12         # bench-driven line edges, 0-100 %
+SAMPLER_CM = 0.86          # LA output common mode at tt (docs/blocks/la.md)
+SAMPLER_VD = 0.23          # half of a settled LA output (0.46 Vppd), so every sampler decides alike
+
+
+class TableError(common.BenchError):
+    """A code or phase without its edge, or a deck the bench can't build."""
+
+
+def gray(c):
+    return c ^ (c >> 1)
+
+
+def lines_of(c):
+    """{line: 0/1} of code c, as the slice's registers drive them (spice/pi.sp): sI = gray bit 4,
+    sQ = gray bit 5, t_k = 1 (unit k to Q) when k < wQ, wQ = triangle(c)."""
+    g = gray(c)
+    m = c % 32
+    wq = m if m <= 16 else 32 - m
+    out = {"si": (g >> 4) & 1, "sq": (g >> 5) & 1}
+    out["sib"], out["sqb"] = 1 - out["si"], 1 - out["sq"]
+    for k in range(16):
+        out[f"t{k}"] = int(k < wq)
+        out[f"tb{k}"] = 1 - out[f"t{k}"]
+    return out
+
+
+LINE_ORDER = (["si", "sib", "sq", "sqb"] + [f"t{k}" for k in range(15, -1, -1)]
+              + [f"tb{k}" for k in range(15, -1, -1)])
+
+
+# ---- loads as rx_slice has them ----
+
+def _caps_on(text, net):
+    """Sum of the capacitors from net to vss/0 in a subcircuit's text (SPICE values)."""
+    total = 0.0
+    found = False
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) >= 4 and words[0][0] in "cC" and net in (words[1].lower(), words[2].lower()):
+            other = words[2] if words[1].lower() == net else words[1]
+            if other.lower() not in ("vss", "0"):
+                raise TableError(f"rx_slice: capacitor {words[0]} on {net} does not go to vss")
+            total += _value(words[3])
+            found = True
+    if not found:
+        raise TableError(f"rx_slice: no estimated wire load on net {net}")
+    return total
+
+
+def _value(word):
+    m = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", word)
+    if not m:
+        raise TableError(f"can't read the value {word}")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    unit = m.group(2).lower()
+    if unit not in scale:
+        raise TableError(f"can't read the unit of {word}")
+    return float(m.group(1)) * scale[unit]
+
+
+def _instances(text, name):
+    """(ports, [(inst, nodes, model)]) of subcircuit `name` in text."""
+    lines = []
+    for raw in text.splitlines():
+        raw = raw.split("$")[0]
+        if raw.startswith("+") and lines:
+            lines[-1] += " " + raw[1:]
+        elif raw.strip() and not raw.lstrip().startswith("*"):
+            lines.append(raw)
+    inside, ports, body = False, None, []
+    for line in lines:
+        w = line.split()
+        if w[0].lower() == ".subckt" and w[1].lower() == name:
+            inside, ports = True, [x.lower() for x in w[2:] if "=" not in x]
+        elif inside and w[0].lower() == ".ends":
+            return ports, body
+        elif inside and w[0][0] in "xX":
+            plain = [x.lower() for x in w if "=" not in x]
+            body.append((plain[0], plain[1:-1], plain[-1]))
+    raise TableError(f"subcircuit {name} not found")
+
+
+def slice_loads():
+    """Per slice tag: {phase: wire cap}, and ckbuf's output wire caps, from spice/rx_slice.sp; and a
+    check that each phase line goes to one sampler clock and to the demux pin of its name."""
+    text = (ROOT / "spice" / "rx_slice.sp").read_text()
+    ports, body = _instances(text, "rx_slice")
+    ck = None
+    pis = {}
+    for inst, nodes, model in body:
+        if model == "ckbuf":
+            ck = nodes[4:8]
+        if model == "pi":
+            pis[inst] = nodes
+    if ck is None or len(pis) != 2:
+        raise TableError("rx_slice: expected one ckbuf and two pi instances")
+    wires = {"ck": {n: _caps_on(text, n) for n in ck}}
+    for tag, inst in (("d", "xpid"), ("e", "xpie")):
+        if inst not in pis:
+            raise TableError(f"rx_slice: no pi instance {inst}")
+        outs = pis[inst][10:14]
+        wires[tag] = {}
+        for phase, net in zip(PHASES, outs):
+            samplers = [i for i, n, m in body if m == "sampler" and n[2] == net]
+            demux = [(i, n) for i, n, m in body if m == "demux" and net in n[4:8]]
+            others = [i for i, n, m in body if net in n and m not in ("sampler", "demux", "pi")]
+            if len(samplers) != 1 or len(demux) != 1 or others:
+                raise TableError(f"rx_slice: {net} should reach one sampler clock and one demux phase pin "
+                                 f"(samplers {samplers}, demux {demux}, others {others})")
+            if demux[0][1][4:8].index(net) != PHASES.index(phase):
+                raise TableError(f"rx_slice: {net} reaches the demux on another phase's pin")
+            wires[tag][phase] = _caps_on(text, net)
+    return wires
+
+
+def demux_pin_load():
+    """The demux's own cells on a phase pin, from spice/demux.sp: one dmx_inv making the local
+    complement, and the dmx_ff whose clock pins take the pin and that complement. Checked the same for
+    all four pins; returns the number of flip-flops a pin clocks."""
+    ports, body = _instances((ROOT / "spice" / "demux.sp").read_text(), "demux")
+    counts = set()
+    for pin in ("ph0", "ph90", "ph180", "ph270"):
+        inv = [(i, n) for i, n, m in body if m == "dmx_inv" and n[0] == pin]
+        if len(inv) != 1:
+            raise TableError(f"demux: {pin} should drive one dmx_inv, found {len(inv)}")
+        comp = inv[0][1][1]
+        ffs = [(i, n) for i, n, m in body if m == "dmx_ff" and (n[1], n[2]) == (pin, comp)]
+        other = [i for i, n, m in body if (pin in n or comp in n) and (i, n) not in ffs and i != inv[0][0]]
+        if other:
+            raise TableError(f"demux: {pin} also reaches {other}; the bench's load does not follow")
+        counts.add(len(ffs))
+    if len(counts) != 1:
+        raise TableError("demux: the four phase pins clock different numbers of flip-flops")
+    return counts.pop()
+
+
+# ---- the deck ----
+
+def _pwl(levels, t_code, vdd):
+    pts = [(0.0, levels[0] * vdd)]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            pts += [(t_code[k] - LINE_EDGE / 2, levels[k - 1] * vdd), (t_code[k] + LINE_EDGE / 2, levels[k] * vdd)]
+    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
+    return f"pwl({text})"
+
+
+def deck(includes, vdd, codes, t_code, t_stop, tmax, wires, n_ff):
+    """The table's deck; codes: {tag: [code at step k]}, lines switching at t_code[k]."""
+    lines = [f"* pi_table: ckbuf and one pi_core a slice, lines from the bench, {len(t_code)} steps",
+             includes,
+             f"vdd vdd 0 {vdd}",
+             "* the bench's reference current into the bias block (as the lane)",
+             f"vbench vb 0 {vdd}", "iref vb iref 50u",
+             "xbias iref ib_tia ib_s2d ib_la ib_ck ib_pid ib_pie vdd 0 bias",
+             *sources.clocks(T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE),
+             "xck ckip ckin ckqp ckqn ip in qp qn vdd 0 ib_ck ckbuf"]
+    for net, c in wires["ck"].items():
+        lines.append(f"cw_{net} {net} 0 {c:.4g}  $ rx_slice's estimated wire load, ckbuf to both slices")
+    lines += ["* sampler inputs: the LA output's common mode with a settled decision",
+              f"vsp sin_p 0 {SAMPLER_CM + SAMPLER_VD / 2:.4f}", f"vsn sin_n 0 {SAMPLER_CM - SAMPLER_VD / 2:.4f}"]
+    for tag, iref in (("d", "ib_pid"), ("e", "ib_pie")):
+        table = [lines_of(c) for c in codes[tag]]
+        for name in LINE_ORDER:
+            lines.append(f"v{tag}_{name} {tag}_{name} 0 {_pwl([x[name] for x in table], t_code, vdd)}")
+        sig = " ".join(f"{tag}_{n}" for n in LINE_ORDER)
+        outs = " ".join(f"{tag}{p}" for p in PHASES)
+        lines.append(f"x{tag} ip in qp qn {sig} {outs} {tag}dq {tag}dqb vdd 0 {iref} pi_core")
+        lines += ["* pi_core's divided clock: the slice's first buffer inverters load it, as in pi",
+                  f"x{tag}kb1 {tag}dqb {tag}kx vdd 0 pi_inv wn=1 wp=2",
+                  f"x{tag}kb3 {tag}dq {tag}ky vdd 0 pi_inv wn=1 wp=2"]
+        for p in PHASES:
+            net = f"{tag}{p}"
+            lines += [f"* {net}: a sampler's clock, the demux's clock load, the wire",
+                      f"xs_{net} sin_p sin_n {net} sq_{net} sqb_{net} vdd 0 sampler",
+                      f"xi_{net} {net} {net}b vdd 0 dmx_inv"]
+            lines += [f"xf{j}_{net} 0 {net} {net}b fq{j}_{net} vdd 0 dmx_ff" for j in range(n_ff)]
+            lines.append(f"cw_{net} {net} 0 {wires[tag][p]:.4g}")
+    vecs = " ".join(f"v({tag}{p})" for tag in ("d", "e") for p in PHASES)
+    lines += ["* source stepping straight away: gmin stepping wanders on the flip-flops' bistable loops",
+              ".options gminsteps=0",
+              f".tran 5p {t_stop:.6e} 0 {tmax:.3e}",
+              ".control",
+              f"save {vecs}",
+              "run",
+              f"wrdata pi_table.dat {vecs}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# ---- the walk and the reading ----
+
+def schedule(data_codes, settle=None):
+    """Steps of a walk: (data codes, edge codes, line switching times, stop time)."""
+    settle = SETTLE if settle is None else settle
+    data = list(data_codes)
+    edge = [(c - EDGE_LEAD) % 64 for c in data]
+    t_code = [T_FIRST + k * (settle + T) for k in range(len(data))]
+    t_stop = t_code[-1] + settle + T + 20e-12
+    return data, edge, t_code, t_stop
+
+
+def measure(includes, folder, vdd, data_codes, settle=None, tmax=TMAX, name="pi_table"):
+    """One walk of both slices over data_codes (the edge slice 8 codes behind): for each slice tag,
+    phase and code, the delay from an I crossing at the source to the phase's rising edge, modulo T."""
+    settle = SETTLE if settle is None else settle
+    wires = slice_loads()
+    n_ff = demux_pin_load()
+    data, edge, t_code, t_stop = schedule(data_codes, settle)
+    codes = {"d": data, "e": edge}
+    folder = Path(folder)
+    common.run_ngspice(deck(includes, vdd, codes, t_code, t_stop, tmax, wires, n_ff), name, folder)
+    t, ys = common.read_wrdata(folder / "pi_table.dat")
+    if t[-1] < t_stop - 1e-12:
+        raise TableError(f"the transient stopped at {t[-1] * 1e9:.3f} ns of {t_stop * 1e9:.3f} ns")
+    if len(ys) != 8:
+        raise TableError(f"pi_table.dat holds {len(ys)} vectors, not 8")
+    cols = {(tag, p): ys[k * 4 + j] for k, tag in enumerate(("d", "e")) for j, p in enumerate(PHASES)}
+    return read_edges(t, cols, codes, t_code, vdd, settle)
+
+
+def rising(t, y, level):
+    above = y > level
+    idx = np.nonzero(~above[:-1] & above[1:])[0]
+    return t[idx] + (level - y[idx]) / (y[idx + 1] - y[idx]) * (t[idx + 1] - t[idx])
+
+
+def wrap(x):
+    """x into [-T/2, T/2)."""
+    return (x + T / 2) % T - T / 2
+
+
+def read_edges(t, ys, codes, t_code, vdd, settle):
+    """{tag: {phase: {code: delay mod T}}}: the one rising edge of each phase in each code's window."""
+    out = {}
+    for (tag, phase), y in ys.items():
+        r = rising(t, y, vdd / 2)
+        got = out.setdefault(tag, {}).setdefault(phase, {})
+        for code, t0 in zip(codes[tag], t_code):
+            inside = r[(r >= t0 + settle) & (r < t0 + settle + T)]
+            if len(inside) == 2 and abs(inside[1] - inside[0] - T) < 0.01 * T:
+                inside = inside[1:]     # an edge at each end of the period: the later is more settled
+            if len(inside) != 1:
+                raise TableError(f"{tag} slice {phase} code {code}: {len(inside)} rising edges in its "
+                                 f"measuring period [{(t0 + settle) * 1e9:.3f}, {(t0 + settle + T) * 1e9:.3f}) ns")
+            got[code] = (inside[0] - T_CLK0) % T
+    return out
+
+
+def unwrap_table(raw):
+    """64 codes of the four phases, modulo T -> unwrapped delays (see the module's text)."""
+    ph0 = [raw["ph0"][0]]
+    for c in range(1, 64):
+        step = wrap(raw["ph0"][c] - ph0[-1])
+        if step < 0:
+            # a step backwards is kept as it is (a non-monotonic code is the table's truth); only a
+            # step of more than half a period would be ambiguous, and wrap() can't make one
+            pass
+        ph0.append(ph0[-1] + step)
+    table = {"ph0": ph0}
+    for k, phase in enumerate(PHASES[1:], start=1):
+        table[phase] = [ph0[c] + k * T / 4 + wrap(raw[phase][c] - ph0[c] - k * T / 4) for c in range(64)]
+    return table
+
+
+def expand_mirror(raw32):
+    """All 64 codes from codes 0..31 (modulo T) by ph0(c+32) = ph180(c), ph90(c+32) = ph270(c),
+    ph180(c+32) = ph0(c), ph270(c+32) = ph90(c) (each modulo T)."""
+    out = {p: dict(raw32[p]) for p in PHASES}
+    for c in list(raw32["ph0"]):
+        m = (c + 32) % 64
+        if m in raw32["ph0"]:
+            raise TableError(f"code {c} and its mirror {m} were both simulated")
+        out["ph0"][m] = raw32["ph180"][c]
+        out["ph90"][m] = raw32["ph270"][c]
+        out["ph180"][m] = raw32["ph0"][c]
+        out["ph270"][m] = raw32["ph90"][c]
+    return out
+
+
+def in_mismatch(includes):
+    """A mismatch sample: the corner header loads the kit's mismatch sections (mos_tt_mismatch, ...),
+    and signoff sets SIGNOFF_SEED to the sample's number (empty without). Either one is enough."""
+    if os.environ.get("SIGNOFF_SEED", "").strip():
+        return True
+    for line in includes.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            path = Path(words[1])
+            if not path.is_file():
+                raise TableError(f"can't read {path}, so can't tell whether this is a mismatch sample")
+            text = path.read_text(errors="replace")
+            if re.search(r"^\s*\.lib\s+\S+\s+\w*mismatch", text, re.M | re.I):
+                return True
+    return False
+
+
+def pi_tables(includes, folder, vdd, slices=("data", "edge"), mirror=None, tmax=TMAX, settle=SETTLE,
+              name="pi_table"):
+    """The code-to-phase tables of the slices named (both are always simulated: ckbuf drives both)."""
+    if mirror is None:
+        mirror = not in_mismatch(includes)
+    for s in slices:
+        if s not in TAGS:
+            raise TableError(f"unknown slice {s}")
+    raw = measure(includes, folder, vdd, range(32 if mirror else 64), settle, tmax, name)
+    result = {}
+    for s in slices:
+        r = raw[TAGS[s]]
+        if mirror:
+            r = expand_mirror(r)
+        for p in PHASES:
+            missing = [c for c in range(64) if c not in r[p]]
+            if missing:
+                raise TableError(f"{s} slice {p}: codes {missing} not measured")
+        result[s] = unwrap_table(r)
+        for p in PHASES:
+            if not all(math.isfinite(x) for x in result[s][p]):
+                raise TableError(f"{s} slice {p}: a non-finite delay")
+    return result
+
+
+# ---- figures of a table ----
+
+def figures(table):
+    """Spacing of the four phases against 90 deg (worst over codes, in ps and deg), INL of each phase
+    against the end-point line through code 0 and code 64 (= code 0 a period later), nonmonotonic."""
+    deg = 360.0 / T
+    spacing = 0.0
+    for c in range(64):
+        seq = [table[p][c] for p in PHASES] + [table["ph0"][c] + T]
+        spacing = max(spacing, max(abs(b - a - T / 4) for a, b in zip(seq, seq[1:])))
+    inl = 0.0
+    back = 0
+    for p in PHASES:
+        d = table[p]
+        inl = max(inl, max(abs(d[c] - d[0] - c * T / 64) for c in range(64)) * deg)
+        steps = [b - a for a, b in zip(d, d[1:])] + [d[0] + T - d[63]]
+        back += sum(1 for s in steps if s < 0)
+    return {"spacing_err_ps": spacing * 1e12, "spacing_err_deg": spacing * deg, "inl_deg": inl,
+            "nonmonotonic": back, "delay0_ps": table["ph0"][0] * 1e12}
+
+
+def mirror_difference(full, mirrored):
+    """Largest |difference| of two tables of the same slices, in s."""
+    return max(abs(a - b) for s in full for p in PHASES for a, b in zip(full[s][p], mirrored[s][p]))
+
+
+def body(corner, args):
+    tables = pi_tables(corner.includes(), corner.dir, corner.vdd, tmax=args.tmax * 1e-12,
+                       settle=args.settle * T)
+    (Path(corner.dir) / "pi_table.json").write_text(json.dumps(tables))
+    for s, table in tables.items():
+        for k, v in figures(table).items():
+            common.figure(f"{s}_{k}", v, "{:.3f}")
+    if args.mirror_check:
+        full = pi_tables(corner.includes(), corner.dir, corner.vdd, mirror=False, tmax=args.tmax * 1e-12,
+                         settle=args.settle * T, name="pi_table_full")
+        common.figure("mirror_diff_ps", mirror_difference(full, tables) * 1e12, "{:.3f}")
+
+
+class DevCorner:
+    """tools/ngrun.py's header in runs/pi/table-CORNER (design runs only, never signoff)."""
+
+    def __init__(self, name):
+        sys.path.insert(0, str(ROOT / "tools"))
+        import ngrun
+        self.name = name
+        self.dir = ROOT / "runs" / "pi" / f"table-{name}"
+        self.dir.mkdir(parents=True, exist_ok=True)
+        (self.dir / "header.spice").write_text(ngrun.header(name))
+        (self.dir / ".spiceinit").write_text(ngrun.spiceinit())
+        self.vdd = ngrun.corners()[name]["vdd"]
+        cells = ["bias", "ckbuf", "pi", "sampler", "demux"]
+        (self.dir / "cells.spice").write_text("".join((ROOT / "spice" / f"{c}.sp").read_text() for c in cells))
+
+    def includes(self):
+        return f".include {self.dir / 'header.spice'}\n.include {self.dir / 'cells.spice'}"
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("--mirror-check", action="store_true", help="also run all 64 codes and compare")
+    ap.add_argument("--tmax", type=float, default=TMAX * 1e12, help="largest time step, ps")
+    ap.add_argument("--settle", type=float, default=SETTLE / T, help="settling before a code's period, in T")
+    ap.add_argument("--dev", metavar="CORNER", help="development only: run without signoff")
+    args = ap.parse_args()
+    corner = DevCorner(args.dev) if args.dev else common.Corner()
+    try:
+        body(corner, args)
+    except common.BenchError as error:
+        common.fail(str(error))
+    common.figure("cpu_s", common.cpu_seconds(), "{:.1f}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,98 @@
+"""bench/pi_table.py without a simulator: the lines it drives, the loads it reads, the mirror and the
+unwrapping of its tables, and its refusal of a missing edge [R7]."""
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "bench"))
+import pi_table as pt  # noqa: E402
+
+T = pt.T
+
+
+def weights(c):
+    lines = pt.lines_of(c)
+    wq = sum(lines[f"t{k}"] for k in range(16))
+    return lines, wq, 16 - wq
+
+
+def test_lines_follow_the_slice_conventions():
+    for c in range(64):
+        lines, wq, wi = weights(c)
+        m = c % 32
+        assert wq == (m if m <= 16 else 32 - m)
+        # thermometer: unit k to Q exactly when k < wQ; every line has its complement
+        assert all(lines[f"t{k}"] == int(k < wq) for k in range(16))
+        assert all(lines[f"tb{k}"] == 1 - lines[f"t{k}"] for k in range(16))
+        assert lines["sib"] == 1 - lines["si"] and lines["sqb"] == 1 - lines["sq"]
+        assert lines["si"] == int(16 <= c <= 47)      # I negative for c = 16..47
+        assert lines["sq"] == int(c >= 32)            # Q negative for c = 32..63
+
+
+def test_a_sign_swaps_only_at_zero_weight():
+    for c in range(64):
+        a, wq_a, wi_a = weights(c)
+        b, wq_b, wi_b = weights((c + 1) % 64)
+        if a["si"] != b["si"]:
+            assert wi_a == 0 or wi_b == 0
+        if a["sq"] != b["sq"]:
+            assert wq_a == 0 or wq_b == 0
+        changed = [k for k in range(16) if a[f"t{k}"] != b[f"t{k}"]]
+        assert len(changed) <= 1
+
+
+def test_mirror_code_has_both_signs_inverted_and_the_same_weights():
+    for c in range(32):
+        a, wq_a, _ = weights(c)
+        b, wq_b, _ = weights(c + 32)
+        assert wq_a == wq_b and a["si"] != b["si"] and a["sq"] != b["sq"]
+
+
+def ideal_raw(delay0=0.65e-9, codes=range(64)):
+    return {p: {c: (delay0 + c * T / 64 + k * T / 4) % T for c in codes} for k, p in enumerate(pt.PHASES)}
+
+
+def test_mirror_and_unwrap_rebuild_an_ideal_table():
+    half = ideal_raw(codes=[(c - 8) % 64 for c in range(32)])     # the edge slice's walk
+    table = pt.unwrap_table(pt.expand_mirror(half))
+    for k, p in enumerate(pt.PHASES):
+        want = [0.65e-9 + c * T / 64 + k * T / 4 for c in range(64)]
+        assert np.allclose(table[p], want, atol=1e-15)
+    f = pt.figures(table)
+    assert f["spacing_err_ps"] < 1e-3 and f["inl_deg"] < 1e-3 and f["nonmonotonic"] == 0
+
+
+def test_mirror_refuses_a_walk_that_holds_both_halves():
+    with pytest.raises(pt.TableError):
+        pt.expand_mirror(ideal_raw(codes=[0, 32]))
+
+
+def test_a_missing_edge_is_an_error():
+    data, edge, t_code, t_stop = pt.schedule(range(3))
+    t = np.arange(0, t_stop, 1e-12)
+    y = np.zeros_like(t)          # a phase that never rises
+    ys = {(tag, p): y for tag in ("d", "e") for p in pt.PHASES}
+    with pytest.raises(pt.TableError, match="0 rising edges"):
+        pt.read_edges(t, ys, {"d": data, "e": edge}, t_code, 1.2, pt.SETTLE)
+
+
+def test_loads_come_from_rx_slice_and_demux():
+    wires = pt.slice_loads()
+    assert set(wires) == {"ck", "d", "e"}
+    assert all(c > 0 for tag in wires for c in wires[tag].values())
+    assert pt.demux_pin_load() == 2
+
+
+def test_mismatch_is_seen_in_the_header(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_SEED", raising=False)
+    plain = tmp_path / "plain.spice"
+    plain.write_text(".lib /x/cornerMOSlv.lib mos_tt\n")
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text(".lib /x/cornerMOSlv.lib mos_tt_mismatch\n")
+    assert not pt.in_mismatch(f".include {plain}")
+    assert pt.in_mismatch(f".include {drawn}")
+    with pytest.raises(pt.TableError):
+        pt.in_mismatch(f".include {tmp_path / 'missing.spice'}")
