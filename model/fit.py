@@ -258,6 +258,12 @@ def make_kernel(pulse, ui):
     peak = np.max(np.abs(k))
     if peak <= 0:
         raise FitError("the pulse at the LA output is zero")
+    # the kernel starts at the bit boundary (t = 0, the middle of the rising edge): the response
+    # before it (to the edge's first half) must be negligible, as any channel's delay makes it
+    early = np.abs(y[t < 0])
+    if len(early) and early.max() > 0.01 * peak:
+        raise FitError(f"the pulse at the LA output is already {early.max() / peak * 100:.1f} % of its peak "
+                       f"before t = 0 (the bit boundary): t = 0 is not at the pulse's start")
     above = np.nonzero(np.abs(k) > TRIM * peak)[0]
     end = min(len(k), above[-1] + OVERSAMPLE + 1)
     taps = int(math.ceil(end / OVERSAMPLE))
@@ -285,41 +291,47 @@ def sections_response(zp, f):
 
 
 def fit_sections(f, ratio, what):
-    """Fit ratio(f) (-> 1 at midband) with prod (s + z_i)/(s + p_i), 1 to 3 sections; returns the
-    list of (z, p) in rad/s and the worst error in dB over the fitted points."""
-    from scipy.optimize import least_squares
-
+    """Fit ratio(f) (-> 1 at midband) with prod (s + z_i)/(s + p_i), 1 to 4 sections, below
+    F_LOW_FIT: Sanathanan-Koerner iterations of the linearised N(s) - ratio(s) D(s) = 0 with N and D
+    monic of degree m, weighted to relative error; the poles must come out real and in the left half
+    plane. Returns the list of (z, p) in rad/s and the worst error in dB over the fitted points."""
     keep = f <= F_LOW_FIT
     fk, rk = f[keep], ratio[keep]
     if len(fk) < 6:
         raise FitError(f"{what}: fewer than 6 .ac points below {F_LOW_FIT/1e6:.0f} MHz")
-    target = np.log(rk)
-    w = 2 * np.pi
-    lo_z, hi = math.log(w * 1e-2), math.log(w * 1e9)
+    w0 = 2 * np.pi * 1e6                           # s in units of 2 pi MHz: a well-scaled system
+    s = 2j * np.pi * fk / w0
     best = None
-    for m in (1, 2, 3):
-        # start: corners spread over the decades where |ratio| falls
-        mag = np.abs(rk)
-        fall = fk[mag < 0.9]
-        f0 = fall[-1] if len(fall) else 1e5
-        x0 = []
-        for i in range(m):
-            x0 += [math.log(w * f0 * 10 ** (-1 - i)), math.log(w * f0 * 10 ** (-0.5 * i))]
-
-        def resid(x):
-            zp = [(math.exp(x[2 * i]), math.exp(x[2 * i + 1])) for i in range(m)]
-            d = np.log(sections_response(zp, fk)) - target
-            d = d.real + 1j * np.angle(np.exp(1j * d.imag))
-            return np.concatenate([d.real, d.imag])
-
-        r = least_squares(resid, x0, bounds=([lo_z] * 2 * m, [hi] * 2 * m), xtol=1e-10, ftol=1e-12,
-                          max_nfev=400 * m)
-        zp = [(math.exp(r.x[2 * i]), math.exp(r.x[2 * i + 1])) for i in range(m)]
-        err = np.max(np.abs(20 * np.log10(np.abs(sections_response(zp, fk)) / np.abs(rk))))
+    for m in (1, 2, 3, 4):
+        d_prev = np.ones(len(s), dtype=complex)
+        zp = None
+        for _ in range(30):
+            wgt = 1.0 / np.abs(rk * d_prev)
+            cols = [s ** k for k in range(m)] + [-rk * s ** k for k in range(m)]
+            a = np.array(cols).T * wgt[:, None]
+            rhs = (rk - 1.0) * s ** m * wgt
+            sol, *_ = np.linalg.lstsq(np.vstack([a.real, a.imag]), np.concatenate([rhs.real, rhs.imag]),
+                                      rcond=None)
+            num = np.concatenate([[1.0], sol[:m][::-1]])
+            den = np.concatenate([[1.0], sol[m:][::-1]])
+            d_new = np.polyval(den, s)
+            if np.max(np.abs(d_new / d_prev - 1)) < 1e-9:
+                d_prev = d_new
+                break
+            d_prev = d_new
+        zr, pr = np.roots(num), np.roots(den)
+        # a root within 1e-4 (x 2 pi MHz) of the real axis is real: zeros at DC come out as tiny pairs
+        if np.any(np.abs(pr.imag) > 1e-4 + 1e-6 * np.abs(pr)) or np.any(np.abs(zr.imag) > 1e-4 + 1e-6 * np.abs(zr)) \
+                or np.any(pr.real >= 0):
+            continue                               # complex or unstable: not a cascade of real sections
+        zp = [(float(-z.real * w0), float(-p.real * w0)) for z, p in zip(sorted(zr.real), sorted(pr.real))]
+        err = float(np.max(np.abs(20 * np.log10(np.abs(sections_response(zp, fk)) / np.abs(rk)))))
         if best is None or err < best[1] - 1e-3:
             best = (zp, err)
         if err < 0.1:
             break
+    if best is None:
+        raise FitError(f"{what}: no cascade of real first-order sections fits the slow loops")
     return best
 
 
@@ -460,7 +472,14 @@ def monotone_table(x, y, nbins=32):
     bx = np.array([xs[a:b].mean() for a, b in zip(edges[:-1], edges[1:]) if b > a])
     by = np.array([ys[a:b].mean() for a, b in zip(edges[:-1], edges[1:]) if b > a])
     by = np.maximum.accumulate(by)
-    keep = np.concatenate([[True], np.diff(bx) > 0])
+    # knots closer than 1e-6 of the range are one knot (the file keeps 10 digits)
+    tol = 1e-6 * max(float(bx[-1] - bx[0]), 1e-30)
+    keep = [0]
+    for i in range(1, len(bx)):
+        if bx[i] - bx[keep[-1]] > tol:
+            keep.append(i)
+    if len(keep) < 2:
+        raise FitError("the large-signal record's linear output spans no range")
     return bx[keep], by[keep]
 
 

@@ -12,7 +12,7 @@ package mdl_pkg;
   localparam int    MAXTAP = 64;            // a kernel may span up to 64 UI
   localparam int    KMAX   = OS * MAXTAP;
   localparam int    NCODE  = 8;             // reach codes 0..7
-  localparam int    NSEC   = 3;             // slow-loop sections a code (padded with 1s)
+  localparam int    NSEC   = 4;             // slow-loop sections a code (padded with 1s)
   localparam real   PI     = 3.14159265358979323846;
 
   // ------------------------------------------------------------------------- the parameter file

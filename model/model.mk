@@ -14,7 +14,7 @@ VFLAGS    := --binary --timing -O3 --x-assign fast --x-initial fast --timescale 
 
 $(OUT)/Vtb_rx: $(MODEL_SV) $(RTL_SV) $(TB_SV) model/model.mk
 	@test -n "$(RTL_SV)" || { echo "model.mk: no rtl/*.sv: the logic is needed" >&2; exit 1; }
-	@mkdir -p $(OUT)
+	@rm -rf $(OUT)/obj && mkdir -p $(OUT)
 	@echo "verilator: $(OUT)/Vtb_rx (log $(OUT)/build.log)"
 	@start=$$(date +%s); \
 	$(VERILATOR) $(VFLAGS) -Mdir $(OUT)/obj -o ../Vtb_rx $(MODEL_SV) $(RTL_SV) $(TB_SV) \

@@ -112,6 +112,7 @@ def fit(blocks, folder):
     r = dict(p["report"])
     r["params"] = out
     r["lane"] = p["lane"]
+    r["corner"] = p["corner"]
     return r
 
 
@@ -306,8 +307,10 @@ def eye(params, reach, code, pid, pie, folder, lane_info, bits=None, t_lo=None, 
 
 def settle(params, reach="lr"):
     f = run(params, run="settle", reach=reach, words=25000)
-    return {"model_settle_ns": need(f, "settle_ns")[0], "model_settle_ns_0_7": f["settle_ns_0_7"],
-            "model_settle_ns_7_3": f["settle_ns_7_3"]}
+    need(f, "settle_ns", "settle_ns_0_7", "settle_ns_7_3", "settle_peak_mv_0_7", "settle_peak_mv_7_3")
+    return {"model_settle_ns": f["settle_ns"], "model_settle_ns_0_7": f["settle_ns_0_7"],
+            "model_settle_ns_7_3": f["settle_ns_7_3"], "model_settle_peak_mv_0_7": f["settle_peak_mv_0_7"],
+            "model_settle_peak_mv_7_3": f["settle_peak_mv_7_3"]}
 
 
 # ------------------------------------------------------------------------------------------ runs
@@ -391,11 +394,13 @@ def cmd_train(a):
     for c in range(8):
         print(f"scan c{c}: clean offsets {scan_of(f, c)}", flush=True)
     if a.plots:
-        import subprocess as sp
-        cmd = [sys.executable, str(ROOT / "tools" / "plot_train.py"), str(trace), str(folder / "train.fig"),
-               a.plots, a.mode]
-        (folder / "train.fig").write_text("\n".join(f"{k} = {v}" for k, v in f.items() if not k.startswith("_")) + "\n")
-        sp.run(cmd, check=True)
+        figs = folder / f"train_{reach}.fig"
+        figs.write_text("".join(f"{k} = {v}\n" for k, v in f.items() if not k.startswith("_")))
+        c = r["corner"]
+        source = (f"blocks.json {a.blocks} (corner {c['name']}, sample '{c['seed']}'), seed {a.seed}, 0 ppm, "
+                  f"noise and 0.02 UIrms jitter on")
+        subprocess.run([sys.executable, str(ROOT / "tools" / "plot_train.py"), str(trace), str(figs), a.plots,
+                        a.mode, source], check=True)
     if f["locked"] != 1.0:
         raise ModelError("training did not lock")
 

@@ -14,7 +14,7 @@
 //   +run=sens           open loop at given codes: x at each data sampler's phase +- jitter, for every
 //                       bit of a PRBS7 period, at 1 A; thresholds and noise, to +out=FILE
 //   +run=settle         reach code 0 -> 7 -> 3 with no light swing: settle time of the code step [R6]
-//   +reach=lr|sr  +ppm=R  +noise=0|1  +jitter=UI  +seed=N  +pattern=prbs|zeros|ones|none  +ipp=A
+//   +reach=lr|sr  +ppm=R  +t0=S (train: the clock's start phase, s)  +noise=0|1  +jitter=UI  +seed=N  +pattern=prbs|zeros|ones|none  +ipp=A
 //   +words=N (train: the run's length)  +trace=FILE (train: one line a word)  +force_reach=C
 //   +nphase=N (lock)  +code=C +pid=N +pie=N (wave, sens)  +t_lo= +t_hi= +t_step= (wave)
 `timescale 1ps / 1fs
@@ -51,7 +51,7 @@ module tb_rx;
 
   // ---------------------------------------------------------------------------- plusargs
   string params, run, reach_s, pattern_s, trace_f, out_f;
-  real   ppm, jitter, t_lo, t_hi, t_step;
+  real   ppm, jitter, t_lo, t_hi, t_step, t0;
   int    noise, seed, words, force_reach, nphase, code, pid_c, pie_c, rr, pattern;
 
   function automatic int pattern_of(string s);
@@ -73,6 +73,7 @@ module tb_rx;
     else if (reach_s == "sr") rr = 1;
     else $fatal(1, "tb: +reach=%s (lr or sr)", reach_s);
     if (!$value$plusargs("ppm=%f", ppm)) ppm = 0.0;
+    if (!$value$plusargs("t0=%f", t0)) t0 = 0.0;
     if (!$value$plusargs("noise=%d", noise)) noise = 1;
     if (!$value$plusargs("jitter=%f", jitter)) jitter = 0.02;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
@@ -148,7 +149,7 @@ module tb_rx;
     logic [15:0] v, st;
     longint w0, t_lock;
     reset_logic();
-    u_model.start(rr, int'(reach), pattern, ipp_of_reach(), ppm, 0.0, noise != 0, jitter,
+    u_model.start(rr, int'(reach), pattern, ipp_of_reach(), ppm, t0, noise != 0, jitter,
                   longint'(seed), pid, pie);
     if (trace_f != "") begin
       tfd = $fopen(trace_f, "w");
@@ -332,7 +333,7 @@ module tb_rx;
   endtask
 
   task automatic do_settle();
-    real thr, t_set [2], ui;
+    real thr, t_set [2], peak [2], ui, v;
     longint n0, last, limit;
     int codes [3] = '{0, 7, 3};
     ui = u_model.ui;
@@ -340,15 +341,20 @@ module tb_rx;
     u_model.stop();
     limit = longint'(words);
     for (int s = 0; s < 2; s++) begin
-      // settle: the code step's decaying part at the LA within 10 % of the signal's half swing at
-      // the new code (Ipp/2 x gmid), the last bit where it is not, counted from the step
+      // settled: the code step's decaying part at the LA (x, linear) within 10 % of the signal's
+      // half swing at the new code, (Ipp/2) gmid; the time of the last bit where it is not,
+      // counted from the step
       thr = 0.1 * 0.5 * (rr == 0 ? u_model.ipp_lr : u_model.ipp_sr) * u_model.u_fe.gmid[rr][codes[s+1]];
       u_model.u_fe.set_code(codes[s+1]);
       n0 = u_model.u_fe.n_fed;
       last = n0;
+      peak[s] = 0.0;
       for (longint n = 1; n <= limit; n++) begin
         u_model.u_fe.feed(0.0);
-        if (u_model.u_fe.slow_shift() > thr || u_model.u_fe.slow_shift() < -thr) last = n0 + n;
+        v = u_model.u_fe.slow_shift();
+        if (v > peak[s]) peak[s] = v;
+        if (-v > peak[s]) peak[s] = -v;
+        if (v > thr || v < -thr) last = n0 + n;
       end
       if (last == n0 + limit) t_set[s] = real'(limit + 1) * ui;   // never settled: length + 1
       else t_set[s] = real'(last - n0) * ui;
@@ -356,6 +362,9 @@ module tb_rx;
     show("settle_ns_0_7", t_set[0] * 1e9);
     show("settle_ns_7_3", t_set[1] * 1e9);
     show("settle_ns", (t_set[0] > t_set[1] ? t_set[0] : t_set[1]) * 1e9);
+    show("settle_peak_mv_0_7", peak[0] * 1e3);
+    show("settle_peak_mv_7_3", peak[1] * 1e3);
+    show("settle_threshold_mv", thr * 1e3);
   endtask
 
   initial begin
