@@ -301,6 +301,9 @@ def fit_sections(f, ratio, what):
         raise FitError(f"{what}: fewer than 6 .ac points below {F_LOW_FIT/1e6:.0f} MHz")
     w0 = 2 * np.pi * 1e6                           # s in units of 2 pi MHz: a well-scaled system
     s = 2j * np.pi * fk / w0
+    flat = float(np.max(np.abs(20 * np.log10(np.abs(rk)))))
+    if flat < 0.05:
+        return [], flat                            # no slow loop in this band: no section
     best = None
     for m in (1, 2, 3, 4):
         d_prev = np.ones(len(s), dtype=complex)
@@ -325,6 +328,9 @@ def fit_sections(f, ratio, what):
                 or np.any(pr.real >= 0):
             continue                               # complex or unstable: not a cascade of real sections
         zp = [(float(-z.real * w0), float(-p.real * w0)) for z, p in zip(sorted(zr.real), sorted(pr.real))]
+        # a pole below 0.1 Hz is no loop of this front end (its DC gain z/p would be meaningless)
+        if any(p < 2 * np.pi * 0.1 for _, p in zp):
+            continue
         err = float(np.max(np.abs(20 * np.log10(np.abs(sections_response(zp, fk)) / np.abs(rk)))))
         if best is None or err < best[1] - 1e-3:
             best = (zp, err)
