@@ -397,8 +397,8 @@ def cmd_train(a):
         figs = folder / f"train_{reach}.fig"
         figs.write_text("".join(f"{k} = {v}\n" for k, v in f.items() if not k.startswith("_")))
         c = r["corner"]
-        source = (f"blocks.json {a.blocks} (corner {c['name']}, sample '{c['seed']}'), seed {a.seed}, 0 ppm, "
-                  f"noise and 0.02 UIrms jitter on")
+        source = (f"{a.source or 'blocks.json ' + str(a.blocks)} (corner {c['name']}, sample '{c['seed']}'), "
+                  f"seed {a.seed}, 0 ppm, noise and 0.02 UIrms jitter on")
         subprocess.run([sys.executable, str(ROOT / "tools" / "plot_train.py"), str(trace), str(figs), a.plots,
                         a.mode, source], check=True)
     if f["locked"] != 1.0:
@@ -422,6 +422,7 @@ def main(argv=None):
     ap.add_argument("--seed", type=int, default=1)
     ap.add_argument("--mode", choices=["long", "short"], default="long")
     ap.add_argument("--plots", help="train: write the PNGs into this folder")
+    ap.add_argument("--source", help="train: the words naming the block data on the plots")
     ap.add_argument("--reach", choices=["lr", "sr"], default="lr")
     ap.add_argument("--reach-code", type=int, default=0)
     ap.add_argument("--pid", type=int, default=8)

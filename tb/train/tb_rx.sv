@@ -199,6 +199,8 @@ module tb_rx;
     show("bringup_words", v);
     reg_read(4'hA, v);
     show("err_words", v);
+    reg_read(4'hE, v);
+    show("integ_code_per_word", real'($signed(v)) / 16384.0);
     show("pi_violations", u_model.u_pid.violations + u_model.u_pie.violations);
     show("model_cycles", real'(u_model.cyc));
   endtask
