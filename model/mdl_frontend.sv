@@ -38,7 +38,9 @@ module mdl_frontend;
 
   // --- state
   localparam int NBUF = 4096;                 // photocurrent history: far more than a kernel
+  /* verilator lint_off UNUSEDSIGNAL */      // indices: int, their high bits unused
   int     r, c;                               // reach and code in use
+  /* verilator lint_on UNUSEDSIGNAL */
   longint n_fed;                              // bits fed so far: 0 .. n_fed
   real    a_hist [NBUF];                      // a_n of the last NBUF bits
   real    lo_u [NSEC], lo_y [NSEC];           // H_low: each section's last input and output
@@ -56,7 +58,7 @@ module mdl_frontend;
     a1 = (kk - p) / (kk + p);
   endfunction
 
-  task automatic load_sections(input string name, input int rr, input int cc, output real b0 [NSEC],
+  task automatic load_sections(input string name, output real b0 [NSEC],
                                output real b1 [NSEC], output real a1 [NSEC], output real dc);
     int m;
     m = pcount(name) / 2;
@@ -91,9 +93,9 @@ module mdl_frontend;
         tia[rr][cc]    = pget({"fe.", rn, ".tia"}, cc);
         ladiff[rr][cc] = pget({"fe.", rn, ".ladiff"}, cc);
         g_tl[rr][cc]   = pget({"fe.", rn, ".g_tl"}, cc);
-        load_sections($sformatf("fe.%s.low%0d", rn, cc), rr, cc, b0, b1, a1, dc);
+        load_sections($sformatf("fe.%s.low%0d", rn, cc), b0, b1, a1, dc);
         lo_b0[rr][cc] = b0; lo_b1[rr][cc] = b1; lo_a1[rr][cc] = a1;
-        load_sections($sformatf("fe.%s.tl%0d", rn, cc), rr, cc, b0, b1, a1, dc);
+        load_sections($sformatf("fe.%s.tl%0d", rn, cc), b0, b1, a1, dc);
         tl_b0[rr][cc] = b0; tl_b1[rr][cc] = b1; tl_a1[rr][cc] = a1;
         tl_dc[rr][cc] = dc;
       end

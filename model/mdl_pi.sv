@@ -65,6 +65,7 @@ module mdl_pi #(parameter string SLICE = "data", parameter int LAT = 2);
     return cu;
   endfunction
 
+  /* verilator lint_off UNUSEDSIGNAL */      // k: an int index, 0..3
   function automatic real tau(int k);
     longint m, q;
     m = ((cu % 64) + 64) % 64;
@@ -79,4 +80,5 @@ module mdl_pi #(parameter string SLICE = "data", parameter int LAT = 2);
     q = (c - m) / 64;
     return tab[k][int'(m)] + real'(q) * period;
   endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
 endmodule

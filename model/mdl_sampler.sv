@@ -25,6 +25,7 @@ module mdl_sampler;
     for (int i = 0; i < 8; i++) q[i] = 1'b0;
   endfunction
 
+  /* verilator lint_off UNUSEDSIGNAL */      // i: an int index, 0..7
   function automatic real threshold(int i, logic prev);
     return os[i] + (prev ? -0.5 * hyst[i] : 0.5 * hyst[i]);
   endfunction
@@ -33,4 +34,5 @@ module mdl_sampler;
     q[i] = y > threshold(i, q[i]);
     return q[i];
   endfunction
+  /* verilator lint_on UNUSEDSIGNAL */
 endmodule

@@ -49,7 +49,8 @@ module mdl_source;
       case (pattern)
         PRBS:    b = next_bit();
         ZEROS:   b = 1'b0;
-        default: b = 1'b1;
+        ONES:    b = 1'b1;
+        default: b = 1'b0;
       endcase
       a_buf[int'(n_made % longint'(NBUF))] = b ? 0.5 * ipp : -0.5 * ipp;
       n_made++;

@@ -7,13 +7,14 @@ VERILATOR ?= verilator
 OUT       := build/model
 MODEL_SV  := model/mdl_pkg.sv model/mdl_source.sv model/mdl_frontend.sv model/mdl_la.sv \
              model/mdl_sampler.sv model/mdl_pi.sv model/mdl_clock.sv model/mdl_demux.sv model/rx_model.sv
-RTL_SV    := $(sort $(wildcard rtl/*.sv))
+RTL_DIR   ?= rtl
+RTL_SV    := $(sort $(wildcard $(RTL_DIR)/*.sv))
 TB_SV     := tb/train/tb_rx.sv
 VFLAGS    := --binary --timing -O3 --x-assign fast --x-initial fast --timescale 1ps/1fs \
              -Wall -Wno-fatal -CFLAGS -O2 --top-module tb_rx
 
 $(OUT)/Vtb_rx: $(MODEL_SV) $(RTL_SV) $(TB_SV) model/model.mk
-	@test -n "$(RTL_SV)" || { echo "model.mk: no rtl/*.sv: the logic is needed" >&2; exit 1; }
+	@test -n "$(RTL_SV)" || { echo "model.mk: no $(RTL_DIR)/*.sv: the logic is needed" >&2; exit 1; }
 	@rm -rf $(OUT)/obj && mkdir -p $(OUT)
 	@echo "verilator: $(OUT)/Vtb_rx (log $(OUT)/build.log)"
 	@start=$$(date +%s); \

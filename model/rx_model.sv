@@ -40,6 +40,7 @@ module rx_model (
   longint cyc;                                // ck311 cycles since start
   real    ui;
   real    ipp_lr, ipp_sr;
+  real    last_t [8];                         // each sampler's last instant (they must advance)
 
   task automatic load(string path);
     params_load(path);
@@ -70,6 +71,7 @@ module rx_model (
     u_clk.restart(ppm, t0, jitter_ui, seed ^ 64'h5EED_F00D_0000_0002);
     u_dmx.restart();
     cyc = 0;
+    for (int i = 0; i < 8; i++) last_t[i] = -1.0;
     running = 1;
   endtask
 
@@ -103,9 +105,15 @@ module rx_model (
     return y_of(x);
   endfunction
 
-  // one sampler decision at instant t
+  // one sampler decision at instant t; each sampler's clock only moves forward (an unwrapping or
+  // latency slip in the code path would show here), and the value it sees is a number
   function automatic logic decide(int i, real t);
-    return u_smp.decide(i, y_at(t, noise_on));
+    real y;
+    assert (t > last_t[i]) else $fatal(1, "model: sampler %0d clocked at %g s after %g s", i, t, last_t[i]);
+    last_t[i] = t;
+    y = y_at(t, noise_on);
+    assert (y == y) else $fatal(1, "model: sampler %0d sees NaN at %g s", i, t);
+    return u_smp.decide(i, y);
   endfunction
 
   // behavioural: the equations run in order within the edge (blocking assignments on purpose)

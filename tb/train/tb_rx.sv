@@ -31,7 +31,9 @@ module tb_rx;
   logic [3:0]  reg_addr = 4'h2;
   logic [15:0] reg_wdata = '0;
   logic [15:0] reg_rdata;
+  /* verilator lint_off UNUSEDSIGNAL */
   logic [31:0] word;                          // the logic's word: not checked here
+  /* verilator lint_on UNUSEDSIGNAL */
   logic        word_clk;
   logic [5:0]  pid, pie;
   logic [2:0]  reach;
@@ -99,6 +101,8 @@ module tb_rx;
   endfunction
 
   // ---------------------------------------------------------------------------- register port
+  // driven just after word_clk's edge (non-blocking), as a synchronous master would
+  /* verilator lint_off INITIALDLY */
   task automatic reg_write(input logic [3:0] a, input logic [15:0] v);
     @(posedge word_clk);
     reg_we <= 1'b1;
@@ -117,6 +121,7 @@ module tb_rx;
     v = reg_rdata;
     reg_addr <= 4'h2;
   endtask
+  /* verilator lint_on INITIALDLY */
 
   // ---------------------------------------------------------------------------- word counting
   longint nword;
@@ -146,7 +151,10 @@ module tb_rx;
 
   // ---------------------------------------------------------------------------- train
   task automatic do_train();
-    logic [15:0] v, st;
+    logic [15:0] v;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [15:0] st;                          // STATUS: the fields shown below
+    /* verilator lint_on UNUSEDSIGNAL */
     longint w0, t_lock;
     reset_logic();
     u_model.start(rr, int'(reach), pattern, ipp_of_reach(), ppm, t0, noise != 0, jitter,
