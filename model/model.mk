@@ -2,9 +2,11 @@
 # build/model/Vtb_rx (the training harness tb/train/tb_rx.sv, the model model/*.sv, the logic rtl/*.sv).
 # One build serves every corner: the parameters are read at run time (+params=FILE).
 #   make -f model/model.mk            (the top Makefile's `make model`)
+#   make -f model/model.mk RTL_DIR=D OUT=O   another copy of the logic into another folder (run it with
+#                                            MODEL_BINARY=O/Vtb_rx python3 model/run_model.py ...)
 # Never -march=native: the C++ is compiled with the flags below only.
 VERILATOR ?= verilator
-OUT       := build/model
+OUT       ?= build/model
 MODEL_SV  := model/mdl_pkg.sv model/mdl_source.sv model/mdl_frontend.sv model/mdl_la.sv \
              model/mdl_sampler.sv model/mdl_pi.sv model/mdl_clock.sv model/mdl_demux.sv model/rx_model.sv
 RTL_DIR   ?= rtl

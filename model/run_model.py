@@ -2,8 +2,9 @@
 """model/run_model.py: the real-number model's runs, for the benches and `make train`.
 
 The model is one Verilator binary, build/model/Vtb_rx (`make model`: model/*.sv, rtl/*.sv and the
-training harness tb/train/tb_rx.sv), parameterised at run time by a file that model/fit.py makes from
-the corner's blocks.json. Every run here starts that binary; nothing is cached between runs.
+training harness tb/train/tb_rx.sv; MODEL_BINARY in the environment names another build), parameterised
+at run time by a file that model/fit.py makes from the corner's blocks.json. Every run here starts that
+binary; nothing is cached between runs.
 
     python3 model/run_model.py all   --blocks B.json --dir D     every figure of bench `blocks`
     python3 model/run_model.py train --blocks B.json --dir D --mode long|short [--plots DIR]
@@ -35,7 +36,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "model"))
-BINARY = ROOT / "build" / "model" / "Vtb_rx"
+BINARY = Path(os.environ.get("MODEL_BINARY", ROOT / "build" / "model" / "Vtb_rx"))
 Q_1E12 = 7.034                     # Q at BER 1e-12 (the specification's "Q = 7.03")
 BER_TARGET = 1e-12
 PPMS = (200.0, -200.0)
