@@ -244,10 +244,11 @@ in both reaches. The misses are all R3: long reach at +200 ppm from one start ph
 in the search (every margin 0, `fail`), so the 48 long-reach runs disagree on the reach code; in short
 reach the codes 4 and 5 both open eyes of 12 to 16 codes, close to the scan's 16 offsets, and four 0 ppm
 runs chose code 5; the margins of the code found span 0 to 15 codes (long) and 10 to 16 (short) over
-start phases and ppm. After each run the CDR's integrator reads 0.041 to 0.049 code a word at +-200 ppm,
-where the offset is 0.1024: the scan's frozen counts start before the loop has taken up the frequency
-offset, so the phase drifts some 4 codes during each offset's count (design-time reading on the bench
-channel, short reach).
+start phases and ppm. When `locked` rises at the end of the bring-up, the CDR's integrator reads 0.040
+to 0.049 code a word at +-200 ppm (INTEG register, both reaches, start phase 0), where the offset is
+0.1024: the loop acquires with the proportional path's dither and only part of the frequency offset in
+the integrator, so with votes frozen for an offset's count (some 70 words) the phase drifts about 4 codes
+(design-time reading on the bench channel).
 
 ## What the model leaves out
 
