@@ -17,6 +17,7 @@ Functions (each returns a dict of figures; ModelError when a run fails or a figu
     sensitivity(params, code, pid, pie)          Ipp at BER 1e-12 (an estimate, model)
     eye(params, reach, code, pid, pie, ...)      the model's eye, noise off, as bench/lane.py's eye()
     settle(params)                               reach-code settle time, 0 -> 7 -> 3 [R6]
+    codes_for_lane(blocks, folder), eye_for_lane(found, folder)   the lane's two calls
 Figures print as "name = number"; a failed or non-finite figure ends the run with a non-zero exit.
 """
 import os
@@ -312,6 +313,29 @@ def settle(params, reach="lr"):
     return {"model_settle_ns": f["settle_ns"], "model_settle_ns_0_7": f["settle_ns_0_7"],
             "model_settle_ns_7_3": f["settle_ns_7_3"], "model_settle_peak_mv_0_7": f["settle_peak_mv_0_7"],
             "model_settle_peak_mv_7_3": f["settle_peak_mv_7_3"]}
+
+
+# ------------------------------------------------------------------------ for the transistor lane
+
+def codes_for_lane(blocks, folder, reach="lr", seed=1):
+    """Fit the corner's blocks.json and train at 0 ppm on the lane's time origin, noise and jitter on:
+    the codes that the transistor lane runs [R3]. Returns reach, pie, pid, margin, bringup_words and the
+    parameter file and lane constants for eye() afterwards."""
+    r = fit(blocks, folder)
+    f = train(r["params"], reach=reach, seed=seed, trace=Path(folder) / f"train_{reach}.trc")
+    if f["locked"] != 1.0:
+        raise ModelError(f"training at {reach} did not lock (fail = {f['fail']:.0f}): no codes for the lane")
+    return {"reach": int(f["reach"]), "pie": int(f["pie"]), "pid": int(f["pid"]), "margin": int(f["best_margin"]),
+            "bringup_words": int(f["bringup_words"]), "params": r["params"], "lane": r["lane"]}
+
+
+def eye_for_lane(found, folder, reach="lr", bits=None, t_lo=None, t_hi=None):
+    """The model's eye (noise off) at the codes of codes_for_lane(), on the lane's bits and window:
+    model_eye_mvppd, model_eye_ui, model_code_distance(_0/_90/_180/_270). The lane prints
+    model_eye_error_pct = |model - transistors| / transistors x 100 from model_eye_mvppd."""
+    out = eye(found["params"], reach, found["reach"], found["pid"], found["pie"], folder, found["lane"],
+              bits=bits, t_lo=t_lo, t_hi=t_hi)
+    return {k: v for k, v in out.items() if not k.startswith("_")}
 
 
 # ------------------------------------------------------------------------------------------ runs
