@@ -209,7 +209,8 @@ are in the script's header; it prints every miss and `failures = N`.
 
 Model runs on the block data of bench blocks' first runs (bench/blocks_sim.py at commit edec30c,
 schematic, no mismatch), with the logic at commit cf04e9b: `python3 model/run_model.py all --blocks
-<blocks.json> --dir runs/model/C`. The ff block data was not yet made when these were run.
+<blocks.json> --dir runs/model/C`. The ff block data of that run holds no interpolator tables (bench
+pi_table failed at ff), so fit.py refuses it and no ff figure exists yet.
 
 | figure | tt | ss |
 |---|---|---|
