@@ -7,13 +7,27 @@
 //   U = sum up_k, D = sum dn_k, vote v = sign(U - D) in {-1, 0, +1}   (code up = clock later)
 //
 // Filter, once a word, with the phase phi in codes (6 integer bits, FRAC fractional, modulo 64):
-//   I[w+1]   = clamp(I[w] + KI v, +-IMAX)          KI   = 2^-KI_SHIFT code/word per vote
+//   I[w+1]   = clamp(I[w] + KI v, +-IMAX)          KI   = 2^-KI_SHIFT code/word per vote to acquire,
+//                                                         2^-KI_FINE_SHIFT with `fine` (tracking gear)
 //   phi[w+1] = phi[w] + KP v + I[w+1]              KP   = 2^-KP_SHIFT code per vote
 //                                                  IMAX = 3/8 code/word (about 730 ppm)
-// 200 ppm of the bit rate is 32 x 200e-6 x 16 = 0.1024 code a word, inside IMAX; KP + IMAX = 1/2 code,
-// so phi's integer part moves by at most one code a word. With votes frozen (margin scan, hold) v = 0
-// and phi advances by the integrator alone. integ_clr holds I at 0 (and so phi still); force_en walks
-// phi one code a word to force_phi and holds it there with I = 0.
+// 200 ppm of the bit rate is 32 x 200e-6 x 16 = 0.1024 code a word, inside IMAX. The integrator settles
+// with a time constant of KP/KI words (128 coarse, 512 fine). Where the crossings spread widely the
+// votes are nearly random and I random-walks by about sqrt(KI KP / 2): the fine gear quarters that
+// noise power, which the frozen counts of the margin scan integrate.
+//
+// Mean phase and mean rate: with votes frozen (margin scan, settle, hold) phi should stand on the
+// loop's mean phase and advance at its mean rate, not at whatever values the bang-bang dither left in
+// phi (about 0.5 code rms) and in I (about 0.01 code a word at 200 ppm). A is I averaged, and M is phi
+// predicted forward by A and averaged, both one-pole over 2^AVG_SHIFT = 32 words; the prediction keeps
+// M on a 200 ppm phase ramp with no lag (a plain average would trail it by 32 x 0.1 = 3.2 codes):
+//   loop running:   A[w+1] = A[w] + (I[w+1] - A[w]) / 2^AVG_SHIFT
+//                   P = M[w] + A[w+1];   M[w+1] = P + (phi[w+1] - P) / 2^AVG_SHIFT
+//   votes frozen:   A[w+1] = A[w];   M[w+1] = M[w] + A[w]
+//                   phi[w+1] = phi[w] + A[w] + clamp(M[w] - phi[w], +-1/2 code)
+// (I is held while frozen.) |KP v + I| <= 1/2 code and |A + pull| <= 7/8 code, so phi's integer part
+// moves by at most one code a word. integ_clr holds I and A at 0; force_en walks phi (and M) one code a
+// word to force_phi and holds it there with I = A = 0.
 //
 // Codes: pie = int(phi), pid = pie + 8 + offset (mod 64). pid is walked toward that target by at most
 // one code a word, along the shorter way round, so an offset step and a phi step in the same word are
@@ -22,14 +36,17 @@
 module cdr #(
   parameter int FRAC     = 14,  // fractional bits of phi (2^-14 code: 0.12 ppm of integrator resolution)
   parameter int KP_SHIFT = 3,   // KP = 1/8 code: dither small against a 10-code eye, slews 8 codes in 64 words
-  parameter int KI_SHIFT = 10   // KI = 1/1024 code/word per vote: 200 ppm tracked after about 105 votes
+  parameter int KI_SHIFT = 10,  // KI = 1/1024 code/word per vote: 200 ppm tracked after about 105 votes
+  parameter int KI_FINE_SHIFT = 12, // tracking gear, KI = 1/4096
+  parameter int AVG_SHIFT = 5   // mean phase over 32 words
 ) (
   input  logic              clk,        // word_clk
   input  logic              rst_n,
   input  logic [31:0]       dw,         // data word, bit 0 the earliest
   input  logic [31:0]       ew,         // edge word paired with dw
-  input  logic              votes_en,   // loop running; 0: votes frozen, phi advanced by I alone
+  input  logic              votes_en,   // loop running; 0: votes frozen, phi on the mean phase and rate
   input  logic              integ_clr,  // hold I at 0
+  input  logic              fine,       // tracking gear: KI = 2^-KI_FINE_SHIFT
   input  logic              force_en,   // walk phi to force_phi and hold it there
   input  logic [5:0]        force_phi,
   input  logic signed [4:0] offset,     // data offset, -8..+7 in the scan, 0 in mission
@@ -44,11 +61,15 @@ module cdr #(
   localparam int PW   = 6 + FRAC;                    // phase width
   localparam int KP   = 1 << (FRAC - KP_SHIFT);
   localparam int KI   = 1 << (FRAC - KI_SHIFT);
+  localparam int KIF  = 1 << (FRAC - KI_FINE_SHIFT);
   localparam int IMAX = 3 << (FRAC - 3);             // 3/8 code a word
+  localparam int HALF = 1 << (FRAC - 1);             // the pull's limit, 1/2 code a word
+  localparam int MW   = PW + AVG_SHIFT;              // mean phase width
 
   // the parameters must keep |KP v + I| below one code and I inside its register
   initial begin
-    if (KP + IMAX >= (1 << FRAC) || FRAC > 14 || KI_SHIFT > FRAC || KP_SHIFT > FRAC)
+    if (KP + IMAX >= (1 << FRAC) || FRAC > 14 || KI_SHIFT > FRAC || KI_FINE_SHIFT > FRAC
+        || KP_SHIFT > FRAC)
       $fatal(1, "cdr: parameters let phi move a code or more a word, or overflow I");
   end
 
@@ -75,14 +96,15 @@ module cdr #(
   assign up   = trn & ~(ew ^ prev);
   assign dn   = trn & ~(ew ^ dw);
 
-  always_comb begin
-    nup = '0;
-    ndn = '0;
-    for (int k = 0; k < 32; k++) begin
-      nup = nup + {5'b0, up[k]};
-      ndn = ndn + {5'b0, dn[k]};
-    end
-  end
+  function automatic logic [5:0] popcount32(input logic [31:0] x);
+    logic [5:0] n;
+    n = '0;
+    for (int k = 0; k < 32; k++) n = n + {5'b0, x[k]};
+    return n;
+  endfunction
+
+  assign nup = popcount32(up);
+  assign ndn = popcount32(dn);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -98,34 +120,63 @@ module cdr #(
   logic [PW-1:0]      phi, phi_n;
   logic signed [16:0] isum, kiv;
   logic signed [15:0] integ_n;
+  logic               integ_hold;
   logic signed [1:0]  v;
   logic [PW-1:0]      delta, kpv;
   logic [5:0]         pie_n, target_n, pid_n;
 
-  always_comb begin
-    v   = votes_en ? vote : 2'sd0;
-    kiv = (v == 2'sd1) ? 17'(KI) : (v == -2'sd1) ? -17'(KI) : 17'sd0;
-    kpv = (v == 2'sd1) ? PW'(KP) : (v == -2'sd1) ? -PW'(KP) : '0;        // modulo 64 codes
-    isum = 17'(integ) + kiv;
-    if (integ_clr || force_en)      integ_n = '0;
-    else if (isum >  17'(IMAX))     integ_n = 16'(IMAX);
-    else if (isum < -17'(IMAX))     integ_n = -16'(IMAX);
-    else                            integ_n = isum[15:0];
-    delta = PW'(integ_n) + kpv;                // integ_n sign-extended
-    if (force_en)
-      phi_n = {step_toward(phi[PW-1:FRAC], force_phi), {FRAC{1'b0}}};
-    else
-      phi_n = phi + delta;                     // modulo 64 codes
-    pie_n    = phi_n[PW-1:FRAC];
-    target_n = pie_n + 6'd8 + 6'(offset);   // modulo 64
-    pid_n    = step_toward(pid_code, target_n);
-  end
+  assign v     = votes_en ? vote : 2'sd0;
+  assign kiv   = (v == 2'sd1) ? (fine ? 17'(KIF) : 17'(KI))
+               : (v == -2'sd1) ? (fine ? -17'(KIF) : -17'(KI)) : 17'sd0;
+  assign kpv   = (v == 2'sd1) ? PW'(KP) : (v == -2'sd1) ? -PW'(KP) : '0;    // modulo 64 codes
+  assign isum  = 17'(integ) + kiv;
+  assign integ_n = (integ_clr || force_en) ? 16'sd0
+                 : integ_hold               ? integ
+                 : (isum >  17'(IMAX))      ? 16'(IMAX)
+                 : (isum < -17'(IMAX))      ? -16'(IMAX)
+                 :                            isum[15:0];
+  // mean rate A and mean phase M, and the pull onto M while votes are frozen (each signed step on a
+  // net of its own: one unsigned operand in an expression would make its >>> a logical shift)
+  localparam int AW = 16 + AVG_SHIFT;       // A with AVG_SHIFT more fractional bits
+  logic signed [AW-1:0] arate, arate_n, aerr, astep;
+  logic signed [15:0]   amean;              // A in I's units
+  logic [MW-1:0]        mphi, mphi_n, mpred;
+  logic signed [MW-1:0] merr, mstep;
+  logic signed [PW-1:0] mdiff;              // M - phi, the shorter way round (|M - phi| < 32 codes)
+  logic signed [PW-1:0] pull;
+
+  assign aerr    = (AW'(integ_n) <<< AVG_SHIFT) - arate;
+  assign astep   = aerr >>> AVG_SHIFT;
+  assign amean   = 16'(arate >>> AVG_SHIFT);
+  assign arate_n = (integ_clr || force_en) ? AW'(0) : votes_en ? arate + astep : arate;
+
+  assign mdiff = signed'(mphi[MW-1:AVG_SHIFT] - phi);
+  assign pull  = (mdiff > PW'(HALF))  ? PW'(HALF)
+               : (mdiff < -PW'(HALF)) ? -PW'(HALF)
+               :                        mdiff;
+  assign delta = votes_en ? PW'(integ_n) + kpv : PW'(amean) + pull;          // sign-extended
+  assign phi_n = force_en ? {step_toward(phi[PW-1:FRAC], force_phi), {FRAC{1'b0}}}
+                          : phi + delta;                                      // modulo 64 codes
+  // P = M + A; M_next = P + (phi_next - P) / 2^AVG_SHIFT while the loop runs (all modulo 64 codes;
+  // phi_next and P lie within 32 codes of each other)
+  assign mpred  = mphi + MW'(votes_en ? arate_n : arate);
+  assign merr   = signed'({phi_n, {AVG_SHIFT{1'b0}}} - mpred);
+  assign mstep  = merr >>> AVG_SHIFT;
+  assign mphi_n = force_en ? {phi_n, {AVG_SHIFT{1'b0}}}
+                : votes_en ? mpred + MW'(mstep)
+                :            mpred;
+  assign integ_hold = !votes_en;
+  assign pie_n    = phi_n[PW-1:FRAC];
+  assign target_n = pie_n + 6'd8 + 6'(offset);                                // modulo 64
+  assign pid_n    = step_toward(pid_code, target_n);
 
   logic [5:0] pid_target;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       phi        <= '0;
+      mphi       <= '0;
+      arate      <= '0;
       integ      <= '0;
       pie_code   <= 6'd0;
       pie_gray   <= 6'd0;
@@ -134,6 +185,8 @@ module cdr #(
       pid_target <= 6'd8;
     end else begin
       phi        <= phi_n;
+      mphi       <= mphi_n;
+      arate      <= arate_n;
       integ      <= integ_n;
       pie_code   <= pie_n;
       pie_gray   <= gray(pie_n);

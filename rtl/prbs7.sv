@@ -28,21 +28,33 @@ module prbs7 #(
   output logic [5:0]  err_bits      // flagged bits in the word (0..32)
 );
   // ---------------- generator: 32 steps of the Fibonacci register a clock ----------------
+  // (functions and continuous assignments rather than always_comb with variables written in a loop:
+  // Icarus would wake such a process on its own writes)
+  function automatic logic [38:0] gen32(input logic [6:0] s0);   // {state after, 32 bits}
+    logic [6:0]  s;
+    logic [31:0] bits;
+    logic        b;
+    s = s0;
+    for (int k = 0; k < 32; k++) begin
+      b       = s[6] ^ s[5];             // taps x^7 and x^6
+      s       = {s[5:0], b};
+      bits[k] = b;
+    end
+    return {s, bits};
+  endfunction
+
+  function automatic logic [5:0] popcount32(input logic [31:0] x);
+    logic [5:0] n;
+    n = '0;
+    for (int k = 0; k < 32; k++) n = n + {5'b0, x[k]};
+    return n;
+  endfunction
+
   logic [6:0]  state;
   logic [6:0]  gstate_n;
   logic [31:0] gbits_n;
 
-  always_comb begin
-    logic [6:0] s;
-    logic       b;
-    s = state;
-    for (int k = 0; k < 32; k++) begin
-      b          = s[6] ^ s[5];        // taps x^7 and x^6
-      s          = {s[5:0], b};
-      gbits_n[k] = b;
-    end
-    gstate_n = s;
-  end
+  assign {gstate_n, gbits_n} = gen32(state);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -64,16 +76,11 @@ module prbs7 #(
   assign ext    = {rx_word, hist};
   assign change = rx_word[31:1] ^ rx_word[30:0];
 
-  always_comb begin
-    for (int k = 0; k < 32; k++)
-      flag[k] = ext[k + 7] ^ ext[k + 1] ^ ext[k];    // r[n] ^ r[n-6] ^ r[n-7]
-    nflag = '0;
-    for (int k = 0; k < 32; k++)
-      nflag = nflag + {5'b0, flag[k]};
-    nchange = '0;
-    for (int k = 0; k < 31; k++)
-      nchange = nchange + {5'b0, change[k]};
+  for (genvar k = 0; k < 32; k++) begin : g_flag
+    assign flag[k] = ext[k + 7] ^ ext[k + 1] ^ ext[k];   // r[n] ^ r[n-6] ^ r[n-7]
   end
+  assign nflag   = popcount32(flag);
+  assign nchange = popcount32({1'b0, change});
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

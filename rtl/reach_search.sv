@@ -6,6 +6,12 @@
 //           default 256 words = 3.3 us stands until that bench reports)
 //   ACQ     loop running; acquired when LOCK_WORDS consecutive words are clean (no checker flag, at
 //           least 8 transitions) with the loop running; no lock within ACQ_TIMEOUT words: margin 0
+//   TRACK   loop running for TRACK_WORDS more, so that the integrator settles on the frequency offset
+//           before its votes are frozen: the first quarter in the acquiring gear (time constant
+//           KP/KI = 128 words), the rest in the tracking gear (512 words). What is left of a 200 ppm
+//           offset (0.1 code a word) drifts the frozen phase during each count (about 80 words);
+//           1024 words leave about 0.1 x e^-2 x e^-1.5 = 0.003 code a word, 0.25 code a count.
+//           The tracking gear stays on through the scan; ACQ uses the acquiring gear.
 //   scan    for each data offset o = -8 .. +7 in turn [R3; second review of the plan, case 3]:
 //           WALK    votes frozen (phi advanced by the integrator alone); offset = o, which the cdr
 //                   walks one code a word; wait until pid has arrived (time-out WALK_TIMEOUT)
@@ -24,6 +30,7 @@ module reach_search #(
   parameter int SETTLE_WORDS   = 256,
   parameter int ACQ_TIMEOUT    = 2048,
   parameter int LOCK_WORDS     = 64,
+  parameter int TRACK_WORDS    = 1024,
   parameter int RELOCK_WORDS   = 16,
   parameter int RELOCK_TIMEOUT = 1024,
   parameter int PIPE_WORDS     = 6,
@@ -42,6 +49,7 @@ module reach_search #(
   output logic [2:0]         code,         // reach code under test
   output logic               votes_en,
   output logic               integ_clr,
+  output logic               fine,         // tracking gear of the cdr's integrator
   output logic signed [4:0]  offset,
   output logic               found,        // some code has margin > 0
   output logic [2:0]         best_code,
@@ -54,7 +62,7 @@ module reach_search #(
 );
   typedef enum logic [3:0] {
     S_IDLE = 4'd0, S_SETTLE = 4'd1, S_ACQ = 4'd2, S_WALK = 4'd3, S_PIPE = 4'd4, S_COUNT = 4'd5,
-    S_BACK = 4'd6, S_FLUSH = 4'd7, S_RELOCK = 4'd8, S_SCORE = 4'd9, S_DONE = 4'd10
+    S_BACK = 4'd6, S_FLUSH = 4'd7, S_RELOCK = 4'd8, S_SCORE = 4'd9, S_DONE = 4'd10, S_TRACK = 4'd11
   } st_t;
 
   st_t         st;
@@ -109,8 +117,9 @@ module reach_search #(
   assign m_now = margin_of(cur_map);
 
   always_comb begin
-    votes_en  = (st == S_ACQ) || (st == S_RELOCK);
+    votes_en  = (st == S_ACQ) || (st == S_TRACK) || (st == S_RELOCK);
     integ_clr = (st == S_SETTLE);
+    fine      = !(st == S_ACQ || (st == S_TRACK && tmr < 16'(TRACK_WORDS / 4)));
     offset    = (st == S_WALK || st == S_PIPE || st == S_COUNT) ? 5'(signed'({1'b0, idx}) - 5'sd8)
                                                                   : 5'sd0;
     busy      = (st != S_IDLE);
@@ -166,12 +175,16 @@ module reach_search #(
             if (run && !werr && clean_run == 16'(LOCK_WORDS - 1)) begin
               acquired[code] <= 1'b1;
               idx            <= '0;
-              st             <= S_WALK;
+              st             <= S_TRACK;
               tmr            <= '0;
             end else if (tmr == 16'(ACQ_TIMEOUT - 1)) begin
               st  <= S_SCORE;
               tmr <= '0;
             end
+          end
+          S_TRACK: if (tmr == 16'(TRACK_WORDS - 1)) begin
+            st  <= S_WALK;
+            tmr <= '0;
           end
           S_WALK: begin
             if (tmr >= 16'd2 && settled) begin

@@ -14,13 +14,16 @@ module rx_logic #(
   parameter int          ACQ_TIMEOUT    = 2048,  // acquire time-out of each code in the search
   parameter int          FINAL_TIMEOUT  = 4096,  // final acquire time-out (the lock row is 4,000)
   parameter int          LOCK_WORDS     = 64,    // consecutive clean words that make lock (2,048 bits)
+  parameter int          TRACK_WORDS    = 1024,  // loop running after a search acquire, before the scan
+  parameter int          GEAR_WORDS     = 256,   // words of LOCKED before the tracking gear
   parameter int          RELOCK_WORDS   = 16,    // consecutive clean words that re-lock between offsets
   parameter int          RELOCK_TIMEOUT = 1024,  // re-lock time-out
   parameter int          PIPE_WORDS     = 6,     // code-to-checker latency allowance, words
   parameter int          SCAN_WORDS     = 64,    // words counted at each scan offset (2,048 bits)
   parameter int          WALK_TIMEOUT   = 64,    // time-out for pid to reach a scan offset
   parameter int          KP_SHIFT       = 3,     // KP = 2^-3 code a vote
-  parameter int          KI_SHIFT       = 10,    // KI = 2^-10 code a word a vote
+  parameter int          KI_SHIFT       = 10,    // KI = 2^-10 code a word a vote, acquiring
+  parameter int          KI_FINE_SHIFT  = 12,    // KI = 2^-12, tracking
   parameter int          MIN_TRANS      = 8,     // fewer transitions in a word: errored [R5]
   parameter logic [6:0]  PRBS_SEED      = 7'h7F, // generator start state
   parameter bit          AUTO_START     = 1'b1,  // train after reset without a start command
@@ -44,7 +47,7 @@ module rx_logic #(
   output logic        fail
 );
   // the search's longest legitimate run, for the sequencer's watchdog
-  localparam int SEARCH_TIMEOUT = 8 * (SETTLE_WORDS + ACQ_TIMEOUT + 4
+  localparam int SEARCH_TIMEOUT = 8 * (SETTLE_WORDS + ACQ_TIMEOUT + TRACK_WORDS + 4
                                   + 16 * (2 * WALK_TIMEOUT + 2 * PIPE_WORDS + SCAN_WORDS
                                           + RELOCK_TIMEOUT + 4)) + 64;
 
@@ -97,20 +100,20 @@ module rx_logic #(
   );
 
   // ---------------- CDR ----------------
-  logic               votes_en, integ_clr, settled;
+  logic               votes_en, integ_clr, fine, settled;
   logic signed [4:0]  offset;
   logic [5:0]         pie_code, pid_code;
   logic signed [1:0]  vote;
   logic signed [15:0] integ;
 
-  cdr #(.KP_SHIFT(KP_SHIFT), .KI_SHIFT(KI_SHIFT)) u_cdr (
+  cdr #(.KP_SHIFT(KP_SHIFT), .KI_SHIFT(KI_SHIFT), .KI_FINE_SHIFT(KI_FINE_SHIFT)) u_cdr (
     .clk(word_clk), .rst_n(rstw_n), .dw(word), .ew(w_e),
-    .votes_en(votes_en && !hold), .integ_clr, .force_en(force_phi_en), .force_phi, .offset,
+    .votes_en(votes_en && !hold), .integ_clr, .fine, .force_en(force_phi_en), .force_phi, .offset,
     .pie_code, .pid_code, .pie_gray(pie), .pid_gray(pid), .settled, .vote, .integ
   );
 
   // ---------------- reach search and sequencer ----------------
-  logic               s_start, s_abort, s_busy, s_done, s_found, s_votes, s_iclr;
+  logic               s_start, s_abort, s_busy, s_done, s_found, s_votes, s_iclr, s_fine;
   logic [2:0]         s_code, s_best;
   logic [4:0]         s_margin;
   logic signed [4:0]  s_centre, s_offset, mission_offset;
@@ -123,24 +126,25 @@ module rx_logic #(
 
   reach_search #(
     .SETTLE_WORDS(SETTLE_WORDS), .ACQ_TIMEOUT(ACQ_TIMEOUT), .LOCK_WORDS(LOCK_WORDS),
-    .RELOCK_WORDS(RELOCK_WORDS), .RELOCK_TIMEOUT(RELOCK_TIMEOUT), .PIPE_WORDS(PIPE_WORDS),
+    .TRACK_WORDS(TRACK_WORDS), .RELOCK_WORDS(RELOCK_WORDS), .RELOCK_TIMEOUT(RELOCK_TIMEOUT), .PIPE_WORDS(PIPE_WORDS),
     .SCAN_WORDS(SCAN_WORDS), .WALK_TIMEOUT(WALK_TIMEOUT)
   ) u_search (
     .clk(word_clk), .rst_n(rstw_n), .start(s_start), .abort(s_abort), .hold, .werr, .settled,
-    .busy(s_busy), .done(s_done), .code(s_code), .votes_en(s_votes), .integ_clr(s_iclr),
+    .busy(s_busy), .done(s_done), .code(s_code), .votes_en(s_votes), .integ_clr(s_iclr), .fine(s_fine),
     .offset(s_offset), .found(s_found), .best_code(s_best), .best_margin(s_margin),
     .best_centre(s_centre), .maps, .margins, .acquired, .state(s_state)
   );
 
   sequencer #(
     .BIAS_WORDS(BIAS_WORDS), .SETTLE_WORDS(SETTLE_WORDS), .LOCK_WORDS(LOCK_WORDS),
-    .FINAL_TIMEOUT(FINAL_TIMEOUT), .SEARCH_TIMEOUT(SEARCH_TIMEOUT), .AUTO_START(AUTO_START)
+    .FINAL_TIMEOUT(FINAL_TIMEOUT), .SEARCH_TIMEOUT(SEARCH_TIMEOUT), .GEAR_WORDS(GEAR_WORDS),
+    .AUTO_START(AUTO_START)
   ) u_seq (
     .clk(word_clk), .rst_n(rstw_n), .start, .hold, .force_reach_en, .force_reach, .centre_en, .werr,
     .search_start(s_start), .search_abort(s_abort), .search_done(s_done), .search_found(s_found),
     .search_code(s_code), .search_best_code(s_best), .search_best_centre(s_centre),
-    .search_votes_en(s_votes), .search_integ_clr(s_iclr), .search_offset(s_offset),
-    .votes_en, .integ_clr, .offset, .reach, .locked, .fail, .fail_cause, .mission_offset,
+    .search_votes_en(s_votes), .search_integ_clr(s_iclr), .search_fine(s_fine), .search_offset(s_offset),
+    .votes_en, .integ_clr, .fine, .offset, .reach, .locked, .fail, .fail_cause, .mission_offset,
     .lock_time, .bringup_time, .state(q_state)
   );
 

@@ -6,7 +6,8 @@
 //   SEARCH  bounded by reach_search's own time-outs; a watchdog of SEARCH_TIMEOUT words (their sum
 //           over eight codes and sixteen offsets, plus 64) ends it as fail cause 3
 //   ACQ     locked when LOCK_WORDS consecutive words are clean with the loop running; none within
-//           FINAL_TIMEOUT words: fail cause 2
+//           FINAL_TIMEOUT words: fail cause 2. The cdr's integrator is in its acquiring gear here and
+//           for the first GEAR_WORDS words of LOCKED (and in FAIL), in its tracking gear after that.
 // No code found by the search: fail cause 1. With force_reach_en set when BIAS ends, or at start, the
 // search is skipped and the forced code is used. start (a register pulse) trains again from SEARCH in
 // any state. locked and fail are cleared by reset and by start, nothing else: in mission the far end
@@ -21,6 +22,7 @@ module sequencer #(
   parameter int LOCK_WORDS     = 64,
   parameter int FINAL_TIMEOUT  = 4096,
   parameter int SEARCH_TIMEOUT = 200000,
+  parameter int GEAR_WORDS     = 256,
   parameter bit AUTO_START     = 1'b1
 ) (
   input  logic              clk,             // word_clk
@@ -41,10 +43,12 @@ module sequencer #(
   input  logic signed [4:0] search_best_centre,
   input  logic              search_votes_en,
   input  logic              search_integ_clr,
+  input  logic              search_fine,
   input  logic signed [4:0] search_offset,
   // to the cdr and the TIA
   output logic              votes_en,
   output logic              integ_clr,
+  output logic              fine,
   output logic signed [4:0] offset,
   output logic [2:0]        reach,           // registered
   output logic              locked,
@@ -79,21 +83,25 @@ module sequencer #(
       S_SEARCH: begin
         votes_en  = search_votes_en;
         integ_clr = search_integ_clr;
+        fine      = search_fine;
         offset    = search_offset;
       end
       S_ACQ, S_LOCKED, S_FAIL: begin
         votes_en  = 1'b1;
         integ_clr = 1'b0;
+        fine      = (st == S_LOCKED) && (tmr >= 20'(GEAR_WORDS));
         offset    = mission_offset;
       end
       S_SETTLE: begin
         votes_en  = 1'b0;
         integ_clr = 1'b1;
+        fine      = 1'b0;
         offset    = mission_offset;
       end
       default: begin                       // IDLE, BIAS
         votes_en  = 1'b0;
         integ_clr = 1'b1;
+        fine      = 1'b0;
         offset    = 5'sd0;
       end
     endcase
@@ -187,6 +195,7 @@ module sequencer #(
             lock_time <= lock_time + 16'd1;
             if (run && !werr && clean_run == 16'(LOCK_WORDS - 1)) begin
               locked <= 1'b1;
+              tmr    <= '0;
               st     <= S_LOCKED;
             end else if (tmr == 20'(FINAL_TIMEOUT - 1)) begin
               fail       <= 1'b1;
