@@ -39,6 +39,8 @@ module standin_link #(
   int         code_jumps = 0;            // code steps larger than one, or two steps inside a word
   int         data_outside = 0;           // data samples that fell outside the eye
   int         cycle = 0;
+  bit         active = 1'b0;             // codes watched once the reset codes are seen after restart()
+  bit         arming = 1'b0;
   real        pid_u_now, pie_u_now;      // unwrapped codes now at the samplers
 
   bit         prbs[127];
@@ -83,7 +85,7 @@ module standin_link #(
     longint k;
     k = i % 127;
     if (k < 0) k += 127;
-    return prbs[k];
+    return prbs[int'(k)];
   endfunction
 
   // the sample taken at s (receiver UI); counts a data sample outside the eye
@@ -117,6 +119,8 @@ module standin_link #(
     pid_b_last = 6'd8; pie_b_last = 6'd0;
     for (int i = 0; i < 64; i++) begin pid_hist[i] = 8; pie_hist[i] = 0; end
     code_jumps = 0; data_outside = 0; cycle = 0;
+    active = 1'b0;
+    arming = 1'b1;
     pid_last_step_cycle = -100; pie_last_step_cycle = -100;
   endtask
 
@@ -128,6 +132,7 @@ module standin_link #(
       st = {st[5:0], prbs[i]};
     end
     restart();
+    arming = 1'b0;                     // until the bench restarts the link inside reset
     ck311 = 1'b0;
     d = '0;
     e = '0;
@@ -143,8 +148,13 @@ module standin_link #(
     logic [5:0] gb_d, gb_e;
     int dd, de, pidc, piec, rc;
     logic [7:0] dn, en;
-    // the codes as sent now
-    if (!$isunknown(pid) && !$isunknown(pie)) begin
+    // the codes as sent now; watched from the first sight of the reset codes (pid 8, pie 0) after a
+    // restart (a two-state simulator shows them only at the first word clock after release)
+    if (arming && pid === 6'd12 && pie === 6'd0) begin
+      arming = 1'b0;
+      active = 1'b1;
+    end
+    if (active && !$isunknown(pid) && !$isunknown(pie)) begin
       gb_d = ungray(pid);
       gb_e = ungray(pie);
       dd = wrap_diff(gb_d, pid_b_last);
@@ -176,8 +186,8 @@ module standin_link #(
       dn[m] = sample(j + (real'(pidc) - 8.0) / 16.0, rc, 1'b1);
       en[m] = sample(j - 0.5 + real'(piec) / 16.0, rc, 1'b0);
     end
-    d <= dn;            // launched now, captured on the next rising edge
-    e <= e_next;        // the edge byte of the cycle before: the transfer costs one cycle
+    d = dn;             // launched now, captured on the next rising edge
+    e = e_next;         // the edge byte of the cycle before: the transfer costs one cycle
     e_next = en;
     cycle++;
   endtask

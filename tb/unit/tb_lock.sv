@@ -60,7 +60,7 @@ module tb_lock;
     reg_read(4'hA, v);
     ew = int'(v);
     if (lt > worst) worst = lt;
-    $display("case ppm=%+4.0f theta=%.3f start_phase=%+.3f UI lock_words=%0d locked=%0d fail=%0d errored_words_after=%0d data_outside_eye=%0d code_jumps=%0d",
+    $display("case ppm=%4.0f theta=%.3f start_phase=%.3f UI lock_words=%0d locked=%0d fail=%0d errored_words_after=%0d data_outside_eye=%0d code_jumps=%0d",
              ppm, theta, ph0, lt, locked, fail, ew, link.data_outside, link.code_jumps);
     if (!locked || lt > LIMIT)  begin failures++; $display("FAIL: no lock within %0d words", LIMIT); end
     if (words - lt > 2 || lt - words > 2) begin failures++; $display("FAIL: LOCKTIME %0d against %0d counted", lt, words); end

@@ -76,7 +76,7 @@ module tb_train;
     is_fail = st[1];
     cause = int'(st[3:2]);
     reg_read(4'hD, v);
-    $display("case %s ppm=%+4.0f reach=%0d margin=%0d margins=%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d locked=%0d fail=%0d cause=%0d bringup_words=%0d maps(offset -8 = bit 0):%s code_jumps=%0d",
+    $display("case %s ppm=%4.0f reach=%0d margin=%0d margins=%0d,%0d,%0d,%0d,%0d,%0d,%0d,%0d locked=%0d fail=%0d cause=%0d bringup_words=%0d maps(offset -8 = bit 0):%s code_jumps=%0d",
              name, ppm, best, margin, margins[0], margins[1], margins[2], margins[3], margins[4],
              margins[5], margins[6], margins[7], is_locked, is_fail, cause, int'(v), maps, link.code_jumps);
     fail_if(link.code_jumps != 0, "a code moved by more than one a word");
