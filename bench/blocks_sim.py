@@ -40,15 +40,34 @@ Runs (schematic: kit models, estimated wire loads), one ngspice process at a tim
       the LA's output common mode, clocked at 622.08 MHz through 200 ohm (the interpolator's last
       inverter, estimated) with 20 fF of wire, q and qb loaded with 4 fF (a demux flop input and wire,
       estimated). The input is a staircase, one level an evaluation, its steps in the precharge half:
-      a coarse pass up over +-48 mV (3 mV steps), then a fine pass up and down over the coarse trip
-      +-3 mV (0.25 mV steps). offset = mean of the up and down trips, hyst = up trip - down trip
-      (each trip the midpoint of the two levels around it: offset to +-0.125 mV, hyst to +-0.25 mV).
+      a coarse pass up over +-64 mV (4 mV steps), a medium pass up over its trip +-2.5 mV (0.5 mV),
+      then a fine pass up over the medium trip +-0.5 mV and, after two decisions of 1, down from
+      +0.5 to -2.5 mV (0.1 mV steps). offset = mean of the up and down trips, hyst = up trip - down
+      trip (each trip the midpoint of the two levels around it: offset to +-0.05 mV, hyst to
+      +-0.1 mV). A pass without exactly one trip fails the run.
       An evaluation whose q is not at a rail 0.9 T after the clock edge fails the run.
   interpolators: bench/pi_table.py's pi_tables(), both slices, all four phases, 64 codes.
 
 Transient settings: TMAX (the largest step; ngspice otherwise caps the step at TSTEP) is TMAX_FE,
-TMAX_LA, TMAX_SA below; `--check` reruns every transient at a quarter of its TMAX and prints the largest
-differences (recorded in STEP_CHECK).
+TMAX_LA, TMAX_SA below, reltol 1e-3 (1e-4 gave the same pulses within 0.3 % for 12 % more CPU, tt).
+`--check` reruns every transient at a quarter of its TMAX, runs the front end with the eight real
+samplers in place of their capacitance (.ac, noise and bandwidth only: the four clocked high sit
+balanced at the operating point and would regenerate on the pulse, which no latch in the lane does),
+and measures one sampler's input capacitance in its three static states. Recorded (schematic, the
+checks of `--check` run through signoff at each corner, no mismatch, with the interpolator step left
+out, 2026-12-20):
+                                                                  tt          ss          ff
+  front-end pulse, TMAX 10 vs 2.5 ps, codes 0 and 7, both
+    reaches, largest difference, % of the peak                   0.37        0.32        0.34
+  short-reach 400 uApp run, the same, % of its swing             0.95        0.75        1.23
+  LA static transfer / large step, % of the swing                0.00/0.45   0.00/0.35   0.00/0.54
+  LA large-signal delay, ps                                      0.20        0.17        0.26
+  sampler trips (offset, hysteresis), mV                         0           0           0
+  real samplers vs their capacitance, code 0, long / short reach:
+    LA-output .ac to 5 GHz, dB                                   0.06/0.05   0.07/0.08   0.04/0.04
+    input noise, %                                               0.30/0.25   0.41/0.41   0.22/0.17
+    bandwidth, %                                                 0.44/0.29   0.70/0.27   0.30/0.27
+  one sampler's input, precharge / balanced / latched, fF        5.8/16.1/16.0  5.7/15.2/15.1  6.0/17.1/17.0
 
 Figures printed by __main__ (schematic; run through signoff as bench `blocks`):
   {lr,sr}_gain_dbohm_N, _bw_ghz_N, _in_uarms_N, _tail_ua_N   per reach and code N: midband gain to
@@ -112,7 +131,7 @@ N_LARGE = 48                              # short PRBS7 at 400 uApp (short reach
 T_LARGE = P0 + P_AFTER + 2 * UI           # its start: the mean is held from the pulse's end to here
 TMAX_FE = 10e-12                          # front-end transients (100 ps edges)
 PULSE_AC_MAX = 0.02                       # the pulse transient must match its own .ac within 2 % of its peak
-RELTOL = 1e-3                             # the pulse is ~1e-3 of the node voltages
+RELTOL = 1e-3                             # ngspice's default; the pulse's own check holds it
 
 # ---- the LA alone ----
 RS_LA = 370.0                             # S2D's load resistors (rppd ~370 ohm a side): the LA's source
@@ -128,15 +147,14 @@ R_CLK = 200.0                             # the interpolator's last inverter (wn
 C_CLK = 20e-15                            # phase line wire (spice/rx_slice.sp)
 T_CLK_EDGE = 40e-12                       # 0-100 % clock edges into the driver resistance
 C_Q = 4e-15                               # one demux flop input and wire on q and qb (estimated)
-SA_RANGE = 48e-3                          # coarse pass: -48 .. +48 mV
-SA_COARSE = 33                            # evaluations of the coarse pass (3 mV apart)
-SA_FINE = 25                              # evaluations of each leg of the fine pass
-SA_FINE_HALF = 3e-3                       # the fine pass spans the coarse trip +- 3 mV (0.25 mV apart)
+# three passes of a staircase, one level an evaluation (levels in V, about each sampler's last estimate)
+SA_COARSE = np.linspace(-64e-3, 64e-3, 33)            # up: 4 mV apart; the trip to +-2 mV
+SA_MEDIUM = np.linspace(-2.5e-3, 2.5e-3, 11)          # up about the coarse trip: 0.5 mV apart, to +-0.25 mV
+SA_FINE_UP = np.linspace(-0.5e-3, 0.5e-3, 11)         # up about the medium trip: 0.1 mV apart
+SA_FINE_SET = np.array([5e-3, 5e-3])                  # two decisions of 1 before the way down
+SA_FINE_DOWN = np.linspace(0.5e-3, -2.5e-3, 31)       # down: 0.1 mV apart; hysteresis up to ~2 mV
 TMAX_SA = 10e-12
 T_SA0 = 0.5e-9                            # first rising clock edge of the sampler runs
-
-# the largest differences of a quarter-TMAX rerun (bench blocks --step-check), by corner
-STEP_CHECK = {}
 
 
 # ------------------------------------------------------------------------------------------------
@@ -284,9 +302,9 @@ def _code_alters(k, vdd):
     return [f"alter vr2 dc = {b2 * vdd:g}", f"alter vr1 dc = {b1 * vdd:g}", f"alter vr0 dc = {b0 * vdd:g}"]
 
 
-def frontend_deck(corner, reach, netlist_text, tmax, csa, codes=CODES):
+def frontend_deck(corner, reach, netlist_text, tmax, csa, codes=CODES, transient=True, tag=""):
     """One deck for one reach, all codes: op, ac, noise and one transient (pulse; short reach: then the
-    PRBS) a code. Returns (deck, t_stop, large)."""
+    PRBS) a code (transient=False: no transient). Returns (deck, t_stop, large)."""
     pwl, t_stop, large = photodiode_pwl(reach, _lane("T_EDGE"))
     tails = dac_tails(netlist_text)
     tail_expr = " + ".join(f"@n.xtia.{d}.nsg13_lv_nmos[ids]" for d in tails)
@@ -305,12 +323,13 @@ def frontend_deck(corner, reach, netlist_text, tmax, csa, codes=CODES):
                   f"let tail_sum = {tail_expr}",
                   "print tia_out tia_in s2d_diff s2d_cm la_diff la_cm tail_sum",
                   f"ac dec {AC_PER_DEC} {F_LO:g} {F_HI:g}",
-                  f"wrdata fe_{reach}_ac_{k}.dat v(tout) v(s2p)-v(s2n) v(lap)-v(lan)",
+                  f"wrdata fe_{reach}{tag}_ac_{k}.dat v(tout) v(s2p)-v(s2n) v(lap)-v(lan)",
                   f"noise v(lap,lan) Ipd dec {AC_PER_DEC} {F_LO:g} {F_HI:g}",
-                  "print onoise_total",
-                  f"tran {_t(DT_OUT / 4)} {_t(t_stop)} 0 {_t(tmax)}",
-                  f"wrdata fe_{reach}_tran_{k}.dat v(tout) v(s2p)-v(s2n) v(lap)-v(lan)",
-                  "destroy all"]
+                  "print onoise_total"]
+        if transient:
+            lines += [f"tran {_t(DT_OUT / 4)} {_t(t_stop)} 0 {_t(tmax)}",
+                      f"wrdata fe_{reach}{tag}_tran_{k}.dat v(tout) v(s2p)-v(s2n) v(lap)-v(lan)"]
+        lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", t_stop, large
 
@@ -393,10 +412,11 @@ def pulse_from_ac(f, h, t, t_edge):
     return np.interp(t, np.arange(n) / (n * df), y)
 
 
-def run_frontend(corner, reach, folder, netlist_text, csa, tmax=TMAX_FE, tag="", codes=CODES):
+def run_frontend(corner, reach, folder, netlist_text, csa, tmax=TMAX_FE, tag="", codes=CODES, transient=True):
     """The front end of one reach at every code: a list of contract ENTRY dicts (with a "_fig" key of
-    figures for the printout, dropped from blocks.json)."""
-    deck, t_stop, large = frontend_deck(corner, reach, netlist_text, tmax, csa, codes)
+    figures for the printout, dropped from blocks.json). transient=False (a check only): no pulse or
+    large run, and entries without them."""
+    deck, t_stop, large = frontend_deck(corner, reach, netlist_text, tmax, csa, codes, transient, tag)
     log = run_ngspice(deck, f"blocks_fe_{reach}{tag}", folder)
     if "Using SPARSE" not in log or re.search(r"\bKLU\b", log):
         raise BenchError(f"the {reach} front end's .noise did not run on the SPARSE solver")
@@ -409,28 +429,40 @@ def run_frontend(corner, reach, folder, netlist_text, csa, tmax=TMAX_FE, tag="",
     for k in codes:
         v = _values(sec[str(k)], ["tia_out", "tia_in", "s2d_diff", "s2d_cm", "la_diff", "la_cm",
                                   "tail_sum", "onoise_total"])
-        _, ac = read_table(Path(folder) / f"fe_{reach}_ac_{k}.dat", 7)
+        _, ac = read_table(Path(folder) / f"fe_{reach}{tag}_ac_{k}.dat", 7)
         f = ac[:, 0]
         h_tia, h_s2d, h_la = _complex_cols(ac, 3)
         if f[0] > F_LO * 1.001 or f[-1] < F_HI * 0.999 or np.any(np.diff(f) <= 0):
-            raise BenchError(f"{reach} code {k}: the .ac does not span {F_LO:g} to {F_HI:g} Hz")
+            raise BenchError(f"{reach}{tag} code {k}: the .ac does not span {F_LO:g} to {F_HI:g} Hz")
         bw, mid = _bandwidth(f, h_la)
         _, r_t = _bandwidth(f, h_tia)
         out_vrms = v["onoise_total"]
         if not out_vrms > 0:
-            raise BenchError(f"{reach} code {k}: output noise {out_vrms} is not positive")
+            raise BenchError(f"{reach}{tag} code {k}: output noise {out_vrms} is not positive")
         in_arms = out_vrms / mid
         floor = math.sqrt(4 * K_B * (corner.temp + 273.15) / r_t * bw)
         if not in_arms > floor:
-            raise BenchError(f"{reach} code {k}: input noise {in_arms:.3g} A does not exceed the floor "
+            raise BenchError(f"{reach}{tag} code {k}: input noise {in_arms:.3g} A does not exceed the floor "
                              f"sqrt(4kT/R_T x f_3dB) = {floor:.3g} A [R7]")
-        _, tr = read_table(Path(folder) / f"fe_{reach}_tran_{k}.dat", 4)
+        entry = {"code": k, "i_mean": I_MEAN[reach],
+                 "dc": {"tia_out": v["tia_out"], "s2d_diff": v["s2d_diff"], "la_diff": v["la_diff"]},
+                 "ac": {"f": f.tolist(), "tia": _pairs(h_tia), "s2d": _pairs(h_s2d), "la": _pairs(h_la)},
+                 "noise": {"la_out_vrms": out_vrms, "f_lo": F_LO, "f_hi": F_HI, "midband_ohm": mid,
+                           "in_arms": in_arms},
+                 "tail_sum": v["tail_sum"]}
+        # figures for the printout and the checks (not in the contract)
+        entry["_fig"] = {"bw": bw, "r_t": r_t, "s2d_cm": v["s2d_cm"], "la_cm": v["la_cm"], "floor": floor,
+                         "tia_in": v["tia_in"]}
+        entries.append(entry)
+        if not transient:
+            continue
+        _, tr = read_table(Path(folder) / f"fe_{reach}{tag}_tran_{k}.dat", 4)
         t = tr[:, 0]
         if t[-1] < t_stop * 0.999:
-            raise BenchError(f"{reach} code {k}: the transient stopped at {t[-1]:.4g} s of {t_stop:.4g} s")
+            raise BenchError(f"{reach}{tag} code {k}: the transient stopped at {t[-1]:.4g} s of {t_stop:.4g} s")
         base_win = (t > P0 - 0.3e-9) & (t < P0 - 0.1e-9)
         if base_win.sum() < 3:
-            raise BenchError(f"{reach} code {k}: the pulse run holds no baseline")
+            raise BenchError(f"{reach}{tag} code {k}: the pulse run holds no baseline")
         pulse = {}
         for name, col in (("s2d", 2), ("la", 3)):
             base = float(tr[base_win, col].mean())
@@ -440,27 +472,18 @@ def run_frontend(corner, reach, folder, netlist_text, csa, tmax=TMAX_FE, tag="",
             pred = pulse_from_ac(f, h, P0 + p_grid, _lane("T_EDGE"))
             peak = float(np.max(np.abs(pred)))
             if not peak > 0:
-                raise BenchError(f"{reach} code {k}: the {name} pulse predicted from the .ac is empty")
+                raise BenchError(f"{reach}{tag} code {k}: the {name} pulse predicted from the .ac is empty")
             err = max(err, float(np.max(np.abs(pulse[name] - pred))) / peak)
         if err > PULSE_AC_MAX:
-            raise BenchError(f"{reach} code {k}: the pulse transient differs from its own .ac by "
+            raise BenchError(f"{reach}{tag} code {k}: the pulse transient differs from its own .ac by "
                              f"{err * 100:.2f} % of the peak (> {PULSE_AC_MAX * 100:g} %): not linear or not accurate")
-        entry = {"code": k, "i_mean": I_MEAN[reach],
-                 "dc": {"tia_out": v["tia_out"], "s2d_diff": v["s2d_diff"], "la_diff": v["la_diff"]},
-                 "ac": {"f": f.tolist(), "tia": _pairs(h_tia), "s2d": _pairs(h_s2d), "la": _pairs(h_la)},
-                 "noise": {"la_out_vrms": out_vrms, "f_lo": F_LO, "f_hi": F_HI, "midband_ohm": mid,
-                           "in_arms": in_arms},
-                 "pulse": {"ipulse": I_PULSE, "t": p_grid.tolist(), "s2d": pulse["s2d"].tolist(),
-                           "la": pulse["la"].tolist()},
-                 "tail_sum": v["tail_sum"]}
+        entry["pulse"] = {"ipulse": I_PULSE, "t": p_grid.tolist(), "s2d": pulse["s2d"].tolist(),
+                          "la": pulse["la"].tolist()}
+        entry["_fig"]["pulse_ac_err"] = err
         if large:
             g = T_LARGE - 2 * UI + np.arange(0, round((t_stop - T_LARGE + 2 * UI) / DT_OUT)) * DT_OUT
             entry["large"] = {"ipp": IPP_SR, "t_start": T_LARGE, "bits": large["bits"], "t": g.tolist(),
                               "s2d": _grid(t, tr[:, 2], g).tolist(), "la": _grid(t, tr[:, 3], g).tolist()}
-        # figures for the printout and the checks (not in the contract)
-        entry["_fig"] = {"bw": bw, "r_t": r_t, "pulse_ac_err": err, "s2d_cm": v["s2d_cm"], "la_cm": v["la_cm"], "floor": floor,
-                         "tia_in": v["tia_in"]}
-        entries.append(entry)
     return entries
 
 
@@ -659,33 +682,38 @@ def _decisions(folder, title, n, steps, vdd):
     return out
 
 
+def _trip(dec, levels, rising, what):
+    """The one trip of a leg: the midpoint of the two levels around the only change of decision."""
+    first, last = (0, 1) if rising else (1, 0)
+    flips = np.nonzero((dec[:-1] == first) & (dec[1:] == last))[0]
+    if dec[0] != first or dec[-1] != last or len(flips) != 1:
+        raise BenchError(f"{what}: not one trip {'up' if rising else 'down'} over "
+                         f"{levels.min() * 1e3:.2f} .. {levels.max() * 1e3:.2f} mV "
+                         f"(decisions {''.join(map(str, dec))})")
+    return 0.5 * (levels[flips[0]] + levels[flips[0] + 1])
+
+
 def run_samplers(corner, vcm, folder, n, tmax=TMAX_SA, tag=""):
-    coarse = np.linspace(-SA_RANGE, SA_RANGE, SA_COARSE)
-    run_ngspice(sampler_deck(corner, vcm, n, [coarse] * n, tmax, "coarse" + tag), f"blocks_sa_coarse{tag}", folder)
-    dec = _decisions(folder, "coarse" + tag, n, SA_COARSE, corner.vdd)
-    centres = []
-    for k in range(n):
-        flips = np.nonzero((dec[k][:-1] == 0) & (dec[k][1:] == 1))[0]
-        if dec[k][0] != 0 or dec[k][-1] != 1 or len(flips) != 1:
-            raise BenchError(f"sampler {k}: no single trip within +-{SA_RANGE * 1e3:.0f} mV "
-                             f"(decisions {''.join(map(str, dec[k]))})")
-        centres.append(0.5 * (coarse[flips[0]] + coarse[flips[0] + 1]))
-    up = [np.linspace(c - SA_FINE_HALF, c + SA_FINE_HALF, SA_FINE) for c in centres]
-    levels = [np.concatenate([u, u[::-1]]) for u in up]
-    run_ngspice(sampler_deck(corner, vcm, n, levels, tmax, "fine" + tag), f"blocks_sa_fine{tag}", folder)
-    dec = _decisions(folder, "fine" + tag, n, 2 * SA_FINE, corner.vdd)
+    """Offset and hysteresis of n samplers (three staircase passes, one ngspice run each)."""
+    def run(title, levels):
+        run_ngspice(sampler_deck(corner, vcm, n, levels, tmax, title + tag), f"blocks_sa_{title}{tag}", folder)
+        return _decisions(folder, title + tag, n, len(levels[0]), corner.vdd)
+
+    dec = run("coarse", [SA_COARSE] * n)
+    coarse = [_trip(dec[k], SA_COARSE, True, f"sampler {k}, coarse pass") for k in range(n)]
+    levels = [c + SA_MEDIUM for c in coarse]
+    dec = run("medium", levels)
+    medium = [_trip(dec[k], levels[k], True, f"sampler {k}, medium pass") for k in range(n)]
+    nu, ns = len(SA_FINE_UP), len(SA_FINE_SET)
+    levels = [np.concatenate([m + SA_FINE_UP, m + SA_FINE_SET, m + SA_FINE_DOWN]) for m in medium]
+    dec = run("fine", levels)
     result = []
     for k in range(n):
-        a, b = dec[k][:SA_FINE], dec[k][SA_FINE:]
-        ua = np.nonzero((a[:-1] == 0) & (a[1:] == 1))[0]
-        db = np.nonzero((b[:-1] == 1) & (b[1:] == 0))[0]
-        if a[0] != 0 or a[-1] != 1 or len(ua) != 1 or b[-1] != 0 or len(db) != 1:
-            raise BenchError(f"sampler {k}: the fine pass did not trip once each way "
-                             f"(up {''.join(map(str, a))}, down {''.join(map(str, b))})")
-        u, lv = up[k], levels[k][SA_FINE:]
-        trip_up = 0.5 * (u[ua[0]] + u[ua[0] + 1])
-        trip_dn = 0.5 * (lv[db[0]] + lv[db[0] + 1])
-        result.append({"offset": 0.5 * (trip_up + trip_dn), "hyst": trip_up - trip_dn})
+        if not np.all(dec[k][nu:nu + ns] == 1):
+            raise BenchError(f"sampler {k}, fine pass: the decisions before the way down are not 1")
+        up = _trip(dec[k][:nu], levels[k][:nu], True, f"sampler {k}, fine pass")
+        down = _trip(dec[k][nu + ns:], levels[k][nu + ns:], False, f"sampler {k}, fine pass")
+        result.append({"offset": 0.5 * (up + down), "hyst": up - down})
     return result
 
 
@@ -943,28 +971,65 @@ def print_figures(out):
 
 
 def _fe_diff(a, b):
-    """Largest differences between two front-end entries of one code: ac (dB, to 5 GHz, at the LA output),
-    pulse (% of its peak) and, at short reach, the large run (% of its swing)."""
+    """Largest differences between two front-end entries of one code: the LA output's .ac (dB, to
+    5 GHz), the input noise (%), and where both have them the pulse (% of its peak) and the large run
+    (% of its swing)."""
     f = np.array(a["ac"]["f"])
     keep = f <= 5e9
     ha = np.array([complex(*z) for z in a["ac"]["la"]])[keep]
     hb = np.array([complex(*z) for z in b["ac"]["la"]])[keep]
-    d = {"ac_db": float(np.max(np.abs(20 * np.log10(np.abs(ha) / np.abs(hb)))))}
+    d = {"ac_db": float(np.max(np.abs(20 * np.log10(np.abs(ha) / np.abs(hb))))),
+         "in_arms_pct": abs(a["noise"]["in_arms"] / b["noise"]["in_arms"] - 1) * 100}
     for name in ("s2d", "la"):
-        pa, pb = np.array(a["pulse"][name]), np.array(b["pulse"][name])
-        d[f"pulse_{name}_pct"] = float(np.max(np.abs(pa - pb)) / np.max(np.abs(pb)) * 100)
-        if "large" in a:
+        if "pulse" in a and "pulse" in b:
+            pa, pb = np.array(a["pulse"][name]), np.array(b["pulse"][name])
+            d[f"pulse_{name}_pct"] = float(np.max(np.abs(pa - pb)) / np.max(np.abs(pb)) * 100)
+        if "large" in a and "large" in b:
             la_, lb = np.array(a["large"][name]), np.array(b["large"][name])
             d[f"large_{name}_pct"] = float(np.max(np.abs(la_ - lb)) / np.ptp(lb) * 100)
-    d["in_arms_pct"] = abs(a["noise"]["in_arms"] / b["noise"]["in_arms"] - 1) * 100
     return d
 
 
+def sampler_states(corner, vcm, folder):
+    """One sampler's input capacitance (per input, differential drive, 1 GHz) at the LA's output common
+    mode: clock low (precharge), clock high balanced (the point an .op finds with equal inputs, as in
+    the load run), clock high latched (q = 1, from a .nodeset on its storage nodes om, op)."""
+    lines = [f"* blocks check: a sampler's input capacitance in its three static states, {corner.name}",
+             corner.includes(),
+             "Vdd vdd 0 {vdd}",
+             f"Vp ip 0 dc {vcm:.6g} ac 0.5", f"Vn in 0 dc {vcm:.6g} ac -0.5",
+             "Vck_lo cklo 0 0", "Vck_hi ckhi 0 {vdd}",
+             "* each instance's inp pin through its own 0 V probe",
+             "Vpl ip ipl 0", "Vpb ip ipb 0", "Vpt ip ipt 0",
+             "Xlo ipl in cklo ql qbl vdd 0 sampler",
+             "Xbal ipb in ckhi qb qbb vdd 0 sampler",
+             "Xlat ipt in ckhi qt qbt vdd 0 sampler",
+             *[f"C{q} {q} 0 {C_Q:g}" for q in ("ql", "qbl", "qb", "qbb", "qt", "qbt")]]
+    lines += [".nodeset v(qt)={0:.4g} v(qbt)=0 v(xlat.om)=0 v(xlat.op)={0:.4g}".format(corner.vdd),
+              ".options gminsteps=0",
+              ".control", "op",
+              "let lat_om = v(xlat.om)", "let lat_op = v(xlat.op)", "let bal_om = v(xbal.om)",
+              "let bal_op = v(xbal.op)", "print lat_om lat_op bal_om bal_op",
+              f"ac lin 1 {F_CSA:g} {F_CSA:g}",
+              f"let c_lo = imag(i(vpl)/v(ip))/(2*pi*{F_CSA:g})",
+              f"let c_bal = imag(i(vpb)/v(ip))/(2*pi*{F_CSA:g})",
+              f"let c_lat = imag(i(vpt)/v(ip))/(2*pi*{F_CSA:g})",
+              "print c_lo c_bal c_lat", ".endc", ".end"]
+    log = run_ngspice("\n".join(lines) + "\n", "blocks_check_sampler_states", folder)
+    v = _values(log, ["lat_om", "lat_op", "bal_om", "bal_op", "c_lo", "c_bal", "c_lat"])
+    if not (v["lat_om"] < 0.2 * corner.vdd and v["lat_op"] > 0.8 * corner.vdd):
+        raise BenchError("check: the latched sampler did not hold its state at the operating point")
+    return v
+
+
 def checks(corner, out, folder):
-    """The bench's settings against finer or fuller runs at this corner (run with --check, recorded in
-    STEP_CHECK): every transient at a quarter of its TMAX (front end at codes 0 and 7 of both reaches,
-    the LA, the samplers), and the front end with the eight real samplers on the LA output against the
-    measured capacitance that stands for them (long and short reach, code 0)."""
+    """The bench's settings against finer or fuller runs at this corner (--check; recorded in the
+    module text): every transient at a quarter of its TMAX (front end at codes 0 and 7 of both reaches,
+    the LA, the samplers); the front end with the eight real samplers on the LA output against the
+    capacitance that stands for them (both reaches, code 0: .ac, bandwidth and noise; no transient,
+    because the four samplers clocked high sit balanced at the operating point and would regenerate on
+    the pulse, which no latch in the lane does); and one sampler's input capacitance in its three
+    static states."""
     folder = Path(folder) / "check"
     folder.mkdir(parents=True, exist_ok=True)
     netlist_text = Path(corner.netlist).read_text()
@@ -975,11 +1040,14 @@ def checks(corner, out, folder):
                             tag="_fine", codes=(0, 7))
         for e in fine:
             d = _fe_diff(out["frontend"][reach][e["code"]], e)
-            rows += [(f"tmax_{reach}{e['code']}_{k}", v) for k, v in d.items() if k != "ac_db" and k != "in_arms_pct"]
-        real = run_frontend(corner, reach, folder, netlist_text, None, tag="_real", codes=(0,))
+            rows += [(f"tmax_{reach}{e['code']}_{k}", v) for k, v in d.items() if k not in ("ac_db", "in_arms_pct")]
+        real = run_frontend(corner, reach, folder, netlist_text, None, tag="_real", codes=(0,), transient=False)
         d = _fe_diff(out["frontend"][reach][0], real[0])
         rows += [(f"load_{reach}0_{k}", v) for k, v in d.items()]
         rows.append((f"load_{reach}0_bw_pct", abs(out["_fig"]["fe"][reach][0]["bw"] / real[0]["_fig"]["bw"] - 1) * 100))
+    st = sampler_states(corner, load["la_cm"], folder)
+    rows += [("sampler_c_lo_ff", st["c_lo"] * 1e15), ("sampler_c_balanced_ff", st["c_bal"] * 1e15),
+             ("sampler_c_latched_ff", st["c_lat"] * 1e15)]
     la = run_la(corner, load["s2d_cm"], load["csa"], folder, tmax=TMAX_LA / 4, tag="_fine")
     for name in ("dc", "step"):
         a_, b_ = np.array(out["la"][name]["vout"]), np.array(la[name]["vout"])
@@ -997,7 +1065,7 @@ def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--check", action="store_true",
                     help="also rerun every transient at a quarter of its TMAX, and the front end with the "
-                         "real samplers as its load, and print the differences (STEP_CHECK)")
+                         "real samplers as its load, and print the differences (recorded in the module text)")
     a = ap.parse_args()
     corner = Corner()
     try:
