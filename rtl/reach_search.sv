@@ -7,11 +7,13 @@
 //   ACQ     loop running; acquired when LOCK_WORDS consecutive words are clean (no checker flag, at
 //           least 8 transitions) with the loop running; no lock within ACQ_TIMEOUT words: margin 0
 //   TRACK   loop running for TRACK_WORDS more, so that the integrator settles on the frequency offset
-//           before its votes are frozen: the first quarter in the acquiring gear (time constant
-//           KP/KI = 128 words), the rest in the tracking gear (512 words). What is left of a 200 ppm
-//           offset (0.1 code a word) drifts the frozen phase during each count (about 80 words);
-//           1024 words leave about 0.1 x e^-2 x e^-1.5 = 0.003 code a word, 0.25 code a count.
-//           The tracking gear stays on through the scan; ACQ uses the acquiring gear.
+//           before its votes are frozen: TRACK_COARSE words in the acquiring gear (time constant
+//           KP/KI = 128 words: 512 words leave 0.1 x e^-4 = 0.002 code a word of a 200 ppm offset),
+//           then the tracking gear (time constant 512 words, 1024 words more: e^-2 again), whose
+//           smaller steps quieten the integrator's random walk. What the integrator misses, the
+//           frozen phase drifts during each count (about 80 words) and the mean phase M trails by
+//           (see cdr). The tracking gear stays on through the scan; ACQ uses the acquiring gear.
+//           The split was chosen on the model and the stand-in (notes/logic-scan-reference.md).
 //   scan    for each data offset o = -8 .. +7 in turn [R3; second review of the plan, case 3]:
 //           WALK    votes frozen (phi advanced by the integrator alone); offset = o, which the cdr
 //                   walks one code a word; wait until pid has arrived (time-out WALK_TIMEOUT)
@@ -30,7 +32,8 @@ module reach_search #(
   parameter int SETTLE_WORDS   = 256,
   parameter int ACQ_TIMEOUT    = 2048,
   parameter int LOCK_WORDS     = 64,
-  parameter int TRACK_WORDS    = 1024,
+  parameter int TRACK_WORDS    = 1536,
+  parameter int TRACK_COARSE   = 512,
   parameter int RELOCK_WORDS   = 16,
   parameter int RELOCK_TIMEOUT = 1024,
   parameter int PIPE_WORDS     = 6,
@@ -119,7 +122,7 @@ module reach_search #(
   always_comb begin
     votes_en  = (st == S_ACQ) || (st == S_TRACK) || (st == S_RELOCK);
     integ_clr = (st == S_SETTLE);
-    fine      = !(st == S_ACQ || (st == S_TRACK && tmr < 16'(TRACK_WORDS / 4)));
+    fine      = !(st == S_ACQ || (st == S_TRACK && tmr < 16'(TRACK_COARSE)));
     offset    = (st == S_WALK || st == S_PIPE || st == S_COUNT) ? 5'(signed'({1'b0, idx}) - 5'sd8)
                                                                   : 5'sd0;
     busy      = (st != S_IDLE);

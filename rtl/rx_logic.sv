@@ -14,7 +14,8 @@ module rx_logic #(
   parameter int          ACQ_TIMEOUT    = 2048,  // acquire time-out of each code in the search
   parameter int          FINAL_TIMEOUT  = 4096,  // final acquire time-out (the lock row is 4,000)
   parameter int          LOCK_WORDS     = 64,    // consecutive clean words that make lock (2,048 bits)
-  parameter int          TRACK_WORDS    = 1024,  // loop running after a search acquire, before the scan
+  parameter int          TRACK_WORDS    = 1536,  // loop running after a search acquire, before the scan
+  parameter int          TRACK_COARSE   = 512,   // of which in the acquiring gear
   parameter int          GEAR_WORDS     = 256,   // words of LOCKED before the tracking gear
   parameter int          RELOCK_WORDS   = 16,    // consecutive clean words that re-lock between offsets
   parameter int          RELOCK_TIMEOUT = 1024,  // re-lock time-out
@@ -126,7 +127,8 @@ module rx_logic #(
 
   reach_search #(
     .SETTLE_WORDS(SETTLE_WORDS), .ACQ_TIMEOUT(ACQ_TIMEOUT), .LOCK_WORDS(LOCK_WORDS),
-    .TRACK_WORDS(TRACK_WORDS), .RELOCK_WORDS(RELOCK_WORDS), .RELOCK_TIMEOUT(RELOCK_TIMEOUT), .PIPE_WORDS(PIPE_WORDS),
+    .TRACK_WORDS(TRACK_WORDS), .TRACK_COARSE(TRACK_COARSE),
+    .RELOCK_WORDS(RELOCK_WORDS), .RELOCK_TIMEOUT(RELOCK_TIMEOUT), .PIPE_WORDS(PIPE_WORDS),
     .SCAN_WORDS(SCAN_WORDS), .WALK_TIMEOUT(WALK_TIMEOUT)
   ) u_search (
     .clk(word_clk), .rst_n(rstw_n), .start(s_start), .abort(s_abort), .hold, .werr, .settled,
