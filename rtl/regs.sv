@@ -128,10 +128,16 @@ module regs #(
     end
   end
 
-  // read-back, registered
+  // read-back, registered (the packed words are continuous assignments, so that the case below selects
+  // whole nets: Icarus makes an always_comb with part-selects sensitive to every bit of the vector)
   logic [15:0] rd;
   logic [15:0] map_sel;
+  logic [15:0] mreg0, mreg1, mreg2, mreg3;
   assign map_sel = maps[16*scan_sel +: 16];
+  assign mreg0 = {2'b0, acquired[1], margins[9:5],   2'b0, acquired[0], margins[4:0]};
+  assign mreg1 = {2'b0, acquired[3], margins[19:15], 2'b0, acquired[2], margins[14:10]};
+  assign mreg2 = {2'b0, acquired[5], margins[29:25], 2'b0, acquired[4], margins[24:20]};
+  assign mreg3 = {2'b0, acquired[7], margins[39:35], 2'b0, acquired[6], margins[34:30]};
 
   always_comb begin
     case (reg_addr)
@@ -141,10 +147,10 @@ module regs #(
       4'h3: rd = {vote, pid_code, 2'b0, pie_code};
       4'h4: rd = {2'b0, found, mission_offset, best_margin, best_code};
       4'h5: rd = map_sel;
-      4'h6: rd = {2'b0, acquired[1], margins[9:5],   2'b0, acquired[0], margins[4:0]};
-      4'h7: rd = {2'b0, acquired[3], margins[19:15], 2'b0, acquired[2], margins[14:10]};
-      4'h8: rd = {2'b0, acquired[5], margins[29:25], 2'b0, acquired[4], margins[24:20]};
-      4'h9: rd = {2'b0, acquired[7], margins[39:35], 2'b0, acquired[6], margins[34:30]};
+      4'h6: rd = mreg0;
+      4'h7: rd = mreg1;
+      4'h8: rd = mreg2;
+      4'h9: rd = mreg3;
       4'hA: rd = err_words;
       4'hB: rd = err_flags;
       4'hC: rd = lock_time;

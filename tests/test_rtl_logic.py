@@ -28,6 +28,7 @@ def test_static_checks(tmp_path):
     assert f["lint_warnings"] == 0
     assert f["latches"] == 0
     assert f["icarus_compiles"] == 1
+    assert f["icarus_messages"] == 0
     assert f["cells_sg13g2"] > 0 and f["flops"] > 0
 
 

@@ -3,9 +3,10 @@
   verilator --lint-only -Wall            no warning (waivers: none; unused bits are named unused_*)
   yosys read_slang + synth -top rx_logic  no latch, `check -assert` clean; generic cell count
   the same mapped to the kit's sg13g2_stdcell (typical Liberty): cells, flip-flops, area
-  iverilog -g2012                        compiles
+  iverilog -g2012                        compiles, with no message
 
-Prints "name = number" lines (lint_warnings, latches, cells_generic, cells_sg13g2, flops, area_um2)
+Prints "name = number" lines (lint_warnings, latches, cells_generic, cells_sg13g2, flops, area_um2,
+icarus_messages)
 and exits non-zero when a tool is missing, a step fails or a figure can't be read.
 
     python3 tb/unit/static_check.py [--out DIR]
@@ -96,6 +97,7 @@ def icarus(out):
                    out / "iverilog.log")
     if rc != 0:
         raise CheckError(f"iverilog exited {rc}:\n{text}")
+    return len([line for line in text.splitlines() if line.strip()])
 
 
 def main(argv=None):
@@ -110,13 +112,14 @@ def main(argv=None):
         figures = synth(out)
         for k, v in figures.items():
             print(f"{k} = {v:.1f}" if isinstance(v, float) else f"{k} = {v}", flush=True)
-        icarus(out)
+        messages = icarus(out)
         print("icarus_compiles = 1", flush=True)
+        print(f"icarus_messages = {messages}", flush=True)
     except (CheckError, subprocess.TimeoutExpired) as e:
         print(f"static_check: {e}", file=sys.stderr)
         return 2
-    if warnings or figures["latches"]:
-        print("static_check: lint warnings or latches", file=sys.stderr)
+    if warnings or figures["latches"] or messages:
+        print("static_check: lint warnings, latches or Icarus messages", file=sys.stderr)
         return 1
     return 0
 

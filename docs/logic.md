@@ -1,0 +1,234 @@
+# anser-rx logic (`rtl/`)
+
+The receiver's logic in synthesisable SystemVerilog: the 8:32 deserialiser, the bang-bang CDR and its
+phase codes, the reach search with its margin scan, the bring-up sequencer, the PRBS7 generator and
+checker, and the register port. One block a file:
+
+| file | block |
+|---|---|
+| `rtl/deser8to32.sv` | captures d and e on ck311's rising edge, pairs them, assembles 32 + 32 bits, makes word_clk |
+| `rtl/cdr.sv` | phase detector over a word, second-order filter, mean phase and rate, codes pie and pid in Gray |
+| `rtl/reach_search.sv` | reach codes 0..7: settle, acquire, track, margin scan, score; keeps the widest |
+| `rtl/sequencer.sv` | reset -> bias wait -> search -> settle -> final acquire -> locked; fail causes; times |
+| `rtl/prbs7.sv` | PRBS7 generator and self-synchronising checker with the transition rule [R5] |
+| `rtl/regs.sv` | the register port |
+| `rtl/rx_logic.sv` | the top: resets, the word register, the blocks |
+
+## Ports
+
+| port | dir | width | meaning |
+|---|---|---|---|
+| ck311 | in | 1 | 311.04 MHz from the data demux; d and e launch on its falling edge |
+| rst_n | in | 1 | asynchronous assert, synchronous release inside (each clock domain its own) |
+| d | in | 8 | data slice: d[m] = bit 8n+m of the stream, d[0] the earliest |
+| e | in | 8 | edge slice: e[m] is the sample half a UI before d[m]; it arrives one ck311 cycle after its d byte (xfer) |
+| reg_we, reg_addr, reg_wdata | in | 1, 4, 16 | register port, synchronous to word_clk |
+| reg_rdata | out | 16 | the register addressed at the previous word_clk edge, from flip-flops |
+| word | out | 32 | word[k] = bit 32w+k, word[0] the earliest; changes on word_clk's rising edge |
+| word_clk | out | 1 | 77.76 MHz = ck311 / 4, a flip-flop output |
+| pid, pie | out | 6 each | data and edge slice codes, reflected Gray, from flip-flops on word_clk |
+| reach | out | 3 | TIA reach code, binary, from a flip-flop on word_clk |
+| locked, fail | out | 1 each | from flip-flops on word_clk |
+
+Every output comes straight from a flip-flop that rst_n clears.
+
+## Clocks, reset and the crossing between the clocks
+
+Two clocks, both from ck311: the deserialiser's flip-flops run on ck311; every other flip-flop runs on
+word_clk, which the deserialiser makes from a flip-flop (ck311 / 4). dword and eword change on the ck311
+edge that makes word_clk fall, and word_clk rises two ck311 cycles (6.43 ns) later, so the word_clk
+domain captures them with two ck311 cycles of setup and two of hold. Nothing goes from word_clk back to
+ck311.
+
+rst_n clears every flip-flop at once, asynchronously, with no clock needed. Each domain releases its
+reset two of its own rising edges after rst_n rises (two-flip-flop synchronisers clocked by ck311 and
+by word_clk, both cleared by rst_n itself). The ck311 domain releases first and starts word_clk.
+
+For the flow's SDC (the flow is not part of `rtl/`): ck311 a clock of 3.215 ns on its port; word_clk a
+clock generated from ck311, divide by 4, at the deserialiser's word_clk flip-flop; d and e with input
+delays against ck311's falling edge taken from the demux bench's clk-to-q at each corner, plus 25 ps of
+uncertainty for each code step of the data slice [R2]; the register port against word_clk.
+
+## Parameters (rx_logic)
+
+| parameter | default | meaning |
+|---|---|---|
+| BIAS_WORDS | 2048 | bias wait after reset, words (26.3 us) |
+| SETTLE_WORDS | 256 | wait after each reach-code step, votes frozen and integrator held at 0 (3.3 us); must be >= 1.5 x the settle time of bench reach_step [R6], which has not reported yet |
+| ACQ_TIMEOUT | 2048 | acquire time-out of each code in the search, words |
+| FINAL_TIMEOUT | 4096 | final acquire time-out, words (the lock row is 4,000) |
+| LOCK_WORDS | 64 | consecutive clean words with the loop running that make lock (2,048 bits) |
+| TRACK_WORDS | 1536 | loop running after a search acquire, before the scan |
+| TRACK_COARSE | 512 | of TRACK_WORDS, in the acquiring gear |
+| GEAR_WORDS | 256 | words of LOCKED before the tracking gear |
+| RELOCK_WORDS | 16 | consecutive clean words that re-lock between scan offsets |
+| RELOCK_TIMEOUT | 1024 | re-lock time-out, words |
+| PIPE_WORDS | 6 | words from a code change to the first word judged at it (about 3 ck311 cycles to the samplers, about 2.5 words through demux, deserialiser, word register and checker) |
+| SCAN_WORDS | 64 | words counted at each scan offset (2,048 bits) |
+| WALK_TIMEOUT | 64 | time-out for pid to reach a scan offset or come back |
+| KP_SHIFT | 3 | KP = 2^-3 code a vote |
+| KI_SHIFT | 10 | KI = 2^-10 code a word a vote, acquiring gear |
+| KI_FINE_SHIFT | 12 | KI = 2^-12, tracking gear |
+| MIN_TRANS | 8 | a word with fewer transitions is errored [R5] |
+| PRBS_SEED | 7'h7F | generator start state |
+| AUTO_START | 1 | train after reset without a start command |
+| ID | 16'hA511 | read at register 0xF |
+
+cdr's own: FRAC = 14 fractional bits of phi, AVG_SHIFT = 5 (mean phase and rate over 32 words).
+Each block checks at elaboration that its parameters fit their counters and keep phi to one code a word
+($fatal otherwise).
+
+## Register map
+
+Writes take effect on the word_clk edge at which reg_we is high; reg_rdata shows, from flip-flops, the
+register addressed at the previous edge. W1P bits act once and read 0. Unused bits read 0.
+
+| addr | name | access | fields |
+|---|---|---|---|
+| 0x0 | CTRL | rw | [0] start (W1P: train again from the search, or from SETTLE with force_reach_en) · [1] hold: votes frozen, phi on its mean phase and rate · [2] force_reach_en: reach = FORCE.reach, the search skipped · [3] force_phi_en: phi walks one code a word to FORCE.phi and stays, integrator 0 · [4] centre: mission offset at the centre of the best code's clean run · [5] loopback: the checker reads the generator · [6] err_clr (W1P) · [7] inject (W1P: one flipped bit in the generator's next word) · [10:8] scan_sel |
+| 0x1 | FORCE | rw | [2:0] forced reach code · [13:8] forced phi |
+| 0x2 | STATUS | ro | [0] locked · [1] fail · [3:2] fail cause (1 no code found, 2 final acquire timed out, 3 search watchdog) · [6:4] reach · [7] search busy · [11:8] sequencer state · [15:12] search state |
+| 0x3 | CODES | ro | [5:0] pie (binary, = int phi) · [13:8] pid (binary) · [15:14] last vote (signed) |
+| 0x4 | BEST | ro | [2:0] best code · [7:3] its margin · [12:8] mission offset (signed) · [13] found |
+| 0x5 | SCANMAP | ro | clean offsets of code scan_sel: bit i = offset i - 8 |
+| 0x6..0x9 | MARGIN | ro | register 6+i: [4:0] margin of code 2i · [5] code 2i acquired · [12:8] margin of code 2i+1 · [13] code 2i+1 acquired |
+| 0xA | ERRWORDS | ro | errored words since reset, start or err_clr (saturating) |
+| 0xB | ERRBITS | ro | checker flags since reset, start or err_clr (saturating) |
+| 0xC | LOCKTIME | ro | words of the final acquire, to `locked` (counts while acquiring; FINAL_TIMEOUT when it timed out) |
+| 0xD | BRINGUP | ro | words from reset release or start to `locked` or `fail` (saturating at 65535) |
+| 0xE | INTEG | ro | the integrator I, signed, 2^-14 code a word (1 LSB = 0.119 ppm of the bit rate) |
+| 0xF | ID | ro | the ID parameter |
+
+Sequencer states: 0 idle, 1 bias, 2 search, 3 settle, 4 final acquire, 5 locked, 6 fail. Search
+states: 0 idle, 1 settle, 2 acquire, 3 walk, 4 pipe, 5 count, 6 back, 7 flush, 8 re-lock, 9 score,
+10 done, 11 track.
+
+## Deserialiser
+
+d and e are captured by the first flip-flop on each pin (no logic in front of the capture). The edge
+byte that belongs to data byte n leaves xfer one ck311 cycle after it, so d is delayed one more cycle;
+after that the pair holds the same eight bit times, e[m] half a UI before d[m] (spice/xfer.sp, the
+lane's EDGE_LAG = 1). Four bytes make a word, the earliest in bits 7:0: word[8j+m] = byte j, bit m.
+Where the 32-bit boundary falls in the stream is set by reset; the checker is self-synchronising.
+
+## Phase detector and loop filter (cdr)
+
+Each word w, with data bits d_k and edge samples e_k (e_k half a UI before d_k), p_k = d_{k-1} (for
+k = 0, bit 31 of the word before), c_k = d_k:
+
+    where p_k != c_k:  up_k = (e_k == p_k)     the edge sample still reads the earlier bit: clock early
+                       dn_k = (e_k == c_k)     it already reads the later bit: clock late
+    U = sum up_k,  D = sum dn_k,  v = sign(U - D)          (code up = clock later)
+
+The vote is registered; the filter runs once a word with phi in codes (6 integer bits, 14 fractional,
+modulo 64):
+
+    I[w+1]   = clamp(I[w] + KI v, +-3/8 code a word)      KI = 2^-10 (acquiring) or 2^-12 (tracking)
+    phi[w+1] = phi[w] + KP v + I[w+1]                     KP = 2^-3 code
+
+200 ppm of the bit rate is 32 x 200e-6 x 16 = 0.1024 code a word. The integrator settles with a time
+constant of KP/KI words: 128 in the acquiring gear, 512 in the tracking gear. |KP v + I| <= 1/2 code,
+so int(phi) moves by at most one code a word.
+
+Mean phase and rate. With votes frozen (margin scan, settle, hold) phi stands on the loop's mean phase
+and advances at its mean rate, not at whatever the bang-bang dither left in phi (about 0.5 code rms on
+the stand-in) and in I:
+
+    loop running:  A[w+1] = A[w] + (I[w+1] - A[w]) / 32
+                   P = M[w] + A[w+1];   M[w+1] = P + (phi[w+1] - P) / 32
+    votes frozen:  A[w+1] = A[w];   I held;   M[w+1] = M[w] + A[w]
+                   phi[w+1] = phi[w] + A[w] + clamp(M[w] - phi[w], +-1/2 code)
+
+The prediction by A keeps M on a 200 ppm phase ramp with no lag (a plain average would trail it by
+3.2 codes). |A + pull| <= 7/8 code. integ_clr holds I and A at 0; force_phi_en walks phi (and M) one
+code a word to FORCE.phi.
+
+Codes: pie = int(phi); pid walks toward pie + 8 + offset (mod 64) by at most one code a word, the
+shorter way round, so an offset step and a phi step in one word are taken one after the other. Both
+leave as gray(c) = c ^ (c >> 1) from flip-flops updated with the binary codes. A code reaches the
+samplers about 3 ck311 cycles after it leaves (the slice's two code registers and its line register).
+
+## PRBS7 (prbs7)
+
+Generator: x^7 + x^6 + 1 as tools/prbs.py; b[n] = b[n-7] ^ b[n-6] shifted in at the bottom of a 7-bit
+state, 32 steps a word. Checker: flag_n = r[n] ^ r[n-6] ^ r[n-7] over the word, the seven bits before
+it from a history register; one wrong bit raises up to three flags. A word is errored when it has a
+flag or fewer than MIN_TRANS = 8 transitions among its 31 neighbour pairs; PRBS7 has at least 10 in any
+32 bits, so a clean word never trips the rule, while an all-zero input, which satisfies the recursion,
+is errored every word [R5].
+
+## Reach search and margin scan (reach_search)
+
+For each reach code c = 0..7:
+
+1. SETTLE: reach = c; votes frozen, integrator held at 0, SETTLE_WORDS words [R6].
+2. ACQ: loop running; acquired when LOCK_WORDS consecutive words are clean with the loop running; no
+   lock within ACQ_TIMEOUT: margin 0, next code.
+3. TRACK: loop running TRACK_WORDS words (TRACK_COARSE of them in the acquiring gear, then the
+   tracking gear, which stays on through the scan), so that the integrator holds the frequency offset
+   before its votes are frozen.
+4. For each data offset o = -8, -7, .. +7 in turn [R3; second review of the plan, case 3]: WALK
+   (votes frozen; offset = o, which pid reaches one code a word), PIPE (PIPE_WORDS), COUNT
+   (SCAN_WORDS words; o is clean when none is errored), BACK (offset 0, votes still frozen), FLUSH
+   (PIPE_WORDS, so that no vote from the offset code reaches the filter), RELOCK (loop running,
+   RELOCK_WORDS consecutive clean words). A time-out in BACK or RELOCK ends the code's scan; the offsets
+   not counted stay unclean.
+5. SCORE: margin = the number of clean offsets in the unbroken run that contains offset 0, 0 when
+   offset 0 is unclean; 0 to 16 codes of the data slice, one code = UI/16. The widest margin is kept; a
+   tie keeps the lower code. centre = (right - left) >>> 1, with left and right the clean offsets of that
+   run below and above 0.
+
+found = 0 after code 7 (no code locked with a clean offset 0) ends the bring-up in FAIL, cause 1.
+
+## Sequencer and the lock rule
+
+reset -> BIAS (BIAS_WORDS) -> SEARCH -> SETTLE (SETTLE_WORDS at the chosen code, votes frozen,
+integrator 0) -> ACQ (final acquire) -> LOCKED. With force_reach_en set when BIAS ends, or at start, the
+search is skipped. start trains again from SEARCH in any state. Each conditional wait has a time-out:
+the search's own (ACQ_TIMEOUT, WALK_TIMEOUT, RELOCK_TIMEOUT) and a watchdog of their sum over eight
+codes and sixteen offsets (cause 3); the final acquire FINAL_TIMEOUT (cause 2).
+
+Lock: `locked` rises when, in the final acquire, LOCK_WORDS = 64 consecutive words are clean (no checker
+flag, at least 8 transitions) with the loop running. LOCKTIME counts the words from the start of the
+final acquire to that word: the lock row's figure. `locked` and `fail` are cleared only by reset and
+start: in mission the far end may stop sending PRBS7, so a checker flag there does not drop `locked`.
+The mission offset is 0, or the best code's centre with CTRL.centre.
+
+## Synthesis
+
+`python3 tb/unit/static_check.py` (logic at the commit that adds this page): Verilator 5.046
+`--lint-only -Wall` 0 warnings, no waiver (bits 15:14 of reg_wdata, which no register takes, are
+reduced into a net named unused_wdata, which Verilator's -Wall accepts by its name); Yosys 0.69
+`read_slang` + `synth -top rx_logic`: `check -assert` clean, no latch, 5,066 generic cells; mapped to
+sg13g2_stdcell (typical, 1.20 V, 25 C Liberty; `dfflibmap` + `abc`, no placement): 4,752 cells of which
+769 flip-flops (sg13g2_dfrbpq_1), 78,085 um^2 of cell area. Icarus 13 compiles it with no message. The
+flow's timing, routing and power are not run here.
+
+## Checks and their figures
+
+All from RTL simulation; "stand-in" is the unit benches' own link (tb/unit/standin_link.sv: an ideal
+eye of a given width, crossings spread uniformly over the rest of the UI, ppm offset, codes applied 4
+ck311 cycles after they leave); "model" is the real-number model of the slice (model/, docs/model.md).
+
+| check | command | result |
+|---|---|---|
+| deserialiser pairing, bit order, word_clk timing | `python3 tb/unit/run.py deser` (Icarus) | 0 failures, 98 words |
+| PRBS7 generator against tools/prbs.py; checker: clean, dead word, flipped bit (3 flags), stuck 0 (caught by the transition rule alone), stuck 1, inverted, 0101, noise, injected bit | `python3 tb/unit/run.py prbs7` (Icarus) | 0 failures |
+| Gray outputs, one code a word with saturated and random votes, offset jumps -8 <-> +7 and walks, forced phases round the circle | `python3 tb/unit/run.py codes` (Icarus) | 0 failures |
+| lock from 16 start phases x (-200, 0, +200 ppm) within 4,000 words, then 512 words with no errored word and no data sample outside the eye | `python3 tb/unit/run.py lock` (Verilator; stand-in) | worst 128 words (0.5 UI eye), 176 words (0.3 UI eye); 0 failures |
+| bring-up: graded eyes at -200 / 0 / +200 ppm, one open code, every code dead | `python3 tb/unit/run.py train` (Verilator; stand-in) | code 3 (0.70 UI) found at each, margins 11 / 11 / 10 codes; every open code within a code of its eye; one open code found (margin 7, 0.50 UI); all dead: fail, cause 1, margins 0; bring-up about 26,000 words |
+| reset with X inputs | `python3 tb/reset/run.py` (Icarus) | unknown_outputs = 0 over 14,036 samples of all 65 output bits |
+| the logic bench around the model | `tb/logic/logic_bench.py` (the model's bench), logic of this page | 105 cases, 311 checks, 2 failures: the margin of the code found spans 11..13 codes in long reach and 12..14 in short reach over the 48 runs of each, where R3 asks for 1 (notes/logic-scan-reference.md); the same reach code in all runs; every R5 case passes |
+
+`make test` runs the first four rows' benches, the static checks and the reset test
+(tests/test_rtl_logic.py), and checks that each runner exits non-zero with no simulator on PATH.
+
+A deliberate fault was tried on a copy: the checker without its transition rule. The prbs7 unit bench
+fails (15 stuck-at-0 words not errored).
+
+## Not done here
+
+- SETTLE_WORDS waits for bench reach_step [R6]; PIPE_WORDS is set by the latency as designed, not
+  measured on transistors.
+- The R3 agreement of margins within 1 code (above).
+- The flow (SDC, placement, routing, slack at the slow and fast corners) belongs to `flow/`.
