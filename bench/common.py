@@ -153,3 +153,321 @@ def main(body):
     except BenchError as error:
         fail(str(error))
     figure("cpu_s", cpu_seconds(), "{:.1f}")
+
+
+# ---------------------------------------------------------------------------------------------------
+# Netlists: the decks' own text read as ngspice reads it, flattened to leaf devices with the node names
+# that ngspice gives them (instance path, dot, net: xrx.xpid.m1), for the staged operating point.
+
+MOS_MODELS = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p", "sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+RES_MODELS = {"rppd", "rhigh", "rsil"}
+CAP_MODELS = {"cap_cmim", "cap_rfcmim"}
+
+
+def logical_lines(text):
+    """The deck's lines with continuations joined and comments (*, $, ;) dropped."""
+    out = []
+    for raw in text.splitlines():
+        if raw.lstrip().startswith("*"):
+            continue
+        line = re.split(r"[$;]", raw, maxsplit=1)[0].rstrip()
+        if raw.startswith("+"):
+            if out:
+                out[-1] += " " + line[1:].strip()
+            continue
+        if line.strip():
+            out.append(line.strip())
+    return out
+
+
+def element_nodes(line):
+    """(name, nodes, model) of one element line; model is None for primitives. XSPICE (A) lines and
+    controls give None."""
+    words = line.lower().split()
+    name, kind = words[0], words[0][0]
+    plain = [w for w in words[1:] if "=" not in w and not w.startswith("{")]
+    if kind == "x":
+        return name, plain[:-1], plain[-1]
+    if kind in "rclvibde":
+        return name, plain[:2], None
+    if kind == "m":
+        return name, plain[:4], None
+    if kind == "t":
+        return name, plain[:4], None
+    return None
+
+
+class Netlist:
+    """Subcircuits and top-level elements of some deck texts (later definitions win)."""
+
+    def __init__(self, *texts):
+        self.subckts, self.top = {}, []
+        for text in texts:
+            current = None
+            for line in logical_lines(text):
+                words = line.lower().split()
+                if words[0] == ".subckt":
+                    current = (words[1], [w for w in words[2:] if "=" not in w], [])
+                elif words[0] == ".ends":
+                    if current:
+                        self.subckts[current[0]] = (current[1], current[2])
+                    current = None
+                elif not words[0].startswith("."):
+                    element = element_nodes(line)
+                    if element:
+                        (current[2] if current else self.top).append(element)
+
+    def flatten(self, elements=None, prefix="", netmap=None):
+        """Leaf devices as (path, kind, nodes); kind: mos-n, mos-p, res, kitcap, cap, or other:X."""
+        netmap = netmap or {}
+        for name, nodes, model in (self.top if elements is None else elements):
+            nodes = [netmap.get(n, n if n == "0" else f"{prefix}{n}") for n in nodes]
+            path = prefix + name
+            if model in self.subckts:
+                ports, body = self.subckts[model]
+                if len(ports) != len(nodes):
+                    raise BenchError(f"{path}: {len(nodes)} nodes for subcircuit {model} of {len(ports)} ports")
+                yield from self.flatten(body, path + ".", dict(zip(ports, nodes)))
+            elif model in MOS_MODELS:
+                yield path, "mos-" + MOS_MODELS[model], nodes[:3]
+            elif model in RES_MODELS or name[0] == "r":
+                yield path, "res", nodes[:2]
+            elif model in CAP_MODELS:
+                yield path, "kitcap", nodes[:2]
+            elif name[0] == "c":
+                yield path, "cap", nodes[:2]
+            elif model is not None:
+                yield path, "other:" + model, nodes
+            else:
+                yield path, "other:" + name[0], nodes
+
+
+def subckt_stage(text, name, keep, hold=None):
+    """The subcircuit `name` of `text` cut down to one stage of a staged operating point.
+
+    Keeps the instances whose subcircuit is in `keep` and every other element except plain capacitors
+    (open at DC; with the other stages' blocks gone they would leave nodes with no path to ground).
+    hold: {net: volts} adds a voltage source on each net that another stage solved and still drives.
+    An instance of a subcircuit outside `keep` is dropped; the caller names every cell in some stage.
+    """
+    out, inside, found = [], False, False
+    for line in logical_lines(text):
+        words = line.lower().split()
+        if words[0] == ".subckt" and words[1] == name:
+            inside = found = True
+            out.append(line)
+            continue
+        if not inside:
+            continue
+        if words[0] == ".ends":
+            for k, (net, volts) in enumerate(sorted((hold or {}).items())):
+                out.append(f"Vhold{k} {net} 0 {volts:.6g}")
+            out.append(line)
+            inside = False
+            continue
+        element = element_nodes(line)
+        if element and element[0][0] == "c":
+            continue
+        if element and element[2] is not None and element[2] not in keep:
+            continue
+        out.append(line)
+    if not found:
+        raise BenchError(f"no subcircuit {name} to cut into stages")
+    return "\n".join(out) + "\n"
+
+
+def op_solution(deck_text, name, folder, gmin):
+    """Solve the operating point of a deck (no .control, no .end) and return ({node: volts}, log).
+
+    Plain Newton from the deck's .nodeset; with gmin=True ngspice may go on to dynamic gmin stepping
+    when Newton fails. Source stepping and ngspice's pseudo-transient are switched off, and a log that
+    shows either (or a failed op) raises BenchError: an operating point found that way is not taken.
+    """
+    steps = "1 1 0" if gmin else "1 0 0"
+    text = (f"{deck_text}.options gminsteps={1 if gmin else 0} srcsteps=0\n"
+            f".control\noptran {steps} 0 1n 0\nop\nrusage time\nrusage totiter\n"
+            f"print all > {name}_all.txt\n.endc\n.end\n")
+    log = run_ngspice(text, name, folder)
+    if re.search(r"source stepping|transient op", log, re.I):
+        raise BenchError(f"{name}: the operating point needed source stepping or the pseudo-transient ({folder}/{name}.log)")
+    values = {}
+    for line in (Path(folder) / f"{name}_all.txt").read_text().splitlines():
+        node, _, value = line.partition("=")
+        if value and "#" not in node:
+            try:
+                values[node.strip().lower()] = float(value)
+            except ValueError:
+                raise BenchError(f"{name}: unreadable operating point line {line!r}")
+    if not values or any(not math.isfinite(v) for v in values.values()):
+        raise BenchError(f"{name}: the operating point has no or non-finite node voltages")
+    return values, log
+
+
+def op_method(log):
+    """How the op in a log was found: 'newton' or 'gmin stepping'."""
+    return "gmin stepping" if re.search(r"gmin stepping completed", log, re.I) else "newton"
+
+
+def nodeset_text(values):
+    return ".nodeset\n" + "\n".join(f"+ v({node})={volts:.6g}" for node, volts in sorted(values.items())) + "\n"
+
+
+# ---------------------------------------------------------------------------------------------------
+# Switch-level logic levels for seeding storage loops.
+
+def transmission_gates(mos):
+    """Indices of devices that are half of a transmission gate: an n and a p device across one pair of
+    nodes."""
+    kinds = {}
+    for t, d, g, s in mos:
+        kinds.setdefault(frozenset((d, s)), set()).add(t)
+    return {i for i, (t, d, g, s) in enumerate(mos) if kinds[frozenset((d, s))] == {"n", "p"}}
+
+
+def node_classes(devices):
+    """(analog, digital) node sets of flattened devices (Netlist.flatten()). analog: touched by a
+    resistor, kit capacitor, diode or source, or the gate of a diode-connected transistor: nodes the
+    switch-level model does not evaluate. digital: the rest of the nodes that reach the channel of an n
+    and of a p device (gate outputs and transmission-gate nodes): the nodes worth seeding. Plain
+    capacitors (wire loads) count as neither."""
+    n_side, p_side, analog = set(), set(), set()
+    for path, kind, nodes in devices:
+        if kind == "mos-n":
+            n_side.update((nodes[0], nodes[2]))
+        elif kind == "mos-p":
+            p_side.update((nodes[0], nodes[2]))
+        elif kind != "cap":
+            analog.update(nodes)
+        if kind.startswith("mos-") and nodes[1] in (nodes[0], nodes[2]):
+            analog.add(nodes[1])
+    return analog, (n_side & p_side) - analog
+
+
+def switch_level(mos, given, scope, flow=False, stored=None, max_sweeps=400):
+    """Ternary switch-level DC levels of the CMOS nodes in `scope`: ({node: 0|1}, picked, unresolved).
+
+    mos: [(type 'n'|'p', drain, gate, source)]; given: {node: 0|1}, fixed (supplies, pins, nodes that
+    another stage solved). A device conducts when its gate is known and on; one whose gate is unknown
+    is taken as off. A group of nodes joined by conducting devices takes the level of the fixed nodes it
+    reaches, none if it reaches both (a fight), and, reaching none, the level its members already hold
+    (storage). flow=True makes every transmission gate conduct, so every latch passes its input and
+    each storage node holds what its input would load into it: the state of a register after its clock
+    has ticked with its inputs steady, whatever the clock's level.
+    A loop that stays unknown (a storage loop on no steady input: a divider, a latch whose input is
+    unknown) has its first node (in name order) set low and the levels are found again, until no loop
+    of unknown nodes is left; those nodes are returned as `picked`. Nodes still unknown at the end
+    (driven from analog nodes, or fights) are returned as `unresolved`.
+    """
+    scope = set(scope) - set(given)
+    tg = transmission_gates(mos) if flow else set()
+    value = {n: v for n, v in (stored or {}).items() if n in scope}
+
+    def level(node):
+        return given[node] if node in given else value.get(node)
+
+    def sweep():
+        parent = {n: n for n in scope}
+
+        def find(n):
+            while parent[n] != n:
+                parent[n] = parent[parent[n]]
+                n = parent[n]
+            return n
+        sources = {}
+        for i, (t, d, g, s) in enumerate(mos):
+            if not (i in tg or level(g) == (1 if t == "n" else 0)):
+                continue
+            if d in scope and s in scope:
+                a, b = find(d), find(s)
+                if a != b:
+                    parent[a] = b
+            elif d in scope and s in given:
+                sources.setdefault(d, set()).add(given[s])
+            elif s in scope and d in given:
+                sources.setdefault(s, set()).add(given[d])
+        groups = {}
+        for n in scope:
+            groups.setdefault(find(n), []).append(n)
+        new = {}
+        for members in groups.values():
+            levels = set().union(*(sources.get(n, set()) for n in members))
+            if not levels:
+                levels = {value[n] for n in members if value.get(n) is not None}
+            if len(levels) == 1:
+                v = levels.pop()
+                new.update((n, v) for n in members)
+        return new
+
+    def settle():
+        nonlocal value
+        seen = []
+        for _ in range(max_sweeps):
+            new = sweep()
+            if new == value:
+                return
+            seen.append(new)
+            value = new
+        moving = {n for n in scope if len({s.get(n) for s in seen[-4:]}) > 1}
+        value = {n: v for n, v in value.items() if n not in moving}
+
+    settle()
+    picked = []
+    while True:
+        unknown = {n for n in scope if value.get(n) is None} - set(picked)
+        loop = storage_loops(mos, unknown, tg)
+        if not loop:
+            break
+        node = min(loop)
+        picked.append(node)
+        value[node] = 0
+        settle()
+    unresolved = sorted(n for n in scope if value.get(n) is None)
+    return value, picked, unresolved
+
+
+def storage_loops(mos, unknown, tg=()):
+    """Nodes of `unknown` that lie on a loop with gain: a strongly connected set (gate -> channel and
+    channel <-> channel edges among unknown nodes) holding at least one gate -> channel edge."""
+    edges, gate_edges = {}, set()
+    for i, (t, d, g, s) in enumerate(mos):
+        for x in (d, s):
+            if g in unknown and x in unknown and g not in (d, s):
+                edges.setdefault(g, set()).add(x)
+                gate_edges.add((g, x))
+        if d in unknown and s in unknown:
+            edges.setdefault(d, set()).add(s)
+            edges.setdefault(s, set()).add(d)
+    index, low, on_stack, stack, found = {}, {}, set(), [], set()
+    for root in sorted(unknown):
+        if root in index:
+            continue
+        index[root] = low[root] = len(index)
+        stack.append(root)
+        on_stack.add(root)
+        work = [(root, iter(sorted(edges.get(root, ()))))]
+        while work:
+            v, it = work[-1]
+            w = next(it, None)
+            if w is not None:
+                if w not in index:
+                    index[w] = low[w] = len(index)
+                    stack.append(w)
+                    on_stack.add(w)
+                    work.append((w, iter(sorted(edges.get(w, ())))))
+                elif w in on_stack:
+                    low[v] = min(low[v], index[w])
+                continue
+            work.pop()
+            if work:
+                low[work[-1][0]] = min(low[work[-1][0]], low[v])
+            if low[v] == index[v]:
+                part = set()
+                while True:
+                    w = stack.pop()
+                    on_stack.discard(w)
+                    part.add(w)
+                    if w == v:
+                        break
+                if any((a, b) in gate_edges for a in part for b in edges.get(a, ()) if b in part):
+                    found |= part
+    return found

@@ -2,30 +2,59 @@
 """The anser-rx lane: PRBS7 from the long-reach photodiode through the trace, pad, TIA, S2D, LA,
 quarter-rate interpolators and StrongARM samplers to the 1:2 demuxes, on transistors, in ngspice.
 
-signoff runs it as bench `lane` (`make lane CORNER=tt`): the deck includes $SIGNOFF_HEADER (models,
-temperature, vdd of the corner) and $SIGNOFF_NETLIST (every leaf block), and spice/rx_slice.sp on
-top. The run starts from the operating point at the mean photocurrent (the photodiode's PWL holds
-Ipp/2 until the data starts), with the hand-set codes below, open loop at 0 ppm.
+signoff runs it as bench `lane` (`make lane CORNER=tt`): the decks include $SIGNOFF_HEADER (models,
+temperature, vdd of the corner, mismatch sample) and $SIGNOFF_NETLIST (every leaf block), and
+spice/rx_slice.sp on top. The run starts from the operating point at the mean photocurrent (the
+photodiode's PWL holds Ipp/2 until the data starts), with the codes given (run_lane(); the command
+takes --reach and --phi), open loop at 0 ppm.
+
+Operating point, in stages [L2] (staged_operating_point()):
+  1 front   bias, pad, TIA, S2D, LA with the photodiode at its mean, alone: Newton, then ngspice's
+            dynamic gmin stepping if Newton fails;
+  2 clocks  bias, ckbuf and both interpolators with the bench's clocks at their t = 0 levels; the
+            interpolators' registers seeded from the code pins (switch-level, every latch passing its
+            input), so the slices start holding their codes; Newton, then gmin stepping;
+  3 logic   samplers, demuxes and the transfer, the LA outputs and the eight phases held at the
+            levels stages 1 and 2 found; every latch and flip-flop seeded consistently with its
+            clock's DC level (switch-level with the real clock levels, holding latches at what their
+            inputs would load); Newton, then gmin stepping;
+  4 lane    the whole deck with the three solutions as .nodeset: plain Newton only.
+Source stepping and ngspice's pseudo-transient are off in every stage; a stage that needs them, or a
+lane op that Newton does not find, ends the bench with a non-zero exit. Stages are cut from the deck's
+own netlist (common.subckt_stage), and the seeds from its transistors (common.switch_level): no block
+or node name is written here, and a storage loop left unknown fails the run.
+
+Transient: Gear, reltol 1e-3, `tran TSTEP TSTOP 0 TMAX` with TMAX = 20 ps, the step chosen by
+accuracy against a 5 ps run at tt, ss and ff (notes/lane-step.md; `--tmax` reruns it at another step).
 
 Printed figures (each measured in this run, or the bench exits non-zero):
   bits            data bits compared with PRBS7 (captured from d[7:0] on ck311's rising edge)
   errors          bit errors among them; printed only when bits >= 127 and the stream aligned [R7]
   edge_checked, edge_errors
                   edge bits e[m] held against their data neighbours d[m-1], d[m] where those agree,
-                  with the word alignment as built: e lags d by EDGE_LAG words (issue 4, case 2)
+                  with the word alignment as built: e lags d by EDGE_LAG words
   eye_mvppd, eye_ui
                   inner eye of the LA output (the sampler input), folded on the sent bits
   power_mw        mean power of the IP's own supply over the compared window
-  code_distance   the data slice's sampling instant from the eye centre, in codes (UI/16) [R3]
+  code_distance   the data slice's sampling instant from the eye centre, in codes (UI/16) [R3]: the
+                  circular mean over the four data samplers
+  code_distance_0, _90, _180, _270
+                  the same for each data sampler alone [L4]
+  la_offset_mv    LA output offset at the operating point, v(lap) - v(lan) [L13]
+  start_codes     the data slice's phase in its first compared period against its phase over the run,
+                  in codes: the registers started holding their codes (|start_codes| <= 0.5 or the
+                  bench fails)
+  op_cpu_s        CPU seconds of the staged operating point (stages 1 to 3 and the lane's own op)
   cpu_s           CPU seconds of the bench [R10]
 
 Development only (never in signoff): --standin BLOCKS swaps blocks for the behavioural stand-ins in
-bench/standin/, and --dev CORNER runs without signoff in runs/lane-dev/.
+bench/standin/, and --dev CORNER runs without signoff in runs/lane/dev-CORNER/.
 """
 import argparse
 import os
 import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -35,8 +64,9 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
-from common import (UI, T, CODE, BenchError, Corner, cpu_seconds, fail, figure,  # noqa: E402
-                    run_ngspice, solved_nodeset, started_from_op)
+from common import (UI, T, CODE, BenchError, Corner, Netlist, cpu_seconds, fail, figure,  # noqa: E402
+                    nodeset_text, op_method, op_solution, run_ngspice, started_from_op,
+                    subckt_stage, switch_level, node_classes)
 import sources  # noqa: E402
 from tools import prbs  # noqa: E402
 
@@ -52,145 +82,251 @@ C_PD = 300e-15       # long-reach photodiode
 T_EDGE = 100e-12     # photocurrent edges 0-100 % (20-80 %: 60 ps)
 T_START = 1.0e-9     # mean photocurrent held until here: the .op is at the mean
 SEED = 0x5A          # PRBS7 start state (fixed)
-N_BITS = 184         # bits sent: 17 or 18 words (136 or 144 bits) are compared after T_GUARD
-T_GUARD = 18e-9      # words captured before this are dropped: the interpolators load their codes
-                     # within 6 T of the start (their registers start as the .op left them) and the
-                     # demux adds up to 2.1 words (notes/lane-startup-guard.md)
+N_BITS = 148         # bits sent: the data end at 60.5 ns, and the last word read before 60.0 ns
+                     # (t_end) leaves 16 or 17 words (128 or 136 bits) after T_GUARD, whichever of its
+                     # two phases ck311 starts in (notes/lane-startup-guard.md)
+T_GUARD = 9.5e-9     # words read before this are dropped: a word read at t holds the samples taken
+                     # from t - 6.83 ns to t - 4.02 ns (spice/demux.sp latency plus half a ck311
+                     # cycle), and the data reach the samplers from about 1.6 ns; the registers start
+                     # holding their codes, so nothing else has to settle (start_codes checks it)
 EDGE_LAG = 1         # the edge transfer costs one ck311 word (spice/xfer.sp): e of word n+1 pairs
-                     # with d of word n, so the RTL delays d by one word (issue 4, case 2)
+                     # with d of word n, so the RTL delays d by one word
 CLK_VPPD = 0.6       # quadrature clocks, open-circuit differential swing
 CLK_CM = 0.8
 CLK_EDGE = 100e-12   # 0-100 % (20-80 %: 60 ps)
 T_CLK0 = 0.2e-9      # first rising edge of I
+CLOCK_START = 3 * T  # the clock path's own start from its static t = 0 state: the mixers integrate from
+                     # DC, so the first two edges of each phase sit up to 12 and 2 codes off (tt)
 C_RTL = 5e-15        # estimated input load of the RTL on d, e, ck311
+
+# ---- Transient settings (notes/lane-step.md) ----
+TSTEP = 5e-12        # print step only: wrdata writes every computed point
+TMAX = 20e-12        # largest step
+RELTOL = 1e-3
+
+# ---- Staged operating point: the cells of each stage (the bias block serves stages 1 and 2) ----
+STAGES = [("front", ("bias", "pad_esd", "tia", "s2d", "la")),
+          ("clocks", ("bias", "ckbuf", "pi")),
+          ("logic", ("sampler", "demux", "xfer"))]
+TOP = "rx_slice"
+TOP_NETS = ("pad iref ckip ckin ckqp ckqn reach2 reach1 reach0 pid5 pid4 pid3 pid2 pid1 pid0 "
+            "pie5 pie4 pie3 pie2 pie1 pie0 d7 d6 d5 d4 d3 d2 d1 d0 e7 e6 e5 e4 e3 e2 e1 e0 ck311 vdd 0")
 
 
 def gray(c):
     return c ^ (c >> 1)
 
 
-def code_lines(prefix, value, width, supply):
-    lines = []
-    for bit in range(width - 1, -1, -1):
-        level = "{vdd}" if (value >> bit) & 1 else "0"
-        lines.append(f"V{prefix}{bit} {prefix}{bit} 0 {level}")
-    return lines
+def code_levels(reach, pid, pie):
+    """{pin: 0|1} of the bench's code pins (the interpolators take Gray codes)."""
+    pins = {}
+    for prefix, value, width in (("reach", reach, 3), ("pid", gray(pid), 6), ("pie", gray(pie), 6)):
+        for bit in range(width):
+            pins[f"{prefix}{bit}"] = (value >> bit) & 1
+    return pins
 
 
-def deck(corner_includes, bits, tstop, reach, pid, pie):
-    pwl = sources.pd_pwl(bits, IPP, UI, T_START, T_EDGE)
-    lines = [f"* anser-rx lane: PRBS7 {IPP*1e6:.0f} uApp, long reach, reach {reach}, pid {pid}, pie {pie}",
+def code_lines(pins, prefix):
+    return [f"V{pin} {pin} 0 {'{vdd}' if level else '0'}"
+            for pin, level in sorted(pins.items(), reverse=True) if pin.startswith(prefix)]
+
+
+def static_clocks(lines):
+    """The bench's clock sources held at their t = 0 levels (PULSE's first value), as DC."""
+    out = []
+    for line in lines:
+        m = re.match(r"(Vs_\S+ \S+ 0) PULSE\((\S+) ", line)
+        out.append(f"{m.group(1)} {m.group(2)}" if m else line)
+    return out
+
+
+def deck(corner_includes, bits, tstop, reach, pid, pie, stage=None, top_file=None):
+    """The lane's circuit (no .control, no .end). stage None: the whole deck; "front", "clocks" or
+    "logic": the bench sources that stage needs, around the stage's cut of rx_slice (top_file), with
+    the clocks held at their t = 0 levels."""
+    pins = code_levels(reach, pid, pie)
+    lines = [f"* anser-rx lane{'' if stage is None else ', operating point stage ' + stage}: PRBS7 "
+             f"{IPP*1e6:.0f} uApp, long reach, reach {reach}, pid {pid}, pie {pie}",
              corner_includes,
-             f".include {ROOT / 'spice/rx_slice.sp'}",
+             f".include {top_file or ROOT / 'spice/rx_slice.sp'}",
              f".include {ROOT / 'bench/trace.sp'}",
              "* the IP's own supply; bench-side code lines and the reference use their own",
              "Vdd vdd 0 {vdd}",
-             "Vbench vb 0 {vdd}",
-             "Iref vb iref 50u",
-             *sources.photodiode("pd", "pdn", C_PD, pwl),
-             "Xtrace pdn pad lr_trace",
-             *sources.clocks(T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE),
-             *code_lines("reach", reach, 3, "vb"),
-             *code_lines("pid", gray(pid), 6, "vb"),
-             *code_lines("pie", gray(pie), 6, "vb"),
-             "Xrx pad iref ckip ckin ckqp ckqn reach2 reach1 reach0 pid5 pid4 pid3 pid2 pid1 pid0",
-             "+ pie5 pie4 pie3 pie2 pie1 pie0 d7 d6 d5 d4 d3 d2 d1 d0 e7 e6 e5 e4 e3 e2 e1 e0 ck311 vdd 0 rx_slice"]
-    for net in [f"d{m}" for m in range(8)] + [f"e{m}" for m in range(8)] + ["ck311"]:
-        lines.append(f"C_{net} {net} 0 {C_RTL:g}  $ estimated RTL input load")
+             "Vbench vb 0 {vdd}"]
+    if stage in (None, "front", "clocks"):
+        lines.append("Iref vb iref 50u")
+    if stage in (None, "front"):
+        pwl = sources.pd_pwl(bits, IPP, UI, T_START, T_EDGE)
+        lines += [*sources.photodiode("pd", "pdn", C_PD, pwl), "Xtrace pdn pad lr_trace",
+                  *code_lines(pins, "reach")]
+    if stage in (None, "clocks"):
+        clocks = sources.clocks(T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE)
+        lines += [*(clocks if stage is None else static_clocks(clocks)),
+                  *code_lines(pins, "pid"), *code_lines(pins, "pie")]
+    lines += ["Xrx pad iref ckip ckin ckqp ckqn reach2 reach1 reach0 pid5 pid4 pid3 pid2 pid1 pid0",
+              "+ pie5 pie4 pie3 pie2 pie1 pie0 d7 d6 d5 d4 d3 d2 d1 d0 e7 e6 e5 e4 e3 e2 e1 e0 ck311 vdd 0 rx_slice"]
+    if stage is None:
+        for net in [f"d{m}" for m in range(8)] + [f"e{m}" for m in range(8)] + ["ck311"]:
+            lines.append(f"C_{net} {net} 0 {C_RTL:g}  $ estimated RTL input load")
     return "\n".join(lines) + "\n"
 
 
-def control(tstop):
-    vectors = (["v(xrx.lap)", "v(xrx.lan)", "v(ck311)"] + [f"v(d{m})" for m in range(8)]
-               + [f"v(e{m})" for m in range(8)]
-               + [f"v(xrx.dph{p})" for p in (0, 90, 180, 270)] + ["i(vdd)"])
-    lines = [".options method=gear reltol=1e-3 gminsteps=0",
-             ".control",
-             "save " + " ".join(vectors),
-             f"tran 5p {tstop:.4e}",
-             "set wr_singlescale",
-             "set wr_vecnames",
-             "wrdata lane.dat " + " ".join(vectors),
-             ".endc",
-             ".end"]
-    return "\n".join(lines) + "\n"
+VECTORS = (["v(xrx.lap)", "v(xrx.lan)", "v(ck311)"] + [f"v(d{m})" for m in range(8)]
+           + [f"v(e{m})" for m in range(8)]
+           + [f"v(xrx.dph{p})" for p in (0, 90, 180, 270)] + ["i(vdd)"])
 
 
-# The lane's operating point (notes/lane-transient-op.md). At DC the LA is balanced by its offset
-# loop, so every sampler sees no input, and the flip-flops of the interpolators and demuxes hold
-# whatever their clocks' levels leave them: hundreds of symmetric bistable loops, on which gmin and
-# source stepping wander and fail at some corners and samples. So the op starts (.nodeset) with every
-# storage loop in one definite, self-consistent state; the nodesets are released during the op and
-# the solution is the circuit's own. Its node voltages then seed the transient.
-LATCH_STATE = {
-    # master holds 0, so the slave (fed by the master's inverse) holds 1 and q is 0
-    "dmx_ff": {"m": 0, "mb": 1, "mf": 0, "sl": 1, "sf": 1},
-    "xfr_ff": {"m": 0, "mb": 1, "mf": 0, "sl": 1, "sf": 1},
-    "pi_dff": {"m1": 0, "m2": 1, "m3": 0, "s1": 1},
-    # StrongARM precharged, set and reset paths idle, output latch holding 0
-    "sampler": {"om": 1, "op": 1, "s": 0, "r": 0, "sb": 1, "rb": 1, "q": 0, "qb": 1},
-}
+def control(tstop, tmax=TMAX, reltol=RELTOL):
+    """The lane's own op (plain Newton from the staged .nodeset) and the transient."""
+    return "\n".join([
+        f".options method=gear reltol={reltol:g} gminsteps=0 srcsteps=0",
+        ".control",
+        "optran 1 0 0 0 1n 0",
+        "save " + " ".join(VECTORS),
+        "op",
+        "echo lane_op_begin",
+        "rusage time",
+        "rusage totiter",
+        "echo lane_op_end",
+        "print v(xrx.lap) v(xrx.lan)",
+        f"tran {TSTEP:.4g} {tstop:.6e} 0 {tmax:.4g}",
+        "rusage time",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata lane.dat " + " ".join(VECTORS),
+        ".endc",
+        ".end"]) + "\n"
 
 
-def subcircuits(*texts):
-    """{name: (ports, [(instance, nodes, model)])} of every .subckt in the texts."""
-    found = {}
-    for text in texts:
-        lines = []
-        for raw in text.splitlines():
-            if raw.startswith("+") and lines:
-                lines[-1] += " " + raw[1:]
-            elif raw.strip() and not raw.lstrip().startswith("*"):
-                lines.append(raw.split("$")[0])
-        current = None
-        for line in lines:
-            words = line.split()
-            if words[0].lower() == ".subckt":
-                current = (words[1].lower(), [w.lower() for w in words[2:] if "=" not in w], [])
-            elif words[0].lower() == ".ends" and current:
-                found[current[0]] = (current[1], current[2])
-                current = None
-            elif current and words[0][0] in "xX":
-                plain = [w.lower() for w in words if "=" not in w]
-                current[2].append((plain[0], plain[1:-1], plain[-1]))
-    return found
+# ---- the staged operating point [L2] ----
+
+SETTLE = 3e-9         # static-clock settle of the clock stage: > 5 x the mixers' 0.56 ns
+SETTLE_TMAX = 50e-12
 
 
-def latch_nodeset(netlist_text, top_text, vdd):
-    """.nodeset lines putting every storage loop under Xrx (rx_slice) in the LATCH_STATE state."""
-    subs = subcircuits(netlist_text, top_text)
-    ports, _ = subs["rx_slice"]
-    top_nets = "pad iref ckip ckin ckqp ckqn reach2 reach1 reach0 pid5 pid4 pid3 pid2 pid1 pid0 " \
-               "pie5 pie4 pie3 pie2 pie1 pie0 d7 d6 d5 d4 d3 d2 d1 d0 e7 e6 e5 e4 e3 e2 e1 e0 ck311 vdd 0"
+def settle(circuit, ic, name, folder):
+    """Node voltages at the end of a short transient of `circuit`, with its sources static, from the
+    initial conditions `ic` (every node of the blocks that the stage solves). ngspice holds the .ic
+    nodes while it solves the rest (the devices' inner nodes) at t = 0, then lets go: the circuit
+    relaxes from there as it would in time. (A start with `uic` leaves the devices' inner nodes at
+    0 V, and the bias block then takes some 20 ns to recover.)"""
+    text = (circuit + "".join(f".ic v({n})={v:.6g}\n" for n, v in sorted(ic.items()))
+            + ".options method=gear reltol=1e-3 gminsteps=0 srcsteps=0\n.control\noptran 1 0 0 0 1n 0\n"
+            + f"tran {SETTLE_TMAX / 5:.3g} {SETTLE:.4g} 0 {SETTLE_TMAX:.3g}\n"
+            + f"wrnodev {name}.ic\n.endc\n.end\n")
+    run_ngspice(text, name, folder)
     values = {}
-
-    def walk(name, path, netmap):
-        for inst, nodes, model in subs[name][1]:
-            if model not in subs:
-                continue
-            inner_ports = subs[model][0]
-            here = f"{path}.{inst}"
-            mapping = {p: netmap.get(n, f"{path}.{n}") for p, n in zip(inner_ports, nodes)}
-            if model in LATCH_STATE:
-                for node, level in LATCH_STATE[model].items():
-                    net = mapping.get(node, f"{here}.{node}")
-                    if net not in ("0", "vdd"):
-                        values[net] = level * vdd
-            walk(model, here, mapping)
-
-    walk("rx_slice", "xrx", dict(zip(ports, top_nets.split())))
-    if not values and any(name in subs for name in LATCH_STATE):
-        raise BenchError("no storage loop was found under rx_slice")
-    if not values:   # behavioural stand-ins only (development)
-        return ""
-    return ".nodeset\n" + "\n".join(f"+ v({net})={value:.4g}" for net, value in values.items()) + "\n"
+    for line in (Path(folder) / f"{name}.ic").read_text().splitlines():
+        m = re.match(r"\.ic v\((\S+)\)\s*=\s*(\S+)", line)
+        if m and "#" not in m.group(1):
+            values[m.group(1).lower()] = float(m.group(2))
+    if not values or any(not np.isfinite(v) for v in values.values()):
+        raise BenchError(f"{name}: the settling transient left no node voltages")
+    return values
 
 
-def operating_point(circuit, netlist, folder, vdd):
-    """The lane's operating point at the mean photocurrent, as .nodeset lines for the transient."""
-    seed = latch_nodeset(Path(netlist).read_text(), (ROOT / "spice" / "rx_slice.sp").read_text(), vdd)
-    return solved_nodeset(circuit + seed, "lane_op", folder)
+class StagedOp:
+    """What staged_operating_point() found: the .nodeset text, its CPU seconds, and for each stage
+    (name, how its op was found, number of seeded nodes, nets held)."""
 
+    def __init__(self, nodeset, cpu_s, report):
+        self.nodeset, self.cpu_s, self.report = nodeset, cpu_s, report
+
+
+def staged_operating_point(circuit_of, cells_text, folder, vdd, pins, top_text=None):
+    """The lane's operating point as .nodeset lines for the whole deck (see the module's docstring).
+
+    circuit_of(stage, top_file) -> deck text of one stage (stage None: the whole deck, top_file None:
+    spice/rx_slice.sp); cells_text: the leaf blocks' netlist; pins: the bench's code pin levels
+    {pin: 0|1}. Raises BenchError when a stage fails or a storage loop stays unknown.
+    """
+    started = cpu_seconds()
+    folder = Path(folder)
+    top_text = top_text or (ROOT / "spice" / f"{TOP}.sp").read_text()
+    whole = Netlist(cells_text, top_text, (ROOT / "bench/trace.sp").read_text(), circuit_of(None, None))
+    if TOP not in whole.subckts:
+        raise BenchError(f"no subcircuit {TOP} in the lane's netlist")
+    ports, body = whole.subckts[TOP]
+    cell_of = {name: model for name, _, model in body if model in whole.subckts}
+    orphans = sorted(set(cell_of.values()) - {c for _, cells in STAGES for c in cells})
+    if orphans:
+        raise BenchError(f"cells {orphans} of {TOP} are in no stage of the operating point")
+    top_map = dict(zip(ports, TOP_NETS.split()))
+
+    def global_net(net):
+        return top_map.get(net, net if net == "0" else f"xrx.{net}")
+
+    users = {}                                    # net of the top subcircuit -> its block instances
+    for name, nodes, model in body:
+        if name in cell_of:
+            for n in nodes:
+                users.setdefault(n, set()).add(name)
+    blocks_on = {global_net(n): u for n, u in users.items()}
+    devices = list(whole.flatten())
+    mos = [(k[4], n[0], n[1], n[2], p.split(".")[1]) for p, k, n in devices
+           if k.startswith("mos-") and p.startswith("xrx.")]
+    analog, digital = node_classes(devices)
+
+    def blocks_of(node):
+        """The top subcircuit's block instances that a solved node belongs to (empty: bench side)."""
+        parts = node.split(".")
+        if parts[0] == "xrx" and len(parts) > 2:
+            return {parts[1]}
+        return blocks_on.get(node, set())
+
+    solved, owned, report = {}, set(), []
+    for stage, cells in STAGES:
+        keep = {i for i, m in cell_of.items() if m in cells}
+        hold = {net: solved[global_net(net)] for net, u in users.items()
+                if u & keep and u - keep and global_net(net) in solved and net not in ("vdd", "vss", "0")}
+        used = {n for name, nodes, model in body
+                if name in keep or (model is None and name[0] != "c") for n in nodes} | set(hold)
+        cut = subckt_stage(top_text, TOP, set(cells), hold)
+        spare = [p for p in ports if p not in used and p not in ("vdd", "vss")]
+        cut = cut.replace(".ends", "".join(f"Rport{k} {p} 0 1g\n" for k, p in enumerate(spare)) + ".ends", 1)
+        cut_file = folder / f"{TOP}_{stage}.sp"
+        cut_file.write_text(f"* {TOP} cut to stage {stage} of the lane's operating point "
+                            "(written by bench/lane.py, staged_operating_point)\n" + cut)
+        # seeds for the stage's storage loops, from its own transistors
+        stage_mos = [(t, d, g, s) for t, d, g, s, o in mos if o in keep]
+        scope = {x for t, d, g, s, o in mos if o in keep and cell_of[o] != "bias" for x in (d, g, s)} - analog
+        given = {"vdd": 1, "0": 0, **pins}
+        seeds = {}
+        if stage == "clocks":
+            seeds, _, _ = switch_level(stage_mos, given, scope, flow=True)
+        elif stage == "logic":
+            given.update({global_net(n): int(v > vdd / 2) for n, v in hold.items()})
+            loaded, _, _ = switch_level(stage_mos, given, scope, flow=True)
+            seeds, picked, unknown = switch_level(stage_mos, given, scope, stored=loaded)
+            stuck = sorted(set(picked) & set(unknown))
+            if stuck:
+                raise BenchError(f"operating point, stage logic: storage loops unknown at their clocks' "
+                                 f"levels: {stuck[:8]}")
+        seeds = {n: v * vdd for n, v in seeds.items() if n in digital}
+        # and the nodes of this stage's blocks that a stage before solved whole (the bias block)
+        seeds.update({n: v for n, v in solved.items() if n in owned and blocks_of(n) and blocks_of(n) <= keep})
+        circuit = circuit_of(stage, cut_file)
+        if stage == "clocks":
+            # the CML of the clock path: Newton and gmin stepping do not find it from the seeds alone,
+            # so a short transient with static clocks from the seeds (every other node of the stage's
+            # blocks at vdd/2) settles it first, and Newton starts from there
+            start = {n: vdd / 2 for t, d, g, s_, o in mos if o in keep for n in (d, g, s_)
+                     if n not in ("vdd", "0") and n not in pins}
+            start.update(seeds)
+            seeds = settle(circuit, start, f"settle_{stage}", folder)
+        values, log = op_solution(circuit + (nodeset_text(seeds) if seeds else ""), f"op_{stage}", folder, gmin=True)
+        report.append((stage, op_method(log), len(seeds), len(hold)))
+        for node, volts in values.items():
+            mine = blocks_of(node)
+            if mine and mine <= keep:
+                owned.add(node)
+            if node not in solved or (mine and mine <= keep):
+                solved[node] = volts
+    nodeset = nodeset_text({n: v for n, v in solved.items() if n not in ("vdd", "0")})
+    return StagedOp(nodeset, cpu_seconds() - started, report)
+
+
+# ---- analysis of the waveforms ----
 
 def crossings(t, v, level, rising=True):
     """Times where v crosses level (linear interpolation)."""
@@ -205,14 +341,14 @@ def sample(t, v, times, level):
 
 
 def eye(t, vd, bits_tx, t_lo, t_hi):
-    """Inner eye of vd folded on the sent bits: returns (height_v, width_ui, centre_delay_s).
+    """Inner eye of vd folded on the sent bits: returns (height_v, width_ui, centre_delay_s, delays,
+    heights).
 
     The delay D from a bit's start at the photodiode to the sampler input is searched on a grid of
     UI/64 over 0..24 UI; at each D the opening is min over sent ones minus max over sent zeros.
     """
     grid = 64
     start = T_START + np.arange(len(bits_tx)) * UI
-    best = None
     delays = np.arange(0, 24 * grid) * UI / grid
     heights = np.full(len(delays), -np.inf)
     b = np.array(bits_tx)
@@ -240,6 +376,12 @@ def eye(t, vd, bits_tx, t_lo, t_hi):
     return heights[i0], min(width, 1.0), centre, delays, heights
 
 
+def circular_codes(instants, centre):
+    """Circular mean of the sampling instants' distance from the eye centre, in codes."""
+    rel = (np.asarray(instants) - T_START - centre) / UI
+    return np.angle(np.mean(np.exp(2j * np.pi * rel))) / (2 * np.pi) * UI / CODE
+
+
 def analyse(datfile, bits_tx, vdd, tstop, plot=None):
     with open(datfile) as stream:
         names = stream.readline().split()
@@ -247,6 +389,9 @@ def analyse(datfile, bits_tx, vdd, tstop, plot=None):
     if data.ndim != 2 or data.shape[0] < 100:
         raise BenchError("the lane wrote no waveform")
     col = {name.lower(): data[:, k] for k, name in enumerate(names)}
+    missing = [v for v in VECTORS if v not in col]
+    if missing:
+        raise BenchError(f"the lane's waveform file lacks {missing}")
     t = data[:, 0]
     if t[-1] < 0.99 * tstop:
         raise BenchError(f"the transient stopped at {t[-1]*1e9:.2f} ns of {tstop*1e9:.2f} ns")
@@ -282,12 +427,28 @@ def analyse(datfile, bits_tx, vdd, tstop, plot=None):
     vd = col["v(xrx.lap)"] - col["v(xrx.lan)"]
     height, width, centre, delays, heights = eye(t, vd, bits_tx, T_GUARD - 6e-9, t_end)
 
-    # the data slice's sampling instants against the eye centre
-    inst = np.concatenate([crossings(t, col[f"v(xrx.dph{p})"], half) for p in (0, 90, 180, 270)])
-    inst = inst[(inst > T_GUARD) & (inst < t_end)]
-    rel = (inst - T_START - centre) / UI
-    offset = np.angle(np.mean(np.exp(2j * np.pi * rel))) / (2 * np.pi) * UI   # circular mean
-    distance = offset / CODE
+    # the data slice's sampling instants against the eye centre, all four samplers and each alone
+    per = {}
+    for p in (0, 90, 180, 270):
+        inst = crossings(t, col[f"v(xrx.dph{p})"], half)
+        per[p] = inst[(inst > T_GUARD) & (inst < t_end)]
+        if len(per[p]) < 4:
+            raise BenchError(f"data phase {p} has {len(per[p])} rising edges in the compared window")
+    distance = circular_codes(np.concatenate(list(per.values())), centre)
+
+    # the registers held their codes from the start: after the clock path's own start from its static
+    # t = 0 state (CLOCK_START), the data phases sit where they sit over the compared window (a slice
+    # still loading its code would sit whole codes away)
+    start = 0.0
+    for p in (0, 90, 180, 270):
+        inst = crossings(t, col[f"v(xrx.dph{p})"], half)
+        early = inst[(inst > T_CLK0 + CLOCK_START) & (inst < T_GUARD)]
+        if len(early) < 1:
+            raise BenchError(f"data phase {p} has no rising edge between {(T_CLK0 + CLOCK_START)*1e9:.1f} "
+                             f"and {T_GUARD*1e9:.1f} ns")
+        ref = np.angle(np.mean(np.exp(2j * np.pi * per[p] / T)))
+        dev = np.angle(np.exp(2j * np.pi * early / T - 1j * ref)) / (2 * np.pi) * 64
+        start = max([start, *dev], key=abs)
 
     window = (t > T_GUARD) & (t < t_end)
     tw, iw = t[window], col["i(vdd)"][window]
@@ -295,8 +456,12 @@ def analyse(datfile, bits_tx, vdd, tstop, plot=None):
 
     if plot:
         plot_eye(plot, t, vd, centre, bits_tx)
-    return dict(bits=bits, errors=errors, compared=compared, edge_checked=checked, edge_errors=wrong,
-                eye_mvppd=height * 1e3, eye_ui=width, power_mw=power * 1e3, code_distance=distance)
+    r = dict(bits=bits, errors=errors, compared=compared, edge_checked=checked, edge_errors=wrong,
+             eye_mvppd=height * 1e3, eye_ui=width, power_mw=power * 1e3, code_distance=distance,
+             start_codes=start)
+    for p in (0, 90, 180, 270):
+        r[f"code_distance_{p}"] = circular_codes(per[p], centre)
+    return r
 
 
 def plot_eye(path, t, vd, centre, bits_tx):
@@ -339,6 +504,63 @@ def netlist_with_standins(folder, standins, source_netlist=None):
     return path
 
 
+# ---- one lane run ----
+
+def op_figures(log):
+    """CPU seconds of the lane's own op and the LA offset at it, from the lane's log."""
+    block = re.search(r"lane_op_begin(.*?)lane_op_end", log, re.S)
+    if not block:
+        raise BenchError("the lane's log holds no operating point report")
+    op_time = re.search(r"Total analysis time \(seconds\) = ([-+0-9.eE]+)", block.group(1))
+    lap = re.search(r"^v\(xrx\.lap\)\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+    lan = re.search(r"^v\(xrx\.lan\)\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+    if not (op_time and lap and lan):
+        raise BenchError("the lane's log lacks its op time or the LA outputs at the op")
+    return float(op_time.group(1)), (float(lap.group(1)) - float(lan.group(1))) * 1e3
+
+
+def run_lane(includes, cells_file, folder, vdd, reach=REACH, pid=None, pie=None, phi=PHI,
+             tmax=TMAX, reltol=RELTOL, n_bits=None, plot=None, staged=True):
+    """The transistor lane with the codes given; returns its figures as a dict (see the docstring).
+
+    includes: the .include lines of the corner's header and netlist; cells_file: that netlist;
+    folder: where the decks and waveforms go; pid, pie: interpolator codes (default from phi:
+    pie = phi, pid = phi + 8 + PID_OFFSET). Raises BenchError on any failed run or measure.
+    """
+    pie = phi % 64 if pie is None else pie % 64
+    pid = (phi + 8 + PID_OFFSET) % 64 if pid is None else pid % 64
+    n_bits = n_bits or N_BITS
+    bits_tx = prbs.prbs7_bits(n_bits, SEED)
+    tstop = T_START + n_bits * UI
+    pins = code_levels(reach, pid, pie)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def circuit_of(stage, top_file):
+        return deck(includes, bits_tx, tstop, reach, pid, pie, stage, top_file)
+
+    before = cpu_seconds()
+    if staged:
+        op = staged_operating_point(circuit_of, Path(cells_file).read_text(), folder, vdd, pins)
+        nodeset, stages = op.nodeset, op.report
+    else:       # development with stand-ins: one op with gmin stepping
+        values, log = op_solution(circuit_of(None, None), "op_whole", folder, gmin=True)
+        nodeset, stages = nodeset_text({n: v for n, v in values.items() if n not in ("vdd", "0")}), [("whole", op_method(log), 0, 0)]
+    stage_cpu = cpu_seconds() - before
+    log = run_ngspice(circuit_of(None, None) + nodeset + control(tstop, tmax, reltol), "lane", folder)
+    started_from_op(log, "lane")
+    if re.search(r"gmin stepping|source stepping", log, re.I):
+        raise BenchError("the lane's own operating point was not found by plain Newton from the staged .nodeset")
+    lane_op_s, la_offset = op_figures(log)
+    r = analyse(folder / "lane.dat", bits_tx, vdd, tstop, plot)
+    if abs(r["start_codes"]) > 0.5:
+        raise BenchError(f"the data slice's first edges sit {r['start_codes']:+.2f} codes from its later ones: "
+                         "the interpolators' registers did not start holding their codes")
+    r.update(la_offset_mv=la_offset, op_cpu_s=stage_cpu + lane_op_s, stages=stages,
+             reach=reach, pid=pid, pie=pie)
+    return r
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--mode", choices=["lane"], default="lane")
@@ -347,6 +569,7 @@ def main():
     ap.add_argument("--plot", help="write an eye PNG here")
     ap.add_argument("--reach", type=int, default=REACH)
     ap.add_argument("--phi", type=int, default=PHI)
+    ap.add_argument("--tmax", type=float, default=TMAX, help="largest transient step, s (step check)")
     a = ap.parse_args()
     standins = BLOCKS if a.standin == "all" else [s for s in a.standin.split(",") if s]
     unknown = [s for s in standins if s not in BLOCKS]
@@ -356,43 +579,36 @@ def main():
     if a.dev:
         sys.path.insert(0, str(ROOT / "tools"))
         import ngrun
-        folder = ROOT / "runs" / f"lane-dev-{a.dev}"
-        folder.mkdir(parents=True, exist_ok=True)
         if a.dev not in ngrun.corners():
             fail(f"unknown corner {a.dev}")
+        folder = ROOT / "runs" / "lane" / f"dev-{a.dev}"
+        folder.mkdir(parents=True, exist_ok=True)
         (folder / "header.spice").write_text(ngrun.header(a.dev))
         (folder / ".spiceinit").write_text(ngrun.spiceinit())
         vdd = ngrun.corners()[a.dev]["vdd"]
-        net = netlist_with_standins(folder, standins)
-        netlist = net
-        includes = f".include {folder / 'header.spice'}\n.include {net}"
+        netlist = netlist_with_standins(folder, standins)
+        includes = f".include {folder / 'header.spice'}\n.include {netlist}"
     else:
         corner = Corner()
         folder, vdd = corner.dir, corner.vdd
         if standins:
-            net = netlist_with_standins(folder, standins, corner.netlist)
-            netlist = net
-            includes = f".include {corner.header}\n.include {net}"
+            netlist = netlist_with_standins(folder, standins, corner.netlist)
+            includes = f".include {corner.header}\n.include {netlist}"
         else:
             netlist = corner.netlist
             includes = corner.includes()
     for name in BLOCKS:
         if name not in standins and not (ROOT / "spice" / f"{name}.sp").exists():
             fail(f"block file spice/{name}.sp is missing")
-
-    bits_tx = prbs.prbs7_bits(N_BITS, SEED)
-    tstop = T_START + N_BITS * UI
-    pid = (a.phi + 8 + PID_OFFSET) % 64
-    pie = a.phi % 64
     try:
-        circuit = deck(includes, bits_tx, tstop, a.reach, pid, pie)
-        nodeset = operating_point(circuit, netlist, folder, vdd)
-        started_from_op(run_ngspice(circuit + nodeset + control(tstop), "lane", folder), "lane")
-        r = analyse(Path(folder) / "lane.dat", bits_tx, vdd, tstop, a.plot)
+        r = run_lane(includes, netlist, folder, vdd, reach=a.reach, phi=a.phi, tmax=a.tmax,
+                     plot=a.plot, staged=not standins)
     except (BenchError, prbs.NoAlignment) as error:
         fail(str(error))
     if standins:
         print(f"standins = {len(standins)}")
+    for stage, method, seeds, held in r["stages"]:
+        print(f"* op stage {stage}: {method}, {seeds} nodes seeded, {held} nets held", flush=True)
     figure("bits", r["bits"], "{:d}")
     figure("errors", r["errors"], "{:d}")
     figure("edge_checked", r["edge_checked"], "{:d}")
@@ -401,6 +617,11 @@ def main():
     figure("eye_ui", r["eye_ui"], "{:.3f}")
     figure("power_mw", r["power_mw"], "{:.2f}")
     figure("code_distance", r["code_distance"], "{:.2f}")
+    for p in (0, 90, 180, 270):
+        figure(f"code_distance_{p}", r[f"code_distance_{p}"], "{:.2f}")
+    figure("la_offset_mv", r["la_offset_mv"], "{:.2f}")
+    figure("start_codes", r["start_codes"], "{:.2f}")
+    figure("op_cpu_s", r["op_cpu_s"], "{:.1f}")
     figure("cpu_s", cpu_seconds(), "{:.1f}")
 
 

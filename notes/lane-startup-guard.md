@@ -11,3 +11,8 @@
 - Fix: the lane drops the words captured before 18 ns (6 T for the code to load plus the demux's
   latency) and sends 184 bits, so 136 or more bits are still compared; the data sampling instants
   for code_distance are taken from 18 ns on too.
+- Superseded: the registers now start holding their codes (staged operating point), so the guard only
+  covers the data's arrival and the demux's latency: T_GUARD = 9.5 ns and 148 bits sent. In the first
+  staged runs (tt, samples 1 and 4, 184 bits) the first correct data and edge words were read at
+  11.65 ns, the word before at 8.44 ns was not (runs/lane/dev/firstword.py on their lane.dat). The
+  lane checks the phases from 3 T on against the run (start_codes).
