@@ -24,9 +24,14 @@ The deck is the lane's clock path with the slices' registers left out (spice/rx_
 The data slice sits 8 codes after the edge slice at every step, as in the lane (pid = pie + 8), so
 ckbuf is loaded as in the lane.
 
-The lines step through the codes one at a time; each code is held SETTLE (the mixer's output time
-constant, ~0.6 ns, has decayed to < 1 % of a step) and then one period, whose four rising edges of each
-phase are the measured ones. Symmetry (mirror=True, the default for a run without mismatch): at code
+The lines step through the codes one at a time; each code is held SETTLE = 2 T and then one period,
+whose rising edge of each phase is the measured one. A +1 step settles over about three periods, with
+an overshoot of up to ~5 ps in the first (the pairs' tail nodes take the moved unit's current first):
+at tt, 2 T leaves ~1 ps, 3 T ~0.3 ps (design run runs/pi/table-tt/settled; the finer run with TMAX 5 ps
+and 3.5 T is compared in docs/blocks/pi.md). Cost: about 3 T of transient a code for ~900 MOSFETs,
+two thirds of them the loads (8 samplers, the demux's cells): ~9 CPU min at tt with the symmetry below,
+twice that in a mismatch sample; the budget of 60 CPU s is not met (docs/blocks/pi.md says why).
+Symmetry (mirror=True, the default for a run without mismatch): at code
 c + 32 both quadrant signs are inverted and the weights are those of code c, so each mixer's outputs are
 those of code c exchanged (ap <-> an, bp <-> bn) and ph0(c + 32) = ph180(c), ph90(c + 32) = ph270(c),
 ph180(c + 32) = ph0(c) + T, ph270(c + 32) = ph90(c) + T. In a slice without mismatch that is exact in
@@ -64,7 +69,7 @@ T = sources.T_CLK
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 TAGS = {"data": "d", "edge": "e"}
 EDGE_LEAD = 8              # the edge slice's code is the data slice's minus 8 (the lane's pid = pie + 8)
-SETTLE = 1.5 * T           # a code's lines to its measured period (the mixer pole ~0.6 ns: < 0.5 ps left)
+SETTLE = 2.0 * T           # a code's lines to its measured period: a +1 step has settled to ~1 ps by then
 TMAX = 10e-12              # largest time step (coarser and finer runs compared in docs/blocks/pi.md)
 T_FIRST = 3.0 * T          # from the operating point to the first code's line change
 LINE_EDGE = 30e-12         # bench-driven line edges, 0-100 %

@@ -11,7 +11,7 @@
 * of the plan, case 1] -> static CMOS decode -> 18 line flip-flops (sI, sQ, t0..t15) on the same /2 clock, which
 * switch all lines at one edge, about 45 deg after a mixer A crossing and 45 deg before the next
 * mixer B crossing, so a +-1 step reaches the mixers at once and glitch-free [R4].
-* Current: 32 x 50 uA mixer tails + 4 x 100 uA converter tails + 50 uA reference + CMOS (~0.3 mA).
+* Current: 32 x 50 uA mixer tails + 4 x 200 uA converters + 50 uA reference + CMOS (~0.3 mA).
 * iref: 50 uA flows into the pin (bias.out4 data slice, bias.out5 edge slice), terminated in
 * pi_core's XMD. pi_core holds the mixers and converters; this subcircuit adds the registers.
 
@@ -113,7 +113,8 @@ XT4 qb s1 ckb ck vdd vss pi_tg
 * t = 1 sends the unit to Q; the switches see full CMOS levels, so each is a low-drop switch, never off
 * together for longer than the register's q/qb skew.
 .subckt pi_unit ti tq t tb nb vss
-XMS cs nb vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+* 8u/1u (WL = 8 um2): ~1.7 % current sigma a unit, ~1 ps of phase sigma a mixer at half weight
+XMS cs nb vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u
 XMI ti tb cs vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMQ tq t cs vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 .ends pi_unit
@@ -122,15 +123,19 @@ XMQ tq t cs vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.6
 * si = 1 makes the I pair negative (sib = not si); sq likewise. t15..t0: thermometer lines to Q.
 .subckt pi_mixer ip in qp qn outp outn si sib sq sqb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 nb vdd vss
-* loads: 600 ohm (rppd 1u x 2.06u), 0.8 mA -> 0.48 V single-ended at full weight, common mode ~0.96 V
-XRP vdd outp vss rppd w=1u l=2.06u b=0
-XRN vdd outn vss rppd w=1u l=2.06u b=0
-* 0.94 pF a side (cap_cmim 25u x 25u): output time constant ~0.58 ns (> T/4 = 0.40 ns), so I and Q
-* reach the output as near-triangular waves that overlap over the 90 deg between them and the weighted
-* sum interpolates evenly: INL over a quadrant 18 deg with 0.2 pF, 11 deg with 0.49 pF, 5.8 deg here
-* (runs/clock/quad, tt, schematic); the swing drops to ~0.16-0.22 Vpp a side, enough for the converters
-XCP outp vss cap_cmim w=25u l=25u
-XCN outn vss cap_cmim w=25u l=25u
+* loads: 900 ohm (rppd 6u x 20.8u), 0.8 mA -> 0.72 V single-ended at full weight, common mode ~0.84 V:
+* the slope at the crossing is the DC drop over the time constant, so 900 ohm (first cut 600) gives the
+* converters 1.5x the slope (~0.8 mV/ps) for the same time constant, and the pairs below keep > 0.3 V.
+* 6u wide: the width's 0.01 um sigma and the sheet's spread give ~0.3 % between the two loads, ~1 mV
+* of output offset (1u x 3.2u would give ~7 mV, ~8 ps of phase; notes/pi-converter-offset.md)
+XRP vdd outp vss rppd w=6u l=20.8u b=0
+XRN vdd outn vss rppd w=6u l=20.8u b=0
+* 0.63 pF a side (cap_cmim 20.4u x 20.4u) with the converters' inputs: output time constant ~0.6 ns
+* (> T/4 = 0.40 ns), so I and Q reach the output as near-triangular waves that overlap over the 90 deg
+* between them and the weighted sum interpolates evenly (first cut, 600 ohm: INL over a quadrant 18 deg
+* with 0.2 pF, 11 deg with 0.49 pF, 5.8 deg with 0.94 pF); swing ~0.29 Vpp a side
+XCP outp vss cap_cmim w=20.4u l=20.4u
+XCN outn vss cap_cmim w=20.4u l=20.4u
 * input pairs, 16u/0.13u: ~50 uA/um at full weight keeps Vgs near 0.6 V, so the tail stays at ~0.4 V
 * and the unit sources below keep their saturation margin
 XMIP1 outn ip tip vss sg13_lv_nmos w=16u l=0.13u ng=8 ad=5.44p as=5.44p pd=37.44u ps=37.44u
@@ -164,14 +169,33 @@ XU14 ti tq t14 tb14 nb vss pi_unit
 XU15 ti tq t15 tb15 nb vss pi_unit
 .ends pi_mixer
 
-* ---- CML to CMOS: 5-transistor amplifier (100 uA) then three inverters; y and a2 in phase with inp ----
+* ---- CML to CMOS: a resistively loaded preamplifier, a 5-transistor amplifier, three inverters ----
+* y and a2 in phase with inp. Each stage's offset becomes phase error at its input's slope: the first
+* cut's lone 2u/0.13u amplifier had ~11 mV at the mixer's ~0.55 mV/ps, ~27 ps rms of spacing error over
+* mismatch (notes/pi-converter-offset.md). Here the preamplifier's large pair (20 um2) sets the offset
+* at the mixer's 0.78 mV/ps and lifts the slope ~3x (to ~2.1 mV/ps, its output pole) for the second
+* stage. Large devices in a lone 5-transistor amplifier failed: from a 0.84-0.98 V input common mode
+* their pair runs in triode under the mirror, and long channels make the output an integrator, 90 deg
+* late (notes/pi-converter-integrator.md).
 .subckt pi_c2c inp inn y a2 nb vdd vss
-XMT tail nb vss vss sg13_lv_nmos w=8u l=0.5u ng=4 ad=2.72p as=2.72p pd=19.36u ps=19.36u
-XM1 d1 inn tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM2 a1 inp tail vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM3 d1 d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-XM4 a1 d1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-* a1 follows inn; the three inverters square it and drive ~40 fF (sampler, demux flops, wire)
+* preamplifier tail: 100 uA (2 units of the reference diode)
+XPT ptail nb vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+* pair 20u/1u (20 um2: 0.87 mV sigma a device), weak inversion at 50 uA: tail ~0.4 V
+XP1 pon inp ptail vss sg13_lv_nmos w=20u l=1u ng=5 ad=6.8p as=6.8p pd=43.4u ps=43.4u
+XP2 pop inn ptail vss sg13_lv_nmos w=20u l=1u ng=5 ad=6.8p as=6.8p pd=43.4u ps=43.4u
+* loads ~6 kohm (rppd 2u x 46u; 2u wide halves the width's share of their mismatch): output common
+* mode ~0.9 V, gain ~6 at the crossing, slope there ~2.1 mV/ps (tt)
+XRP1 vdd pon vss rppd w=2u l=46u b=0
+XRP2 vdd pop vss rppd w=2u l=46u b=0
+* second stage: 100 uA; pair 2u/0.5u (3.9 mV a device), mirror 3u/0.5u (1.8 mV a device), both
+* divided by the preamplifier's slope gain; L = 0.5u keeps its output fast (no integrator)
+XMT tail nb vss vss sg13_lv_nmos w=16u l=1u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
+XM1 d1 pon tail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM2 a1 pop tail vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+XM3 d1 d1 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+XM4 a1 d1 vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 ad=1.02p as=1.02p pd=6.68u ps=6.68u
+* a1 follows inn (pop rises with inp and pulls a1 down); the inverters square it and drive ~40 fF
+* (sampler, demux flops, wire)
 XI1 a1 a2 vdd vss pi_inv wn=0.7 wp=1.4
 XI2 a2 a3 vdd vss pi_inv wn=1.4 wp=2.8
 XI3 a3 y vdd vss pi_inv wn=4 wp=8
@@ -188,7 +212,7 @@ XI3 a3 y vdd vss pi_inv wn=4 wp=8
 + tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 ph0 ph90 ph180 ph270 dq dqb
 + vdd vss iref
 * reference diode, same device as every unit source (1:1) and half a converter tail (1:2)
-XMD iref iref vss vss sg13_lv_nmos w=4u l=0.5u ng=2 ad=1.36p as=1.36p pd=9.36u ps=9.36u
+XMD iref iref vss vss sg13_lv_nmos w=8u l=1u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u
 * mixer A: phase c ; mixer B: fed (Q, -I), phase c + 16
 XMA i_p i_n q_p q_n ap an si sib sq sqb t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 t0
 + tb15 tb14 tb13 tb12 tb11 tb10 tb9 tb8 tb7 tb6 tb5 tb4 tb3 tb2 tb1 tb0 iref vdd vss pi_mixer

@@ -39,3 +39,24 @@ def test_backward_step_counted():
     assert r.returncode == 0, r.stderr
     f = figures(r.stdout)
     assert f["nonmonotonic"] == 1
+
+
+def test_four_phases_ideal_read_clean():
+    r = run("pi_four_ideal.json")
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert f["nonmonotonic"] == 0 and f["inl_deg"] < 0.01 and f["spacing_err_deg"] < 0.01
+
+
+def test_a_late_phase_is_a_spacing_error_only():
+    r = run("pi_four_spacing.json")
+    assert r.returncode == 0, r.stderr
+    f = figures(r.stdout)
+    assert abs(f["spacing_err_deg"] - 30e-12 * 360 * 622.08e6) < 0.01
+    assert f["nonmonotonic"] == 0 and f["inl_deg"] < 0.01
+
+
+def test_a_missing_edge_of_any_phase_fails():
+    r = run("pi_four_stuck_ph270.json")
+    assert r.returncode != 0
+    assert "code 12" in r.stderr and "ph270" in r.stderr

@@ -5,6 +5,11 @@ pi_ideal.json: both slices, 64 codes, ph0 edges at the ideal phase (code x T/64 
 pi_stuck_code.json: the same, but the data slice's ph0 stops toggling while code 37 is at the mixers
 (no rising edge in code 37's window): the reader must exit non-zero.
 pi_backward.json: ideal except one backward step (code 20 moved 30 ps earlier): nonmonotonic = 1.
+pi_four_ideal.json: both slices, all four phases (ph90, ph180, ph270 at T/4, T/2, 3T/4 after ph0), ideal.
+pi_four_spacing.json: as pi_four_ideal, but the data slice's ph90 is 30 ps late at every code: spacing
+error 30 ps = 6.72 deg, INL and monotonicity untouched.
+pi_four_stuck_ph270.json: as pi_four_ideal, but the edge slice's ph270 has no edge while code 12 is at
+the mixers: the reader must exit non-zero.
 Timing as bench pi: code k on the pins from t_k = t_0 + k (2T + T/64), half a period after the
 nominal ph0 edge; code k at the mixers from t_k + 5T (synthetic); window [t_k + 6T, t_k + 7T).
 """
@@ -44,7 +49,33 @@ def case(skip=None, shift=None):
                        "edge": {"codes": edge, "t_code": t_code, "rise": slice_edges(edge, t_code)}}}
 
 
+def four(codes, t_code, late90=0.0, skip270=None):
+    """Each code's window [t_k + 6T, t_k + 7T) gets one rising edge of each phase, ph0 at 0.1 T into the
+    window (the window itself moves by T/64 a code), the others T/4 apart (wrapped into the window); an edge one period
+    earlier stands before each (the unsettled period the reader must not take)."""
+    rise = {f"ph{90 * k}": [] for k in range(4)}
+    for c, tk in zip(codes, t_code):
+        for k in range(4):
+            if k == 3 and c == skip270:
+                continue
+            x = (0.1 * T + k * T / 4 + (late90 if k == 1 else 0.0)) % T
+            rise[f"ph{90 * k}"] += [tk + 5 * T + x, tk + 6 * T + x]
+    return rise
+
+
+def case_four(late90=0.0, skip270=None):
+    t_code = [10 * T + 400e-12 + T / 2 + k * (2 * T + T / 64) for k in range(64)]
+    data = list(range(64))
+    edge = [(c - 8) % 64 for c in data]
+    return {"T": T, "t_ref": 0.0, "window": [6 * T, 7 * T],
+            "slices": {"data": {"codes": data, "t_code": t_code, "rise": four(data, t_code, late90=late90)},
+                       "edge": {"codes": edge, "t_code": t_code, "rise": four(edge, t_code, skip270=skip270)}}}
+
+
 if __name__ == "__main__":
     (HERE / "pi_ideal.json").write_text(json.dumps(case()))
     (HERE / "pi_stuck_code.json").write_text(json.dumps(case(skip=37)))
     (HERE / "pi_backward.json").write_text(json.dumps(case(shift={20: -30e-12})))
+    (HERE / "pi_four_ideal.json").write_text(json.dumps(case_four()))
+    (HERE / "pi_four_spacing.json").write_text(json.dumps(case_four(late90=30e-12)))
+    (HERE / "pi_four_stuck_ph270.json").write_text(json.dumps(case_four(skip270=12)))
