@@ -7,10 +7,13 @@
 //   U = sum up_k, D = sum dn_k, vote v = sign(U - D) in {-1, 0, +1}   (code up = clock later)
 //
 // Filter, once a word, with the phase phi in codes (6 integer bits, FRAC fractional, modulo 64):
-//   I[w+1]   = clamp(I[w] + KI v, +-IMAX)          KI   = 2^-KI_SHIFT code/word per vote to acquire,
+//   I[w+1]   = I[w] + KI v, unless that passes +-IMAX (then I[w])
+//                                                  KI   = 2^-KI_SHIFT code/word per vote to acquire,
 //                                                         2^-KI_FINE_SHIFT with `fine` (tracking gear)
 //   phi[w+1] = phi[w] + KP v + I[w+1]              KP   = 2^-KP_SHIFT code per vote
 //                                                  IMAX = 3/8 code/word (about 730 ppm)
+// I[w+1] - I[w] is 0 or KI v, chosen by comparing the registered I[w] with constants, so phi's sum is
+// phi[w] + I[w] + (a constant picked by v, the gear and that comparison): no adder before it.
 // 200 ppm of the bit rate is 32 x 200e-6 x 16 = 0.1024 code a word, inside IMAX. The integrator settles
 // with a time constant of KP/KI words (128 coarse, 512 fine). Where the crossings spread widely the
 // votes are nearly random and I random-walks by about sqrt(KI KP / 2): the fine gear quarters that
@@ -19,26 +22,31 @@
 // Mean phase and mean rate: with votes frozen (margin scan, settle, hold) phi should stand on the
 // loop's mean phase and advance at its mean rate, not at whatever values the bang-bang dither left in
 // phi (about 0.5 code rms) and in I (about 0.01 code a word at 200 ppm). A is I averaged, and M is phi
-// predicted forward by A and averaged, both one-pole over 2^AVG_SHIFT = 32 words; the prediction keeps
-// M on a 200 ppm phase ramp with no lag (a plain average would trail it by 32 x 0.1 = 3.2 codes):
-//   loop running:   A[w+1] = A[w] + (I[w+1] - A[w]) / 2^AVG_SHIFT
-//                   P = M[w] + A[w+1];   M[w+1] = P + (phi[w+1] - P) / 2^AVG_SHIFT
-//   votes frozen:   A[w+1] = A[w];   M[w+1] = M[w] + A[w]
-//                   phi[w+1] = phi[w] + A[w] + clamp(M[w] - phi[w], +-1/2 code)
-// (I is held while frozen.) |KP v + I| <= 1/2 code and |A + pull| <= 7/8 code, so phi's integer part
-// moves by at most one code a word. integ_clr holds I and A at 0; force_en walks phi (and M) one code a
-// word to force_phi and holds it there with I = A = 0.
+// tracked with A as its rate, both one-pole over 2^AVG_SHIFT = 16 words; with A as the rate M follows a
+// 200 ppm phase ramp with no lag (a plain average would trail it by 16 x 0.1 = 1.6 codes). Through the
+// frozen counts M advances by A alone, and each re-lock corrects it; a longer mean corrects less (the
+// scan reference's spread grew from 0.39 to 0.47 code rms on the stand-in with 64 words):
+//   loop running:   A[w+1] = A[w] + (I[w] - A[w]) / 2^AVG_SHIFT
+//                   M[w+1] = M[w] + A[w] + (phi[w] - M[w]) / 2^AVG_SHIFT
+//   votes frozen:   A[w+1] = A[w];   I held;   M[w+1] = M[w] + A[w]
+//                   phi[w+1] = M[w+1]                     when |M[w] - phi[w]| <= 1/2 code
+//                   phi[w+1] = phi[w] + A[w] +- 1/2 code  toward M otherwise
+// |KP v + I| <= 1/2 code and |phi[w+1] - phi[w]| <= 7/8 code, so phi's integer part moves by at most one
+// code a word. integ_clr holds I and A at 0; force_en walks phi (and M) one code a word to force_phi
+// and holds it there with I = A = 0.
 //
-// Codes: pie = int(phi), pid = pie + 8 + offset (mod 64). pid is walked toward that target by at most
-// one code a word, along the shorter way round, so an offset step and a phi step in the same word are
-// taken one after the other. Both codes leave as reflected Gray codes, gray(c) = c ^ (c >> 1), from
-// flip-flops that are updated together with the binary codes (no logic after the flops).
+// Stages, for timing at 77.76 MHz: the control inputs are registered on entry (one word); the filter
+// reads only registers; the codes are made from the registered phi one word later:
+//   pie = int(phi), pid walked toward pie + 8 + offset (mod 64)
+// by at most one code a word, along the shorter way round, so an offset step and a phi step in the
+// same word are taken one after the other. Both codes leave as reflected Gray codes,
+// gray(c) = c ^ (c >> 1), from flip-flops that are updated together with the binary codes.
 module cdr #(
   parameter int FRAC     = 14,  // fractional bits of phi (2^-14 code: 0.12 ppm of integrator resolution)
   parameter int KP_SHIFT = 3,   // KP = 1/8 code: dither small against a 10-code eye, slews 8 codes in 64 words
   parameter int KI_SHIFT = 10,  // KI = 1/1024 code/word per vote: 200 ppm tracked after about 105 votes
   parameter int KI_FINE_SHIFT = 12, // tracking gear, KI = 1/4096
-  parameter int AVG_SHIFT = 5   // mean phase over 32 words
+  parameter int AVG_SHIFT = 4   // mean phase and rate over 16 words (notes/logic-scan-reference.md)
 ) (
   input  logic              clk,        // word_clk
   input  logic              rst_n,
@@ -116,78 +124,109 @@ module cdr #(
     end
   end
 
-  // ---------------- filter ----------------
-  logic [PW-1:0]      phi, phi_n;
-  logic signed [16:0] isum, kiv;
-  logic signed [15:0] integ_n;
-  logic               integ_hold;
-  logic signed [1:0]  v;
-  logic [PW-1:0]      delta, kpv;
-  logic [5:0]         pie_n, target_n, pid_n;
-
-  assign v     = votes_en ? vote : 2'sd0;
-  assign kiv   = (v == 2'sd1) ? (fine ? 17'(KIF) : 17'(KI))
-               : (v == -2'sd1) ? (fine ? -17'(KIF) : -17'(KI)) : 17'sd0;
-  assign kpv   = (v == 2'sd1) ? PW'(KP) : (v == -2'sd1) ? -PW'(KP) : '0;    // modulo 64 codes
-  assign isum  = 17'(integ) + kiv;
-  assign integ_n = (integ_clr || force_en) ? 16'sd0
-                 : integ_hold               ? integ
-                 : (isum >  17'(IMAX))      ? 16'(IMAX)
-                 : (isum < -17'(IMAX))      ? -16'(IMAX)
-                 :                            isum[15:0];
-  // mean rate A and mean phase M, and the pull onto M while votes are frozen (each signed step on a
-  // net of its own: one unsigned operand in an expression would make its >>> a logical shift)
-  localparam int AW = 16 + AVG_SHIFT;       // A with AVG_SHIFT more fractional bits
-  logic signed [AW-1:0] arate, arate_n, aerr, astep;
-  logic signed [15:0]   amean;              // A in I's units
-  logic [MW-1:0]        mphi, mphi_n, mpred;
-  logic signed [MW-1:0] merr, mstep;
-  logic signed [PW-1:0] mdiff;              // M - phi, the shorter way round (|M - phi| < 32 codes)
-  logic signed [PW-1:0] pull;
-
-  assign aerr    = (AW'(integ_n) <<< AVG_SHIFT) - arate;
-  assign astep   = aerr >>> AVG_SHIFT;
-  assign amean   = 16'(arate >>> AVG_SHIFT);
-  assign arate_n = (integ_clr || force_en) ? AW'(0) : votes_en ? arate + astep : arate;
-
-  assign mdiff = signed'(mphi[MW-1:AVG_SHIFT] - phi);
-  assign pull  = (mdiff > PW'(HALF))  ? PW'(HALF)
-               : (mdiff < -PW'(HALF)) ? -PW'(HALF)
-               :                        mdiff;
-  assign delta = votes_en ? PW'(integ_n) + kpv : PW'(amean) + pull;          // sign-extended
-  assign phi_n = force_en ? {step_toward(phi[PW-1:FRAC], force_phi), {FRAC{1'b0}}}
-                          : phi + delta;                                      // modulo 64 codes
-  // P = M + A; M_next = P + (phi_next - P) / 2^AVG_SHIFT while the loop runs (all modulo 64 codes;
-  // phi_next and P lie within 32 codes of each other)
-  assign mpred  = mphi + MW'(votes_en ? arate_n : arate);
-  assign merr   = signed'({phi_n, {AVG_SHIFT{1'b0}}} - mpred);
-  assign mstep  = merr >>> AVG_SHIFT;
-  assign mphi_n = force_en ? {phi_n, {AVG_SHIFT{1'b0}}}
-                : votes_en ? mpred + MW'(mstep)
-                :            mpred;
-  assign integ_hold = !votes_en;
-  assign pie_n    = phi_n[PW-1:FRAC];
-  assign target_n = pie_n + 6'd8 + 6'(offset);                                // modulo 64
-  assign pid_n    = step_toward(pid_code, target_n);
-
-  logic [5:0] pid_target;
+  // ---------------- control inputs, registered ----------------
+  logic              run_q, clr_q, fine_q, force_q;
+  logic [5:0]        force_phi_q;
+  logic signed [4:0] offset_q;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      phi        <= '0;
-      mphi       <= '0;
-      arate      <= '0;
-      integ      <= '0;
+      run_q       <= 1'b0;
+      clr_q       <= 1'b1;
+      fine_q      <= 1'b0;
+      force_q     <= 1'b0;
+      force_phi_q <= '0;
+      offset_q    <= '0;
+    end else begin
+      run_q       <= votes_en;
+      clr_q       <= integ_clr;
+      fine_q      <= fine;
+      force_q     <= force_en;
+      force_phi_q <= force_phi;
+      offset_q    <= offset;
+    end
+  end
+
+  // ---------------- filter: every operand a register ----------------
+  localparam int AW = 16 + AVG_SHIFT;       // A with AVG_SHIFT more fractional bits
+  logic [PW-1:0]        phi, phi_n;
+  logic signed [15:0]   integ_n;
+  logic signed [15:0]   isum, kiv;          // |I + KI v| <= IMAX: no overflow
+  logic signed [1:0]    v;
+  logic [PW-1:0]        kpv, phi_run, phi_adv;
+  logic signed [AW-1:0] arate, arate_n, astep;
+  logic signed [15:0]   amean;              // A in I's units
+  logic [MW-1:0]        mphi, mphi_n, madv;
+  logic signed [MW-1:0] merr, mstep;
+  logic signed [PW-1:0] mdiff;              // M - phi, the shorter way round (|M - phi| < 32 codes)
+  logic                 near;               // |M - phi| <= 1/2 code
+
+  // each signed step is a net of its own: one unsigned operand in an expression would make its >>>
+  // a logical shift
+  logic       step_ok;                      // I + KI v stays inside +-IMAX
+  logic [15:0] ki_mag;
+  assign v       = run_q ? vote : 2'sd0;
+  assign ki_mag  = fine_q ? 16'(KIF) : 16'(KI);
+  assign step_ok = (v == 2'sd1)  ? (integ <= (fine_q ? 16'(IMAX - KIF) : 16'(IMAX - KI)))
+                 : (v == -2'sd1) ? (integ >= (fine_q ? -16'(IMAX - KIF) : -16'(IMAX - KI)))
+                 :                 1'b0;
+  assign kiv     = !step_ok ? 16'sd0 : (v == 2'sd1) ? signed'(ki_mag) : -signed'(ki_mag);
+  assign isum    = integ + kiv;
+  assign integ_n = (clr_q || force_q) ? 16'sd0 : isum;
+
+  assign amean   = 16'(arate >>> AVG_SHIFT);
+  assign astep   = ((AW'(integ) <<< AVG_SHIFT) - arate) >>> AVG_SHIFT;
+  assign arate_n = (clr_q || force_q) ? AW'(0) : run_q ? arate + astep : arate;
+
+  assign madv    = mphi + MW'(arate);                                   // M + A
+  assign merr    = signed'({phi, {AVG_SHIFT{1'b0}}} - mphi);            // phi - M
+  assign mstep   = merr >>> AVG_SHIFT;
+  assign mphi_n  = force_q ? {phi_n, {AVG_SHIFT{1'b0}}}
+                 : run_q   ? madv + MW'(mstep)
+                 :           madv;
+
+  // KP v + (I[w+1] - I[w]): a constant picked by v, the gear and step_ok
+  assign kpv     = (v == 2'sd1)  ? PW'(KP) + (step_ok ? PW'(ki_mag) : '0)
+                 : (v == -2'sd1) ? -PW'(KP) - (step_ok ? PW'(ki_mag) : '0)
+                 :                 '0;
+  assign phi_run = phi + ((clr_q || force_q) ? '0 : PW'(integ)) + kpv;  // integ sign-extended
+  assign mdiff   = signed'(mphi[MW-1:AVG_SHIFT] - phi);
+  assign near    = (mdiff <= PW'(HALF)) && (mdiff >= -PW'(HALF));
+  assign phi_adv = phi + PW'(amean) + ((mdiff > 0) ? PW'(HALF) : -PW'(HALF));
+  assign phi_n   = force_q ? {step_toward(phi[PW-1:FRAC], force_phi_q), {FRAC{1'b0}}}
+                 : run_q   ? phi_run
+                 : near    ? madv[MW-1:AVG_SHIFT]
+                 :           phi_adv;                                   // all modulo 64 codes
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phi   <= '0;
+      mphi  <= '0;
+      arate <= '0;
+      integ <= '0;
+    end else begin
+      phi   <= phi_n;
+      mphi  <= mphi_n;
+      arate <= arate_n;
+      integ <= integ_n;
+    end
+  end
+
+  // ---------------- codes, from the registered phi ----------------
+  logic [5:0] pie_n, target_n, pid_n, pid_target;
+
+  assign pie_n    = phi[PW-1:FRAC];
+  assign target_n = pie_n + 6'd8 + 6'(offset_q);                       // modulo 64
+  assign pid_n    = step_toward(pid_code, target_n);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
       pie_code   <= 6'd0;
       pie_gray   <= 6'd0;
       pid_code   <= 6'd8;
       pid_gray   <= gray(6'd8);
       pid_target <= 6'd8;
     end else begin
-      phi        <= phi_n;
-      mphi       <= mphi_n;
-      arate      <= arate_n;
-      integ      <= integ_n;
       pie_code   <= pie_n;
       pie_gray   <= gray(pie_n);
       pid_code   <= pid_n;

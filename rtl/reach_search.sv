@@ -190,7 +190,7 @@ module reach_search #(
             tmr <= '0;
           end
           S_WALK: begin
-            if (tmr >= 16'd2 && settled) begin
+            if (tmr >= 16'd3 && settled) begin
               st  <= S_PIPE;
               tmr <= '0;
             end else if (tmr == 16'(WALK_TIMEOUT - 1)) begin
@@ -212,7 +212,7 @@ module reach_search #(
             end
           end
           S_BACK: begin
-            if (tmr >= 16'd2 && settled) begin
+            if (tmr >= 16'd3 && settled) begin
               st  <= S_FLUSH;
               tmr <= '0;
             end else if (tmr == 16'(WALK_TIMEOUT - 1)) begin

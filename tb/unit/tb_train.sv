@@ -48,7 +48,7 @@ module tb_train;
     #100;
     rst_n = 1'b0;
     link.ppm = ppm;
-    link.theta = 0.37;
+    link.theta = theta;
     repeat (8) @(posedge ck311);
     link.restart();
     rst_n = 1'b1;
@@ -83,10 +83,12 @@ module tb_train;
   endtask
 
   real ppms[3] = '{-200.0, 0.0, 200.0};
+  real theta = 0.37;                    // start phase of the far end's bits, UI (+theta=...)
 
   initial begin
     int best, margin, cause;
     bit lk, fl;
+    if ($value$plusargs("theta=%f", theta)) ;
 
     // graded eyes
     link.width = '{0.0, 0.30, 0.50, 0.70, 0.55, 0.45, 0.35, 0.0};
