@@ -14,7 +14,9 @@
 //
 // Word clock: word_clk = ck311 / 4, a flip-flop output. dword and eword change on the ck311 edge that
 // makes word_clk fall; word_clk rises two ck311 cycles (6.43 ns) later, so the word_clk domain captures
-// them with two ck311 cycles of setup and two of hold whatever the skew of its own clock tree.
+// them with two ck311 cycles of setup and two of hold whatever the skew of its own clock tree. The cycle
+// within the word is a one-hot ring, so word_clk's flip-flop equals no other and drives only the clock
+// tree and its port (with a binary counter, synthesis merges it with the counter's top bit).
 module deser8to32 (
   input  logic        ck311,   // 311.04 MHz from the data demux
   input  logic        rst_n,   // ck311-domain reset: asynchronous assert, synchronous release
@@ -26,7 +28,7 @@ module deser8to32 (
 );
   logic [7:0]  d_q, e_q, d_q2;   // capture flops, and d delayed one cycle to pair with e
   logic [23:0] sh_d, sh_e;       // the three earlier bytes of the word, the earliest in bits 7:0
-  logic [1:0]  cnt;              // ck311 cycle within the word
+  logic [3:0]  ph;               // ck311 cycle within the word, one-hot: ph[j] in cycle j
 
   always_ff @(posedge ck311 or negedge rst_n) begin
     if (!rst_n) begin
@@ -35,7 +37,7 @@ module deser8to32 (
       d_q2     <= '0;
       sh_d     <= '0;
       sh_e     <= '0;
-      cnt      <= '0;
+      ph       <= 4'b0001;
       dword    <= '0;
       eword    <= '0;
       word_clk <= 1'b0;
@@ -45,14 +47,14 @@ module deser8to32 (
       d_q2 <= d_q;
       sh_d <= {d_q2, sh_d[23:8]};
       sh_e <= {e_q, sh_e[23:8]};
-      cnt  <= cnt + 2'd1;
-      if (cnt == 2'd3) begin
+      ph   <= {ph[2:0], ~|ph[2:0]};        // self-correcting: any state becomes one-hot in 4 cycles
+      if (ph[3]) begin
         dword <= {d_q2, sh_d};
         eword <= {e_q, sh_e};
       end
       // high for the two cycles in the middle of the word's hold window: rises two cycles after
       // dword changes, falls on the edge that changes it
-      word_clk <= (cnt == 2'd1) || (cnt == 2'd2);
+      word_clk <= ph[1] | ph[2];
     end
   end
 endmodule
