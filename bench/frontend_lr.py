@@ -1,125 +1,232 @@
 #!/usr/bin/env python3
-"""Bench frontend_lr [R9]: the long-reach front end on the network it really sees: a 300 fF photodiode
--> lr_trace (bench/trace.sp: 50 ohm, 50 ps, -3 dB at 1.244 GHz) -> pad_esd -> tia -> s2d, the s2d
-loaded by the LA's input (spice/la.sp, a listed cell of the bench) and the LA by an estimated sampler and wire load.
-Operating point at the long-reach mean photocurrent (10 uA) for .ac and .noise; the pulse starts
-from no light.
+"""Bench frontend_lr [R9, L1, L6]: the long-reach front end on the network it really sees, at every
+reach code: a 300 fF photodiode -> lr_trace (bench/trace.sp: 50 ohm, 50 ps, -3 dB at 1.244 GHz) ->
+pad_esd -> tia -> s2d -> la, the LA loaded by an estimated sampler and wire load (bench tia_ac's
+frontend()). One ngspice run holds all eight codes; for each: an operating point at the long-reach
+mean photocurrent (10 uA), .ac, two .noise runs and a one-UI pulse from no light.
 
-Figures (schematic):
+Figures (schematic), for each code N as NAME_cN, and for the hand-set long-reach code (tia_ac's
+LR_CODE) also under the plain NAME:
   zt_dbohm         |v(tia.outp) / i_pd| at 20 MHz, photodiode current to TIA output
   bw_ghz           -3 dB frequency of that response (trace, pad and TIA together)
-  s2d_zt_dbohm     |v(s2d.outp - s2d.outn) / i_pd| at 20 MHz; s2d_bw_ghz its -3 dB frequency
-  in_noise_uarms   input-referred noise current, referred to the photodiode current, from .noise:
-                   ngspice's input noise density integrated from 1 MHz to 2 GHz (SPARSE solver;
-                   KLU breaks .noise, so the run fails unless the log shows SPARSE)
-  in_noise_out_uarms  the output noise over the same band divided by the 20 MHz transimpedance
-                   (the other common reading; lower than in_noise_uarms, which weighs the band
-                   above the roll-off by the falling gain)
-  out_noise_mvrms  output noise at tia.outp over the same band
-  floor_uarms      sqrt(4kT/R_T x 2 GHz), R_T the 20 MHz transimpedance: the physical floor [R7];
-                   the bench fails when in_noise_uarms does not exceed it
+  s2d_zt_dbohm, s2d_bw_ghz   the same to the S2D's differential output
+  la_zt_dbohm      |v(la.outp - la.outn) / i_pd| at 20 MHz: the midband gain to where the sampler decides
+  la_bw_ghz        -3 dB frequency of the photodiode-to-LA-output response (the bandwidth behind the
+                   trace [L6]; design target >= 1.75 GHz at ss at the best code)
+  la_noise_uarms   noise at the LA output (differential), integrated over the whole band, 1 MHz to
+                   20 GHz (the LA's roll-off is at ~2.6 GHz, the chain's behind the trace at 1 to
+                   1.6 GHz), divided by la_zt: the noise referred to the photodiode current where the
+                   sampler decides [L1] (design target <= 1.2 uArms)
+  la_out_noise_mvrms   that output noise, 1 MHz to 20 GHz
+  in_noise_out_uarms   the earlier figure, beside it: noise at tia.outp integrated over 1 MHz to 2 GHz,
+                   divided by zt (a band cut at 2 GHz at the TIA output, which L1 found too narrow)
+  in_noise_uarms   ngspice's input-referred density (photodiode current) at tia.outp, integrated over
+                   1 MHz to 2 GHz
+  floor_uarms      sqrt(4kT/R_T x 2 GHz), R_T = the 20 MHz transimpedance zt; in_noise_uarms and
+                   in_noise_out_uarms must exceed it [R7]
+  la_floor_uarms   sqrt(4kT/R_T x la_bw): the noise of a resistor R_T over the chain's -3 dB band, a
+                   lower bound on la_noise_uarms (a first-order chain's noise bandwidth is pi/2 wider);
+                   the bench fails if la_noise_uarms does not exceed it [R7]
+  tail_f1_ua, tail_d1_ua, tail_sum1_ua   the reach DAC's tails at the operating point: Gf1's feedback
+                   tail (tia.XNt1), its dummy's (tia.XNu1) and their sum; tail_f2_ua, tail_d2_ua,
+                   tail_sum2_ua the same for Gf2 (XNt2, XNu2)
   pulse_peak_mv    peak excursion at tia.outp for one UI of 20 uA (0 -> 20 uA -> 0, 100 ps edges)
-  pulse_s2d_mvppd  peak differential excursion at the s2d output for the same pulse
+  pulse_s2d_mvppd, pulse_la_mvppd   peak differential excursion at the S2D and LA outputs, same pulse
+  outp_dc_v, tia_ma   operating point (tia.outp, the TIA's supply current)
+Over the codes:
+  tail_sum_dev_pct   the reach DAC's tail sum, (max - min) / min over the eight codes, worst of the two
+                   pairs, in % (design target <= 5 % at every corner [L6])
+  la_noise_uarms_min, la_noise_best_code   the lowest la_noise_uarms and its code
+  la_bw_ghz_max, la_bw_best_code           the widest la_bw_ghz and its code
   cpu_s
+The .noise runs must use the SPARSE solver (KLU breaks .noise): the bench fails unless the log says so.
+Bench settings: the pulse's transient step is capped at TMAX_PULSE = 2 ps; the same deck with 1 ps
+gave every code's peaks at the TIA, S2D and LA outputs within 0.01 % (tt, schematic, design-time run
+of this deck). The LA output's noise integrated to 50 GHz equals the 20 GHz figure to six digits
+(code 0, tt): 20 GHz is the whole band.
 """
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import UI, BenchError, figure, main, measures, read_wrdata, run_ngspice  # noqa: E402
-from tia_ac import C_PD_LR, F_LOW, I_MEAN_LR, LR_CODE, frontend, op_lines  # noqa: E402
+from common import UI, BenchError, figure, main, measures, run_ngspice  # noqa: E402
+from tia_ac import C_PD_LR, F_LOW, I_MEAN_LR, LR_CODE, frontend  # noqa: E402
 
 K_B = 1.380649e-23
-F_NOISE_LO = 1e6
-F_NOISE_HI = 2e9
+F_NOISE_LO = 1e6       # the slow loops' high-pass corners lie at 0.15 to 1.6 MHz, the midband at 20 MHz
+F_TIA_HI = 2e9         # the earlier TIA-output band, kept for comparison
+F_LA_HI = 2e10         # the whole band at the LA output: ~8 x the LA's own roll-off
 I_PULSE = 20e-6
 T_EDGE = 100e-12       # 0-100 % edges of the pulse, as the lane's source
 T_START = 1.0e-9       # pulse starts here
 T_STOP = 6.0e-9
+TMAX_PULSE = 2e-12     # largest transient step of the pulse run
+CODES = range(8)
+TAILS = {"f1": "xnt1", "d1": "xnu1", "f2": "xnt2", "d2": "xnu2"}
+
+PER_CODE = ["zt_dbohm", "bw_hz", "s2d_zt_dbohm", "s2d_bw_hz", "la_zt_dbohm", "la_bw_hz",
+            "la_onoise_vrms", "tia_onoise_vrms", "tia_inoise_arms", "outp_dc_v", "tia_ma",
+            "tout_base", "tout_min", "s2d_base", "s2d_max", "la_base", "la_max",
+            *[f"tail_{k}_a" for k in TAILS]]
 
 
-def ac_noise_deck(corner, code):
-    return [f"* frontend_lr ac+noise: 300 fF -> trace -> pad -> tia -> s2d, code {code}, {corner.name}",
-            *frontend(corner, code, I_MEAN_LR, C_PD_LR, trace=True),
-            ".control", *op_lines(),
-            "ac dec 40 1e4 2e10",
-            "let zt_db = db(abs(v(tout)))",
-            f"meas ac zt_dbohm find zt_db at={F_LOW:g}",
-            "let zt_thr = zt_dbohm - 3",
-            "meas ac bw_hz when zt_db=zt_thr fall=last",
-            "let s2d_db = db(abs(v(sp) - v(sn)))",
-            f"meas ac s2d_zt_dbohm find s2d_db at={F_LOW:g}",
-            "let s2d_thr = s2d_zt_dbohm - 3",
-            "meas ac s2d_bw_hz when s2d_db=s2d_thr fall=last",
-            f"noise v(tout) Ipd dec 40 {F_NOISE_LO:g} {F_NOISE_HI:g}",
-            "setplot noise2",
-            "let noise_in_arms = inoise_total",
-            "let noise_out_vrms = onoise_total",
-            "print noise_in_arms noise_out_vrms",
-            ".endc", ".end"]
-
-
-def pulse_deck(corner, code):
+def deck(corner):
+    """One deck: every code's op, .ac, .noise and pulse, printed as NAME_cN = value."""
     t2 = T_START + UI
-    lines = frontend(corner, code, 0.0, C_PD_LR, trace=True)
-    # replace the ac source by the one-UI pulse (its DC value, 0, sets the operating point)
-    lines = [(f"Ipd 0 pd PWL(0 0 {T_START - T_EDGE / 2:.6g} 0 {T_START + T_EDGE / 2:.6g} {I_PULSE:g} "
-              f"{t2 - T_EDGE / 2:.6g} {I_PULSE:g} {t2 + T_EDGE / 2:.6g} 0 {T_STOP:.6g} 0)")
-             if line.startswith("Ipd ") else line for line in lines]
-    return [f"* frontend_lr pulse: one UI of {I_PULSE * 1e6:g} uA, code {code}, {corner.name}",
-            *lines,
-            ".control",
-            f"tran 2p {T_STOP:.6g}",
-            "wrdata pulse.dat v(tout) v(sp)-v(sn)",
-            ".endc", ".end"]
+    pulse = (f"Ipu 0 pd PWL(0 0 {T_START - T_EDGE / 2:.6g} 0 {T_START + T_EDGE / 2:.6g} {I_PULSE:g} "
+             f"{t2 - T_EDGE / 2:.6g} {I_PULSE:g} {t2 + T_EDGE / 2:.6g} 0 {T_STOP:.6g} 0)")
+    lines = []
+    for line in frontend(corner, 0, I_MEAN_LR, C_PD_LR, trace=True):
+        if line.startswith("Vreach"):
+            continue
+        if line.startswith("Ipd "):
+            # the mean photocurrent (a parameter: 10 uA for .ac and .noise, 0 for the pulse) and
+            # the ac source; the pulse source beside it is 0 at DC and has no ac part
+            lines += ["Ipd 0 pd dc {imean} ac 1", "* one UI of 20 uA from no light (0 before 1 ns)", pulse]
+            continue
+        lines.append(line)
+    out = [f"* frontend_lr: 300 fF -> trace -> pad -> tia -> s2d -> la, codes 0..7, {corner.name}",
+           f".param imean={I_MEAN_LR:g} c2=0 c1=0 c0=0",
+           "* reach code lines, CMOS levels from the bench",
+           "Vreach2 reach2 0 {c2*vdd}", "Vreach1 reach1 0 {c1*vdd}", "Vreach0 reach0 0 {c0*vdd}",
+           *lines, ".control"]
+    for code in CODES:
+        bits = [(code >> b) & 1 for b in (2, 1, 0)]
+        s = f"_c{code}"
+        out += [f"* ---- code {code}",
+                f"alterparam c2={bits[0]}", f"alterparam c1={bits[1]}", f"alterparam c0={bits[2]}",
+                f"alterparam imean={I_MEAN_LR:g}", "reset",
+                "op",
+                *[f"let tail_{k}_a = @n.xtia.{dev}.nsg13_lv_nmos[ids]" for k, dev in TAILS.items()],
+                "let outp_dc_v = v(tout)", "let tia_ma = -i(Vddt) * 1000",
+                *[f'echo "tail_{k}_a{s} = $&tail_{k}_a"' for k in TAILS],
+                f'echo "outp_dc_v{s} = $&outp_dc_v"', f'echo "tia_ma{s} = $&tia_ma"',
+                "ac dec 40 1e4 2e10",
+                "let zt_db = db(abs(v(tout)))",
+                f"meas ac zt_dbohm find zt_db at={F_LOW:g}",
+                "let zt_thr = zt_dbohm - 3",
+                "meas ac bw_hz when zt_db=zt_thr fall=last",
+                "let s2d_db = db(abs(v(sp) - v(sn)))",
+                f"meas ac s2d_zt_dbohm find s2d_db at={F_LOW:g}",
+                "let s2d_thr = s2d_zt_dbohm - 3",
+                "meas ac s2d_bw_hz when s2d_db=s2d_thr fall=last",
+                "let la_db = db(abs(v(lp) - v(ln)))",
+                f"meas ac la_zt_dbohm find la_db at={F_LOW:g}",
+                "let la_thr = la_zt_dbohm - 3",
+                "meas ac la_bw_hz when la_db=la_thr fall=last",
+                *[f'echo "{k}{s} = $&{k}"' for k in ("zt_dbohm", "bw_hz", "s2d_zt_dbohm", "s2d_bw_hz",
+                                                      "la_zt_dbohm", "la_bw_hz")],
+                f"noise v(lp,ln) Ipd dec 40 {F_NOISE_LO:g} {F_LA_HI:g}",
+                f'echo "la_onoise_vrms{s} = $&onoise_total"',
+                f"noise v(tout) Ipd dec 40 {F_NOISE_LO:g} {F_TIA_HI:g}",
+                f'echo "tia_onoise_vrms{s} = $&onoise_total"',
+                f'echo "tia_inoise_arms{s} = $&inoise_total"',
+                "alterparam imean=0", "reset",
+                f"tran {TMAX_PULSE:g} {T_STOP:g} 0 {TMAX_PULSE:g}",
+                "let vs2d = v(sp) - v(sn)", "let vla = v(lp) - v(ln)",
+                f"meas tran tout_base avg v(tout) from=0.2n to={T_START - T_EDGE:g}",
+                "meas tran tout_min min v(tout)",
+                f"meas tran s2d_base avg vs2d from=0.2n to={T_START - T_EDGE:g}",
+                "meas tran s2d_max max vs2d",
+                f"meas tran la_base avg vla from=0.2n to={T_START - T_EDGE:g}",
+                "meas tran la_max max vla",
+                *[f'echo "{k}{s} = $&{k}"' for k in ("tout_base", "tout_min", "s2d_base", "s2d_max",
+                                                      "la_base", "la_max")]]
+    out += [".endc", ".end"]
+    return "\n".join(out) + "\n"
 
 
-def body(corner, code):
-    log = run_ngspice("\n".join(ac_noise_deck(corner, code)) + "\n", "frontend_lr_ac", corner.dir)
-    if "Using SPARSE" not in log or "KLU" in log:
-        raise BenchError("the .noise run did not use the SPARSE solver")
-    m = measures(log)
-    need = ["zt_dbohm", "bw_hz", "s2d_zt_dbohm", "s2d_bw_hz", "noise_in_arms", "noise_out_vrms",
-            "outp_dc_v", "tia_ma"]
-    missing = [k for k in need if k not in m]
-    if missing:
-        raise BenchError("not measured: " + ", ".join(missing))
-    if not (m["noise_in_arms"] > 0 and m["noise_out_vrms"] > 0):
-        raise BenchError(f"noise not positive: {m['noise_in_arms']}, {m['noise_out_vrms']}")
-    in_noise = m["noise_in_arms"]            # ngspice's integrated totals are rms values
-    r_t = 10 ** (m["zt_dbohm"] / 20)
-    floor = math.sqrt(4 * K_B * (corner.temp + 273.15) / r_t * F_NOISE_HI)
+def floor_arms(temp_c, r_t, band_hz):
+    """Thermal noise current of a resistor r_t over band_hz: sqrt(4kT/R x B) [R7]."""
+    return math.sqrt(4 * K_B * (temp_c + 273.15) / r_t * band_hz)
 
-    run_ngspice("\n".join(pulse_deck(corner, code)) + "\n", "frontend_lr_pulse", corner.dir)
-    t, (tout, s2d) = read_wrdata(Path(corner.dir) / "pulse.dat")
-    before = t < T_START
-    if before.sum() < 5:
-        raise BenchError("pulse run holds no baseline")
-    base_t, base_s = tout[before].mean(), s2d[before].mean()
-    peak_t = float((base_t - tout).max())       # tia.outp falls while the photocurrent flows
-    peak_s = float((s2d - base_s).max())        # s2d outp - outn rises
 
-    print(f"long_reach_code = {code}")
-    figure("zt_dbohm", m["zt_dbohm"], "{:.3f}")
-    figure("bw_ghz", m["bw_hz"] / 1e9, "{:.4f}")
-    figure("s2d_zt_dbohm", m["s2d_zt_dbohm"], "{:.3f}")
-    figure("s2d_bw_ghz", m["s2d_bw_hz"] / 1e9, "{:.4f}")
-    figure("in_noise_uarms", in_noise * 1e6, "{:.4f}")
-    figure("in_noise_out_uarms", m["noise_out_vrms"] / r_t * 1e6, "{:.4f}")
-    figure("out_noise_mvrms", m["noise_out_vrms"] * 1e3, "{:.4f}")
-    figure("floor_uarms", floor * 1e6, "{:.4f}")
-    figure("pulse_peak_mv", peak_t * 1e3, "{:.3f}")
-    figure("pulse_s2d_mvppd", peak_s * 1e3, "{:.3f}")
-    figure("tia_ma", m["tia_ma"], "{:.4f}")
-    if not in_noise > floor:
-        raise BenchError(f"input noise {in_noise:.3g} A does not exceed the floor {floor:.3g} A [R7]")
+def spread_pct(values):
+    """(max - min) / min, in %; fails on an empty or non-positive list."""
+    values = list(values)
+    if not values or min(values) <= 0 or not all(math.isfinite(v) for v in values):
+        raise BenchError(f"tail currents not all positive and finite: {values}")
+    return (max(values) - min(values)) / min(values) * 100
+
+
+def reduce(m, temp_c):
+    """Per-code figures from the raw measures; raises BenchError on anything missing or unphysical."""
+    rows = {}
+    for code in CODES:
+        missing = [k for k in PER_CODE if f"{k}_c{code}" not in m]
+        if missing:
+            raise BenchError(f"code {code}: not measured: " + ", ".join(missing))
+        g = {k: m[f"{k}_c{code}"] for k in PER_CODE}
+        if not (g["la_onoise_vrms"] > 0 and g["tia_onoise_vrms"] > 0 and g["tia_inoise_arms"] > 0):
+            raise BenchError(f"code {code}: noise not positive: {g['la_onoise_vrms']}, "
+                             f"{g['tia_onoise_vrms']}, {g['tia_inoise_arms']}")
+        r_t = 10 ** (g["zt_dbohm"] / 20)
+        r_la = 10 ** (g["la_zt_dbohm"] / 20)
+        tails = {k: abs(g[f"tail_{k}_a"]) * 1e6 for k in TAILS}
+        row = {
+            "zt_dbohm": g["zt_dbohm"], "bw_ghz": g["bw_hz"] / 1e9,
+            "s2d_zt_dbohm": g["s2d_zt_dbohm"], "s2d_bw_ghz": g["s2d_bw_hz"] / 1e9,
+            "la_zt_dbohm": g["la_zt_dbohm"], "la_bw_ghz": g["la_bw_hz"] / 1e9,
+            "la_noise_uarms": g["la_onoise_vrms"] / r_la * 1e6,
+            "la_out_noise_mvrms": g["la_onoise_vrms"] * 1e3,
+            "in_noise_out_uarms": g["tia_onoise_vrms"] / r_t * 1e6,
+            "in_noise_uarms": g["tia_inoise_arms"] * 1e6,
+            "out_noise_mvrms": g["tia_onoise_vrms"] * 1e3,
+            "floor_uarms": floor_arms(temp_c, r_t, F_TIA_HI) * 1e6,
+            "la_floor_uarms": floor_arms(temp_c, r_t, g["la_bw_hz"]) * 1e6,
+            "tail_f1_ua": tails["f1"], "tail_d1_ua": tails["d1"], "tail_sum1_ua": tails["f1"] + tails["d1"],
+            "tail_f2_ua": tails["f2"], "tail_d2_ua": tails["d2"], "tail_sum2_ua": tails["f2"] + tails["d2"],
+            "pulse_peak_mv": (g["tout_base"] - g["tout_min"]) * 1e3,
+            "pulse_s2d_mvppd": (g["s2d_max"] - g["s2d_base"]) * 1e3,
+            "pulse_la_mvppd": (g["la_max"] - g["la_base"]) * 1e3,
+            "outp_dc_v": g["outp_dc_v"], "tia_ma": g["tia_ma"],
+        }
+        bad = [k for k, v in row.items() if not math.isfinite(v)]
+        if bad:
+            raise BenchError(f"code {code}: not finite: " + ", ".join(bad))
+        for name, floor in (("in_noise_uarms", "floor_uarms"), ("in_noise_out_uarms", "floor_uarms"),
+                            ("la_noise_uarms", "la_floor_uarms")):
+            if not row[name] > row[floor]:
+                raise BenchError(f"code {code}: {name} {row[name]:.4g} uA does not exceed the floor "
+                                 f"{floor} {row[floor]:.4g} uA [R7]")
+        rows[code] = row
+    summary = {
+        "tail_sum_dev_pct": max(spread_pct(r["tail_sum1_ua"] for r in rows.values()),
+                                spread_pct(r["tail_sum2_ua"] for r in rows.values())),
+    }
+    best_noise = min(CODES, key=lambda c: rows[c]["la_noise_uarms"])
+    best_bw = max(CODES, key=lambda c: rows[c]["la_bw_ghz"])
+    summary.update({"la_noise_uarms_min": rows[best_noise]["la_noise_uarms"], "la_noise_best_code": best_noise,
+                    "la_bw_ghz_max": rows[best_bw]["la_bw_ghz"], "la_bw_best_code": best_bw})
+    return rows, summary
+
+
+FORMATS = {"zt_dbohm": "{:.3f}", "s2d_zt_dbohm": "{:.3f}", "la_zt_dbohm": "{:.3f}", "outp_dc_v": "{:.4f}",
+           "tia_ma": "{:.4f}", "tail_sum_dev_pct": "{:.2f}"}
+
+
+def body(corner, lr_code):
+    log = run_ngspice(deck(corner), "frontend_lr", corner.dir)
+    if "Using SPARSE" not in log or re.search(r"\bKLU\b", log):
+        raise BenchError("the .noise runs did not use the SPARSE solver")
+    rows, summary = reduce(measures(log), corner.temp)
+    print(f"long_reach_code = {lr_code}")
+    for code in CODES:
+        for name, value in rows[code].items():
+            figure(f"{name}_c{code}", value, FORMATS.get(name, "{:.4f}"))
+    for name, value in rows[lr_code].items():
+        figure(name, value, FORMATS.get(name, "{:.4f}"))
+    for name, value in summary.items():
+        figure(name, value, FORMATS.get(name, "{:.4f}" if isinstance(value, float) else "{:d}"))
 
 
 if __name__ == "__main__":
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--code", type=int, default=LR_CODE, choices=range(8),
-                    help="reach code (default: the hand-set long-reach code of tia_ac)")
+                    help="the code also printed under the plain names (default: tia_ac's hand-set "
+                         "long-reach code)")
     args = ap.parse_args()
     main(lambda corner: body(corner, args.code))

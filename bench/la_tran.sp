@@ -64,7 +64,7 @@ rsn sn inn 50
 XLA inp inn outp outn vdd vss iref la
 cs_p outp 0 40f                       $ 8 StrongARM inputs x 5 fF
 cs_n outn 0 40f
-cw_p outp 0 30f                       $ estimated wire load (placed by the lead in rx_slice)
+cw_p outp 0 30f                       $ estimated wire load, as in rx_slice (~150 um a side)
 cw_n outn 0 30f
 .option noinit
 .control

@@ -18,3 +18,11 @@ uArms budget. Tried and not kept: a larger RGC load with less input current (1.4
 follower (1.63 uArms, input level down to 0.111 V); a 1 mA booster with weaker gain stages (1.60
 uArms, input level 0.098 V, 2.4 dB less gain). A real fix needs more booster and follower gm at the
 same input headroom, i.e. more current there (~1 mA more) or a different input bias.
+
+**Where the sampler decides** [L1]: the figure above stops at 2 GHz at the TIA output, while the S2D and
+LA pass beyond and the input-referred density still rises. Taken at the LA output over the whole band
+(1 MHz to 20 GHz; the integral to 50 GHz is the same to six digits) and referred to the photodiode by
+the midband gain (photodiode to LA output at 20 MHz), the long-reach code's noise is 2.17 uArms (tt),
+2.33 (ss), 1.89 (ff), and 1.97 to 2.43 at the crossed conditions (ss 1.14 V -40 C: 2.43), against the
+1.2 uArms design target; no code does better than code 0 (bench frontend_lr, schematic). This is what
+the sensitivity estimate must use; it waits for the TIA's redesign and stands in signoff/pending.
