@@ -63,7 +63,7 @@ uncertainty for each code step of the data slice [R2]; the register port against
 | GEAR_WORDS | 256 | words of LOCKED before the tracking gear |
 | RELOCK_WORDS | 16 | consecutive clean words that re-lock between scan offsets |
 | RELOCK_TIMEOUT | 1024 | re-lock time-out, words |
-| PIPE_WORDS | 6 | words from a code change to the first word judged at it (about 3 ck311 cycles to the samplers, about 2.5 words through demux, deserialiser, word register and checker) |
+| PIPE_WORDS | 6 | words from pid's arrival at a scan offset to the first word judged at it (about 3 ck311 cycles to the samplers, then about 4.5 words through demux, deserialiser, word register and checker) |
 | SCAN_WORDS | 64 | words counted at each scan offset (2,048 bits) |
 | WALK_TIMEOUT | 64 | time-out for pid to reach a scan offset or come back |
 | KP_SHIFT | 3 | KP = 2^-3 code a vote |
@@ -74,7 +74,7 @@ uncertainty for each code step of the data slice [R2]; the register port against
 | AUTO_START | 1 | train after reset without a start command |
 | ID | 16'hA511 | read at register 0xF |
 
-cdr's own: FRAC = 14 fractional bits of phi, AVG_SHIFT = 5 (mean phase and rate over 32 words).
+cdr's own: FRAC = 14 fractional bits of phi, AVG_SHIFT = 4 (mean phase and rate over 16 words).
 Each block checks at elaboration that its parameters fit their counters and keep phi to one code a word
 ($fatal otherwise).
 
@@ -123,7 +123,8 @@ k = 0, bit 31 of the word before), c_k = d_k:
 The vote is registered; the filter runs once a word with phi in codes (6 integer bits, 14 fractional,
 modulo 64):
 
-    I[w+1]   = clamp(I[w] + KI v, +-3/8 code a word)      KI = 2^-10 (acquiring) or 2^-12 (tracking)
+    I[w+1]   = I[w] + KI v, unless that passes +-3/8 code a word (then I[w])
+                                                          KI = 2^-10 (acquiring) or 2^-12 (tracking)
     phi[w+1] = phi[w] + KP v + I[w+1]                     KP = 2^-3 code
 
 200 ppm of the bit rate is 32 x 200e-6 x 16 = 0.1024 code a word. The integrator settles with a time
@@ -134,19 +135,30 @@ Mean phase and rate. With votes frozen (margin scan, settle, hold) phi stands on
 and advances at its mean rate, not at whatever the bang-bang dither left in phi (about 0.5 code rms on
 the stand-in) and in I:
 
-    loop running:  A[w+1] = A[w] + (I[w+1] - A[w]) / 32
-                   P = M[w] + A[w+1];   M[w+1] = P + (phi[w+1] - P) / 32
+    loop running:  A[w+1] = A[w] + (I[w] - A[w]) / 16
+                   M[w+1] = M[w] + A[w] + (phi[w] - M[w]) / 16
     votes frozen:  A[w+1] = A[w];   I held;   M[w+1] = M[w] + A[w]
-                   phi[w+1] = phi[w] + A[w] + clamp(M[w] - phi[w], +-1/2 code)
+                   phi[w+1] = M[w+1]                       when |M[w] - phi[w]| <= 1/2 code
+                   phi[w+1] = phi[w] + A[w] +- 1/2 code    toward M, otherwise
 
-The prediction by A keeps M on a 200 ppm phase ramp with no lag (a plain average would trail it by
-3.2 codes). |A + pull| <= 7/8 code. integ_clr holds I and A at 0; force_phi_en walks phi (and M) one
-code a word to FORCE.phi.
+With A as its rate M follows a 200 ppm phase ramp with no lag (a plain average would trail it by 1.6
+codes); through the frozen counts M advances by A alone and each re-lock corrects it, which a longer
+mean does less well (notes/logic-scan-reference.md). |phi[w+1] - phi[w]| <= 7/8 code. integ_clr holds I
+and A at 0; force_phi_en walks phi (and M) one code a word to FORCE.phi.
 
-Codes: pie = int(phi); pid walks toward pie + 8 + offset (mod 64) by at most one code a word, the
-shorter way round, so an offset step and a phi step in one word are taken one after the other. Both
-leave as gray(c) = c ^ (c >> 1) from flip-flops updated with the binary codes. A code reaches the
-samplers about 3 ck311 cycles after it leaves (the slice's two code registers and its line register).
+Stages, for 77.76 MHz (notes/logic-filter-timing.md): the cdr registers its control inputs (loop
+running, integrator clear, gear, force, offset) on entry; the filter reads only registers (the
+integrator's step, 0 or KI v, is chosen by comparing the registered I with constants, so phi's sum is
+phi + I + a selected constant); the codes are made from the registered phi a word later:
+
+    pie = int(phi);   pid walks toward pie + 8 + offset (mod 64) by at most one code a word,
+                      the shorter way round
+
+so an offset step and a phi step in one word are taken one after the other. Both leave as
+gray(c) = c ^ (c >> 1) from flip-flops updated with the binary codes. Latency: a word's vote is
+registered one word_clk edge after the word register, phi one edge later, the codes one edge after
+that; a code then reaches the samplers about 3 ck311 cycles after it leaves (the slice's two code
+registers and its line register).
 
 ## PRBS7 (prbs7)
 
@@ -194,15 +206,23 @@ final acquire to that word: the lock row's figure. `locked` and `fail` are clear
 start: in mission the far end may stop sending PRBS7, so a checker flag there does not drop `locked`.
 The mission offset is 0, or the best code's centre with CTRL.centre.
 
-## Synthesis
+## Synthesis and a timing estimate
 
-`python3 tb/unit/static_check.py` (logic at the commit that adds this page): Verilator 5.046
-`--lint-only -Wall` 0 warnings, no waiver (bits 15:14 of reg_wdata, which no register takes, are
-reduced into a net named unused_wdata, which Verilator's -Wall accepts by its name); Yosys 0.69
-`read_slang` + `synth -top rx_logic`: `check -assert` clean, no latch, 5,066 generic cells; mapped to
-sg13g2_stdcell (typical, 1.20 V, 25 C Liberty; `dfflibmap` + `abc`, no placement): 4,752 cells of which
-769 flip-flops (sg13g2_dfrbpq_1), 78,085 um^2 of cell area. Icarus 13 compiles it with no message. The
-flow's timing, routing and power are not run here.
+`python3 tb/unit/static_check.py` (logic at commit 77f5246): Verilator 5.046 `--lint-only -Wall`
+0 warnings, no waiver (bits 15:14 of reg_wdata, which no register takes, are reduced into a net named
+unused_wdata, which Verilator's -Wall accepts by its name); Yosys 0.69 `read_slang` + `synth -top
+rx_logic`: `check -assert` clean, no latch, 5,167 generic cells; mapped to sg13g2_stdcell (typical,
+1.20 V, 25 C Liberty; `dfflibmap` + `abc`, no placement): 4,801 cells of which 790 flip-flops
+(sg13g2_dfrbpq_1), 79,352 um^2 of cell area. Icarus 13 compiles it with no message.
+
+A pre-placement timing estimate, not the flow's: Yosys mapped to the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty with `abc -D 12860`, OpenSTA with ck311 at 3.215 ns, word_clk generated from it
+(divide by 4) at the deserialiser's word_clk flip-flop, ideal clocks, no derate, d and e 0.45 ns after
+ck311's fall. Worst setup slack, slow: word_clk to word_clk +5.49 ns (7.14 ns path), ck311 to ck311
++0.63 ns (the 64-load word-register enable, unbuffered), the word transfer ck311 to word_clk +2.76 ns
+(checked over one ck311 cycle; it has two); fast: word_clk +9.71 ns. The reset nets (627 loads,
+unbuffered) fail recovery in this estimate; the flow buffers them. Hold, slow: +0.29 ns. Scripts:
+runs/rtl/sta*.tcl (design-time, not committed).
 
 ## Checks and their figures
 
@@ -215,20 +235,25 @@ ck311 cycles after they leave); "model" is the real-number model of the slice (m
 | deserialiser pairing, bit order, word_clk timing | `python3 tb/unit/run.py deser` (Icarus) | 0 failures, 98 words |
 | PRBS7 generator against tools/prbs.py; checker: clean, dead word, flipped bit (3 flags), stuck 0 (caught by the transition rule alone), stuck 1, inverted, 0101, noise, injected bit | `python3 tb/unit/run.py prbs7` (Icarus) | 0 failures |
 | Gray outputs, one code a word with saturated and random votes, offset jumps -8 <-> +7 and walks, forced phases round the circle | `python3 tb/unit/run.py codes` (Icarus) | 0 failures |
-| lock from 16 start phases x (-200, 0, +200 ppm) within 4,000 words, then 512 words with no errored word and no data sample outside the eye | `python3 tb/unit/run.py lock` (Verilator; stand-in) | worst 128 words (0.5 UI eye), 176 words (0.3 UI eye); 0 failures |
-| bring-up: graded eyes at -200 / 0 / +200 ppm, one open code, every code dead | `python3 tb/unit/run.py train` (Verilator; stand-in) | code 3 (0.70 UI) found at each, margins 11 / 11 / 10 codes; every open code within a code of its eye; one open code found (margin 7, 0.50 UI); all dead: fail, cause 1, margins 0; bring-up about 26,000 words |
+| lock from 16 start phases x (-200, 0, +200 ppm) within 4,000 words, then 512 words with no errored word and no data sample outside the eye | `python3 tb/unit/run.py lock` (Verilator; stand-in) | worst 136 words (0.5 UI eye), 160 words (0.3 UI eye); 0 failures |
+| bring-up: graded eyes at -200 / 0 / +200 ppm, one open code, every code dead | `python3 tb/unit/run.py train` (Verilator; stand-in) | code 3 (0.70 UI) found at each, margin 11 / 11 / 11 codes; every open code within a code of its eye; one open code found (margin 7, 0.50 UI); all dead: fail, cause 1, margins 0; bring-up 26,171 to 26,266 words |
 | reset with X inputs | `python3 tb/reset/run.py` (Icarus) | unknown_outputs = 0 over 14,036 samples of all 65 output bits |
-| the logic bench around the model | `tb/logic/logic_bench.py` (the model's bench), logic of this page | 105 cases, 311 checks, 2 failures: the margin of the code found spans 11..13 codes in long reach and 12..14 in short reach over the 48 runs of each, where R3 asks for 1 (notes/logic-scan-reference.md); the same reach code in all runs; every R5 case passes |
+| the logic bench around the model | `tb/logic/logic_bench.py` (the model's bench; its block-data case tests/cases/model_blocks_synth.json), logic at 77f5246 built by `make -f model/model.mk OUT=runs/rtl/model` | 105 cases, 311 checks, 6 failures, all R3: the margin of the code found spans 11..14 codes in long reach and 12..15 in short reach over the 48 runs of each, where R3 asks for 1; in short reach 3 runs at 0 ppm choose code 5, whose eye measures within a code of the designed best, code 4 (notes/logic-scan-reference.md). Every R5 case passes, and long reach finds the same code in all 48 runs. The logic before its timing fix (c1afa05) had 2 failures (spans 11..13 and 12..14) |
+| lock and bring-up on the model | `python3 model/run_model.py all --blocks tests/cases/model_blocks_synth.json` (logic at 77f5246) | lock_words 115 (worst of 68 runs: 17 start phases x +-200 ppm x both reaches, reach code set), no run failed to lock; bring-up 30,608 words (long reach) |
 
 `make test` runs the first four rows' benches, the static checks and the reset test
 (tests/test_rtl_logic.py), and checks that each runner exits non-zero with no simulator on PATH.
 
 A deliberate fault was tried on a copy: the checker without its transition rule. The prbs7 unit bench
-fails (15 stuck-at-0 words not errored).
+fails (15 stuck-at-0 words not errored), and so does the model's logic bench (7 failures: the dead code
+3 chosen with margin 16; with every code dead, `locked` and no `fail`; logic of d2171d3).
 
 ## Not done here
 
 - SETTLE_WORDS waits for bench reach_step [R6]; PIPE_WORDS is set by the latency as designed, not
   measured on transistors.
-- The R3 agreement of margins within 1 code (above).
+- The R3 agreement of margins within 1 code, and the short-reach choice between two codes whose eyes
+  differ by less than a code (above; notes/logic-scan-reference.md).
+- The reach-code settle: the model's settle on the synthetic block case is 2,713 ns (codes 0 -> 7),
+  which would need SETTLE_WORDS >= 317; that case is made up, and the row is bench reach_step's.
 - The flow (SDC, placement, routing, slack at the slow and fast corners) belongs to `flow/`.

@@ -22,6 +22,20 @@
      12..14 (it was 12..15). With the mean over 64 or 128 words as well: 11..14 and 10..14.
   4. kept: TRACK 1536 words, 512 acquiring and 1024 tracking: 11..13 / 12..13 / 11..13; short reach
      12..14; the stand-in's eyes all within a code of their width (tb/unit/tb_train.sv).
-- State: listed as the logic bench's miss (base_lr_agree, base_sr_agree). Not tried: scanning each
-  code twice and averaging (half-code resolution, about 1,700 words more a code); centring the scan on
-  the eye (the architecture fixes the offsets at -8..+7).
+- After the cdr was staged for timing (notes/logic-filter-timing.md), one more word of loop latency
+  made the scan's reference noisier on the stand-in. Measured there at +-200 ppm as the data sampler's
+  place at the start of each count less the offset counted (s.d., four start phases; 0.29 code of it
+  is the code's own quantisation): 0.33..0.39 code before the staging; after it, with the mean phase and
+  rate over 8 / 16 / 32 / 64 / 128 words, 0.38..0.40 / 0.38..0.41 / 0.39..0.46 / 0.40..0.48 /
+  0.41..0.56. The stand-in's training bench over 36 start phases (648 margins against their eyes)
+  missed 18 before the staging and 34 / 36 / 60 / 70 / 84 after it: 16 words was kept.
+- On the model with that logic (commit 77f5246 and its parent), the chosen code's margin spans 11..14
+  codes in long reach and 12..15 in short reach, and in 3 of the 16 short-reach runs at 0 ppm the
+  search picks code 5 where the bench channel's designed best is code 4: the two codes have the same
+  corner (1.6 GHz) and differ in Q (0.7 and 2.5), and behind the limiting amplifier their eyes measure
+  within a code of each other (13 to 14 codes). A fifth attempt ranked the codes by a soft margin
+  (SCAN_WORDS x margin plus the clean words at the two offsets bordering the run): the same three runs
+  picked code 5; it was not kept (130 flip-flops for no change).
+- State: listed as the logic bench's misses (base_lr_agree, base_sr_agree and the three base_sr_0
+  runs). Not tried: scanning each code twice and averaging (half-code resolution, about 1,700 words more
+  a code); centring the scan on the eye (the architecture fixes the offsets at -8..+7).
