@@ -2,8 +2,9 @@
 //
 // For each reach code c = 0..7, on the far end's PRBS7:
 //   SETTLE  reach = c; votes frozen and the integrator held at 0 for SETTLE_WORDS words, >= 1.5 x the
-//           settle time of the front end's slow loops after a code step [R6] (bench reach_step; the
-//           default 256 words = 3.3 us stands until that bench reports)
+//           settle time of the front end's slow loops after a code step [R6]: bench reach_step
+//           (schematic) settles 0 -> 7 in 2206 ns at ss, 1183 ns at ff and 2534 ns at the crossed
+//           corner ff 1.14 V 85 C, so 320 words = 4.1 us
 //   ACQ     loop running; acquired when LOCK_WORDS consecutive words are clean (no checker flag, at
 //           least 8 transitions) with the loop running; no lock within ACQ_TIMEOUT words: margin 0
 //   TRACK   loop running for TRACK_WORDS more, so that the integrator settles on the frequency offset
@@ -29,7 +30,7 @@
 //           left and right count the clean offsets of that run below and above 0.
 // found = 0 after code 7 means that no code locked with a clean offset 0: the sequencer raises fail.
 module reach_search #(
-  parameter int SETTLE_WORDS   = 256,
+  parameter int SETTLE_WORDS   = 320,
   parameter int ACQ_TIMEOUT    = 2048,
   parameter int LOCK_WORDS     = 64,
   parameter int TRACK_WORDS    = 1536,

@@ -10,7 +10,8 @@
 // detector registers (stage B) -> filter, sequencer and reach search (stage C).
 module rx_logic #(
   parameter int          BIAS_WORDS     = 2048,  // bias wait after reset: 26.3 us
-  parameter int          SETTLE_WORDS   = 256,   // wait after a reach-code step: 3.3 us [R6]
+  parameter int          SETTLE_WORDS   = 320,   // wait after a reach-code step: 4.1 us [R6], >= 1.5 x the
+                                                 // 2534 ns bench reach_step settle (ff 1.14 V 85 C)
   parameter int          ACQ_TIMEOUT    = 2048,  // acquire time-out of each code in the search
   parameter int          FINAL_TIMEOUT  = 4096,  // final acquire time-out (the lock row is 4,000)
   parameter int          LOCK_WORDS     = 64,    // consecutive clean words that make lock (2,048 bits)

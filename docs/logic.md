@@ -54,7 +54,7 @@ uncertainty for each code step of the data slice [R2]; the register port against
 | parameter | default | meaning |
 |---|---|---|
 | BIAS_WORDS | 2048 | bias wait after reset, words (26.3 us) |
-| SETTLE_WORDS | 256 | wait after each reach-code step, votes frozen and integrator held at 0 (3.3 us); must be >= 1.5 x the settle time of bench reach_step [R6], which has not reported yet |
+| SETTLE_WORDS | 320 | wait after each reach-code step, votes frozen and integrator held at 0 (4.1 us); >= 1.5 x the settle time of bench reach_step [R6]: 0 -> 7 settles in 2206 ns at ss, 1183 ns at ff and 2534 ns at the crossed corner ff 1.14 V 85 C (schematic, `signoff sim ... reach_step`), 1.5 x 2534 ns = 296 words |
 | ACQ_TIMEOUT | 2048 | acquire time-out of each code in the search, words |
 | FINAL_TIMEOUT | 4096 | final acquire time-out, words (the lock row is 4,000) |
 | LOCK_WORDS | 64 | consecutive clean words with the loop running that make lock (2,048 bits) |
@@ -250,10 +250,9 @@ fails (15 stuck-at-0 words not errored), and so does the model's logic bench (7 
 
 ## Not done here
 
-- SETTLE_WORDS waits for bench reach_step [R6]; PIPE_WORDS is set by the latency as designed, not
-  measured on transistors.
+- PIPE_WORDS is set by the latency as designed, not measured on transistors.
 - The R3 agreement of margins within 1 code, and the short-reach choice between two codes whose eyes
   differ by less than a code (above; notes/logic-scan-reference.md).
 - The reach-code settle: the model's settle on the synthetic block case is 2,713 ns (codes 0 -> 7),
-  which would need SETTLE_WORDS >= 317; that case is made up, and the row is bench reach_step's.
+  which would need SETTLE_WORDS >= 317; that case is made up; SETTLE_WORDS follows bench reach_step.
 - The flow (SDC, placement, routing, slack at the slow and fast corners) belongs to `flow/`.
