@@ -20,5 +20,5 @@ pad-to-core wire 2 ohm and 6 fF, all written as estimated wire loads.
 | ss | 152.0 fF | 151.9 fF | 151.7 fF |
 | ff | 146.6 fF | 146.5 fF | 146.4 fF |
 
-Open point for the lead: the wire's 2 ohm is a plain R marked as an estimated wire load (a plain C is the
+Open point: the wire's 2 ohm is a plain R marked as an estimated wire load (a plain C is the
 interfaces' form for wire loads; the kit has no metal-resistor model in its ngspice library).
