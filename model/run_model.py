@@ -370,41 +370,69 @@ def print_train(f, reach):
           + " (codes of UI/16, clean offsets around 0)", flush=True)
 
 
-def cmd_all(a):
+def blocks_stage(blocks, folder, seed=1):
+    """Every figure of bench `blocks` from the corner's blocks.json, printed: the fit, training at 0 ppm
+    for both reaches (the lane runs long reach's codes), the lock sweep with the codes found, the
+    sensitivity at the long-reach phase found, the model's eye there (noise off) and the reach-code
+    settle. Returns {"codes": {"reach", "pie", "pid", "margin"} of long reach, or None, "params",
+    "lane"}. A training that finds no code is a figure, not a crash: it prints found_{reach} = 0, the
+    lock sweep runs at code 0 and prints each run that never locks as its length + 1 [R7], and
+    sensitivity_uapp is printed as the search's bound + 1 (no phase was found to hold it at)."""
     t0 = cpu_seconds()
-    folder = Path(a.dir)
-    r = fit(a.blocks, folder)
+    folder = Path(folder)
+    r = fit(blocks, folder)
     for k in ("model_ac_err_db", "model_ac_err_db_lr", "model_ac_err_db_sr", "sr_large_fit_pct",
               "la_limit_mv", "la_delay_ps"):
         show(k, r[k])
     params = r["params"]
-    tr = train_both(params, folder, a.seed)
+    tr, codes = {}, {}
     for reach in ("lr", "sr"):
-        print_train(tr[reach], reach)
-    lr = tr["lr"]
-    codes = {"lr": int(lr["reach"]), "sr": int(tr["sr"]["reach"])}
-    lk = lock_sweep(params, codes, seed=a.seed)
+        f = train(params, reach=reach, seed=seed, trace=folder / f"train_{reach}.trc")
+        found = f["locked"] == 1.0 and f["fail"] == 0.0
+        show(f"found_{reach}", 1.0 if found else 0.0, "{:.0f}")
+        if found:
+            print_train(f, reach)
+            tr[reach] = f
+        else:
+            print(f"training at {reach} found no code (fail = {f['fail']:.0f}, cause "
+                  f"{f.get('fail_cause', -1):.0f}): the lock sweep runs at code 0", flush=True)
+        codes[reach] = int(f["reach"]) if found else 0
+    lk = lock_sweep(params, codes, seed=seed)
     show("lock_words", lk["lock_words"], "{:.0f}")
     show("lock_failed_runs", lk["lock_failed_runs"], "{:.0f}")
     show("lock_runs", lk["lock_runs"], "{:.0f}")
     for k, v in lk.items():
         if k.startswith("lock_words_") or k.startswith("pi_violations_"):
             show(k, v, "{:.0f}")
-    show("bringup_words", lr["bringup_words"], "{:.0f}")
-    se = sensitivity(params, codes["lr"], int(lr["pid"]), int(lr["pie"]), folder, a.seed)
-    print("sensitivity_uapp is an estimate from the model: BER 1e-12 (Q = 7.03) with the input noise "
-          "at the LA output over the whole band, the pulse's ISI, the sampler offset and hysteresis, "
-          "and 0.02 UIrms random jitter, at the phase found by training (long reach)", flush=True)
-    for k, v in se.items():
-        show(k, v)
-    ey = eye(params, "lr", codes["lr"], int(lr["pid"]), int(lr["pie"]), folder, r["lane"])
-    for k, v in ey.items():
-        if not k.startswith("_"):
+    lane_codes = None
+    if "lr" in tr:
+        lr = tr["lr"]
+        lane_codes = {"reach": int(lr["reach"]), "pie": int(lr["pie"]), "pid": int(lr["pid"]),
+                      "margin": int(lr["best_margin"])}
+        show("bringup_words", lr["bringup_words"], "{:.0f}")
+        se = sensitivity(params, lane_codes["reach"], lane_codes["pid"], lane_codes["pie"], folder, seed)
+        print("sensitivity_uapp is an estimate from the model: BER 1e-12 (Q = 7.03) with the input noise "
+              "at the LA output over the whole band, the pulse's ISI, the sampler offset and hysteresis, "
+              "and 0.02 UIrms random jitter, at the phase found by training (long reach)", flush=True)
+        for k, v in se.items():
             show(k, v)
+        ey = eye(params, "lr", lane_codes["reach"], lane_codes["pid"], lane_codes["pie"], folder, r["lane"])
+        for k, v in ey.items():
+            if not k.startswith("_"):
+                show(k, v)
+    else:
+        print("sensitivity_uapp: no long-reach phase was found, so the figure is the search's bound + 1",
+              flush=True)
+        show("sensitivity_uapp", 1e-2 * 1e6 + 1)
     st = settle(params)
     for k, v in st.items():
         show(k, v)
     show("model_cpu_s", cpu_seconds() - t0, "{:.1f}")
+    return {"codes": lane_codes, "params": params, "lane": r["lane"]}
+
+
+def cmd_all(a):
+    blocks_stage(a.blocks, a.dir, a.seed)
 
 
 def cmd_train(a):
