@@ -50,6 +50,37 @@ class Corner:
         return "\n".join(lines)
 
 
+def smooth_clock_lines(lines, static=False):
+    """The bench's square clock sources (sources.clocks(): "Vs_X s_X 0 PULSE(v1 v2 td tr tf pw per)",
+    50 % duty) as behavioural sources with the same levels, period and mid-swing crossings (td + tr/2)
+    and the same 20-80 % time (0.6 tr) on tanh-shaped edges: V = cm + a tanh(k sin(2 pi (t - t0) / per)).
+    A PULSE source sets four breakpoints a period, and ngspice restarts its integration at each, at
+    first order and a tenth of the step: with four clock rails that held the lane's step near 15 ps
+    (notes/lane-step.md). static=True holds each source at its value at t = 0 (an operating point's
+    stage). Other lines pass unchanged."""
+    out = []
+    for line in lines:
+        m = re.match(r"V(\S+) (\S+) (\S+) PULSE\(([^)]*)\)\s*$", line)
+        if not m:
+            out.append(line)
+            continue
+        if not any(l.startswith("* held") or l.startswith("* as ") for l in out):
+            out.append("* held at their t = 0 levels (an operating point's stage)" if static else
+                       "* as tanh edges of the same 20-80 % time and crossings, no breakpoints (common.smooth_clock_lines)")
+        v1, v2, td, tr, tf, pw, per = (float(x) for x in m.group(4).split())
+        if abs(tr - tf) > 1e-15 or abs(pw + tr - per / 2) > 1e-3 * per:
+            raise BenchError(f"clock source not a 50 % square wave with equal edges: {line}")
+        cm, a, t0 = (v1 + v2) / 2, (v2 - v1) / 2, td + tr / 2
+        k = 2 * math.atanh(0.6) * per / (2 * math.pi * 0.6 * tr)
+        if static:
+            out.append(f"V{m.group(1)} {m.group(2)} {m.group(3)} "
+                       f"{cm + a * math.tanh(k * math.sin(-2 * math.pi * t0 / per)):.6g}")
+        else:
+            out.append(f"B{m.group(1)} {m.group(2)} {m.group(3)} V={cm:.6g} + {a:.6g}*tanh({k:.6g}*"
+                       f"sin({2 * math.pi / per:.10g}*(time - {t0:.10g})))")
+    return out
+
+
 def run_ngspice(deck_text, name, folder):
     """Write folder/name.sp, run ngspice on it in batch mode, return the log text.
 
@@ -362,6 +393,8 @@ def switch_level(mos, given, scope, flow=False, stored=None, max_sweeps=400):
     tg = transmission_gates(mos) if flow else set()
     value = {n: v for n, v in (stored or {}).items() if n in scope}
 
+    frozen = set()          # nodes found oscillating: unknown from then on
+
     def level(node):
         return given[node] if node in given else value.get(node)
 
@@ -395,20 +428,25 @@ def switch_level(mos, given, scope, flow=False, stored=None, max_sweeps=400):
                 levels = {value[n] for n in members if value.get(n) is not None}
             if len(levels) == 1:
                 v = levels.pop()
-                new.update((n, v) for n in members)
+                new.update((n, v) for n in members if n not in frozen)
         return new
 
     def settle():
+        """Sweep until nothing changes; nodes that keep changing (a loop of odd inversion, as a
+        divider is with every latch passing) become unknown, and the sweeps go on without them."""
         nonlocal value
-        seen = []
+        seen = [value]
         for _ in range(max_sweeps):
             new = sweep()
             if new == value:
                 return
+            if len(seen) >= 2 and new == seen[-2]:
+                moving = {n for n in scope if new.get(n) != value.get(n)}
+                new = {n: v for n, v in new.items() if n not in moving}
+                frozen.update(moving)
             seen.append(new)
             value = new
-        moving = {n for n in scope if len({s.get(n) for s in seen[-4:]}) > 1}
-        value = {n: v for n, v in value.items() if n not in moving}
+        raise BenchError(f"switch-level levels did not settle in {max_sweeps} sweeps")
 
     settle()
     picked = []
@@ -471,3 +509,150 @@ def storage_loops(mos, unknown, tg=()):
                 if any((a, b) in gate_edges for a in part for b in edges.get(a, ()) if b in part):
                     found |= part
     return found
+
+
+# ---------------------------------------------------------------------------------------------------
+# The staged operating point [L2]: a deck whose IP is one subcircuit (the top), cut into stages by cell.
+
+SETTLE = 3e-9            # static settle of a "settle" stage: > 5 x the interpolator mixers' 0.56 ns
+SETTLE_TMAX = 50e-12
+
+
+def settle(circuit, ic, name, folder):
+    """Node voltages at the end of a short transient of `circuit`, with its sources static, from the
+    initial conditions `ic` (every node of the blocks that the stage solves). ngspice holds the .ic
+    nodes while it solves the rest (the devices' inner nodes) at t = 0, then lets go: the circuit
+    relaxes from there as it would in time. (A start with `uic` leaves the devices' inner nodes at
+    0 V, and the bias block then takes some 20 ns to recover: notes/lane-staged-op.md.)"""
+    text = (circuit + "".join(f".ic v({n})={v:.6g}\n" for n, v in sorted(ic.items()))
+            + ".options method=gear reltol=1e-3 gminsteps=0 srcsteps=0\n.control\noptran 1 0 0 0 1n 0\n"
+            + f"tran {SETTLE_TMAX / 5:.3g} {SETTLE:.4g} 0 {SETTLE_TMAX:.3g}\n"
+            + f"wrnodev {name}.ic\n.endc\n.end\n")
+    log = run_ngspice(text, name, folder)
+    if re.search(r"source stepping|transient op", log, re.I):
+        raise BenchError(f"{name}: the settling transient's start needed source stepping or the pseudo-transient")
+    values = {}
+    for line in (Path(folder) / f"{name}.ic").read_text().splitlines():
+        m = re.match(r"\.ic v\((\S+)\)\s*=\s*(\S+)", line)
+        if m and "#" not in m.group(1):
+            values[m.group(1).lower()] = float(m.group(2))
+    if not values or any(not math.isfinite(v) for v in values.values()):
+        raise BenchError(f"{name}: the settling transient left no node voltages")
+    return values
+
+
+class StagedOp:
+    """What staged_operating_point() found: the .nodeset text for the whole deck, its CPU seconds, and
+    for each stage (name, how its op was found, nodes seeded from the switch level, nets held)."""
+
+    def __init__(self, nodeset, cpu_s, report):
+        self.nodeset, self.cpu_s, self.report = nodeset, cpu_s, report
+
+
+def staged_operating_point(circuit_of, texts, top_text, top, instance, top_nets, stages, folder, vdd, pins):
+    """The operating point of a deck whose IP is the subcircuit `top`, instanced once as `instance`
+    with the nets `top_nets`, found in stages and returned as .nodeset lines for the whole deck.
+
+    circuit_of(stage, top_file) -> deck text (no .control) of one stage around the stage's cut of the
+    top subcircuit in top_file; circuit_of(None, None): the whole deck. texts: every netlist text the
+    deck reads (cells, the top, bench subcircuits). stages: [(name, cells, mode)], in order; mode
+      "solve"    the stage's op from nothing (Newton, then dynamic gmin stepping);
+      "settle"   every latch passing its input (switch_level flow=True: registers hold what their
+                 steady inputs load), a short transient with the stage's sources static from there
+                 (every other node at vdd/2), then its op by Newton from the settled state;
+      "clocked"  the nets that earlier stages drive held at their levels; every storage loop seeded
+                 at its clocks' levels (switch_level with those levels, holding latches at what flow
+                 mode loaded); op by Newton, then gmin stepping.
+    A net that an earlier stage solved and still drives into a stage is held there by a voltage
+    source; a port that no block of the stage touches gets 1 Gohm to ground. Each node of the result
+    comes from the stage whose blocks hold every device on it. pins: {bench pin: 0|1} of the logic
+    inputs (code pins). Source stepping and ngspice's pseudo-transient are never used; a stage that
+    fails, or a storage loop left unknown at its clocks' levels, raises BenchError.
+    """
+    started = cpu_seconds()
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    whole = Netlist(*texts, circuit_of(None, None))
+    if top not in whole.subckts:
+        raise BenchError(f"no subcircuit {top} in the deck's netlist")
+    ports, body = whole.subckts[top]
+    cell_of = {name: model for name, _, model in body if model in whole.subckts}
+    orphans = sorted(set(cell_of.values()) - {c for _, cells, _ in stages for c in cells})
+    if orphans:
+        raise BenchError(f"cells {orphans} of {top} are in no stage of the operating point")
+    if len(top_nets) != len(ports):
+        raise BenchError(f"{len(top_nets)} nets given for the {len(ports)} ports of {top}")
+    top_map = dict(zip(ports, top_nets))
+
+    def global_net(net):
+        return top_map.get(net, net if net == "0" else f"{instance}.{net}")
+
+    users = {}                                     # net of the top subcircuit -> its block instances
+    for name, nodes, model in body:
+        if name in cell_of:
+            for n in nodes:
+                users.setdefault(n, set()).add(name)
+    blocks_on = {global_net(n): u for n, u in users.items()}
+    devices = list(whole.flatten())
+    mos = [(k[4], n[0], n[1], n[2], p.split(".")[1]) for p, k, n in devices
+           if k.startswith("mos-") and p.startswith(instance + ".")]
+    analog, digital = node_classes(devices)
+
+    def blocks_of(node):
+        """The top subcircuit's block instances that a solved node belongs to (empty: bench side)."""
+        parts = node.split(".")
+        if parts[0] == instance and len(parts) > 2:
+            return {parts[1]}
+        return blocks_on.get(node, set())
+
+    solved, owned, report = {}, set(), []
+    for stage, cells, mode in stages:
+        keep = {i for i, m in cell_of.items() if m in cells}
+        hold = {net: solved[global_net(net)] for net, u in users.items()
+                if u & keep and u - keep and global_net(net) in solved and net not in ("vdd", "vss", "0")}
+        used = {n for name, nodes, model in body
+                if name in keep or (model is None and name[0] != "c") for n in nodes} | set(hold)
+        cut = subckt_stage(top_text, top, set(cells), hold)
+        spare = [p for p in ports if p not in used and p not in ("vdd", "vss")]
+        cut = cut.replace(".ends", "".join(f"Rport{k} {p} 0 1g\n" for k, p in enumerate(spare)) + ".ends", 1)
+        cut_file = folder / f"{top}_{stage}.sp"
+        cut_file.write_text(f"* {top} cut to stage {stage} of a staged operating point "
+                            "(written by bench/common.py, staged_operating_point)\n" + cut)
+        # seeds for the stage's storage loops, from its own transistors
+        stage_mos = [(t, d, g, s) for t, d, g, s, o in mos if o in keep]
+        scope = {x for t, d, g, s, o in mos if o in keep and cell_of[o] != "bias" for x in (d, g, s)} - analog
+        given = {"vdd": 1, "0": 0, **pins}
+        seeds = {}
+        if mode == "settle":
+            seeds, _, _ = switch_level(stage_mos, given, scope, flow=True)
+        elif mode == "clocked":
+            given.update({global_net(n): int(v > vdd / 2) for n, v in hold.items()})
+            loaded, _, _ = switch_level(stage_mos, given, scope, flow=True)
+            seeds, picked, unknown = switch_level(stage_mos, given, scope, stored=loaded)
+            stuck = sorted(set(picked) & set(unknown))
+            if stuck:
+                raise BenchError(f"operating point, stage {stage}: storage loops unknown at their clocks' "
+                                 f"levels: {stuck[:8]}")
+        elif mode != "solve":
+            raise BenchError(f"stage {stage}: unknown mode {mode}")
+        seeds = {n: v * vdd for n, v in seeds.items() if n in digital}
+        seeded = len(seeds)
+        # and the nodes of this stage's blocks that a stage before solved whole (a shared bias block)
+        seeds.update({n: v for n, v in solved.items() if n in owned and blocks_of(n) and blocks_of(n) <= keep})
+        circuit = circuit_of(stage, cut_file)
+        if mode == "settle":
+            start = {n: vdd / 2 for t, d, g, s_, o in mos if o in keep for n in (d, g, s_)
+                     if n not in ("vdd", "0") and n not in pins}
+            start.update(seeds)
+            seeds = settle(circuit, start, f"settle_{stage}", folder)
+        values, log = op_solution(circuit + (nodeset_text(seeds) if seeds else ""), f"op_{stage}", folder,
+                                  gmin=True)
+        report.append((stage, op_method(log), seeded, len(hold)))
+        for node, volts in values.items():
+            mine = blocks_of(node)
+            if mine and mine <= keep:
+                owned.add(node)
+            if node not in solved or (mine and mine <= keep):
+                solved[node] = volts
+    nodeset = nodeset_text({n: v for n, v in solved.items() if n not in ("vdd", "0")})
+    return StagedOp(nodeset, cpu_seconds() - started, report)

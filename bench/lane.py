@@ -8,7 +8,7 @@ spice/rx_slice.sp on top. The run starts from the operating point at the mean ph
 photodiode's PWL holds Ipp/2 until the data starts), with the codes given (run_lane(); the command
 takes --reach and --phi), open loop at 0 ppm.
 
-Operating point, in stages [L2] (staged_operating_point()):
+Operating point, in stages [L2] (staged_op(), common.staged_operating_point()):
   1 front   bias, pad, TIA, S2D, LA with the photodiode at its mean, alone: Newton, then ngspice's
             dynamic gmin stepping if Newton fails;
   2 clocks  bias, ckbuf and both interpolators with the bench's clocks at their t = 0 levels; the
@@ -64,9 +64,10 @@ ROOT = HERE.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
-from common import (UI, T, CODE, BenchError, Corner, Netlist, cpu_seconds, fail, figure,  # noqa: E402
-                    nodeset_text, op_method, op_solution, run_ngspice, started_from_op,
-                    subckt_stage, switch_level, node_classes)
+from common import (UI, T, CODE, BenchError, Corner, StagedOp, cpu_seconds, fail, figure,  # noqa: E402
+                    smooth_clock_lines,
+                    nodeset_text, op_method, op_solution, run_ngspice, staged_operating_point,
+                    started_from_op)
 import sources  # noqa: E402
 from tools import prbs  # noqa: E402
 
@@ -82,32 +83,37 @@ C_PD = 300e-15       # long-reach photodiode
 T_EDGE = 100e-12     # photocurrent edges 0-100 % (20-80 %: 60 ps)
 T_START = 1.0e-9     # mean photocurrent held until here: the .op is at the mean
 SEED = 0x5A          # PRBS7 start state (fixed)
-N_BITS = 148         # bits sent: the data end at 60.5 ns, and the last word read before 60.0 ns
-                     # (t_end) leaves 16 or 17 words (128 or 136 bits) after T_GUARD, whichever of its
-                     # two phases ck311 starts in (notes/lane-startup-guard.md)
+N_BITS = 156         # bits sent: the data end at 63.7 ns and the last word is read before 63.2 ns
+                     # (t_end): 16 words (128 bits) or more with the first compared word read as late
+                     # as 15.0 ns (13.6 ns at ss; notes/lane-startup-guard.md)
 T_GUARD = 9.5e-9     # words read before this are dropped: a word read at t holds the samples taken
                      # from t - 6.83 ns to t - 4.02 ns (spice/demux.sp latency plus half a ck311
-                     # cycle), and the data reach the samplers from about 1.6 ns; the registers start
-                     # holding their codes, so nothing else has to settle (start_codes checks it)
+                     # cycle), and the data reach the samplers from about 1.6 ns
+FLUSH_WORDS = 2      # and so are the first two words read: the demux's registers start as the staged
+                     # op seeded them and flush through two ck311 cycles (tt, ss, ff: the third word
+                     # is the first right one, whichever phase ck311 starts in)
 EDGE_LAG = 1         # the edge transfer costs one ck311 word (spice/xfer.sp): e of word n+1 pairs
                      # with d of word n, so the RTL delays d by one word
 CLK_VPPD = 0.6       # quadrature clocks, open-circuit differential swing
 CLK_CM = 0.8
 CLK_EDGE = 100e-12   # 0-100 % (20-80 %: 60 ps)
 T_CLK0 = 0.2e-9      # first rising edge of I
-CLOCK_START = 3 * T  # the clock path's own start from its static t = 0 state: the mixers integrate from
-                     # DC, so the first two edges of each phase sit up to 12 and 2 codes off (tt)
+CLOCK_START = 4 * T  # the clock path's own start from its static t = 0 state: the mixers integrate from
+                     # DC, so the first three edges of each phase sit up to 12, 2 and 0.5 codes off (tt,
+                     # ss; notes/lane-staged-op.md)
 C_RTL = 5e-15        # estimated input load of the RTL on d, e, ck311
 
 # ---- Transient settings (notes/lane-step.md) ----
 TSTEP = 5e-12        # print step only: wrdata writes every computed point
 TMAX = 20e-12        # largest step
 RELTOL = 1e-3
+METHOD = "gear"
+TRTOL = 7            # ngspice's default
 
 # ---- Staged operating point: the cells of each stage (the bias block serves stages 1 and 2) ----
-STAGES = [("front", ("bias", "pad_esd", "tia", "s2d", "la")),
-          ("clocks", ("bias", "ckbuf", "pi")),
-          ("logic", ("sampler", "demux", "xfer"))]
+STAGES = [("front", ("bias", "pad_esd", "tia", "s2d", "la"), "solve"),
+          ("clocks", ("bias", "ckbuf", "pi"), "settle"),
+          ("logic", ("sampler", "demux", "xfer"), "clocked")]
 TOP = "rx_slice"
 TOP_NETS = ("pad iref ckip ckin ckqp ckqn reach2 reach1 reach0 pid5 pid4 pid3 pid2 pid1 pid0 "
             "pie5 pie4 pie3 pie2 pie1 pie0 d7 d6 d5 d4 d3 d2 d1 d0 e7 e6 e5 e4 e3 e2 e1 e0 ck311 vdd 0")
@@ -131,15 +137,6 @@ def code_lines(pins, prefix):
             for pin, level in sorted(pins.items(), reverse=True) if pin.startswith(prefix)]
 
 
-def static_clocks(lines):
-    """The bench's clock sources held at their t = 0 levels (PULSE's first value), as DC."""
-    out = []
-    for line in lines:
-        m = re.match(r"(Vs_\S+ \S+ 0) PULSE\((\S+) ", line)
-        out.append(f"{m.group(1)} {m.group(2)}" if m else line)
-    return out
-
-
 def deck(corner_includes, bits, tstop, reach, pid, pie, stage=None, top_file=None):
     """The lane's circuit (no .control, no .end). stage None: the whole deck; "front", "clocks" or
     "logic": the bench sources that stage needs, around the stage's cut of rx_slice (top_file), with
@@ -160,8 +157,8 @@ def deck(corner_includes, bits, tstop, reach, pid, pie, stage=None, top_file=Non
         lines += [*sources.photodiode("pd", "pdn", C_PD, pwl), "Xtrace pdn pad lr_trace",
                   *code_lines(pins, "reach")]
     if stage in (None, "clocks"):
-        clocks = sources.clocks(T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE)
-        lines += [*(clocks if stage is None else static_clocks(clocks)),
+        clocks = smooth_clock_lines(sources.clocks(T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE), static=stage is not None)
+        lines += [*clocks,
                   *code_lines(pins, "pid"), *code_lines(pins, "pie")]
     lines += ["Xrx pad iref ckip ckin ckqp ckqn reach2 reach1 reach0 pid5 pid4 pid3 pid2 pid1 pid0",
               "+ pie5 pie4 pie3 pie2 pie1 pie0 d7 d6 d5 d4 d3 d2 d1 d0 e7 e6 e5 e4 e3 e2 e1 e0 ck311 vdd 0 rx_slice"]
@@ -176,10 +173,10 @@ VECTORS = (["v(xrx.lap)", "v(xrx.lan)", "v(ck311)"] + [f"v(d{m})" for m in range
            + [f"v(xrx.dph{p})" for p in (0, 90, 180, 270)] + ["i(vdd)"])
 
 
-def control(tstop, tmax=TMAX, reltol=RELTOL):
+def control(tstop, tmax=TMAX, reltol=RELTOL, method=METHOD, trtol=TRTOL, extra=""):
     """The lane's own op (plain Newton from the staged .nodeset) and the transient."""
     return "\n".join([
-        f".options method=gear reltol={reltol:g} gminsteps=0 srcsteps=0",
+        f".options method={method} reltol={reltol:g} trtol={trtol:g} gminsteps=0 srcsteps=0 {extra}".rstrip(),
         ".control",
         "optran 1 0 0 0 1n 0",
         "save " + " ".join(VECTORS),
@@ -190,7 +187,7 @@ def control(tstop, tmax=TMAX, reltol=RELTOL):
         "echo lane_op_end",
         "print v(xrx.lap) v(xrx.lan)",
         f"tran {TSTEP:.4g} {tstop:.6e} 0 {tmax:.4g}",
-        "rusage time",
+        "rusage all",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata lane.dat " + " ".join(VECTORS),
@@ -198,132 +195,16 @@ def control(tstop, tmax=TMAX, reltol=RELTOL):
         ".end"]) + "\n"
 
 
-# ---- the staged operating point [L2] ----
+# ---- the staged operating point [L2]: common.staged_operating_point with the lane's stages ----
 
-SETTLE = 3e-9         # static-clock settle of the clock stage: > 5 x the mixers' 0.56 ns
-SETTLE_TMAX = 50e-12
-
-
-def settle(circuit, ic, name, folder):
-    """Node voltages at the end of a short transient of `circuit`, with its sources static, from the
-    initial conditions `ic` (every node of the blocks that the stage solves). ngspice holds the .ic
-    nodes while it solves the rest (the devices' inner nodes) at t = 0, then lets go: the circuit
-    relaxes from there as it would in time. (A start with `uic` leaves the devices' inner nodes at
-    0 V, and the bias block then takes some 20 ns to recover.)"""
-    text = (circuit + "".join(f".ic v({n})={v:.6g}\n" for n, v in sorted(ic.items()))
-            + ".options method=gear reltol=1e-3 gminsteps=0 srcsteps=0\n.control\noptran 1 0 0 0 1n 0\n"
-            + f"tran {SETTLE_TMAX / 5:.3g} {SETTLE:.4g} 0 {SETTLE_TMAX:.3g}\n"
-            + f"wrnodev {name}.ic\n.endc\n.end\n")
-    run_ngspice(text, name, folder)
-    values = {}
-    for line in (Path(folder) / f"{name}.ic").read_text().splitlines():
-        m = re.match(r"\.ic v\((\S+)\)\s*=\s*(\S+)", line)
-        if m and "#" not in m.group(1):
-            values[m.group(1).lower()] = float(m.group(2))
-    if not values or any(not np.isfinite(v) for v in values.values()):
-        raise BenchError(f"{name}: the settling transient left no node voltages")
-    return values
-
-
-class StagedOp:
-    """What staged_operating_point() found: the .nodeset text, its CPU seconds, and for each stage
-    (name, how its op was found, number of seeded nodes, nets held)."""
-
-    def __init__(self, nodeset, cpu_s, report):
-        self.nodeset, self.cpu_s, self.report = nodeset, cpu_s, report
-
-
-def staged_operating_point(circuit_of, cells_text, folder, vdd, pins, top_text=None):
-    """The lane's operating point as .nodeset lines for the whole deck (see the module's docstring).
+def staged_op(circuit_of, cells_text, folder, vdd, pins, top_text=None):
+    """The lane's operating point (see the module's docstring) as a common.StagedOp.
 
     circuit_of(stage, top_file) -> deck text of one stage (stage None: the whole deck, top_file None:
-    spice/rx_slice.sp); cells_text: the leaf blocks' netlist; pins: the bench's code pin levels
-    {pin: 0|1}. Raises BenchError when a stage fails or a storage loop stays unknown.
-    """
-    started = cpu_seconds()
-    folder = Path(folder)
+    spice/rx_slice.sp); cells_text: the leaf blocks' netlist; pins: the bench's code pin levels."""
     top_text = top_text or (ROOT / "spice" / f"{TOP}.sp").read_text()
-    whole = Netlist(cells_text, top_text, (ROOT / "bench/trace.sp").read_text(), circuit_of(None, None))
-    if TOP not in whole.subckts:
-        raise BenchError(f"no subcircuit {TOP} in the lane's netlist")
-    ports, body = whole.subckts[TOP]
-    cell_of = {name: model for name, _, model in body if model in whole.subckts}
-    orphans = sorted(set(cell_of.values()) - {c for _, cells in STAGES for c in cells})
-    if orphans:
-        raise BenchError(f"cells {orphans} of {TOP} are in no stage of the operating point")
-    top_map = dict(zip(ports, TOP_NETS.split()))
-
-    def global_net(net):
-        return top_map.get(net, net if net == "0" else f"xrx.{net}")
-
-    users = {}                                    # net of the top subcircuit -> its block instances
-    for name, nodes, model in body:
-        if name in cell_of:
-            for n in nodes:
-                users.setdefault(n, set()).add(name)
-    blocks_on = {global_net(n): u for n, u in users.items()}
-    devices = list(whole.flatten())
-    mos = [(k[4], n[0], n[1], n[2], p.split(".")[1]) for p, k, n in devices
-           if k.startswith("mos-") and p.startswith("xrx.")]
-    analog, digital = node_classes(devices)
-
-    def blocks_of(node):
-        """The top subcircuit's block instances that a solved node belongs to (empty: bench side)."""
-        parts = node.split(".")
-        if parts[0] == "xrx" and len(parts) > 2:
-            return {parts[1]}
-        return blocks_on.get(node, set())
-
-    solved, owned, report = {}, set(), []
-    for stage, cells in STAGES:
-        keep = {i for i, m in cell_of.items() if m in cells}
-        hold = {net: solved[global_net(net)] for net, u in users.items()
-                if u & keep and u - keep and global_net(net) in solved and net not in ("vdd", "vss", "0")}
-        used = {n for name, nodes, model in body
-                if name in keep or (model is None and name[0] != "c") for n in nodes} | set(hold)
-        cut = subckt_stage(top_text, TOP, set(cells), hold)
-        spare = [p for p in ports if p not in used and p not in ("vdd", "vss")]
-        cut = cut.replace(".ends", "".join(f"Rport{k} {p} 0 1g\n" for k, p in enumerate(spare)) + ".ends", 1)
-        cut_file = folder / f"{TOP}_{stage}.sp"
-        cut_file.write_text(f"* {TOP} cut to stage {stage} of the lane's operating point "
-                            "(written by bench/lane.py, staged_operating_point)\n" + cut)
-        # seeds for the stage's storage loops, from its own transistors
-        stage_mos = [(t, d, g, s) for t, d, g, s, o in mos if o in keep]
-        scope = {x for t, d, g, s, o in mos if o in keep and cell_of[o] != "bias" for x in (d, g, s)} - analog
-        given = {"vdd": 1, "0": 0, **pins}
-        seeds = {}
-        if stage == "clocks":
-            seeds, _, _ = switch_level(stage_mos, given, scope, flow=True)
-        elif stage == "logic":
-            given.update({global_net(n): int(v > vdd / 2) for n, v in hold.items()})
-            loaded, _, _ = switch_level(stage_mos, given, scope, flow=True)
-            seeds, picked, unknown = switch_level(stage_mos, given, scope, stored=loaded)
-            stuck = sorted(set(picked) & set(unknown))
-            if stuck:
-                raise BenchError(f"operating point, stage logic: storage loops unknown at their clocks' "
-                                 f"levels: {stuck[:8]}")
-        seeds = {n: v * vdd for n, v in seeds.items() if n in digital}
-        # and the nodes of this stage's blocks that a stage before solved whole (the bias block)
-        seeds.update({n: v for n, v in solved.items() if n in owned and blocks_of(n) and blocks_of(n) <= keep})
-        circuit = circuit_of(stage, cut_file)
-        if stage == "clocks":
-            # the CML of the clock path: Newton and gmin stepping do not find it from the seeds alone,
-            # so a short transient with static clocks from the seeds (every other node of the stage's
-            # blocks at vdd/2) settles it first, and Newton starts from there
-            start = {n: vdd / 2 for t, d, g, s_, o in mos if o in keep for n in (d, g, s_)
-                     if n not in ("vdd", "0") and n not in pins}
-            start.update(seeds)
-            seeds = settle(circuit, start, f"settle_{stage}", folder)
-        values, log = op_solution(circuit + (nodeset_text(seeds) if seeds else ""), f"op_{stage}", folder, gmin=True)
-        report.append((stage, op_method(log), len(seeds), len(hold)))
-        for node, volts in values.items():
-            mine = blocks_of(node)
-            if mine and mine <= keep:
-                owned.add(node)
-            if node not in solved or (mine and mine <= keep):
-                solved[node] = volts
-    nodeset = nodeset_text({n: v for n, v in solved.items() if n not in ("vdd", "0")})
-    return StagedOp(nodeset, cpu_seconds() - started, report)
+    return staged_operating_point(circuit_of, [cells_text, top_text, (ROOT / "bench/trace.sp").read_text()],
+                                  top_text, TOP, "xrx", TOP_NETS.split(), STAGES, folder, vdd, pins)
 
 
 # ---- analysis of the waveforms ----
@@ -400,6 +281,7 @@ def analyse(datfile, bits_tx, vdd, tstop, plot=None):
 
     # words: d and e captured on ck311's rising edge, as the RTL does
     edges = crossings(t, col["v(ck311)"], half, rising=True)
+    edges = edges[FLUSH_WORDS:]
     edges = edges[(edges > T_GUARD) & (edges < t_end)]
     if len(edges) < 2:
         raise BenchError("ck311 has no rising edges in the compared window")
@@ -519,8 +401,29 @@ def op_figures(log):
     return float(op_time.group(1)), (float(lap.group(1)) - float(lan.group(1))) * 1e3
 
 
+def lane_op(includes, cells_file, folder, vdd, reach=REACH, phi=PHI):
+    """Design time (--op-only): the staged operating point and the lane's own op by plain Newton,
+    without the transient; returns (op_cpu_s, la_offset_mv, stages, lane op iterations)."""
+    pie, pid = phi % 64, (phi + 8 + PID_OFFSET) % 64
+    bits_tx = prbs.prbs7_bits(N_BITS, SEED)
+    tstop = T_START + N_BITS * UI
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def circuit_of(stage, top_file):
+        return deck(includes, bits_tx, tstop, reach, pid, pie, stage, top_file)
+
+    before = cpu_seconds()
+    op = staged_op(circuit_of, Path(cells_file).read_text(), folder, vdd, code_levels(reach, pid, pie))
+    values, log = op_solution(circuit_of(None, None) + op.nodeset, "op_lane", folder, gmin=False)
+    iters = re.search(r"Total iterations = (\d+)", log)
+    return (cpu_seconds() - before, (values["xrx.lap"] - values["xrx.lan"]) * 1e3, op.report,
+            int(iters.group(1)) if iters else -1)
+
+
 def run_lane(includes, cells_file, folder, vdd, reach=REACH, pid=None, pie=None, phi=PHI,
-             tmax=TMAX, reltol=RELTOL, n_bits=None, plot=None, staged=True):
+             tmax=TMAX, reltol=RELTOL, method=METHOD, trtol=TRTOL, extra="", n_bits=None, plot=None,
+             staged=True):
     """The transistor lane with the codes given; returns its figures as a dict (see the docstring).
 
     includes: the .include lines of the corner's header and netlist; cells_file: that netlist;
@@ -541,13 +444,14 @@ def run_lane(includes, cells_file, folder, vdd, reach=REACH, pid=None, pie=None,
 
     before = cpu_seconds()
     if staged:
-        op = staged_operating_point(circuit_of, Path(cells_file).read_text(), folder, vdd, pins)
+        op = staged_op(circuit_of, Path(cells_file).read_text(), folder, vdd, pins)
         nodeset, stages = op.nodeset, op.report
     else:       # development with stand-ins: one op with gmin stepping
         values, log = op_solution(circuit_of(None, None), "op_whole", folder, gmin=True)
         nodeset, stages = nodeset_text({n: v for n, v in values.items() if n not in ("vdd", "0")}), [("whole", op_method(log), 0, 0)]
     stage_cpu = cpu_seconds() - before
-    log = run_ngspice(circuit_of(None, None) + nodeset + control(tstop, tmax, reltol), "lane", folder)
+    log = run_ngspice(circuit_of(None, None) + nodeset + control(tstop, tmax, reltol, method, trtol, extra), "lane",
+                      folder)
     started_from_op(log, "lane")
     if re.search(r"gmin stepping|source stepping", log, re.I):
         raise BenchError("the lane's own operating point was not found by plain Newton from the staged .nodeset")
@@ -561,15 +465,74 @@ def run_lane(includes, cells_file, folder, vdd, reach=REACH, pid=None, pie=None,
     return r
 
 
+def run_corner(corner, reach=REACH, pie=None, pid=None, folder=None, **settings):
+    """run_lane() at a signoff corner (common.Corner: header, netlist, run folder, vdd) with the codes
+    given, for a stage that finds the codes first (blocks, model, training) and then runs the lane:
+        r = lane.run_corner(Corner(), reach=code, pie=phi, pid=(phi + 8) % 64)
+    Returns the figures' dict; raises BenchError (or prbs.NoAlignment) when a run or measure fails."""
+    return run_lane(corner.includes(), corner.netlist, folder or corner.dir, corner.vdd,
+                    reach=reach, pie=pie, pid=pid, **settings)
+
+
+# ---- the step check (make lane-step): the lane's settings against a 5 ps run [L3] ----
+REFERENCE = dict(method="gear", reltol=1e-3, tmax=5e-12, trtol=7)
+STEP_TOLERANCE = {"eye_mvppd": ("pct", 2.0),      # the model's agreement row allows 20 %
+                  "eye_ui": ("abs", 0.02),         # the eye is searched on a UI/64 grid (0.0156)
+                  "power_mw": ("pct", 0.5),
+                  "code_distance": ("codes", 0.25),  # one step of the eye's grid; [R3] allows 2 codes
+                  "la_offset_mv": ("abs", 0.1)}
+
+
+def step_check(includes, netlist, folder, vdd, reach=REACH, phi=PHI):
+    """Run the lane at its own settings (METHOD, RELTOL, TMAX) and at REFERENCE, print both sets of
+    figures and their differences, and fail when the errors differ or a difference exceeds
+    STEP_TOLERANCE (notes/lane-step.md)."""
+    runs = {}
+    for name, settings in (("lane", dict(method=METHOD, reltol=RELTOL, tmax=TMAX, trtol=TRTOL)), ("ref", REFERENCE)):
+        try:
+            runs[name] = run_lane(includes, netlist, Path(folder) / name, vdd, reach=reach, phi=phi, **settings)
+        except (BenchError, prbs.NoAlignment) as error:
+            fail(f"step check, {name} run: {error}")
+    bad = []
+    for key in ("errors", "edge_errors", "bits"):
+        for name in runs:
+            figure(f"{key}_{name}", runs[name][key], "{:d}")
+        if runs["lane"][key] != runs["ref"][key]:
+            bad.append(f"{key} {runs['lane'][key]} against {runs['ref'][key]}")
+    for key in ("eye_mvppd", "eye_ui", "power_mw", "code_distance", "code_distance_0", "code_distance_90",
+                "code_distance_180", "code_distance_270", "la_offset_mv"):
+        lane_v, ref_v = runs["lane"][key], runs["ref"][key]
+        figure(f"{key}_lane", lane_v, "{:.4f}")
+        figure(f"{key}_ref", ref_v, "{:.4f}")
+        kind, limit = STEP_TOLERANCE[key if not key.startswith("code_distance") else "code_distance"]
+        diff = 100 * (lane_v - ref_v) / ref_v if kind == "pct" else lane_v - ref_v
+        if kind == "codes":          # distances wrap at half a UI (8 codes)
+            diff = (diff + 8) % 16 - 8
+        figure(f"{key}_diff{'_pct' if kind == 'pct' else ''}", diff, "{:.4f}")
+        if abs(diff) > limit:
+            bad.append(f"{key} {lane_v:.4g} against {ref_v:.4g}")
+    figure("cpu_s", cpu_seconds(), "{:.1f}")
+    if bad:
+        fail("the lane's step settings differ from the 5 ps reference: " + "; ".join(bad))
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--mode", choices=["lane"], default="lane")
+    ap.add_argument("--mode", choices=["lane", "stepcheck"], default="lane",
+                    help="stepcheck: the lane at its own step settings and at the 5 ps reference, compared")
     ap.add_argument("--standin", default="", help="development only: comma list of blocks, or 'all'")
     ap.add_argument("--dev", metavar="CORNER", help="development only: run without signoff")
     ap.add_argument("--plot", help="write an eye PNG here")
     ap.add_argument("--reach", type=int, default=REACH)
     ap.add_argument("--phi", type=int, default=PHI)
     ap.add_argument("--tmax", type=float, default=TMAX, help="largest transient step, s (step check)")
+    ap.add_argument("--reltol", type=float, default=RELTOL, help="ngspice reltol (step check)")
+    ap.add_argument("--method", choices=["gear", "trap"], default=METHOD, help="integration (step check)")
+    ap.add_argument("--trtol", type=float, default=TRTOL, help="ngspice trtol (step check)")
+    ap.add_argument("--options", default="", help="design time: more ngspice options for the transient")
+    ap.add_argument("--bits", type=int, default=N_BITS, help="design time: bits sent (step check)")
+    ap.add_argument("--op-only", action="store_true",
+                    help="design time: the staged operating point and the lane's op, no transient")
     a = ap.parse_args()
     standins = BLOCKS if a.standin == "all" else [s for s in a.standin.split(",") if s]
     unknown = [s for s in standins if s not in BLOCKS]
@@ -600,9 +563,25 @@ def main():
     for name in BLOCKS:
         if name not in standins and not (ROOT / "spice" / f"{name}.sp").exists():
             fail(f"block file spice/{name}.sp is missing")
+    if a.mode == "stepcheck":
+        step_check(includes, netlist, folder, vdd, a.reach, a.phi)
+        return
+    if a.op_only:
+        try:
+            op_cpu, offset, stages, iters = lane_op(includes, netlist, folder, vdd, a.reach, a.phi)
+        except BenchError as error:
+            fail(str(error))
+        for stage, method, seeds, held in stages:
+            print(f"* op stage {stage}: {method}, {seeds} nodes seeded, {held} nets held", flush=True)
+        figure("op_lane_iterations", iters, "{:d}")
+        figure("la_offset_mv", offset, "{:.2f}")
+        figure("op_cpu_s", op_cpu, "{:.1f}")
+        figure("cpu_s", cpu_seconds(), "{:.1f}")
+        return
     try:
         r = run_lane(includes, netlist, folder, vdd, reach=a.reach, phi=a.phi, tmax=a.tmax,
-                     plot=a.plot, staged=not standins)
+                     reltol=a.reltol, method=a.method, trtol=a.trtol, extra=a.options, n_bits=a.bits, plot=a.plot,
+                     staged=not standins)
     except (BenchError, prbs.NoAlignment) as error:
         fail(str(error))
     if standins:

@@ -134,4 +134,35 @@ def test_a_cell_in_no_stage_stops_the_lane(tmp_path):
     cells = ".subckt newcell a b vdd vss\nR1 a b 1k\n.ends newcell\n" + "".join(
         f".subckt {c} {' '.join(f'p{k}' for k in range(60))}\n.ends {c}\n" for c in lane.BLOCKS)
     with pytest.raises(common.BenchError, match="newcell"):
-        lane.staged_operating_point(lambda stage, f: "* deck\n", cells, tmp_path, 1.2, {}, top_text=top)
+        lane.staged_op(lambda stage, f: "* deck\n", cells, tmp_path, 1.2, {}, top_text=top)
+
+
+def test_smooth_clocks_keep_levels_crossings_and_edge_time():
+    """The breakpoint-free clocks (common.smooth_clock_lines) cross mid-swing where sources.clocks'
+    PULSE edges do, with the same 20-80 % time, and start at the same level as the op stages use."""
+    import math
+    import re
+    import numpy as np
+    import sources
+    lines = sources.clocks(lane.T_CLK0, lane.CLK_VPPD, lane.CLK_CM, lane.CLK_EDGE)
+    smooth = common.smooth_clock_lines(lines)
+    held = common.smooth_clock_lines(lines, static=True)
+    assert not any("PULSE" in l for l in smooth + held)
+    assert sum(l.startswith("Bs_") for l in smooth) == 4 and sum(l.startswith("Rs_") for l in smooth) == 4
+    for line in smooth:
+        m = re.match(r"Bs_(\S+) \S+ 0 V=(\S+) \+ (\S+)\*tanh\((\S+)\*sin\((\S+)\*\(time - (\S+)\)\)\)", line)
+        if not m:
+            continue
+        cm, a, k, w, t0 = (float(x) for x in m.groups()[1:])
+        t = np.linspace(0, 3 * sources.T_CLK, 200001)
+        v = cm + a * np.tanh(k * np.sin(w * (t - t0)))
+        lo, hi = cm - abs(a), cm + abs(a)
+        rising = v if a > 0 else 2 * cm - v
+        up = np.nonzero((rising[:-1] < cm) & (rising[1:] >= cm))[0]
+        assert abs(t[up[0]] - t0) < 1e-13                    # mid-swing crossing where PULSE's is
+        i20 = np.nonzero((rising[:-1] < lo + 0.2 * (hi - lo)) & (rising[1:] >= lo + 0.2 * (hi - lo)))[0][0]
+        i80 = np.nonzero((rising[:-1] < lo + 0.8 * (hi - lo)) & (rising[1:] >= lo + 0.8 * (hi - lo)))[0][0]
+        assert abs((t[i80] - t[i20]) - 0.6 * lane.CLK_EDGE) < 1e-12
+        name = m.group(1)
+        level = [float(l.split()[3]) for l in held if l.startswith(f"Vs_{name} ")][0]
+        assert math.isclose(level, v[0], abs_tol=1e-5)

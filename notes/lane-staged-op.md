@@ -33,7 +33,8 @@ mismatch samples 1 and 4), schematic.
   11.7 codes from their later ones. Cause: not the registers (from the fourth edge on every phase sat
   within 0.15 codes of its run value), but the clock path's own start from static clocks: the mixers'
   outputs integrate from DC, and the first two edges of each phase come early. Fix: the check looks at
-  the edges from CLOCK_START = 3 T on.
+  the edges from CLOCK_START = 4 T on (at ss the third edge still sat 0.54 codes off:
+  `signoff sim runs/lane/study.toml lane_ref --corner ss`).
 - KLU: tried for the transient, `.options klu` refuses both `.nodeset` and `.ic` ("KLU mode cannot create
   a new element"), with and without `uic` (runs/lane/prof klu_gear, klu_uic). Starting with `uic` from
   the solved node voltages alone leaves the devices' inner nodes at 0 V and the clock path never
