@@ -3,7 +3,8 @@
 * Two slices, one ckbuf, bias; the pins carry gray(37) = 110111 to both.
 *  xa: all 31 flip-flops (divider, synchroniser, line registers) held at vdd/2 on every storage node
 *      in the operating point (m1 m2 m3 s1 q qb): every steering pair is half on, so the sign pairs
-*      cancel and the mixers start with no output at all - the state closest to a dead slice.
+*      cancel and the mixers start with no output at all - the state closest to a dead slice. (The
+*      dummy flip-flop on the ph90/ph270 taps, pi_core's XDUM, drives nothing and starts from the op.)
 *  xb: line registers in an illegal, non-thermometer state (t = 1010...10, both signs negative),
 *      synchroniser holding gray(5), divider at vdd/2.
 * The .ic lines below were written out by a one-line loop over the flip-flop names of spice/pi.sp.

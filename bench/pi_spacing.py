@@ -5,9 +5,12 @@ A short walk of bench/pi_table.py's deck (ckbuf, one pi_core a slice with its li
 bench, each phase loaded as in spice/rx_slice.sp): the data slice at codes 8, 24, 40, 56 (the middle of
 each quadrant, where the unit sources' mismatch weighs most, with every sign state of both mixers), the
 edge slice 8 codes behind at 0, 16, 32, 48 (the quadrant ends, one weight zero). Codes jump by 16, so
-each is held SETTLE (3 T) before its measured period. No symmetry is used: every code is simulated, so
-the bench means the same with or without mismatch; run it with mismatch samples for the spacing's
-sigma (signoff sim ... pi_spacing --samples N).
+each is held SETTLE (3 T) before its measured period; one warm-up step leads into the first. At the
+edge slice's zero-weight codes the idle pair's tail node, kicked by the sign swap, is still settling
+(~7 ns, bench/pi_table.py): up to ~1.5 ps of the nominal spacing error there, the same in every sample,
+so the sigma does not see it. No symmetry is used: every code is simulated, so the bench means the
+same with or without mismatch; run it with mismatch samples for the spacing's sigma
+(signoff sim ... pi_spacing --samples N).
 
 Figures:
   spacing_err_ps, spacing_err_deg  worst |spacing - T/4| over both slices, the four codes, and the four
@@ -44,7 +47,8 @@ def spacing_errors(raw_slice, codes):
 
 
 def body(corner):
-    raw = pi_table.measure(corner.includes(), corner.dir, corner.vdd, CODES, SETTLE, name="pi_spacing")
+    raw = pi_table.measure(corner.includes(), corner.dir, corner.vdd, CODES, SETTLE, name="pi_spacing",
+                           warmup=1, zero_extra=0.0)
     errs = []
     for tag, codes in (("d", CODES), ("e", [(c - pi_table.EDGE_LEAD) % 64 for c in CODES])):
         e = spacing_errors(raw[tag], codes)

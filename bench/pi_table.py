@@ -11,8 +11,8 @@ The lane samples at T_CLK0 + n T + delay for every whole n.
 
 The deck is the lane's clock path with the slices' registers left out (spice/rx_slice.sp, bench/lane.py):
 - the bias block fed 50 uA; the lane's quadrature clocks (bench/sources.py clocks() with bench/lane.py's
-  T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE) through 50 ohm into ckbuf; ckbuf's outputs carry rx_slice's
-  estimated wire loads;
+  T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE, written as the lane writes them, common.smooth_clock_lines) through
+  50 ohm into ckbuf; ckbuf's outputs carry rx_slice's estimated wire loads;
 - one pi_core a slice (two mixers, four converters, the divider's taps and their equal dummies); its
   quadrant and thermometer lines are driven from the bench (PWL, 30 ps edges, held static over each
   code's settling and measuring);
@@ -71,7 +71,11 @@ TAGS = {"data": "d", "edge": "e"}
 EDGE_LEAD = 8              # the edge slice's code is the data slice's minus 8 (the lane's pid = pie + 8)
 SETTLE = 2.0 * T           # a code's lines to its measured period: a +1 step has settled to ~1 ps by then
 TMAX = 10e-12              # largest time step (coarser and finer runs compared in docs/blocks/pi.md)
-T_FIRST = 3.0 * T          # from the operating point to the first code's line change
+WARMUP = 2                 # steps walked into the first measured code
+SETTLE_ZERO = 3.0 * T      # more hold where a slice's code has a zero weight: after the sign swap there the
+                           # idle pair's tail node floats and its kick settles with ~7 ns (runs/pi/table-tt/swap)
+T_FIRST = 10.0 * T         # from the operating point to the first code's line change: the units' bias node (~3 pF of
+                           # mirror gates, ~4 ns) settles from the static-clock operating point
 LINE_EDGE = 30e-12         # bench-driven line edges, 0-100 %
 SAMPLER_CM = 0.86          # LA output common mode at tt (docs/blocks/la.md)
 SAMPLER_VD = 0.23          # half of a settled LA output (0.46 Vppd), so every sampler decides alike
@@ -101,6 +105,13 @@ def lines_of(c):
 
 LINE_ORDER = (["si", "sib", "sq", "sqb"] + [f"t{k}" for k in range(15, -1, -1)]
               + [f"tb{k}" for k in range(15, -1, -1)])
+
+
+def lane_clocks():
+    """The lane's clock sources: bench/sources.py clocks() with bench/lane.py's constants, as the lane
+    writes them (common.smooth_clock_lines: tanh edges of the same 20-80 % time and crossings, no
+    breakpoints)."""
+    return common.smooth_clock_lines(sources.clocks(T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE))
 
 
 # ---- loads as rx_slice has them ----
@@ -228,7 +239,7 @@ def deck(includes, vdd, codes, t_code, t_stop, tmax, wires, n_ff):
              "* the bench's reference current into the bias block (as the lane)",
              f"vbench vb 0 {vdd}", "iref vb iref 50u",
              "xbias iref ib_tia ib_s2d ib_la ib_ck ib_pid ib_pie vdd 0 bias",
-             *sources.clocks(T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE),
+             *lane_clocks(),
              "xck ckip ckin ckqp ckqn ip in qp qn vdd 0 ib_ck ckbuf"]
     for net, c in wires["ck"].items():
         lines.append(f"cw_{net} {net} 0 {c:.4g}  $ rx_slice's estimated wire load, ckbuf to both slices")
@@ -265,23 +276,33 @@ def deck(includes, vdd, codes, t_code, t_stop, tmax, wires, n_ff):
 
 # ---- the walk and the reading ----
 
-def schedule(data_codes, settle=None):
-    """Steps of a walk: (data codes, edge codes, line switching times, stop time)."""
+def schedule(data_codes, settle=None, warmup=WARMUP, zero_extra=SETTLE_ZERO):
+    """A walk: the data slice's codes (warm-up codes first), the edge slice's, the line switching
+    times, the start of each step's measured period, the stop time. The warm-up steps lead into the
+    first measured code by +1 steps, so no measured code is the one held since the operating point;
+    a step where either slice holds a code with a zero weight (c mod 16 = 0) is held zero_extra longer."""
     settle = SETTLE if settle is None else settle
     data = list(data_codes)
-    edge = [(c - EDGE_LEAD) % 64 for c in data]
-    t_code = [T_FIRST + k * (settle + T) for k in range(len(data))]
-    t_stop = t_code[-1] + settle + T + 20e-12
-    return data, edge, t_code, t_stop
+    walk = [(data[0] - k) % 64 for k in range(warmup, 0, -1)] + data
+    edge = [(c - EDGE_LEAD) % 64 for c in walk]
+    t, t_code, t_meas = T_FIRST, [], []
+    for dc, ec in zip(walk, edge):
+        hold = settle + (zero_extra if dc % 16 == 0 or ec % 16 == 0 else 0.0)
+        t_code.append(t)
+        t_meas.append(t + hold)
+        t += hold + T
+    return walk, edge, t_code, t_meas, t + T + 20e-12   # one period more closes the last pulses
 
 
-def measure(includes, folder, vdd, data_codes, settle=None, tmax=TMAX, name="pi_table"):
+def measure(includes, folder, vdd, data_codes, settle=None, tmax=TMAX, name="pi_table", stats=None,
+            warmup=WARMUP, zero_extra=SETTLE_ZERO):
     """One walk of both slices over data_codes (the edge slice 8 codes behind): for each slice tag,
-    phase and code, the delay from an I crossing at the source to the phase's rising edge, modulo T."""
-    settle = SETTLE if settle is None else settle
+    phase and code, the delay from an I crossing at the source to the phase's rising edge, modulo T.
+    stats (a dict), if given, gets the shortest high and low pulse of any phase that starts in a code's
+    measured period, in T (min_high_share, min_low_share)."""
     wires = slice_loads()
     n_ff = demux_pin_load()
-    data, edge, t_code, t_stop = schedule(data_codes, settle)
+    data, edge, t_code, t_meas, t_stop = schedule(data_codes, settle, warmup, zero_extra)
     codes = {"d": data, "e": edge}
     folder = Path(folder)
     common.run_ngspice(deck(includes, vdd, codes, t_code, t_stop, tmax, wires, n_ff), name, folder)
@@ -291,7 +312,24 @@ def measure(includes, folder, vdd, data_codes, settle=None, tmax=TMAX, name="pi_
     if len(ys) != 8:
         raise TableError(f"pi_table.dat holds {len(ys)} vectors, not 8")
     cols = {(tag, p): ys[k * 4 + j] for k, tag in enumerate(("d", "e")) for j, p in enumerate(PHASES)}
-    return read_edges(t, cols, codes, t_code, vdd, settle)
+    measured = {tag: c[warmup:] for tag, c in codes.items()}
+    raw = read_edges(t, cols, measured, t_meas[warmup:], vdd)
+    if stats is not None:
+        # pulses that start in a code's measured period: the settled duty cycle of every phase (the
+        # bench's own line steps, which the slice's registers would time differently, are left out)
+        high, low = [], []
+        for y in cols.values():
+            up = rising(t, y, vdd / 2)
+            down = rising(t, -y, -vdd / 2)
+            for lo in t_meas[warmup:]:
+                hi = lo + T
+                high += [d - u for u in up[(up >= lo) & (up < hi)] for d in down[down > u][:1]]
+                low += [u - d for d in down[(down >= lo) & (down < hi)] for u in up[up > d][:1]]
+        if len(high) < len(data_codes) * 8 or len(low) < len(data_codes) * 8:
+            raise TableError("a phase stopped toggling in a measured period")
+        stats["min_high_share"] = min(high) / T
+        stats["min_low_share"] = min(low) / T
+    return raw
 
 
 def rising(t, y, level):
@@ -305,19 +343,20 @@ def wrap(x):
     return (x + T / 2) % T - T / 2
 
 
-def read_edges(t, ys, codes, t_code, vdd, settle):
-    """{tag: {phase: {code: delay mod T}}}: the one rising edge of each phase in each code's window."""
+def read_edges(t, ys, codes, t_meas, vdd):
+    """{tag: {phase: {code: delay mod T}}}: the one rising edge of each phase in each code's measured
+    period [t_meas, t_meas + T)."""
     out = {}
     for (tag, phase), y in ys.items():
         r = rising(t, y, vdd / 2)
         got = out.setdefault(tag, {}).setdefault(phase, {})
-        for code, t0 in zip(codes[tag], t_code):
-            inside = r[(r >= t0 + settle) & (r < t0 + settle + T)]
+        for code, t0 in zip(codes[tag], t_meas):
+            inside = r[(r >= t0) & (r < t0 + T)]
             if len(inside) == 2 and abs(inside[1] - inside[0] - T) < 0.01 * T:
                 inside = inside[1:]     # an edge at each end of the period: the later is more settled
             if len(inside) != 1:
                 raise TableError(f"{tag} slice {phase} code {code}: {len(inside)} rising edges in its "
-                                 f"measuring period [{(t0 + settle) * 1e9:.3f}, {(t0 + settle + T) * 1e9:.3f}) ns")
+                                 f"measuring period [{t0 * 1e9:.3f}, {(t0 + T) * 1e9:.3f}) ns")
             got[code] = (inside[0] - T_CLK0) % T
     return out
 
@@ -371,14 +410,15 @@ def in_mismatch(includes):
 
 
 def pi_tables(includes, folder, vdd, slices=("data", "edge"), mirror=None, tmax=TMAX, settle=SETTLE,
-              name="pi_table"):
-    """The code-to-phase tables of the slices named (both are always simulated: ckbuf drives both)."""
+              name="pi_table", stats=None):
+    """The code-to-phase tables of the slices named (both are always simulated: ckbuf drives both).
+    stats: see measure()."""
     if mirror is None:
         mirror = not in_mismatch(includes)
     for s in slices:
         if s not in TAGS:
             raise TableError(f"unknown slice {s}")
-    raw = measure(includes, folder, vdd, range(32 if mirror else 64), settle, tmax, name)
+    raw = measure(includes, folder, vdd, range(32 if mirror else 64), settle, tmax, name, stats)
     result = {}
     for s in slices:
         r = raw[TAGS[s]]
@@ -422,12 +462,15 @@ def mirror_difference(full, mirrored):
 
 
 def body(corner, args):
+    stats = {}
     tables = pi_tables(corner.includes(), corner.dir, corner.vdd, tmax=args.tmax * 1e-12,
-                       settle=args.settle * T)
+                       settle=args.settle * T, stats=stats)
     (Path(corner.dir) / "pi_table.json").write_text(json.dumps(tables))
     for s, table in tables.items():
         for k, v in figures(table).items():
             common.figure(f"{s}_{k}", v, "{:.3f}")
+    common.figure("min_high_share", stats["min_high_share"], "{:.4f}")
+    common.figure("min_low_share", stats["min_low_share"], "{:.4f}")
     if args.mirror_check:
         full = pi_tables(corner.includes(), corner.dir, corner.vdd, mirror=False, tmax=args.tmax * 1e-12,
                          settle=args.settle * T, name="pi_table_full")

@@ -71,12 +71,22 @@ def test_mirror_refuses_a_walk_that_holds_both_halves():
 
 
 def test_a_missing_edge_is_an_error():
-    data, edge, t_code, t_stop = pt.schedule(range(3))
+    data, edge, t_code, t_meas, t_stop = pt.schedule(range(3))
     t = np.arange(0, t_stop, 1e-12)
     y = np.zeros_like(t)          # a phase that never rises
     ys = {(tag, p): y for tag in ("d", "e") for p in pt.PHASES}
     with pytest.raises(pt.TableError, match="0 rising edges"):
-        pt.read_edges(t, ys, {"d": data, "e": edge}, t_code, 1.2, pt.SETTLE)
+        pt.read_edges(t, ys, {"d": data, "e": edge}, t_meas, 1.2)
+
+
+def test_the_walk_enters_every_measured_code_by_a_step():
+    data, edge, t_code, t_meas, t_stop = pt.schedule(range(32))
+    assert data[:pt.WARMUP] == [62, 63] and data[pt.WARMUP:] == list(range(32))
+    assert all((b - a) % 64 == 1 for a, b in zip(data, data[1:]))
+    holds = [m - c for c, m in zip(t_code, t_meas)]
+    for d, e, h in zip(data, edge, holds):
+        zero = d % 16 == 0 or e % 16 == 0
+        assert abs(h - pt.SETTLE - (pt.SETTLE_ZERO if zero else 0)) < 1e-15
 
 
 def test_loads_come_from_rx_slice_and_demux():
