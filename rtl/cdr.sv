@@ -37,7 +37,8 @@
 //
 // Stages, for timing at 77.76 MHz: the control inputs are registered on entry (one word); the filter
 // reads only registers; the codes are made from the registered phi one word later:
-//   pie = int(phi), pid walked toward pie + 8 + offset (mod 64)
+//   pie walked toward int(phi) (int(phi - 1/2) with a quarter code of hysteresis while a scan offset
+//   is held, see the codes below), pid walked toward pie's target + 8 + offset (mod 64)
 // by at most one code a word, along the shorter way round, so an offset step and a phi step in the
 // same word are taken one after the other. Both codes leave as reflected Gray codes,
 // gray(c) = c ^ (c >> 1), from flip-flops that are updated together with the binary codes.
@@ -58,7 +59,7 @@ module cdr #(
   input  logic              force_en,   // walk phi to force_phi and hold it there
   input  logic [5:0]        force_phi,
   input  logic signed [4:0] offset,     // data offset, -8..+7 in the scan, 0 in mission
-  output logic [5:0]        pie_code,   // binary, = int(phi)
+  output logic [5:0]        pie_code,   // binary: int(phi) with the loop running
   output logic [5:0]        pid_code,   // binary
   output logic [5:0]        pie_gray,   // to the edge slice's code pins
   output logic [5:0]        pid_gray,   // to the data slice's code pins
@@ -213,11 +214,31 @@ module cdr #(
   end
 
   // ---------------- codes, from the registered phi ----------------
-  logic [5:0] pie_n, target_n, pid_n, pid_target;
+  // While a scan offset is held (votes frozen, offset not 0) the edge code is int(phi - 1/2), kept at
+  // its last value while phi - 1/2 stays within a quarter code outside that code's cell: the bang-bang
+  // loop dithers phi about the boundary between the two codes it alternates, so its mean phase sits
+  // on that boundary and int(phi) would pick either code by chance at each offset; phi - 1/2 puts it
+  // in the middle of the lower code, and the quarter code of hysteresis keeps one code for every offset
+  // where the mean phase wanders about a cell's edge. Otherwise the edge code is int(phi) (loop
+  // running, forced, or frozen at offset 0: settle, back, flush, hold). The codes move one code a word.
+  localparam int QTR = 1 << (FRAC - 2);
+  logic [5:0]           pie_n, target_n, pid_n, pid_target, pie_target, pie_held;
+  logic [PW-1:0]        ph_h;
+  logic signed [PW-1:0] ph_rel;                   // phi - 1/2 - the last held code
+  logic                 held, keep;
 
-  assign pie_n    = phi[PW-1:FRAC];
-  assign target_n = pie_n + 6'd8 + 6'(offset_q);                       // modulo 64
-  assign pid_n    = step_toward(pid_code, target_n);
+  assign held       = !run_q && !force_q && offset_q != 5'sd0;
+  assign ph_h       = phi - PW'(HALF);
+  assign ph_rel     = signed'(ph_h - {pie_held, {FRAC{1'b0}}});
+  assign keep       = (ph_rel >= -PW'(QTR)) && (ph_rel < PW'((1 << FRAC) + QTR));
+  assign pie_target = !held ? phi[PW-1:FRAC] : keep ? pie_held : ph_h[PW-1:FRAC];
+  assign pie_n      = step_toward(pie_code, pie_target);
+  assign target_n   = pie_target + 6'd8 + 6'(offset_q);                // modulo 64
+  assign pid_n      = step_toward(pid_code, target_n);
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n)    pie_held <= '0;
+    else if (held) pie_held <= pie_target;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

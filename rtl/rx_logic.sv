@@ -14,14 +14,16 @@ module rx_logic #(
                                                  // 2534 ns bench reach_step settle (ff 1.14 V 85 C)
   parameter int          ACQ_TIMEOUT    = 2048,  // acquire time-out of each code in the search
   parameter int          FINAL_TIMEOUT  = 4096,  // final acquire time-out (the lock row is 4,000)
-  parameter int          LOCK_WORDS     = 64,    // consecutive clean words that make lock (2,048 bits)
+  parameter int          LOCK_WORDS     = 128,   // consecutive clean words that make lock (4,096 bits),
+                                                 // past the integrator's learning transient at 200 ppm
   parameter int          TRACK_WORDS    = 1536,  // loop running after a search acquire, before the scan
   parameter int          TRACK_COARSE   = 512,   // of which in the acquiring gear
   parameter int          GEAR_WORDS     = 256,   // words of LOCKED before the tracking gear
   parameter int          RELOCK_WORDS   = 16,    // consecutive clean words that re-lock between offsets
   parameter int          RELOCK_TIMEOUT = 1024,  // re-lock time-out
   parameter int          PIPE_WORDS     = 6,     // code-to-checker latency allowance, words
-  parameter int          SCAN_WORDS     = 64,    // words counted at each scan offset (2,048 bits)
+  parameter int          SCAN_WORDS     = 64,    // words judged at each scan offset in a pass (2,048 bits)
+  parameter int          SCAN_PASSES    = 2,     // passes over the 16 offsets, each with its own re-locks
   parameter int          WALK_TIMEOUT   = 64,    // time-out for pid to reach a scan offset
   parameter int          KP_SHIFT       = 3,     // KP = 2^-3 code a vote
   parameter int          KI_SHIFT       = 10,    // KI = 2^-10 code a word a vote, acquiring
@@ -49,9 +51,10 @@ module rx_logic #(
   output logic        fail
 );
   // the search's longest legitimate run, for the sequencer's watchdog
-  localparam int SEARCH_TIMEOUT = 8 * (SETTLE_WORDS + ACQ_TIMEOUT + TRACK_WORDS + 4
-                                  + 16 * (2 * WALK_TIMEOUT + 2 * PIPE_WORDS + SCAN_WORDS
-                                          + RELOCK_TIMEOUT + 4)) + 64;
+  // (the margin's sum and the pick take 16 and 8 words more)
+  localparam int SEARCH_TIMEOUT = 8 * (SETTLE_WORDS + ACQ_TIMEOUT + TRACK_WORDS + 4 + 20
+                                  + SCAN_PASSES * 16 * (2 * WALK_TIMEOUT + 2 * PIPE_WORDS
+                                                        + SCAN_WORDS + RELOCK_TIMEOUT + 4)) + 64;
 
   // ---------------- resets ----------------
   logic [1:0] rs311, rsw;
@@ -130,9 +133,10 @@ module rx_logic #(
     .SETTLE_WORDS(SETTLE_WORDS), .ACQ_TIMEOUT(ACQ_TIMEOUT), .LOCK_WORDS(LOCK_WORDS),
     .TRACK_WORDS(TRACK_WORDS), .TRACK_COARSE(TRACK_COARSE),
     .RELOCK_WORDS(RELOCK_WORDS), .RELOCK_TIMEOUT(RELOCK_TIMEOUT), .PIPE_WORDS(PIPE_WORDS),
-    .SCAN_WORDS(SCAN_WORDS), .WALK_TIMEOUT(WALK_TIMEOUT)
+    .SCAN_WORDS(SCAN_WORDS), .SCAN_PASSES(SCAN_PASSES), .WALK_TIMEOUT(WALK_TIMEOUT)
   ) u_search (
-    .clk(word_clk), .rst_n(rstw_n), .start(s_start), .abort(s_abort), .hold, .werr, .settled,
+    .clk(word_clk), .rst_n(rstw_n), .start(s_start), .abort(s_abort), .hold, .werr, .settled, .pie_code,
+    .integ,
     .busy(s_busy), .done(s_done), .code(s_code), .votes_en(s_votes), .integ_clr(s_iclr), .fine(s_fine),
     .offset(s_offset), .found(s_found), .best_code(s_best), .best_margin(s_margin),
     .best_centre(s_centre), .maps, .margins, .acquired, .state(s_state)

@@ -19,7 +19,7 @@
 module sequencer #(
   parameter int BIAS_WORDS     = 2048,
   parameter int SETTLE_WORDS   = 320,
-  parameter int LOCK_WORDS     = 64,
+  parameter int LOCK_WORDS     = 128,
   parameter int FINAL_TIMEOUT  = 4096,
   parameter int SEARCH_TIMEOUT = 200000,
   parameter int GEAR_WORDS     = 256,
