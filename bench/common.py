@@ -81,6 +81,36 @@ def smooth_clock_lines(lines, static=False):
     return out
 
 
+def smooth_pwl_lines(lines):
+    """Independent PWL sources ("I|V<name> n+ n- PWL(t v ...)", continuation lines "+ ...") as
+    behavioural sources of the same waveform, B<name> n+ n- I|V=pwl(time, t, v, ...): the same straight
+    segments, without the breakpoint that ngspice sets at every corner of a PWL source and that
+    restarts its integration at first order (notes/lane-step.md). Other lines pass unchanged."""
+    out, pending = [], None
+    for line in list(lines) + [None]:
+        if pending is not None and line is not None and line.startswith("+"):
+            pending[1].append(line[1:].strip())
+            continue
+        if pending is not None:
+            head, body = pending
+            text = " ".join(body)
+            m = re.match(r"([IV])(\S+) (\S+) (\S+) PWL\((.*)\)\s*$", text, re.S)
+            if not m:
+                raise BenchError(f"not a PWL source: {text[:60]}")
+            values = m.group(5).split()
+            if len(values) % 2 or len(values) < 4:
+                raise BenchError(f"PWL source {m.group(2)} has an odd or short point list")
+            out.append(f"B{m.group(2)} {m.group(3)} {m.group(4)} {m.group(1)}=pwl(time, " + ", ".join(values) + ")")
+            pending = None
+        if line is None:
+            break
+        if re.match(r"[IV]\S+ \S+ \S+ PWL\(", line):
+            pending = [line, [line]]
+        else:
+            out.append(line)
+    return out
+
+
 def run_ngspice(deck_text, name, folder):
     """Write folder/name.sp, run ngspice on it in batch mode, return the log text.
 

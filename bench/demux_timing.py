@@ -1,35 +1,50 @@
 #!/usr/bin/env python3
-"""Bench demux_timing [R1, R2]: setup and hold of every retime stage of both slices and of the edge
-transfer, from the waveforms of one transistor run per case; the demux's clk-to-q for the RTL's SDC.
+"""Bench demux_timing [R1, R2, L11]: setup and hold of every retime stage of both slices and of the edge
+transfer, from the waveforms of one transistor run per case; the clk-to-q from ck311's fall to d and to
+e for the RTL's SDC.
 
-Circuit (schematic, cells ckbuf pi sampler demux xfer bias): the bench's quadrature clocks -> ckbuf ->
-data and edge pi (bias.out3/out4/out5 from 50 uA into bias.iref) -> four data and four edge samplers
--> demux (data, cksplit = its own ck311) and demux (edge, cksplit = the data ck311) -> xfer. Wire
-loads as in rx_slice. Each sampler's input is its own PRBS7, advanced on the falling edge of that
-sampler's clock (bench-side XSPICE), so it is steady around every decision whatever the clocks'
-absolute delay: data samplers at 400 mVppd (fastest clk-to-q, hold), edge samplers at 1 mV
-differential (slowest clk-to-q, setup) and common mode 0.75 V.
+Circuit (schematic, cells bias ckbuf pi sampler demux xfer): the bench's quadrature clocks through
+50 ohm -> ckbuf -> data and edge pi (bias fed 50 uA) -> four data and four edge samplers -> demux
+(data, cksplit = its own ck311) and demux (edge, cksplit = the data ck311) -> xfer, with rx_slice's
+estimated wire loads, wrapped in the bench-side subcircuit dt_slice so that the lane's staged operating
+point serves it (common.staged_operating_point: the clock path settled from its registers holding the
+codes, the logic seeded at its clocks' levels; no source stepping, no pseudo-transient).
 
-Cases: interpolator codes at quadrant boundaries, with the edge slice leading by the ends of the
-offset range: (pie, pid) = (16, 16): offset -8, edge leads by 0 codes; (16, 31): offset +7, 15 codes.
-(The mission offset 0 lies between them; each case costs ~14 CPU minutes at ss, so it is not run.)
+Sampler inputs (bench side, behavioural sources only: pwl() of time, no breakpoints), one PRBS7 a sampler, changing a quarter
+period before each of that sampler's nominal clock edges (PHASE0_CODES), in the clock's low half:
+  data samplers  400 mVppd, common mode 0.95 V, steady around each decision (fastest clk-to-q: hold);
+                 the bench fails if an input moved within T/8 of its sampler's clock edge;
+  edge samplers  a data transition at every decision: the differential input is
+                 s x G x (v(clk) - L vdd), s = +-1 the PRBS bit, so it ramps through zero on the
+                 sampler's clock edge, where the clock at its pin passes L vdd (L = 0.5, 0.6, 0.7, 0.8
+                 for the four edge samplers: the middle of the edge and up to ~15 ps later, across the
+                 StrongARM's aperture, so that one of them nearly nulls its input), at G x the clock's
+                 slew; G = 0.39
+                 gives 7.7 mV/ps at tt, the LA output's slope through zero in the lane at tt
+                 (build/signoff/lane.sim.lane tt lane.dat, median over the crossings); common mode
+                 0.75 V. The sampler resolves from nothing at its decision: its slowest clk-to-q.
+Cases: interpolator codes at quadrant boundaries with the edge slice leading by the ends of the offset
+range: (pie, pid) = (16, 16): offset -8, edge leads by 0 codes; (16, 31): offset +7, 15 codes.
 
-Margin of a stage: for every crossing (vdd/2) of a flop's D net after the pipeline has filled,
-setup = next capturing clock edge - crossing, hold = crossing - last capturing clock edge, the clock
-taken at the flop's own clock pin (rising edge at vdd/2). Stages: s1 (retime), div (divider chain),
-s2 (1:2 and re-capture), s3 (launch on ck311 falling), xfer (capture on ck311 rising, launch on ck311
-falling). The bench also checks that each word holds the samples it should: d word n = samples
-8n..8n+7 of the data slice, e word n+1 (after the transfer) = the edge samples of the same periods.
+Margin of a stage: for every crossing (vdd/2) of a flop's D net after T_FILL, setup = next capturing
+clock edge - crossing, hold = crossing - last capturing clock edge, the clock taken at the flop's own
+clock pin (rising edge at vdd/2). Stages: s1 (retime), div (divider chain), s2 (1:2 and re-capture), s3
+(launch on ck311 falling), xfer (capture on ck311 rising, launch on ck311 falling). The bench also checks
+that each word holds the samples it should: d word n = samples 8n..8n+7 of the data slice, e word n+1
+(after the transfer) = the edge samples of the same periods.
+
+Transient: the lane's step settings (Gear, lane.RELTOL, lane.TRTOL, lane.TMAX; `--reference` runs the
+5 ps check), from the staged op; 10.5 periods a case. Margins are judged
+from T_FILL = 4 T (the clock path's own start from static clocks takes 3 T, notes/lane-staged-op.md);
+words are checked only where every decision in them comes after T_BITS (notes/demux-timing-cost.md).
 
 Figures (per case the worst is kept): setup_<stage>_<slice>_ps, hold_<stage>_<slice>_ps,
 setup_xfer_ps, hold_xfer_ps, worst_setup_ps, worst_hold_ps (over s1, div, s2, s3 of both slices),
 tcq_sampler_edge_max_ps, tcq_sampler_data_min_ps, tcq_d_min_ps, tcq_d_max_ps, tcq_e_min_ps,
-tcq_e_max_ps (from ck311's falling edge at its pin to d / e_out), word_errors, e_word_lag.
+tcq_e_max_ps (from ck311's falling edge at its pin to d / e_out), words_checked, word_errors,
+sampler_errors, e_word_lag, op_cpu_s, cpu_s.
 
     signoff sim signoff/rx.toml demux_timing --corner tt
-    Each case first solves its operating point with a plain op and starts the transient from it
-    (bench/common.py solved_nodeset; notes/demux-timing-start.md).
-    (design time only: --bench-clocks replaces ckbuf + pi by ideal CMOS phases, 40 ps edges)
 """
 import argparse
 import math
@@ -39,106 +54,154 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import (ROOT, T, UI, CODE, BenchError, Corner, figure, main, run_ngspice,  # noqa: E402
-                    solved_nodeset, started_from_op)
+from common import (ROOT, T, BenchError, cpu_seconds, figure, main, run_ngspice,  # noqa: E402
+                    smooth_clock_lines, smooth_pwl_lines, staged_operating_point, started_from_op)
 import sources  # noqa: E402
+import lane  # noqa: E402
 
 CASES = [(16, 16), (16, 31)]               # (pie, pid)
-N_PERIODS = 14                             # run length in 622.08 MHz periods
-T_FILL = 6 * T                             # crossings before this are the pipeline filling: not judged
+N_PERIODS = 10.5                           # run length in 622.08 MHz periods: two words whose decisions
+                                           # all come after T_BITS, whichever phase ck311 starts in
+T_FILL = 4 * T                             # crossings before this are the clock path's start and the
+                                           # pipeline filling: not judged
+TMAX, RELTOL, TRTOL = lane.TMAX, lane.RELTOL, lane.TRTOL   # the lane's step settings (notes/lane-step.md)
+REFERENCE = dict(tmax=5e-12, reltol=1e-3, trtol=7)          # --reference: the 5 ps check
 CLK_VPPD, CLK_CM, CLK_EDGE, T_CLK0 = 0.6, 0.8, 100e-12, 0.2e-9
-OD_DATA, VCM_DATA = 0.4, 0.95              # differential peak-to-peak swing, common mode
-OD_EDGE, VCM_EDGE = 2e-3, 0.75              # +-1 mV differential
+T_BITS = T_CLK0 + 2.5 * T                  # decisions from here on are words' bits: the clock path's
+                                           # start from static clocks puts its first two edges off by up
+                                           # to 12 and 2 codes, the third within 0.2 (notes/lane-staged-op.md)
+WORD_SPAN = 3.25 * T                       # a word launched on ck311's fall holds decisions from up to
+                                           # this long before (spice/demux.sp latency)
+OD_DATA, VCM_DATA = 0.4, 0.95              # data samplers: differential peak-to-peak swing, common mode
+G_EDGE, VCM_EDGE = 0.39, 0.75              # edge samplers: input / clock slope ratio, common mode
+EDGE_LEVELS = (0.5, 0.6, 0.7, 0.8)         # edge sampler k's input crosses zero where its clock passes
+                                           # this share of vdd: at the edge's middle and up to ~15 ps
+                                           # later, across the StrongARM's aperture
 C_PIN = 5e-15                              # estimated RTL input load on d, e, ck311
-C_PH = 20e-15                              # estimated wire load of each phase line (as rx_slice)
 SEEDS = [0x5A, 0x33, 0x47, 0x1D, 0x6C, 0x2B, 0x71, 0x0F]   # PRBS7 start states, one a sampler
+PHASE0_CODES = 32      # ph0's rising edge at code 0, in codes after I's first rising edge: 32.0 at tt
+                       # (lane at pid 14, dph0 at 46.0 codes); the inputs change a quarter period before
+                       # each nominal edge, so the guess may be off by up to 16 codes
+STEADY = T / 8         # a data sampler's input must not move within this of its clock edge
+PH = ("ph0", "ph90", "ph180", "ph270")
+X = "xdt"                                  # the instance of dt_slice
 
 
 def gray(c):
     return c ^ (c >> 1)
 
 
-def prbs_lines(name, clk, inp, inn, seed, od, vcm, vh):
-    """A PRBS7 (x^7 + x^6 + 1) stepped on clk's falling edge, driving inp/inn at vcm +- od/4."""
-    lines = [f"A{name}c [{clk}] [{name}_ck] dt_adc{vh}"]
-    lines.append(f"A{name}n {name}_ck {name}_ckn dt_inv")
-    for k in range(7):
-        bit = (seed >> k) & 1
-        src = f"{name}_fb" if k == 0 else f"{name}_s{k - 1}"
-        lines.append(f"A{name}f{k} {src} {name}_ckn NULL NULL {name}_s{k} NULL dt_ff{bit}")
-    lines.append(f"A{name}x [{name}_s5 {name}_s6] {name}_fb dt_xor")
-    lines.append(f"A{name}d [{name}_s6] [{name}_a] dt_dac")
-    lines.append(f"B{name}p {inp} 0 V={vcm:g} + {od / 2:g}*(v({name}_a) - 0.5)")
-    lines.append(f"B{name}m {inn} 0 V={vcm:g} - {od / 2:g}*(v({name}_a) - 0.5)")
-    return lines
-
-
-def deck(corner, case, bench_clocks, wrfile):
-    pie, pid = case
-    vdd = corner.vdd
-    vh = f"{vdd / 2:.4f}".replace(".", "p")
-    lines = [f"* demux_timing: pie {pie}, pid {pid}, corner {corner.name}", corner.includes(),
-             "Vdd vdd 0 {vdd}", "Vbench vb 0 {vdd}"]
-    if bench_clocks:
-        lead = ((pid - pie) % 64) * CODE
-        lines.append(f"* ideal CMOS phases (design time), edge slice leads by {lead * 1e12:.0f} ps")
-        for sl, shift in (("d", 0.0), ("e", -lead)):
-            for k, p in enumerate((0, 90, 180, 270)):
-                td = 1e-9 + shift + k * T / 4 - 20e-12
-                lines.append(f"V{sl}ph{p} {sl}ph{p} 0 PULSE(0 {{vdd}} {td:.6g} 40p 40p {T / 2 - 40e-12:.6g} {T:.6g})")
-    else:
-        lines += ["Iref vb iref 50u",
-                  "Xbias iref ib0 ib1 ib2 ib_ck ib_pid ib_pie vdd 0 bias",
-                  "* bias outputs of the blocks not in this bench: 10 kohm to ground (bench side)",
-                  "Rb0 ib0 0 10k", "Rb1 ib1 0 10k", "Rb2 ib2 0 10k",
-                  *sources.clocks(T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE),
-                  "Xck ckip ckin ckqp ckqn ip in qp qn vdd 0 ib_ck ckbuf"]
-        for n in ("ip", "in", "qp", "qn"):
-            lines.append(f"Cw_{n} {n} 0 20f  $ estimated wire load, ckbuf to both pi slices")
-        for sl, code in (("d", pid), ("e", pie)):
-            g = gray(code)
-            for bit in range(5, -1, -1):
-                lines.append(f"V{sl}c{bit} {sl}c{bit} 0 {'{vdd}' if (g >> bit) & 1 else '0'}")
-            cpins = " ".join(f"{sl}c{b}" for b in range(5, -1, -1))
-            lines.append(f"Xpi{sl} ip in qp qn {cpins} {sl}ph0 {sl}ph90 {sl}ph180 {sl}ph270 vdd 0 ib_pi{sl} pi")
+def slice_text():
+    """dt_slice: the IP of the bench (bench side: its wire loads are rx_slice's, written as such)."""
+    ins = " ".join(f"dinp{k} dinn{k}" for k in range(4)) + " " + " ".join(f"einp{k} einn{k}" for k in range(4))
+    phases = " ".join(f"{s}{p}" for s in "de" for p in PH)
+    words = " ".join(f"d{m}" for m in range(7, -1, -1)) + " " + " ".join(f"e{m}" for m in range(7, -1, -1))
+    lines = ["* dt_slice: the clock path, samplers, demuxes and transfer of rx_slice, each sampler on its own input",
+             ".subckt dt_slice iref ckip ckin ckqp ckqn " + " ".join(f"dc{b}" for b in range(5, -1, -1)) + " "
+             + " ".join(f"ec{b}" for b in range(5, -1, -1)) + f" {ins} {phases} {words} ck311 vdd vss",
+             "Xbias iref ib0 ib1 ib2 ib_ck ib_pid ib_pie vdd vss bias",
+             "* bias outputs of the blocks not in this bench: 10 kohm to ground (bench side)",
+             "Rb0 ib0 vss 10k", "Rb1 ib1 vss 10k", "Rb2 ib2 vss 10k",
+             "Xck ckip ckin ckqp ckqn ip in qp qn vdd vss ib_ck ckbuf"]
+    lines += [f"Cw_{n} {n} vss 20f  $ estimated wire load, ckbuf to both pi slices (as rx_slice)" for n in ("ip", "in", "qp", "qn")]
     for sl in ("d", "e"):
-        for p in (0, 90, 180, 270):
-            lines.append(f"Cw_{sl}ph{p} {sl}ph{p} 0 {C_PH:g}  $ estimated wire load, pi to samplers and demux")
-    # samplers and their inputs
-    for sl, od, vcm, base in (("d", OD_DATA, VCM_DATA, 0), ("e", OD_EDGE, VCM_EDGE, 4)):
-        for k, p in enumerate((0, 90, 180, 270)):
-            lines += prbs_lines(f"{sl}g{k}", f"{sl}ph{p}", f"{sl}inp{k}", f"{sl}inn{k}", SEEDS[base + k], od, vcm, vh)
-            lines.append(f"Xs{sl}{k} {sl}inp{k} {sl}inn{k} {sl}ph{p} {sl}q{k} {sl}qb{k} vdd 0 sampler")
-    lines += ["Xdd dq0 dq1 dq2 dq3 dph0 dph90 dph180 dph270 ck311 d7 d6 d5 d4 d3 d2 d1 d0 ck311 vdd 0 demux",
-              "Xde eq0 eq1 eq2 eq3 eph0 eph90 eph180 eph270 ck311 ei7 ei6 ei5 ei4 ei3 ei2 ei1 ei0 ck311e vdd 0 demux",
-              "Xxf ei7 ei6 ei5 ei4 ei3 ei2 ei1 ei0 ck311e ck311 e7 e6 e5 e4 e3 e2 e1 e0 vdd 0 xfer"]
-    for net in [f"d{m}" for m in range(8)] + [f"e{m}" for m in range(8)] + ["ck311"]:
-        lines.append(f"C_{net} {net} 0 {C_PIN:g}  $ estimated RTL input load")
-    lines += [f".model dt_adc{vh} adc_bridge(in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p)",
-              ".model dt_inv d_inverter(rise_delay=1p fall_delay=1p)",
-              ".model dt_xor d_xor(rise_delay=1p fall_delay=1p)",
-              ".model dt_ff0 d_dff(clk_delay=10p set_delay=1p reset_delay=1p ic=0 rise_delay=1p fall_delay=1p)",
-              ".model dt_ff1 d_dff(clk_delay=10p set_delay=1p reset_delay=1p ic=1 rise_delay=1p fall_delay=1p)",
-              ".model dt_dac dac_bridge(out_low=0 out_high=1 t_rise=20p t_fall=20p)"]
-    vecs = probe_nets()
-    lines += [".options method=gear reltol=1e-3",
-              ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 2p {N_PERIODS * T + 1e-9:.6g}",
-              f"wrdata {wrfile} " + " ".join(f"v({v})" for v in vecs),
-              ".endc", ".end"]
+        pins = " ".join(f"{sl}c{b}" for b in range(5, -1, -1))
+        lines.append(f"Xpi{sl} ip in qp qn {pins} {sl}ph0 {sl}ph90 {sl}ph180 {sl}ph270 vdd vss ib_pi{sl} pi")
+        lines += [f"Cw_{sl}{p} {sl}{p} vss 20f  $ estimated wire load, pi to sampler and demux (as rx_slice)" for p in PH]
+        for k, p in enumerate(PH):
+            lines.append(f"Xs{sl}{k} {sl}inp{k} {sl}inn{k} {sl}{p} {sl}q{k} {sl}qb{k} vdd vss sampler")
+    lines += ["Xdd dq0 dq1 dq2 dq3 dph0 dph90 dph180 dph270 ck311 d7 d6 d5 d4 d3 d2 d1 d0 ck311 vdd vss demux",
+              "Xde eq0 eq1 eq2 eq3 eph0 eph90 eph180 eph270 ck311 ei7 ei6 ei5 ei4 ei3 ei2 ei1 ei0 ck311e vdd vss demux",
+              "Xxf ei7 ei6 ei5 ei4 ei3 ei2 ei1 ei0 ck311e ck311 e7 e6 e5 e4 e3 e2 e1 e0 vdd vss xfer",
+              ".ends dt_slice"]
     return "\n".join(lines) + "\n"
 
 
-PH = ("ph0", "ph90", "ph180", "ph270")
+def top_nets():
+    """The nets of the deck on dt_slice's ports (the same names)."""
+    text = slice_text()
+    header = [l for l in text.splitlines() if l.startswith(".subckt")][0]
+    return header.split()[2:-2] + ["vdd", "0"]
+
+
+def bit_pwl(bits, t_rise, t_edge=100e-12):
+    """PWL text of +-1 for a sampler's decisions: bit n holds at the n-th rising clock edge t_rise[n]
+    and changes a quarter period before it, in the middle of the clock's low half (T_EDGE_BIT 0-100 %)."""
+    level = [2 * b - 1 for b in bits]
+    points = [(0.0, level[0])]
+    for n in range(1, len(bits)):
+        if level[n] != level[n - 1] and t_rise[n] - T / 4 > t_edge:
+            mid = t_rise[n] - T / 4
+            points += [(mid - t_edge / 2, level[n - 1]), (mid + t_edge / 2, level[n])]
+    pairs = [f"{t:.6g} {v:g}" for t, v in points]
+    return "PWL(" + "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)) + ")"
+
+
+def rising_edges(code, k, n):
+    """Nominal rising edges of phase k (ph0, ph90, ...) of a slice at `code`: the bench only uses them
+    to place its input changes in the clock's low half; analyse() checks the inputs were steady."""
+    first = T_CLK0 + ((code + PHASE0_CODES) / 64 + k / 4) % 1 * T
+    return [first + j * T for j in range(n)]
+
+
+def deck(corner, case, stage=None, top_file=None):
+    """The bench's circuit (no .control). stage None: the whole deck; "clocks" / "logic": the bench
+    sources of that stage of the operating point around the cut of dt_slice in top_file, clocks static."""
+    pie, pid = case
+    vdd = corner.vdd
+    lines = [f"* demux_timing: pie {pie}, pid {pid}, corner {corner.name}"
+             + ("" if stage is None else f", operating point stage {stage}"),
+             corner.includes(), f".include {top_file or Path(corner.dir) / 'dt_slice.sp'}",
+             "Vdd vdd 0 {vdd}", "Vbench vb 0 {vdd}"]
+    if stage in (None, "clocks"):
+        clocks = smooth_clock_lines(sources.clocks(T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE), static=stage is not None)
+        lines += ["Iref vb iref 50u", *clocks]
+        for sl, code in (("d", pid), ("e", pie)):
+            g = gray(code)
+            lines += [f"V{sl}c{b} {sl}c{b} 0 {'{vdd}' if (g >> b) & 1 else '0'}" for b in range(5, -1, -1)]
+    if stage in (None, "logic"):
+        n = int(N_PERIODS) + 2
+        for sl, code, base in (("d", pid, 0), ("e", pie, 4)):
+            for k, p in enumerate(PH):
+                name = f"{sl}g{k}"
+                pwl = bit_pwl(sources.prbs7_bits(n, SEEDS[base + k]), rising_edges(code, k, n)).split("\n")
+                lines += smooth_pwl_lines([f"V{name} {name}_s 0 {pwl[0]}", *pwl[1:]])
+                if sl == "d":
+                    lines += [f"B{name}p dinp{k} 0 V={VCM_DATA:g} + {OD_DATA / 4:g}*v({name}_s)",
+                              f"B{name}m dinn{k} 0 V={VCM_DATA:g} - {OD_DATA / 4:g}*v({name}_s)"]
+                else:   # a transition through zero at every clock edge, at G_EDGE x the clock's slew,
+                        # crossing zero where the clock passes EDGE_LEVELS[k] x vdd
+                    ramp = f"{G_EDGE / 2:g}*v({name}_s)*(v(e{p}) - {EDGE_LEVELS[k] * vdd:.4f})"
+                    lines += [f"B{name}p einp{k} 0 V={VCM_EDGE:g} + {ramp}",
+                              f"B{name}m einn{k} 0 V={VCM_EDGE:g} - {ramp}"]
+    phases = " ".join(f"{s}{p}" for s in "de" for p in PH)
+    ins = " ".join(f"dinp{k} dinn{k}" for k in range(4)) + " " + " ".join(f"einp{k} einn{k}" for k in range(4))
+    words = " ".join(f"d{m}" for m in range(7, -1, -1)) + " " + " ".join(f"e{m}" for m in range(7, -1, -1))
+    lines.append(f"{X} iref ckip ckin ckqp ckqn " + " ".join(f"dc{b}" for b in range(5, -1, -1)) + " "
+                 + " ".join(f"ec{b}" for b in range(5, -1, -1)) + f" {ins} {phases} {words} ck311 vdd 0 dt_slice")
+    if stage is None:
+        lines += [f"C_{n} {n} 0 {C_PIN:g}  $ estimated RTL input load" for n in
+                  [f"d{m}" for m in range(8)] + [f"e{m}" for m in range(8)] + ["ck311"]]
+    return "\n".join(lines) + "\n"
+
+
+def control(wrfile, tmax, reltol, trtol):
+    vecs = probe_nets()
+    return "\n".join([f".options method=gear reltol={reltol:g} trtol={trtol:g} gminsteps=0 srcsteps=0",
+                      ".control", "optran 1 0 0 0 1n 0", "save " + " ".join(f"v({v})" for v in vecs),
+                      "set wr_singlescale", "set wr_vecnames",
+                      f"tran 5p {N_PERIODS * T + T_CLK0:.6g} 0 {tmax:.3g}",
+                      "rusage time", "rusage totiter",
+                      f"wrdata {wrfile} " + " ".join(f"v({v})" for v in vecs), ".endc", ".end"]) + "\n"
 
 
 def stage_list():
     """(stage, slice, D net, clock net whose rising edge captures) for every flop."""
     rows = []
-    for sl, x in (("data", "xdd"), ("edge", "xde")):
+    for sl, x in (("data", f"{X}.xdd"), ("edge", f"{X}.xde")):
         s = sl[0]
         for k in range(4):
-            rows.append(("s1", sl, f"{s}q{k}", f"{s}{PH[(k + 2) % 4]}"))
+            rows.append(("s1", sl, f"{X}.{s}q{k}", f"{s}{PH[(k + 2) % 4]}"))
         rows.append(("div", sl, f"{x}.nsplit", f"{s}ph0"))
         for k, src in enumerate(("div0", "div90", "div180"), start=1):
             rows.append(("div", sl, f"{x}.{src}", f"{s}{PH[k]}"))
@@ -150,15 +213,16 @@ def stage_list():
             rows.append(("s3", sl, f"{x}.a{k}", f"{x}.ck311ib"))
             rows.append(("s3", sl, f"{x}.g{k}", f"{x}.ck311ib"))
     for m in range(8):
-        rows.append(("xfer", "edge", f"ei{m}", "xxf.ckt"))
-        rows.append(("xfer", "edge", f"xxf.x{m}", "xxf.ckc"))
+        rows.append(("xfer", "edge", f"{X}.ei{m}", f"{X}.xxf.ckt"))
+        rows.append(("xfer", "edge", f"{X}.xxf.x{m}", f"{X}.xxf.ckc"))
     return rows
 
 
 def probe_nets():
-    nets = ["ck311", "ck311e"] + [f"d{m}" for m in range(8)] + [f"e{m}" for m in range(8)]
+    nets = ["ck311"] + [f"d{m}" for m in range(8)] + [f"e{m}" for m in range(8)]
     for s in ("d", "e"):
         nets += [f"{s}{p}" for p in PH] + [f"{s}inp{k}" for k in range(4)] + [f"{s}inn{k}" for k in range(4)]
+        nets += [f"{X}.{s}q{k}" for k in range(4)]
     for row in stage_list():
         nets += [row[2], row[3]]
     seen, out = set(), []
@@ -182,7 +246,7 @@ def crossings(t, v, level, rising=None):
     return np.array(out)
 
 
-def analyse(corner, wrfile, case, bench_clocks):
+def analyse(corner, wrfile, case):
     data = np.loadtxt(wrfile, skiprows=1)
     names = open(wrfile).readline().split()
     if data.ndim != 2 or data.shape[0] < 100:
@@ -228,16 +292,24 @@ def analyse(corner, wrfile, case, bench_clocks):
         for k, p in enumerate(PH):
             ce = clk_edges(f"{s}{p}")
             diff = w(f"{s}inp{k}") - w(f"{s}inn{k}")
-            qx = crossings(t, w(f"{s}q{k}"), vh)
-            qv = w(f"{s}q{k}")
+            qx = crossings(t, w(f"{X}.{s}q{k}"), vh)
+            qv = w(f"{X}.{s}q{k}")
+            if s == "d":
+                flips = crossings(t, diff, 0.0)
+                near = [tc for tc in ce if tc > T_FILL and np.any(np.abs(flips - tc) < STEADY)]
+                if near:
+                    raise BenchError(f"data sampler {k}'s input moved within {STEADY*1e12:.0f} ps of its clock "
+                                     f"edge at {near[0]*1e9:.3f} ns: PHASE0_CODES no longer fits the interpolator")
             for tc in ce:
                 if tc + T / 2 > t[-1]:
                     continue
-                i, j = np.searchsorted(t, tc), np.searchsorted(t, tc + T / 2 - 20e-12)
+                i, j = np.searchsorted(t, tc + T / 8), np.searchsorted(t, tc + T / 2 - 20e-12)
                 # the sampler's decision (q just before the clock falls) is what the demux must carry;
-                # a decision against the input's sign is counted apart (sampler_errors)
-                seq.append((tc, k, int(qv[j] > vh)))
-                if tc > T_FILL and int(qv[j] > vh) != int(diff[i] > 0):
+                # a data sampler's decision against its steady input is counted apart (sampler_errors);
+                # an edge sampler decides a transition at its edge and may take either side
+                if tc > T_BITS:
+                    seq.append((tc, k, int(qv[j] > vh)))
+                if s == "d" and tc > T_FILL and int(qv[j] > vh) != int(diff[i] > 0):
                     sampler_err[0] += 1
                 after = qx[(qx > tc) & (qx < tc + T / 2)]
                 if tc > T_FILL / 3 and len(after):
@@ -245,15 +317,18 @@ def analyse(corner, wrfile, case, bench_clocks):
         bits[s] = sorted(seq)
     if not tcq["d"] or not tcq["e"]:
         raise BenchError("no sampler output transitions found")
-    # words: launched on ck311 falling, read half a ck311 period later (the RTL's rising edge)
-    cf = crossings(t, w("ck311"), vh, rising=False)
-    cf = cf[(cf > T_FILL) & (cf + T < t[-1])]
-    if len(cf) < 3:
-        raise BenchError(f"only {len(cf)} ck311 falling edges after the pipeline fill")
+    # words: launched on ck311 falling, read half a ck311 period later (the RTL's rising edge); an edge
+    # word leaves the transfer one word (2 T) after the data word of the same periods
+    falls = crossings(t, w("ck311"), vh, rising=False)
+    cf = {"d": falls[(falls - WORD_SPAN > T_BITS) & (falls + T < t[-1])],
+          "e": falls[(falls - WORD_SPAN - 2 * T > T_BITS) & (falls + T < t[-1])]}
+    if len(cf["d"]) < 2 or len(cf["e"]) < 1:
+        raise BenchError(f"{len(cf['d'])} data and {len(cf['e'])} edge words whose decisions all come after "
+                         "the clock path's start (need 2 and 1)")
 
     def words(prefix):
         out = []
-        for tc in cf:
+        for tc in cf[prefix]:
             i = np.searchsorted(t, tc + T)
             out.append([int(w(f"{prefix}{m}")[i] > vh) for m in range(8)])
         return np.array(out)
@@ -283,14 +358,16 @@ def analyse(corner, wrfile, case, bench_clocks):
         j = int(np.searchsorted(td_all, te - 20e-12))
         if bits["d"][j][1] != bits["e"][n0e][1]:
             errors += 1
-        lag = (n0d - j) / 8.0
+        # the data word read at the same ck311 edge as that edge word
+        m = int(np.sum(cf["d"] < cf["e"][0] - T / 4))
+        lag = (n0d + 8 * m - j) / 8.0
     # tcq of the words from ck311's falling edge at its pin
     tq = {}
     for prefix in ("d", "e"):
         vals = []
         for m in range(8):
             x = crossings(t, w(f"{prefix}{m}"), vh)
-            for tc in cf:
+            for tc in falls[(falls > T_FILL) & (falls + T < t[-1])]:
                 a = x[(x > tc) & (x < tc + T)]
                 if len(a):
                     vals.append(a[0] - tc)
@@ -300,19 +377,26 @@ def analyse(corner, wrfile, case, bench_clocks):
     return res, tcq, tq, errors, lag, len(dw), sampler_err[0]
 
 
-def body(corner, bench_clocks=False, cases=CASES):
+def body(corner, cases=CASES, tmax=TMAX, reltol=RELTOL, trtol=TRTOL):
     worst = {}
     tcq_e_max, tcq_d_min = 0.0, math.inf
     tqd, tqe = [math.inf, 0.0], [math.inf, 0.0]
-    errors, lags, nwords, serrors = 0, [], 0, 0
+    errors, lags, nwords, serrors, op_cpu = 0, [], 0, 0, 0.0
+    (Path(corner.dir) / "dt_slice.sp").write_text(slice_text())
+    cells = Path(corner.netlist).read_text()
     for case in cases:
         name = f"demux_timing_{case[0]}_{case[1]}"
         wrfile = f"{name}.txt"
-        text = deck(corner, case, bench_clocks, wrfile)
-        cut = text.index(".control")
-        nodeset = solved_nodeset(text[:cut], f"{name}_op", corner.dir)
-        started_from_op(run_ngspice(text[:cut] + nodeset + text[cut:], name, corner.dir), name)
-        res, tcq, tq, err, lag, nw, serr = analyse(corner, Path(corner.dir) / wrfile, case, bench_clocks)
+        pins = {f"{sl}c{b}": (gray(code) >> b) & 1 for sl, code in (("d", case[1]), ("e", case[0])) for b in range(6)}
+        op = staged_operating_point(lambda stage, top_file: deck(corner, case, stage, top_file),
+                                    [cells, slice_text()], slice_text(), "dt_slice", X, top_nets(),
+                                    STAGES, Path(corner.dir) / name, corner.vdd, pins)
+        op_cpu += op.cpu_s
+        for stage, method, seeded, held in op.report:
+            print(f"* case pie {case[0]} pid {case[1]}: op stage {stage}: {method}, {seeded} seeded, {held} held")
+        log = run_ngspice(deck(corner, case) + op.nodeset + control(wrfile, tmax, reltol, trtol), name, corner.dir)
+        started_from_op(log, name)
+        res, tcq, tq, err, lag, nw, serr = analyse(corner, Path(corner.dir) / wrfile, case)
         for k, (s, h, n) in res.items():
             old = worst.get(k, (math.inf, math.inf, 0))
             worst[k] = (min(old[0], s), min(old[1], h), old[2] + n)
@@ -347,14 +431,20 @@ def body(corner, bench_clocks=False, cases=CASES):
     if any(not math.isfinite(x) for x in lags) or len(set(lags)) != 1:
         raise BenchError(f"edge word lag not measured or not the same in every case: {lags}")
     figure("e_word_lag", lags[0], "{:.0f}")
+    figure("op_cpu_s", op_cpu, "{:.1f}")
+
+
+STAGES = [("clocks", ("bias", "ckbuf", "pi"), "settle"),
+          ("logic", ("sampler", "demux", "xfer"), "clocked")]
 
 
 if __name__ == "__main__":
     ap = argparse.ArgumentParser()
-    ap.add_argument("--bench-clocks", action="store_true",
-                    help="design time only: ideal CMOS phases in place of ckbuf + pi")
     ap.add_argument("--case", action="append", default=[],
-                    help="design time only: PIE,PID in place of the three cases")
+                    help="design time only: PIE,PID in place of the two cases")
+    ap.add_argument("--reference", action="store_true",
+                    help="design time: the 5 ps reference settings in place of the lane's (step check)")
     a = ap.parse_args()
     cases = [tuple(int(x) for x in c.split(",")) for c in a.case] or CASES
-    main(lambda corner: body(corner, a.bench_clocks, cases))
+    settings = REFERENCE if a.reference else dict(tmax=TMAX, reltol=RELTOL, trtol=TRTOL)
+    main(lambda corner: body(corner, cases, **settings))

@@ -5,8 +5,8 @@ quarter-rate interpolators and StrongARM samplers to the 1:2 demuxes, on transis
 signoff runs it as bench `lane` (`make lane CORNER=tt`): the decks include $SIGNOFF_HEADER (models,
 temperature, vdd of the corner, mismatch sample) and $SIGNOFF_NETLIST (every leaf block), and
 spice/rx_slice.sp on top. The run starts from the operating point at the mean photocurrent (the
-photodiode's PWL holds Ipp/2 until the data starts), with the codes given (run_lane(); the command
-takes --reach and --phi), open loop at 0 ppm.
+photodiode holds Ipp/2 until the data starts), with the codes given (run_lane(), run_corner(); the
+command takes --reach and --phi), open loop at 0 ppm.
 
 Operating point, in stages [L2] (staged_op(), common.staged_operating_point()):
   1 front   bias, pad, TIA, S2D, LA with the photodiode at its mean, alone: Newton, then ngspice's
@@ -24,8 +24,9 @@ lane op that Newton does not find, ends the bench with a non-zero exit. Stages a
 own netlist (common.subckt_stage), and the seeds from its transistors (common.switch_level): no block
 or node name is written here, and a storage loop left unknown fails the run.
 
-Transient: Gear, reltol 1e-3, `tran TSTEP TSTOP 0 TMAX` with TMAX = 20 ps, the step chosen by
-accuracy against a 5 ps run at tt, ss and ff (notes/lane-step.md; `--tmax` reruns it at another step).
+Transient: Gear, reltol 1e-3, trtol 20, `tran TSTEP TSTOP 0 TMAX` with TMAX = 20 ps, chosen against a
+5 ps run at tt, ss and ff (notes/lane-step.md; `--mode stepcheck` reruns the comparison). The clock
+sources set no breakpoints: tanh edges with PULSE's crossings and 20-80 % time (common.smooth_clock_lines).
 
 Printed figures (each measured in this run, or the bench exits non-zero):
   bits            data bits compared with PRBS7 (captured from d[7:0] on ck311's rising edge)
@@ -108,7 +109,7 @@ TSTEP = 5e-12        # print step only: wrdata writes every computed point
 TMAX = 20e-12        # largest step
 RELTOL = 1e-3
 METHOD = "gear"
-TRTOL = 7            # ngspice's default
+TRTOL = 20           # LTE tolerance 20 x (ngspice default 7): notes/lane-step.md
 
 # ---- Staged operating point: the cells of each stage (the bias block serves stages 1 and 2) ----
 STAGES = [("front", ("bias", "pad_esd", "tia", "s2d", "la"), "solve"),

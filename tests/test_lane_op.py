@@ -166,3 +166,17 @@ def test_smooth_clocks_keep_levels_crossings_and_edge_time():
         name = m.group(1)
         level = [float(l.split()[3]) for l in held if l.startswith(f"Vs_{name} ")][0]
         assert math.isclose(level, v[0], abs_tol=1e-5)
+
+
+def test_smooth_pwl_keeps_every_point():
+    """The breakpoint-free photodiode (common.smooth_pwl_lines) carries the same points as its PWL."""
+    import sources
+    from tools import prbs
+    pwl = sources.pd_pwl(prbs.prbs7_bits(40, lane.SEED), lane.IPP, lane.UI, lane.T_START, lane.T_EDGE)
+    lines = sources.photodiode("pd", "pdn", lane.C_PD, pwl)
+    out = common.smooth_pwl_lines(lines)
+    assert out[0].startswith("Bpd 0 pdn I=pwl(time, ") and out[1].startswith("Cpd ")
+    points = pwl[4:-1].replace("\n+", " ").split()
+    assert out[0][len("Bpd 0 pdn I=pwl(time, "):-1].split(", ") == points
+    with pytest.raises(common.BenchError):
+        common.smooth_pwl_lines(["Ix 0 a PWL(0 1 1e-9)"])
