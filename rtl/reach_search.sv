@@ -27,16 +27,17 @@
 //           right to +7 and then left to -8, each offset adds max(0, CREDIT_ERRS - e) / CREDIT_ERRS code,
 //           e its errored judged words over all passes (an offset with fewer than MIN_JUDGED judged words
 //           adds nothing), and the walk stops at the first offset that adds nothing.
-//           A clean offset adds one code; an offset with a few errored words in SCAN_PASSES x SCAN_WORDS
-//           adds a fraction, so that one rare error at the eye's edge moves the margin by a fraction of a
-//           code, not by a code, and an offset whose words are mostly errored adds nothing.
+//           A clean offset adds one code; an offset with a few errored words among those judged adds a
+//           fraction, so that one rare error at the eye's edge moves the margin by a fraction of a code,
+//           not by a code, and an offset whose words are mostly errored adds nothing.
 //   SCORE   the register margin is the sum rounded to whole codes (0..16, one code = UI/16).
 // After code 7:
 //   PICK    the lowest code whose margin is within half a code of the widest (found = 0 when no code
-//           has a margin). Margins closer than that are not told apart by the scan (its margins repeat
-//           within about half a code over start phases and +-200 ppm); between such codes the lower one
-//           has the more transimpedance and the less bandwidth, so the larger swing for the same input
-//           noise density and the less noise: the more SNR at the same eye width.
+//           has a margin). Margins closer than that are not told apart by the scan (the sum of one code
+//           moves by up to about half a code either way over start phases and +-200 ppm on the logic
+//           bench's channels); between such codes the lower one has the more transimpedance and the
+//           less bandwidth, so the larger swing for the same input noise density and the less noise:
+//           the more SNR at the same eye width.
 //           centre = (right - left) >>> 1, with left and right the clean offsets of that code's run
 //           below and above 0.
 // found = 0 means that no code locked with a clean offset 0: the sequencer raises fail.
@@ -49,12 +50,12 @@
 // advanced by the integrator's rate between steps. The cdr holds an edge code until the frozen phase
 // less half a code has left the code's cell by a quarter code, so a step up comes at a fraction of 1/4
 // and a step down at 3/4, and F is set to those; the middle half of F is then the middle half of the
-// cell whichever way the phase moves, the same place against the data as at 0 ppm. A
-// word is judged only when its codes were used with F in the middle half of the code (F's top two bits
-// 01 or 10, JUDGE_LAG words before the word's checker flag arrives: the code-to-checker latency, 3 to 4
-// words on the model), so every judged word sits within a quarter code of the same place against the
-// data, as at 0 ppm. When the phase moves less than a code in a count (|I| < 1/SCAN_WORDS code a
-// word), F does not sweep and every word is judged.
+// cell whichever way the phase moves. A word is judged only when its codes were used with F in the
+// middle half of the code (F's top two bits 01 or 10, JUDGE_LAG words before the word's checker flag
+// arrives: the code-to-checker latency, 3 to 4 words on the model), so every judged word sits within a
+// quarter code of the middle of the cell, the place the samples hold at 0 ppm. When the phase moves
+// less than a code in a count (|I| < 1/SCAN_WORDS code a word), F does not sweep and every word is
+// judged.
 module reach_search #(
   parameter int SETTLE_WORDS   = 320,
   parameter int ACQ_TIMEOUT    = 2048,

@@ -8,7 +8,7 @@ checker, and the register port. One block a file:
 |---|---|
 | `rtl/deser8to32.sv` | captures d and e on ck311's rising edge, pairs them, assembles 32 + 32 bits, makes word_clk |
 | `rtl/cdr.sv` | phase detector over a word, second-order filter, mean phase and rate, codes pie and pid in Gray |
-| `rtl/reach_search.sv` | reach codes 0..7: settle, acquire, track, margin scan, score; keeps the widest |
+| `rtl/reach_search.sv` | reach codes 0..7: settle, acquire, track, margin scan in two passes, score; picks the lowest code within half a code of the widest |
 | `rtl/sequencer.sv` | reset -> bias wait -> search -> settle -> final acquire -> locked; fail causes; times |
 | `rtl/prbs7.sv` | PRBS7 generator and self-synchronising checker with the transition rule [R5] |
 | `rtl/regs.sv` | the register port |
@@ -57,14 +57,15 @@ uncertainty for each code step of the data slice [R2]; the register port against
 | SETTLE_WORDS | 320 | wait after each reach-code step, votes frozen and integrator held at 0 (4.1 us); >= 1.5 x the settle time of bench reach_step [R6]: 0 -> 7 settles in 2206 ns at ss, 1183 ns at ff and 2534 ns at the crossed corner ff 1.14 V 85 C (schematic, `signoff sim ... reach_step`), 1.5 x 2534 ns = 296 words |
 | ACQ_TIMEOUT | 2048 | acquire time-out of each code in the search, words |
 | FINAL_TIMEOUT | 4096 | final acquire time-out, words (the lock row is 4,000) |
-| LOCK_WORDS | 64 | consecutive clean words with the loop running that make lock (2,048 bits) |
+| LOCK_WORDS | 128 | consecutive clean words with the loop running that make lock (4,096 bits): at 200 ppm the integrator, cleared before the acquire, learns the offset with a time constant of 128 words and the phase error peaks some 30 words after 64 clean words (notes/logic-lock-transient.md) |
 | TRACK_WORDS | 1536 | loop running after a search acquire, before the scan |
 | TRACK_COARSE | 512 | of TRACK_WORDS, in the acquiring gear |
 | GEAR_WORDS | 256 | words of LOCKED before the tracking gear |
 | RELOCK_WORDS | 16 | consecutive clean words that re-lock between scan offsets |
 | RELOCK_TIMEOUT | 1024 | re-lock time-out, words |
 | PIPE_WORDS | 6 | words from pid's arrival at a scan offset to the first word judged at it (about 3 ck311 cycles to the samplers, then about 4.5 words through demux, deserialiser, word register and checker) |
-| SCAN_WORDS | 64 | words counted at each scan offset (2,048 bits) |
+| SCAN_WORDS | 64 | words counted at each scan offset in a pass (2,048 bits) |
+| SCAN_PASSES | 2 | passes over the 16 offsets, each offset with its own walk, count and re-lock in each |
 | WALK_TIMEOUT | 64 | time-out for pid to reach a scan offset or come back |
 | KP_SHIFT | 3 | KP = 2^-3 code a vote |
 | KI_SHIFT | 10 | KI = 2^-10 code a word a vote, acquiring gear |
@@ -75,6 +76,10 @@ uncertainty for each code step of the data slice [R2]; the register port against
 | ID | 16'hA511 | read at register 0xF |
 
 cdr's own: FRAC = 14 fractional bits of phi, AVG_SHIFT = 4 (mean phase and rate over 16 words).
+reach_search's own: JUDGE_LAG = 4 (words from an edge code's register to the checker's flag of a word
+sampled with it: 3 to 4 on the model, measured as the first errored word after pid reaches an offset
+inside the closed part of the eye), CREDIT_ERRS = 8 (errored words at which an offset's credit falls
+to 0).
 Each block checks at elaboration that its parameters fit their counters and keep phi to one code a word
 ($fatal otherwise).
 
@@ -88,9 +93,9 @@ register addressed at the previous edge. W1P bits act once and read 0. Unused bi
 | 0x0 | CTRL | rw | [0] start (W1P: train again from the search, or from SETTLE with force_reach_en) · [1] hold: votes frozen, phi on its mean phase and rate · [2] force_reach_en: reach = FORCE.reach, the search skipped · [3] force_phi_en: phi walks one code a word to FORCE.phi and stays, integrator 0 · [4] centre: mission offset at the centre of the best code's clean run · [5] loopback: the checker reads the generator · [6] err_clr (W1P) · [7] inject (W1P: one flipped bit in the generator's next word) · [10:8] scan_sel |
 | 0x1 | FORCE | rw | [2:0] forced reach code · [13:8] forced phi |
 | 0x2 | STATUS | ro | [0] locked · [1] fail · [3:2] fail cause (1 no code found, 2 final acquire timed out, 3 search watchdog) · [6:4] reach · [7] search busy · [11:8] sequencer state · [15:12] search state |
-| 0x3 | CODES | ro | [5:0] pie (binary, = int phi) · [13:8] pid (binary) · [15:14] last vote (signed) |
-| 0x4 | BEST | ro | [2:0] best code · [7:3] its margin · [12:8] mission offset (signed) · [13] found |
-| 0x5 | SCANMAP | ro | clean offsets of code scan_sel: bit i = offset i - 8 |
+| 0x3 | CODES | ro | [5:0] pie (binary: int phi with the loop running; see the codes below) · [13:8] pid (binary) · [15:14] last vote (signed) |
+| 0x4 | BEST | ro | [2:0] best code · [7:3] its margin (whole codes, rounded) · [12:8] mission offset (signed) · [13] found |
+| 0x5 | SCANMAP | ro | clean offsets of code scan_sel (counted in every pass, at least 32 words judged, none errored): bit i = offset i - 8 |
 | 0x6..0x9 | MARGIN | ro | register 6+i: [4:0] margin of code 2i · [5] code 2i acquired · [12:8] margin of code 2i+1 · [13] code 2i+1 acquired |
 | 0xA | ERRWORDS | ro | errored words since reset, start or err_clr (saturating) |
 | 0xB | ERRBITS | ro | checker flags since reset, start or err_clr (saturating) |
@@ -101,7 +106,7 @@ register addressed at the previous edge. W1P bits act once and read 0. Unused bi
 
 Sequencer states: 0 idle, 1 bias, 2 search, 3 settle, 4 final acquire, 5 locked, 6 fail. Search
 states: 0 idle, 1 settle, 2 acquire, 3 walk, 4 pipe, 5 count, 6 back, 7 flush, 8 re-lock, 9 score,
-10 done, 11 track.
+10 done, 11 track, 12 sum, 13 pick.
 
 ## Deserialiser
 
@@ -151,11 +156,27 @@ running, integrator clear, gear, force, offset) on entry; the filter reads only 
 integrator's step, 0 or KI v, is chosen by comparing the registered I with constants, so phi's sum is
 phi + I + a selected constant); the codes are made from the registered phi a word later:
 
-    pie = int(phi);   pid walks toward pie + 8 + offset (mod 64) by at most one code a word,
-                      the shorter way round
+    pie walks toward e = int(phi)           loop running, forced, or frozen at offset 0
+                     e = int(phi - 1/2)      a scan offset held (votes frozen, offset not 0), kept
+                                             at the last held code while phi - 1/2 stays within a
+                                             quarter code outside that code's cell
+    pid walks toward e + 8 + offset (mod 64)
+    each by at most one code a word, the shorter way round
 
-so an offset step and a phi step in one word are taken one after the other. Both leave as
-gray(c) = c ^ (c >> 1) from flip-flops updated with the binary codes. Latency: a word's vote is
+so an offset step and a phi step in one word are taken one after the other. Why the held code is
+int(phi - 1/2): the bang-bang loop alternates two codes and dithers phi about the boundary between
+them, so the mean phase that the frozen phi stands on lies on that boundary, and int(phi) picked one
+code or the other by chance at each offset, a code's jump in the sampling place between offsets of one
+scan (notes/logic-scan-coin-toss.md). The applied code int(phi) averages to phi - 1/2, so int(phi - 1/2)
+is the code at the loop's mean edge position, half a code from either cell edge in that case; the
+quarter code of hysteresis keeps one code over the scan where the mean phase lies elsewhere (wide
+crossing spreads). At offset 0 (back, flush, then the re-lock) the codes are int(phi) again, so the
+samples whose votes reach the filter after a re-lock starts were taken where the loop left them: a
+held code half a code low there pushed the integrator by a few votes at every re-lock
+(notes/logic-relock-kick.md). pie is still the code of the CDR's phase, as the reviews fixed it
+(pie = phi, pid = phi + 8 + offset): with votes frozen that phase is the loop's mean, and the code of
+a mean phase is taken half a code lower. Both codes leave as gray(c) = c ^ (c >> 1) from flip-flops
+updated with the binary codes. Latency: a word's vote is
 registered one word_clk edge after the word register, phi one edge later, the codes one edge after
 that; a code then reaches the samplers about 3 ck311 cycles after it leaves (the slice's two code
 registers and its line register).
@@ -179,16 +200,39 @@ For each reach code c = 0..7:
 3. TRACK: loop running TRACK_WORDS words (TRACK_COARSE of them in the acquiring gear, then the
    tracking gear, which stays on through the scan), so that the integrator holds the frequency offset
    before its votes are frozen.
-4. For each data offset o = -8, -7, .. +7 in turn [R3; second review of the plan, case 3]: WALK
-   (votes frozen; offset = o, which pid reaches one code a word), PIPE (PIPE_WORDS), COUNT
-   (SCAN_WORDS words; o is clean when none is errored), BACK (offset 0, votes still frozen), FLUSH
-   (PIPE_WORDS, so that no vote from the offset code reaches the filter), RELOCK (loop running,
-   RELOCK_WORDS consecutive clean words). A time-out in BACK or RELOCK ends the code's scan; the offsets
-   not counted stay unclean.
-5. SCORE: margin = the number of clean offsets in the unbroken run that contains offset 0, 0 when
-   offset 0 is unclean; 0 to 16 codes of the data slice, one code = UI/16. The widest margin is kept; a
-   tie keeps the lower code. centre = (right - left) >>> 1, with left and right the clean offsets of that
-   run below and above 0.
+4. SCAN_PASSES = 2 passes; in each, for each data offset o = -8, -7, .. +7 in turn [R3; second review
+   of the plan, case 3]: WALK (votes frozen; offset = o, which pid reaches one code a word), PIPE
+   (PIPE_WORDS), COUNT (SCAN_WORDS words; the judged ones, see below, add to the offset's judged and
+   errored counts), BACK (offset 0, votes still frozen), FLUSH (PIPE_WORDS, so that no vote from the
+   offset code reaches the filter), RELOCK (loop running, RELOCK_WORDS consecutive clean words). A
+   time-out in BACK or RELOCK ends the code's scan; offsets not counted in that pass count nothing.
+5. SUM: walking out from offset 0, right to +7 and then left to -8, each offset adds
+   max(0, CREDIT_ERRS - e) / CREDIT_ERRS code, e its errored judged words over both passes, and the walk
+   stops at the first offset that adds nothing. Offset 0 must be clean (counted in both passes, at least
+   32 words judged, none errored), else the margin is 0; an offset with fewer than 32 judged words adds
+   nothing. A clean offset adds a code, an offset with 1 to 7 errored words of those judged (128 at
+   0 ppm, about 64 at +-200 ppm) a fraction, one with 8 or more nothing: a rare error at the eye's edge
+   moves the margin by an eighth of a code, not a code.
+6. SCORE: the margin register holds the sum rounded to whole codes (0..16, one code = UI/16); SCANMAP the
+   clean offsets.
+7. PICK (after code 7): the lowest code whose sum is within half a code of the widest. The sum of one
+   code moves by up to about half a code either way over start phases and +-200 ppm (the logic bench's
+   channels, below), so a smaller difference between two codes is not resolved; between such codes the lower one has the more transimpedance and the
+   less bandwidth, so the larger swing at the samplers for the same input noise density and the less
+   integrated noise: the more SNR at the same eye width. centre = (right - left) >>> 1, with left and
+   right the clean offsets of that code's run below and above 0.
+
+Words judged on a frozen fractional phase. With a frequency offset the frozen phase advances by the
+mean rate and the held edge code steps once every 1/rate words (about 10 at 200 ppm), so between two
+steps the samples slide over a code against the data; a count that judged every word would see each
+offset smeared over a code, and the eye would read about a code narrower at +-200 ppm than at 0 ppm.
+reach_search keeps F, the fraction of the frozen phase within the held code: set at each step of pie
+while an offset is held (to 1/4 after a step up and 3/4 after a step down, where the cdr's quarter code
+of hysteresis makes the steps come) and advanced by the integrator's rate between steps. A word is
+judged only when its codes were used with F in the middle half of the code (F's top two bits 01 or 10,
+JUDGE_LAG words before the word's flag), so every judged word sits within a quarter code of the middle
+of the held code's cell, the place the samples hold at 0 ppm. When the phase moves less than a code in
+a count (|I| < 1/64 code a word) every word is judged. At +-200 ppm about half the words are judged.
 
 found = 0 after code 7 (no code locked with a clean offset 0) ends the bring-up in FAIL, cause 1.
 
@@ -200,7 +244,7 @@ search is skipped. start trains again from SEARCH in any state. Each conditional
 the search's own (ACQ_TIMEOUT, WALK_TIMEOUT, RELOCK_TIMEOUT) and a watchdog of their sum over eight
 codes and sixteen offsets (cause 3); the final acquire FINAL_TIMEOUT (cause 2).
 
-Lock: `locked` rises when, in the final acquire, LOCK_WORDS = 64 consecutive words are clean (no checker
+Lock: `locked` rises when, in the final acquire, LOCK_WORDS = 128 consecutive words are clean (no checker
 flag, at least 8 transitions) with the loop running. LOCKTIME counts the words from the start of the
 final acquire to that word: the lock row's figure. `locked` and `fail` are cleared only by reset and
 start: in mission the far end may stop sending PRBS7, so a checker flag there does not drop `locked`.
@@ -208,21 +252,25 @@ The mission offset is 0, or the best code's centre with CTRL.centre.
 
 ## Synthesis and a timing estimate
 
-`python3 tb/unit/static_check.py` (logic at commit 77f5246): Verilator 5.046 `--lint-only -Wall`
+`python3 tb/unit/static_check.py` (logic at commit 23c839c): Verilator 5.046 `--lint-only -Wall`
 0 warnings, no waiver (bits 15:14 of reg_wdata, which no register takes, are reduced into a net named
 unused_wdata, which Verilator's -Wall accepts by its name); Yosys 0.69 `read_slang` + `synth -top
-rx_logic`: `check -assert` clean, no latch, 5,167 generic cells; mapped to sg13g2_stdcell (typical,
-1.20 V, 25 C Liberty; `dfflibmap` + `abc`, no placement): 4,801 cells of which 790 flip-flops
-(sg13g2_dfrbpq_1), 79,352 um^2 of cell area. Icarus 13 compiles it with no message.
+rx_logic`: `check -assert` clean, no latch, 7,351 generic cells; mapped to sg13g2_stdcell (typical,
+1.20 V, 25 C Liberty; `dfflibmap` + `abc`, no placement): 6,588 cells of which 1,084 flip-flops
+(sg13g2_dfrbpq_1), 107,564 um^2 of cell area (at 77f5246: 4,801 cells, 790 flip-flops, 79,352 um^2; the
+scan's per-offset counts, the margins of the eight codes and the fractional phase take most of the
+difference). Icarus 13 compiles it with no message.
 
 A pre-placement timing estimate, not the flow's: Yosys mapped to the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty with `abc -D 12860`, OpenSTA with ck311 at 3.215 ns, word_clk generated from it
 (divide by 4) at the deserialiser's word_clk flip-flop, ideal clocks, no derate, d and e 0.45 ns after
-ck311's fall. Worst setup slack, slow: word_clk to word_clk +5.49 ns (7.14 ns path), ck311 to ck311
-+0.63 ns (the 64-load word-register enable, unbuffered), the word transfer ck311 to word_clk +2.76 ns
-(checked over one ck311 cycle; it has two); fast: word_clk +9.71 ns. The reset nets (627 loads,
-unbuffered) fail recovery in this estimate; the flow buffers them. Hold, slow: +0.29 ns. Scripts:
-runs/rtl/sta*.tcl (design-time, not committed).
+ck311's fall, setup and hold to the flip-flops' data pins. Logic at 23c839c: worst setup slack, slow:
+word_clk to word_clk +3.56 ns (the pick's code pointer through the centre of the chosen code's scan map
+to best_centre), ck311 to ck311 +0.63 ns (the 64-load word-register enable, unbuffered), the word
+transfer ck311 to word_clk +2.76 ns (checked over one ck311 cycle; it has two); fast: word_clk
++8.87 ns. Hold: +0.29 ns slow, +0.12 ns fast. At 43465be the same script gave word_clk +5.78 ns slow.
+The reset nets (about 1,000 loads, unbuffered) fail recovery in this estimate, as before; the flow
+buffers them. Scripts: design-time, not committed (a Yosys and an OpenSTA call as above).
 
 ## Checks and their figures
 
@@ -235,24 +283,30 @@ ck311 cycles after they leave); "model" is the real-number model of the slice (m
 | deserialiser pairing, bit order, word_clk timing | `python3 tb/unit/run.py deser` (Icarus) | 0 failures, 98 words |
 | PRBS7 generator against tools/prbs.py; checker: clean, dead word, flipped bit (3 flags), stuck 0 (caught by the transition rule alone), stuck 1, inverted, 0101, noise, injected bit | `python3 tb/unit/run.py prbs7` (Icarus) | 0 failures |
 | Gray outputs, one code a word with saturated and random votes, offset jumps -8 <-> +7 and walks, forced phases round the circle | `python3 tb/unit/run.py codes` (Icarus) | 0 failures |
-| lock from 16 start phases x (-200, 0, +200 ppm) within 4,000 words, then 512 words with no errored word and no data sample outside the eye | `python3 tb/unit/run.py lock` (Verilator; stand-in) | worst 136 words (0.5 UI eye), 160 words (0.3 UI eye); 0 failures |
-| bring-up: graded eyes at -200 / 0 / +200 ppm, one open code, every code dead | `python3 tb/unit/run.py train` (Verilator; stand-in) | code 3 (0.70 UI) found at each, margin 11 / 11 / 11 codes; every open code within a code of its eye; one open code found (margin 7, 0.50 UI); all dead: fail, cause 1, margins 0; bring-up 26,171 to 26,266 words |
+| lock from 16 start phases x (-200, 0, +200 ppm) within 4,000 words, then 512 words with no errored word and no data sample outside the eye | `python3 tb/unit/run.py lock` (Verilator; stand-in) | worst 194 words (0.5 UI eye), 230 words (0.3 UI eye); 0 failures. With LOCK_WORDS = 64 (logic of 43465be) the 0.3 UI eye had 1 failure: one data sample outside the eye after lock at +200 ppm (notes/logic-lock-transient.md) |
+| bring-up: graded eyes at -200 / 0 / +200 ppm, one open code, every code dead | `python3 tb/unit/run.py train` (Verilator; stand-in) | code 3 (0.70 UI) found at each, margin 10 / 11 / 10 codes; every open code within its bounds; one open code found (margin 7, 0.50 UI); all dead: fail, cause 1, margins 0; bring-up 37,298 to 37,384 words. Over 17 start phases of the far end's bits (`+theta=`, design-time), 3 runs miss one check, each the R3 check of code 3: 12 codes at 0 ppm against 10 at +-200 ppm; the logic of 43465be missed checks in 3 of 10 of those start phases |
 | reset with X inputs | `python3 tb/reset/run.py` (Icarus) | unknown_outputs = 0 over 14,036 samples of all 65 output bits |
-| the logic bench around the model | `tb/logic/logic_bench.py` (the model's bench; its block-data case tests/cases/model_blocks_synth.json), logic at 77f5246 built by `make -f model/model.mk OUT=runs/rtl/model` | 105 cases, 311 checks, 6 failures, all R3: the margin of the code found spans 11..14 codes in long reach and 12..15 in short reach over the 48 runs of each, where R3 asks for 1; in short reach 3 runs at 0 ppm choose code 5, whose eye measures within a code of the designed best, code 4 (notes/logic-scan-reference.md). Every R5 case passes, and long reach finds the same code in all 48 runs. The logic before its timing fix (c1afa05) had 2 failures (spans 11..13 and 12..14) |
-| lock and bring-up on the model | `python3 model/run_model.py all --blocks tests/cases/model_blocks_synth.json` (logic at 77f5246) | lock_words 115 (worst of 68 runs: 17 start phases x +-200 ppm x both reaches, reach code set), no run failed to lock; bring-up 30,608 words (long reach) |
+| the logic bench around the model | `tb/logic/logic_bench.py` (the model's bench; its block-data case tests/cases/model_blocks_synth.json), logic at 23c839c built by `make -f model/model.mk OUT=D` | 105 cases, 311 checks, 0 failures, 89 CPU s. Over the 48 runs of each reach (16 start phases x -200, 0, +200 ppm) the code found is the bench channel's best, code 4, in every run; its margin is 13 codes in 47 long-reach runs and 12 in one (-200 ppm), 13 in 40 short-reach runs and 14 in 8. Design-time, from the per-offset counts: the sum (before rounding) of code 4 spans 12.25 .. 13.00 codes (long reach) and 12.75 .. 14.00 (short); code 4 is wider than code 3 by 1.8 codes or more in every long-reach run, and code 5 is never wider than code 4 in short reach, where their eyes are closest. At 77f5246 and 43465be: 6 and 2 failures, all R3 (spans 11..14 and 12..15, and 11..14 and 13..15) |
+| lock and bring-up on the model | `python3 model/run_model.py all --blocks tests/cases/model_blocks_synth.json` (logic at 23c839c) | lock_words 174 (worst of 68 runs: 17 start phases x +-200 ppm x both reaches, reach code set), no run failed to lock; bring-up 45,252 words (long reach; 30,608 at 77f5246) |
+| the same on the block data of bench blocks at tt (schematic; design-time run folder, not committed) | `python3 model/run_model.py all --blocks <blocks at tt>` (logic at 23c839c) | long reach: code 1, margin 9 (codes 0..7: 7, 9, 9, 9, 8, 8, 8, 8), pie 58, pid 2; short reach: code 0, margin 14; lock_words 197 (131 with the logic of 43465be, which found long-reach code 3, margin 8); bring-up 45,274 words (31,175); train at +200 / -200 ppm on the same data: bring-up 45,305 / 45,332 words, long reach code 0, margin 10 |
 
 `make test` runs the first four rows' benches, the static checks and the reset test
 (tests/test_rtl_logic.py), and checks that each runner exits non-zero with no simulator on PATH.
 
 A deliberate fault was tried on a copy: the checker without its transition rule. The prbs7 unit bench
-fails (15 stuck-at-0 words not errored), and so does the model's logic bench (7 failures: the dead code
-3 chosen with margin 16; with every code dead, `locked` and no `fail`; logic of d2171d3).
+fails (15 stuck-at-0 words not errored), and so does the model's logic bench (7 failures with the logic
+of d2171d3; 5 with the logic of 23c839c, the fault applied by tests/faults/logic_no_transition_check.patch:
+the dead code 3 chosen with margin 16; with every code dead, `locked`, no `fail`, every margin 16).
 
 ## Not done here
 
-- PIPE_WORDS is set by the latency as designed, not measured on transistors.
-- The R3 agreement of margins within 1 code, and the short-reach choice between two codes whose eyes
-  differ by less than a code (above; notes/logic-scan-reference.md).
+- PIPE_WORDS is set by the latency as designed and JUDGE_LAG by the latency measured on the model, not
+  on transistors.
+- The search takes about 45,000 words (0.58 ms) with two passes, against about 31,000 with one; the
+  BRINGUP register saturates at 65,535.
+- On the stand-in, whose crossings spread evenly over up to 70 % of the UI and give the detector little
+  gain, the R3 agreement still misses in some start phases (above); the model's bench channels and the
+  tt block data meet it.
 - The reach-code settle: the model's settle on the synthetic block case is 2,713 ns (codes 0 -> 7),
   which would need SETTLE_WORDS >= 317; that case is made up; SETTLE_WORDS follows bench reach_step.
 - The flow (SDC, placement, routing, slack at the slow and fast corners) belongs to `flow/`.

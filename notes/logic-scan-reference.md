@@ -36,6 +36,37 @@
   within a code of each other (13 to 14 codes). A fifth attempt ranked the codes by a soft margin
   (SCAN_WORDS x margin plus the clean words at the two offsets bordering the run): the same three runs
   picked code 5; it was not kept (130 flip-flops for no change).
-- State: listed as the logic bench's misses (base_lr_agree, base_sr_agree and the three base_sr_0
-  runs). Not tried: scanning each code twice and averaging (half-code resolution, about 1,700 words more
-  a code); centring the scan on the eye (the architecture fixes the offsets at -8..+7).
+- State at 43465be: 2 misses (base_lr_agree 11..14, base_sr_agree 13..15); the three base_sr_0 runs
+  then found code 4.
+- Analysis at 43465be (design-time copies of the logic with a probe of phi, M, A and the errored words
+  of each count; model, logic bench channels): the counts' reference moved by a code between offsets at
+  0 ppm (notes/logic-scan-coin-toss.md); at +-200 ppm the held code saw-tooths over a code against the
+  data within each count; the eye's edges next to the crossing go from no errored word to all errored
+  within about a code, so one or two errored words decide whether an offset is clean.
+- Attempts after it (margins of the code found over the 48 runs of each reach, long / short reach):
+  6. M from int(phi) instead of phi: 11..13 / -; 0 ppm runs 12..13 (the coin toss moved, see the note).
+  7. the same with the mean phase and rate over 64 words during the scan: 11..13 / 12..14, one run
+     code 5: worse at 0 ppm.
+  8. held code int(phi - 1/2) in every frozen state: 11..13 / 12..14 and an integrator creep of 0.003
+     code a word (notes/logic-relock-kick.md); with the first 7 votes of each re-lock ignored: 11..13 /
+     12..14, no creep, but the stand-in's training bench failed.
+  9. two passes of 64 words, margin = clean offsets plus partial credit for the bordering offsets (the
+     clean words over half the words), lowest code within a code of the widest: 12..13 / 13..14 but one
+     long-reach run picked code 3 (its margin 0.9 code below code 4's); within half a code: 0 failures
+     on the bench, but the stand-in's margins exceeded its eyes by the credit.
+  10. the half-code rule only while an offset is held, no vote gate: 13..13 / 13..14 (partial credit
+      with the words' errors weighted twice); the stand-in still over its eyes at 1 of 6 start phases.
+  11. words judged on a frozen fractional phase (window of half a code) with hard counts: 11..13 /
+      12..14, one run code 5: the window 2 words late (notes/logic-scan-judge-lag.md) and single errors.
+  12. window with the measured lag, credit max(0, 16 - errored words) / 16 code for nearly clean
+      offsets: 13..13 / 13..14, code 4 in every run; stand-in: 4 of 10 start phases miss (reference
+      wander across a cell edge at 0 ppm); with 8 in place of 16, 3 of 10.
+  13. the mean phase and rate over 64 words in the tracking gear: 9..13 / 10..14, codes 3 and 5
+      chosen; not kept (a slower mean trails each re-lock).
+  14. one pass of 128 words instead of two of 64: the stand-in missed in 8 of 10 start phases.
+  15. the held code kept with a quarter code of hysteresis: stand-in 1 of 17 misses; model 12..13 /
+      13..14; then the window placed in the middle of the cell for both signs of the offset and the
+      counts at +-200 ppm cut to 64 words a pass (half of them judged; 45,000 words of bring-up instead
+      of 60,000 and more on the tt block data): kept, logic 23c839c.
+- State: the logic bench has 0 failures (margins 12..13 long reach, 13..14 short reach, code 4 in all
+  96 runs); the stand-in misses the R3 check in 3 of 17 start phases (docs/logic.md).
