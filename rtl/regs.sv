@@ -14,7 +14,7 @@
 //  0x1  FORCE     rw      [2:0] forced reach code  [13:8] forced phi
 //  0x2  STATUS    ro      [0] locked  [1] fail  [3:2] fail cause  [6:4] reach  [7] search busy
 //                         [11:8] sequencer state  [15:12] reach search state
-//  0x3  CODES     ro      [5:0] pie (= int phi, binary)  [13:8] pid (binary)  [15:14] last vote (signed)
+//  0x3  CODES     ro      [5:0] pie (binary; int phi with the loop running)  [13:8] pid (binary)  [15:14] last vote (signed)
 //  0x4  BEST      ro      [2:0] best code  [7:3] its margin  [12:8] mission offset (signed)  [13] found
 //  0x5  SCANMAP   ro      clean offsets of code scan_sel: bit i = offset i-8
 //  0x6+i MARGIN   ro      i = 0..3: [4:0] margin of code 2i  [5] code 2i acquired
