@@ -24,9 +24,11 @@ lane op that Newton does not find, ends the bench with a non-zero exit. Stages a
 own netlist (common.subckt_stage), and the seeds from its transistors (common.switch_level): no block
 or node name is written here, and a storage loop left unknown fails the run.
 
-Transient: Gear, reltol 1e-3, trtol 20, `tran TSTEP TSTOP 0 TMAX` with TMAX = 20 ps, chosen against a
-5 ps run at tt, ss and ff (notes/lane-step.md; `--mode stepcheck` reruns the comparison). The clock
-sources set no breakpoints: tanh edges with PULSE's crossings and 20-80 % time (common.smooth_clock_lines).
+Transient: Gear, reltol 1e-3, trtol 20, `tran TSTEP TSTOP 0 TMAX` with TMAX = 30 ps, chosen against a
+5 ps run at tt, ss and ff (notes/lane-step.md; `--mode stepcheck` reruns the comparison). The bench's
+sources set no breakpoints: the clocks have tanh edges with PULSE's crossings and 20-80 % time
+(common.smooth_clock_lines), the photodiode is a behavioural pwl() of the same points
+(common.smooth_pwl_lines).
 
 Printed figures (each measured in this run, or the bench exits non-zero):
   bits            data bits compared with PRBS7 (captured from d[7:0] on ck311's rising edge)
@@ -66,7 +68,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 from common import (UI, T, CODE, BenchError, Corner, StagedOp, cpu_seconds, fail, figure,  # noqa: E402
-                    smooth_clock_lines,
+                    smooth_clock_lines, smooth_pwl_lines,
                     nodeset_text, op_method, op_solution, run_ngspice, staged_operating_point,
                     started_from_op)
 import sources  # noqa: E402
@@ -106,7 +108,7 @@ C_RTL = 5e-15        # estimated input load of the RTL on d, e, ck311
 
 # ---- Transient settings (notes/lane-step.md) ----
 TSTEP = 5e-12        # print step only: wrdata writes every computed point
-TMAX = 20e-12        # largest step
+TMAX = 30e-12        # largest step (the table in notes/lane-step.md)
 RELTOL = 1e-3
 METHOD = "gear"
 TRTOL = 20           # LTE tolerance 20 x (ngspice default 7): notes/lane-step.md
@@ -155,7 +157,7 @@ def deck(corner_includes, bits, tstop, reach, pid, pie, stage=None, top_file=Non
         lines.append("Iref vb iref 50u")
     if stage in (None, "front"):
         pwl = sources.pd_pwl(bits, IPP, UI, T_START, T_EDGE)
-        lines += [*sources.photodiode("pd", "pdn", C_PD, pwl), "Xtrace pdn pad lr_trace",
+        lines += [*smooth_pwl_lines(sources.photodiode("pd", "pdn", C_PD, pwl)), "Xtrace pdn pad lr_trace",
                   *code_lines(pins, "reach")]
     if stage in (None, "clocks"):
         clocks = smooth_clock_lines(sources.clocks(T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE), static=stage is not None)

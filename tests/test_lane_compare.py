@@ -109,7 +109,7 @@ def test_lane_command_exits_nonzero_on_a_misaligned_run(tmp_path, monkeypatch, c
     log = ("lane_op_begin\nTotal analysis time (seconds) = 1.5\nTotal iterations = 5\nlane_op_end\n"
            "v(xrx.lap) = 8.4e-01\nv(xrx.lan) = 8.4e-01\n")
     monkeypatch.setattr(lane, "run_ngspice", lambda *a, **k: log)
-    monkeypatch.setattr(lane, "staged_operating_point", lambda *a, **k: lane.StagedOp("", 0.0, []))
+    monkeypatch.setattr(lane, "staged_op", lambda *a, **k: lane.StagedOp("", 0.0, []))
     for name in ("h", "n"):
         (tmp_path / name).write_text("* made up\n")
     for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": tmp_path / "h", "SIGNOFF_NETLIST": tmp_path / "n",

@@ -1,59 +1,133 @@
 # pi and ckbuf: datasheet (schematic)
 
-Blocks: spice/ckbuf.sp (quadrature clock receivers), spice/pi.sp (one interpolator slice, used twice).
-Figures below are from the schematic (no layout), bench pi and pi_step as written in bench/, run at
-design time with the corner header of tools/ngrun.py and the netlist spice/ckbuf.sp + spice/pi.sp +
-spice/bias.sp (and spice/demux.sp for pi_step), from a helper script that was not committed. Bench pi
-was run again by `signoff run signoff/rx.toml` on a clean clone (2026-12-20) with the same figures.
-Inputs 400 mVppd, common mode 0.8 V, 100 ps edges through 50 ohm.
+Blocks: spice/ckbuf.sp (quadrature clock receivers), spice/pi.sp (one interpolator slice, used twice:
+`pi` = synchroniser, decoder and line registers around `pi_core` = two mixers, four CML-to-CMOS
+converters and all that loads them inside the slice). Every figure below is from the schematic (kit
+models, estimated wire loads; no layout), made from /work/main by `signoff sim runs/pi/pi.toml BENCH
+--corner C` (a design-time configuration: signoff/rx.toml plus the benches and held-out corners named
+here; `--samples 5` where said). The clocks are the lane's: 600 mVppd open circuit, common mode 0.8 V,
+100 ps (0-100 %) edges written as the lane writes them (tanh edges, common.smooth_clock_lines), through
+50 ohm; delays are taken from I's rising differential crossing at the bench source. CPU seconds were
+measured on a machine shared with other simulations, so they vary by up to ~30 % between runs.
 
 ## Conventions as built
-- Code pins code5..code0 carry gray(c) = c ^ (c >> 1) of c = 0..63; code up = ph0 later by T/64.
+- Code pins code5..code0 carry gray(c) = c ^ (c >> 1) of c = 0..63; code up = later by T/64.
 - Mixer A (ph0/ph180) makes c; mixer B (ph90/ph270), fed (Q, -I), makes c + 16.
 - Weights: wQ = triangle(c) (c mod 32 up to 16, else 32 - (c mod 32)), wI = 16 - wQ; unit k goes to Q
-  when wQ > k. Signs: I negative for c = 16..47 (= gray bit 4), Q negative for c = 32..63 (= gray
-  bit 5); each swaps at a code where its pair's weight is 0 (16 and 48 for I, 0 and 32 for Q).
+  when wQ > k. Signs: I negative for c = 16..47 (gray bit 4), Q negative for c = 32..63 (gray bit 5);
+  each swaps at a code where its pair's weight is 0.
 - Latency: the pins are captured on the slice's /2 clock (rising edge of ph0, through the divider),
-  twice, decoded, and registered once more: code c reaches the mixers 2 to 3 divided periods (4T to
-  6T) after it is put on the pins.
-- Power-up: every register state gives a clock (complementary steering everywhere); from all 31
-  flip-flops at vdd/2 the slice toggles from its first period and loads the pin code within ~5
-  periods (bench/pi_powerup.sp, tt).
+  twice, decoded, and registered once more: the lines switch at the third capture edge after the pins.
+- Inside the slice each converter's inner node drives one tap inverter; ph0/ph180's taps clock the /2
+  divider, ph90/ph270's an equal dummy flip-flop [L4].
 
-## Figures
-| figure | tt | ss | ff | bench |
-|---|---|---|---|---|
-| nonmonotonic (both slices) | 0 | 0 | 0 | pi |
-| inl_deg (end-point line from code 0, slope T/64) | 5.28 | 4.72 | 7.34 | pi |
-| dnl_deg | 1.17 | 3.31 | 1.68 | pi |
-| I input crossing to ph0 rising, code 0 (ps) | 663.6 | 759.6 | 585.5 | pi |
-| supply current, one slice (mA, average while stepping) | 2.32 | 2.05 | 2.57 | pi |
-| supply current, ckbuf + bias (mA) | 2.06 | 1.89 | 2.23 | pi |
-| capture_margin_ps (pin edge to /2 capture edge, least) | 858 | 306 | 704 | pi |
-| cpu_s | 1058 | 1033 | 1250 | pi |
+## Changes of this revision and why
+| change | reason | note |
+|---|---|---|
+| pi_core subcircuit; tap inverters and a dummy flip-flop on ph90/ph270 | ph0/ph180 carried the divider and were ~24 ps late [L4] | notes/pi-converter-loads.md |
+| converter = preamplifier (pair 20u/1u, rppd 2u x 46u loads, 100 uA) + 5-transistor stage (2u/0.5u, mirror 3u/0.5u, 100 uA) + three inverters | converter offset was ~20 ps of phase [L5] | notes/pi-converter-offset.md, notes/pi-converter-integrator.md |
+| mixer loads 900 ohm (rppd 6u x 20.8u), 0.63 pF | 1.5x the slope at the converter (0.78 mV/ps) for the same time constant; 0.3 % load matching | notes/pi-converter-offset.md |
+| unit sources, reference diode and tails at L = 1u (a unit 8u/1u) | unit current mismatch | |
+| supply: 32 x 50 uA units + 4 x 200 uA converters + CMOS a slice | | |
 
-The INL is the same in all four quadrants: steps of ~29-30 ps at codes 1-3 of each quadrant and
-~22 ps at codes 9-15 (tt); with a best-fit offset instead of the end-point line it would be about
-half. Devices: ckbuf 11 MOS; pi 745 MOS, 4 cap_cmim (0.94 pF each), 4 rppd.
+## Code-to-phase table (bench pi_table): both slices, all four phases, the lane's loads
+ckbuf and one pi_core a slice, lines driven from the bench, each phase loaded by a real sampler's
+clock, the demux's own cells on that pin and rx_slice's wire load; the edge slice 8 codes behind the
+data slice (the lane's pid = pie + 8). 32 codes are simulated and the other 32 follow from the exact
+mirror (code c + 32 = code c with each mixer's outputs exchanged); in a mismatch sample all 64.
+TMAX 10 ps; each code is entered by a +1 step and held 2 T (5 T where a weight is zero) before its
+measured period. The table (s, 4 x 64 a slice) is bench/pi_table.py's pi_tables(), which the model's
+block data take; the command prints the figures below and writes pi_table.json.
 
-Open: INL exceeds the 5 deg target at tt (5.28) and ff (7.34), within the 15 deg limit. At ss the data
-slice shows codes 1, 17, 33, 49 measured ~10 ps early (steps 25 then 38 ps) where the edge slice does
-not; the cause is not found yet (suspect: the measured edge comes one period after the line change for
-one of the two divider phases, and the 0.58 ns mixer time constant has not settled fully).
+| figure | tt | ss | ff | ss 1.14 V -40 C | ff 1.14 V 85 C | tt res bcs cap wcs | tt res wcs cap bcs |
+|---|---|---|---|---|---|---|---|
+| INL, data / edge slice, deg (end-point line, worst phase) | 2.10 / 2.08 | 2.56 / 2.71 | 4.77 / 4.76 | 1.96 / 1.94 | 1.53 / 1.45 | 2.58 / 2.54 | RWCS_INL |
+| nonmonotonic steps (4 phases, both slices) | 0 | 0 | 0 | 0 | 0 | 0 | RWCS_MON |
+| worst spacing error, data / edge, ps | 1.52 / 1.47 | 3.04 / 3.18 | 0.89 / 1.00 | 2.27 / 2.01 | 0.98 / 0.99 | 1.29 / 1.34 | RWCS_SP |
+| same, deg | 0.34 / 0.33 | 0.68 / 0.71 | 0.20 / 0.22 | 0.51 / 0.45 | 0.22 / 0.22 | 0.29 / 0.30 | RWCS_SPD |
+| I crossing to ph0 at code 0, data / edge, ps | 910.0 / 910.5 | 1049.5 / 1049.5 | 809.7 / 810.2 | 989.3 / 989.4 | 874.0 / 874.7 | 890.7 / 891.2 | RWCS_D0 |
+| shortest high / low pulse, settled, in T | 0.529 / 0.458 | 0.560 / 0.405 | 0.494 / 0.503 | 0.512 / 0.478 | 0.570 / 0.410 | 0.548 / 0.434 | RWCS_PW |
+| cpu_s | 598 | 596 | 743 | 776 | 713 | 718 | RWCS_CPU |
 
-## Stepping (bench pi_step, tt only so far; ss and ff not run)
-0 -> 63 -> 0 in +-1 steps, one a word (2T), both slices, demux connected (ck311 from spice/demux.sp):
-| figure | tt |
-|---|---|
-| min_high_share (ph0..ph270, both slices, in T) | 0.4867 |
-| min_low_share | 0.4585 |
-| ck311_min_share (in 2T) | 0.4763 |
-| ck311_count_data / _edge / expected | 132 / 132 / 132 |
-| capture_gap_ps (closest pin edge to a capture edge) | 2.0 |
-| max_jump_codes (ph0 period-to-period change, in T/64) | 2.677 |
-| cpu_s | 3741 |
+Accuracy of the table (tt): TMAX_CHECK. MIRROR_CHECK. A +1 step settles over ~3 periods with up to
+~5 ps of overshoot; held 2 T before its period a code keeps ~1 ps of it (design run
+runs/pi/table-tt/settled). At the zero-weight codes (0, 16, 32, 48) the idle pair's tail node settles
+with ~7 ns after the sign swap, and its end point depends on the history by ~0.7 ps
+(notes/pi-zero-weight-settling.md). The phases alternate by ~0.3 ps on alternate periods (the /2
+divider's state on the taps). Against the lane: `signoff sim runs/pi/pi.toml lane --corner tt`
+(pid 14, pie 6) placed the data phases 1.0, 1.1, 2.3 and 1.4 ps (ph0, ph90, ph180, ph270) after the
+table's instants at code 14 (mean of 33-34 edges after the guard; the lane steps with TMAX 20 ps,
+which moved delays by ~2 ps in the table's step study; its edges spread 1.3-2.0 ps peak to peak).
 
-max_jump_codes misses the 0-to-2 bar: one event a slice, where the pin edge met the capture edge
-(capture_gap 2 ps) and two codes arrived at one divided edge, as R4 allows, at codes 32-34 whose
-steps are ~30 ps (1.2 x T/64) each; with the settling of the previous step the period changed by
-67 ps = 2.68 x T/64. Every other period-to-period change was <= 1.6 x T/64.
+Cost: 598 to 776 CPU s at one corner, ~2x in a mismatch sample, against the 60 CPU s budget: not met.
+About 2 CPU s a ns of transient for ~900 MOSFETs (two thirds of it the eight samplers and the demux
+cells), ~3 T a code with settling, and no exact symmetry beyond the mirror (notes/pi-table-cost.md).
+
+## Spacing over mismatch (bench pi_spacing): both slices, codes 8/24/40/56 (data), 0/16/32/48 (edge)
+| figure | tt, 5 samples | tt, no mismatch |
+|---|---|---|
+| sigma of the data slice's ph0 -> ph90 spacing at code 8 (spacing_dev_ps), ps | 9.66 | (-0.08) |
+| rms of a sample's 32 spacing errors, ps | 4.47 to 10.46 | 1.08 |
+| worst spacing error, ps / deg | 10.4 to 27.2 / 2.3 to 6.1 | 2.87 / 0.64 |
+| cpu_s a run | 126 to 176 | 143 |
+
+Design target sigma <= 5 ps [L5]: not met, best 8.37 ps (attempt 2 of notes/pi-converter-offset.md;
+9.43 to 9.66 ps as built, the same five seeds). The first cut gave 34.4 ps. What is left and what
+would meet it: notes/pi-converter-offset.md. The run costs 126 to 176 CPU s against 1.5 minutes.
+
+## One slice through its code path (bench pi): 64 codes, all four phases
+The whole slice `pi` (synchroniser, decoder, registers) walked through its Gray pins, one code every
+2 T + T/64; the other slice's mixers are left off ckbuf and the sampler and demux loads are capacitors
+(13 fF, 5 fF) beside rx_slice's wire load, so its absolute delays run ~17 ps earlier than the table's.
+Each phase is read 1 to 2 periods after its lines switch, so spacing_err_deg carries up to ~1.5 deg
+(tt) to ~4 deg (ss) of the step's settling that bench pi_table does not (compare the table's spacing).
+TMAX 20 ps.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| nonmonotonic (rows pi_monotonic, max 0) | 0 | 0 | 0 |
+| inl_deg (row pi_inl, max 15; target 5) | 3.62 | 3.86 | 5.35 |
+| dnl_deg | 2.95 | 3.68 | 1.72 |
+| spacing_err_deg (read 1-2 periods after the step) | 2.51 | 4.47 | 1.19 |
+| delay_code0_ps | 893.5 | 1032.9 | 792.9 |
+| capture_margin_ps | 1155 | 1379 | 579 |
+| supply, slice under test / bias + ckbuf, mA | 2.80 / 1.99 | 2.48 / 1.83 | 3.11 / 2.16 |
+| cpu_s | 350 | 413 | 441 |
+| TMAX 10 ps: inl / spacing / delay0 | 3.65 / 2.54 / 891.7 (cpu 1358) | 3.89 / 4.43 / 1031.5 (cpu 1169) | PIFINE_FF |
+
+Cost: 350 to 441 CPU s against the 5-minute budget: not met (the 32 register and divider
+flip-flops and the decoder are ~470 of the slice's MOSFETs and are evaluated at every step).
+
+## Stepping (bench pi_step, a make target): 0 -> 63 -> 0, one code a word (8 T)
+One slice `pi` with its demux (ck311 on its own split), the other slice's pi_core beside ckbuf with
+static lines, a real sampler's clock and rx_slice's wire load on every phase; pins at a fixed I phase,
+so the pin edge sweeps every position against the slice's capture edge. TMAX 20 ps. The tt run used
+the clock sources before the lane's tanh edges (square PULSE sources of the same crossings and 20-80 %
+time; the table moved by 0.4 ps between the two).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| shortest high / low pulse of ph0..ph270, in T (target >= 0.40) | 0.501 / 0.430 | STEP_SS_PW | STEP_FF_PW |
+| ck311 shortest pulse, in 2T | 0.473 | STEP_SS_CK | STEP_FF_CK |
+| largest ph0 period change, codes (0 to 2) | 1.628 | STEP_SS_J | STEP_FF_J |
+| ck311 rising edges / expected | 510 / 510 | STEP_SS_N | STEP_FF_N |
+| closest pin edge to a capture edge, ps | 4.6 | STEP_SS_G | STEP_FF_G |
+| cpu_s | 7367 | STEP_SS_CPU | STEP_FF_CPU |
+
+With one code a word the 2.68-code jump of the first run (pins every 2 T, two codes merged at one
+capture edge) is gone: the largest period change is 1.63 codes at tt, with the pin edge 4.6 ps from a
+capture edge.
+
+## Power-up (bench/pi_powerup.sp, design deck)
+`python3 tools/ngrun.py --corner tt --dir runs/pi/powerup bench/pi_powerup.sp`: two slices from every
+flip-flop at vdd/2 (xa) and from an illegal line state (xb): both toggle from the first periods
+(first ph0 edges 1.80 and 2.47 ns) and end on the same edge (22.562 / 22.563 ns). This run was made
+with the first revision's converter (before the preamplifier); not rerun since.
+
+## Open
+- Spacing sigma over mismatch 9.66 ps against the 5 ps target (pending list).
+- Costs: pi_table ~10 CPU min (budget 60 s), bench pi ~6-7 CPU min (budget 5), pi_spacing ~2.5 CPU min
+  (budget 1.5), pi_step ~2 CPU h a corner (not in CI).
+- INL at ff: 4.77 deg in the table, 5.35 in bench pi (target 5; limit 15).
+- Low pulse at ss 0.405 T settled (the converters' rise/fall asymmetry, high 0.56 T).
+- History-dependent ~1 ps at the four zero-weight codes (floating tail node).
