@@ -1,12 +1,35 @@
 #!/usr/bin/env python3
 """The anser-rx lane: PRBS7 from the long-reach photodiode through the trace, pad, TIA, S2D, LA,
-quarter-rate interpolators and StrongARM samplers to the 1:2 demuxes, on transistors, in ngspice.
+quarter-rate interpolators and StrongARM samplers to the 1:2 demuxes, on transistors, in ngspice, at
+the codes that the logic found on the model of the same corner and mismatch sample.
 
-signoff runs it as bench `lane` (`make lane CORNER=tt`): the decks include $SIGNOFF_HEADER (models,
-temperature, vdd of the corner, mismatch sample) and $SIGNOFF_NETLIST (every leaf block), and
-spice/rx_slice.sp on top. The run starts from the operating point at the mean photocurrent (the
-photodiode holds Ipp/2 until the data starts), with the codes given (run_lane(), run_corner(); the
-command takes --reach and --phi), open loop at 0 ppm.
+signoff runs three benches through this command, once a corner and sample; each starts from nothing
+(no cache: every run makes its own block data, parameters and codes in $SIGNOFF_DIR):
+  --mode blocks   bench `blocks`: the block simulations (bench/blocks_sim.py simulate_blocks: front end
+                  per reach and code, LA, samplers, both interpolators), the model fitted to them and
+                  every model figure (model/run_model.py blocks_stage: fit, training of both reaches in
+                  Verilator, the lock sweep, sensitivity_uapp, the model's eye, the reach-code settle);
+                  then the codes. A training that finds no code is a figure here (found_lr = 0, the
+                  lock sweep at code 0 with every run that never locks counted as its length + 1,
+                  sensitivity at the search's bound + 1), not a failure.
+  --mode lane     bench `lane`: the block simulations and the model as above, long-reach training at
+                  0 ppm on the lane's time origin (run_model.codes_for_lane), then the transistor lane
+                  below at the codes found (reach, pie, pid), and the model's eye with noise off on the
+                  lane's bits and window (run_model.eye_for_lane). A training that finds no code fails
+                  the bench.
+  --mode tia_ac   bench `tia_ac`: the block simulations and long-reach training as for the lane, then
+                  bench/tia_ac.py measure() at the reach code found (rows tia_gain, tia_bw).
+  --mode fixed    design time: the transistor lane alone at the codes given (--reach, --phi: pie = phi,
+                  pid = phi + 8), open loop at 0 ppm.
+  --mode stepcheck  design time: the lane's step settings against a 5 ps run (notes/lane-step.md).
+Every mode but fixed and stepcheck first checks the model binary (build/model/Vtb_rx, or
+$MODEL_BINARY): missing, or older than any rtl/*.sv, model/*.sv or tb/train/*.sv, the bench fails
+before it simulates anything (`make model` rebuilds it).
+
+The transistor decks include $SIGNOFF_HEADER (models, temperature, vdd of the corner, mismatch sample)
+and $SIGNOFF_NETLIST (every leaf block), and spice/rx_slice.sp on top. The run starts from the
+operating point at the mean photocurrent (the photodiode holds Ipp/2 until the data starts), open loop
+at 0 ppm with the codes given (run_lane(), run_corner()).
 
 Operating point, in stages [L2] (staged_op(), common.staged_operating_point()):
   1 front   bias, pad, TIA, S2D, LA with the photodiode at its mean, alone: Newton, then ngspice's
@@ -49,6 +72,16 @@ Printed figures (each measured in this run, or the bench exits non-zero):
                   bench fails)
   op_cpu_s        CPU seconds of the staged operating point (stages 1 to 3 and the lane's own op)
   cpu_s           CPU seconds of the bench [R10]
+--mode lane adds (the transistor figures above are at the codes found):
+  reach, pie, pid, margin, bringup_words   the codes that long-reach training found, its margin (codes)
+                  and bring-up time (words), model
+  model_eye_mvppd, model_eye_ui, model_code_distance[_0.._270]
+                  the model's eye with noise and jitter off at those codes, on the lane's bits and
+                  eye window, folded by eye() below, and its samplers' distances from its centre
+  model_eye_error_pct   |model_eye_mvppd - eye_mvppd| / eye_mvppd x 100 [row model_agreement]
+  cpu_blocks_s, cpu_model_s, cpu_op_s, cpu_transient_s   the split of cpu_s: block simulations;
+                  fit, training and the model's eye; the lane's staged operating point; the rest of the
+                  lane (its transient and analysis)
 
 Development only (never in signoff): --standin BLOCKS swaps blocks for the behavioural stand-ins in
 bench/standin/, and --dev CORNER runs without signoff in runs/lane/dev-CORNER/.
@@ -76,9 +109,11 @@ from tools import prbs  # noqa: E402
 
 BLOCKS = ["pad_esd", "tia", "s2d", "la", "ckbuf", "pi", "sampler", "demux", "xfer", "bias"]
 
-# ---- Hand-set codes (README "Lane codes" says how they were chosen) ----
-REACH = 0            # TIA reach code, long reach: the code of bench tia_ac (README "Lane codes")
-PHI = 6              # CDR phase: edge slice pie = PHI (README "Lane codes")
+# ---- Design-time codes of --mode fixed and stepcheck (signoff's modes run the codes found by training):
+# reach 0 and phi 6 put the data samplers within 2 codes of the eye centre at tt, ss, ff in the first
+# whole-transistor lanes, before the model existed ----
+REACH = 0            # TIA reach code, long reach
+PHI = 6              # CDR phase: edge slice pie = PHI
 PID_OFFSET = 0       # mission offset; pid = PHI + 8 + offset (mod 64)
 
 IPP = 20e-6          # photocurrent swing, long reach
@@ -343,7 +378,7 @@ def analyse(datfile, bits_tx, vdd, tstop, plot=None):
         plot_eye(plot, t, vd, centre, bits_tx)
     r = dict(bits=bits, errors=errors, compared=compared, edge_checked=checked, edge_errors=wrong,
              eye_mvppd=height * 1e3, eye_ui=width, power_mw=power * 1e3, code_distance=distance,
-             start_codes=start)
+             start_codes=start, eye_t_lo=T_GUARD - 6e-9, eye_t_hi=t_end)
     for p in (0, 90, 180, 270):
         r[f"code_distance_{p}"] = circular_codes(per[p], centre)
     return r
@@ -519,10 +554,177 @@ def step_check(includes, netlist, folder, vdd, reach=REACH, phi=PHI):
         fail("the lane's step settings differ from the 5 ps reference: " + "; ".join(bad))
 
 
+
+# ---- the chain of signoff's modes: block simulations -> model -> training -> lane | tia_ac ----
+MODEL_SOURCES = ("rtl/*.sv", "model/*.sv", "tb/train/*.sv")
+STALE = ("blocks.json", "model.par", "sens.dat", "lane.dat", "train_lr.trc", "train_sr.trc", "wave_lr.dat",
+         "wave_sr.dat", "wave_lane.dat")
+
+
+def model_binary(root=ROOT, binary=None):
+    """The model binary (build/model/Vtb_rx, or $MODEL_BINARY); BenchError when it is missing or older
+    than any of its sources (rtl/*.sv, model/*.sv, tb/train/*.sv under root)."""
+    path = Path(binary or os.environ.get("MODEL_BINARY") or Path(root) / "build" / "model" / "Vtb_rx")
+    if not path.is_file():
+        raise BenchError(f"the model binary {path} is not built: run `make model` first")
+    sources = [q for pattern in MODEL_SOURCES for q in sorted(Path(root).glob(pattern))]
+    if not sources:
+        raise BenchError(f"no model or logic sources ({', '.join(MODEL_SOURCES)}) under {root}")
+    built = path.stat().st_mtime
+    newer = [str(q.relative_to(root)) for q in sources if q.stat().st_mtime > built]
+    if newer:
+        raise BenchError(f"the model binary {path} is older than {', '.join(newer[:4])}"
+                         f"{' and more' if len(newer) > 4 else ''}: run `make model` first")
+    return path
+
+
+def _model():
+    """model/run_model.py (imported here: it imports this file for the eye's definition)."""
+    if str(ROOT / "model") not in sys.path:
+        sys.path.insert(0, str(ROOT / "model"))
+    import run_model
+    return run_model
+
+
+def _blocks_sim():
+    import blocks_sim  # it imports this file for the lane's constants
+    return blocks_sim
+
+
+class Clock:
+    """CPU seconds by part: lap(name) books the time since the last lap to name."""
+
+    def __init__(self):
+        self.mark, self.parts = cpu_seconds(), {}
+
+    def lap(self, name):
+        now = cpu_seconds()
+        self.parts[name] = self.parts.get(name, 0.0) + now - self.mark
+        self.mark = now
+
+
+def block_data(corner, clock):
+    """The corner's (and sample's) block simulations into corner.dir/blocks.json, after removing what
+    an earlier run may have left there (nothing is reused). Returns simulate_blocks()'s dict."""
+    folder = Path(corner.dir)
+    for name in STALE:
+        (folder / name).unlink(missing_ok=True)
+    model_binary()
+    out = _blocks_sim().simulate_blocks(corner, folder)
+    clock.lap("blocks")
+    return out
+
+
+def trained_codes(corner, clock):
+    """Block data, fit and long-reach training at 0 ppm: the codes found (run_model.codes_for_lane).
+    A training that finds no code raises BenchError with a plain message."""
+    block_data(corner, clock)
+    rm = _model()
+    try:
+        found = rm.codes_for_lane(Path(corner.dir) / "blocks.json", corner.dir)
+    except rm.ModelError as error:
+        raise BenchError(f"the model gave no codes at {corner.name}: {error}")
+    clock.lap("model")
+    return found
+
+
+def print_codes(found):
+    for key in ("reach", "pie", "pid", "margin", "bringup_words"):
+        figure(key, found[key], "{:d}")
+
+
+def mode_blocks(corner):
+    """Bench blocks: block simulations, then every model figure (run_model.blocks_stage), then the codes."""
+    clock = Clock()
+    out = block_data(corner, clock)
+    _blocks_sim().print_figures(out)
+    rm = _model()
+    try:
+        res = rm.blocks_stage(Path(corner.dir) / "blocks.json", corner.dir)
+    except rm.ModelError as error:
+        raise BenchError(f"model: {error}")
+    clock.lap("model")
+    if res["codes"] is None:
+        print("codes: long-reach training found none (found_lr = 0)", flush=True)
+    else:
+        for key in ("reach", "pie", "pid"):
+            figure(key, res["codes"][key], "{:d}")
+    figure("cpu_blocks_s", clock.parts["blocks"], "{:.1f}")
+    figure("cpu_model_s", clock.parts["model"], "{:.1f}")
+
+
+def mode_lane(corner, plot=None):
+    """Bench lane: the codes from training at this corner and sample, the transistor lane at them, and
+    the model's eye (noise off) on the lane's bits and window."""
+    clock = Clock()
+    found = trained_codes(corner, clock)
+    print(f"* codes from training (model, {corner.name}): reach {found['reach']}, pie {found['pie']}, "
+          f"pid {found['pid']}; the transistor lane follows", flush=True)
+    r = run_corner(corner, reach=found["reach"], pie=found["pie"], pid=found["pid"], plot=plot)
+    clock.lap("lane")
+    rm = _model()
+    try:
+        me = rm.eye_for_lane(found, corner.dir, bits=prbs.prbs7_bits(N_BITS, SEED), t_lo=r["eye_t_lo"],
+                             t_hi=r["eye_t_hi"])
+    except rm.ModelError as error:
+        raise BenchError(f"the model's eye: {error}")
+    clock.lap("model")
+    if (r["reach"], r["pie"], r["pid"]) != (found["reach"], found["pie"], found["pid"]):
+        raise BenchError("the lane did not run the codes that training found")
+    print_lane(r)
+    print_codes(found)
+    for key in ("model_eye_mvppd", "model_eye_ui", "model_code_distance", "model_code_distance_0",
+                "model_code_distance_90", "model_code_distance_180", "model_code_distance_270"):
+        figure(key, me[key], "{:.3f}")
+    figure("model_eye_error_pct", model_eye_error(me["model_eye_mvppd"], r["eye_mvppd"]), "{:.2f}")
+    figure("cpu_blocks_s", clock.parts["blocks"], "{:.1f}")
+    figure("cpu_model_s", clock.parts["model"], "{:.1f}")
+    figure("cpu_op_s", r["op_cpu_s"], "{:.1f}")
+    figure("cpu_transient_s", clock.parts["lane"] - r["op_cpu_s"], "{:.1f}")
+
+
+def model_eye_error(model_mvppd, lane_mvppd):
+    """|model - transistors| / transistors x 100 (row model_agreement)."""
+    if not lane_mvppd > 0:
+        raise BenchError(f"the transistor eye {lane_mvppd} mVppd is not open: no agreement to measure")
+    return abs(model_mvppd - lane_mvppd) / lane_mvppd * 100
+
+
+def mode_tia_ac(corner):
+    """Bench tia_ac at the long-reach code that training found at this corner."""
+    import tia_ac
+    clock = Clock()
+    found = trained_codes(corner, clock)
+    print(f"* long-reach code from training (model, {corner.name}): {found['reach']}", flush=True)
+    tia_ac.measure(corner, found["reach"])
+    clock.lap("tia_ac")
+    figure("cpu_blocks_s", clock.parts["blocks"], "{:.1f}")
+    figure("cpu_model_s", clock.parts["model"], "{:.1f}")
+    figure("cpu_ac_s", clock.parts["tia_ac"], "{:.1f}")
+
+
+def print_lane(r):
+    for stage, method, seeds, held in r["stages"]:
+        print(f"* op stage {stage}: {method}, {seeds} nodes seeded, {held} nets held", flush=True)
+    figure("bits", r["bits"], "{:d}")
+    figure("errors", r["errors"], "{:d}")
+    figure("edge_checked", r["edge_checked"], "{:d}")
+    figure("edge_errors", r["edge_errors"], "{:d}")
+    figure("eye_mvppd", r["eye_mvppd"], "{:.1f}")
+    figure("eye_ui", r["eye_ui"], "{:.3f}")
+    figure("power_mw", r["power_mw"], "{:.2f}")
+    figure("code_distance", r["code_distance"], "{:.2f}")
+    for p in (0, 90, 180, 270):
+        figure(f"code_distance_{p}", r[f"code_distance_{p}"], "{:.2f}")
+    figure("la_offset_mv", r["la_offset_mv"], "{:.2f}")
+    figure("start_codes", r["start_codes"], "{:.2f}")
+    figure("op_cpu_s", r["op_cpu_s"], "{:.1f}")
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--mode", choices=["lane", "stepcheck"], default="lane",
-                    help="stepcheck: the lane at its own step settings and at the 5 ps reference, compared")
+    ap.add_argument("--mode", choices=["lane", "blocks", "tia_ac", "fixed", "stepcheck"], default="lane",
+                    help="lane, blocks, tia_ac: signoff's benches (codes from training); fixed: the lane at "
+                         "--reach/--phi (design time); stepcheck: the lane's step settings against a 5 ps run")
     ap.add_argument("--standin", default="", help="development only: comma list of blocks, or 'all'")
     ap.add_argument("--dev", metavar="CORNER", help="development only: run without signoff")
     ap.add_argument("--plot", help="write an eye PNG here")
@@ -537,6 +739,18 @@ def main():
     ap.add_argument("--op-only", action="store_true",
                     help="design time: the staged operating point and the lane's op, no transient")
     a = ap.parse_args()
+    if a.mode in ("lane", "blocks", "tia_ac"):
+        if a.standin or a.dev or a.op_only:
+            fail(f"--mode {a.mode} runs through signoff on the real blocks: --standin, --dev and --op-only "
+                 "belong to --mode fixed")
+        corner = Corner()
+        try:
+            {"lane": lambda: mode_lane(corner, a.plot), "blocks": lambda: mode_blocks(corner),
+             "tia_ac": lambda: mode_tia_ac(corner)}[a.mode]()
+        except (BenchError, prbs.NoAlignment) as error:
+            fail(str(error))
+        figure("cpu_s", cpu_seconds(), "{:.1f}")
+        return
     standins = BLOCKS if a.standin == "all" else [s for s in a.standin.split(",") if s]
     unknown = [s for s in standins if s not in BLOCKS]
     if unknown:
@@ -589,21 +803,7 @@ def main():
         fail(str(error))
     if standins:
         print(f"standins = {len(standins)}")
-    for stage, method, seeds, held in r["stages"]:
-        print(f"* op stage {stage}: {method}, {seeds} nodes seeded, {held} nets held", flush=True)
-    figure("bits", r["bits"], "{:d}")
-    figure("errors", r["errors"], "{:d}")
-    figure("edge_checked", r["edge_checked"], "{:d}")
-    figure("edge_errors", r["edge_errors"], "{:d}")
-    figure("eye_mvppd", r["eye_mvppd"], "{:.1f}")
-    figure("eye_ui", r["eye_ui"], "{:.3f}")
-    figure("power_mw", r["power_mw"], "{:.2f}")
-    figure("code_distance", r["code_distance"], "{:.2f}")
-    for p in (0, 90, 180, 270):
-        figure(f"code_distance_{p}", r[f"code_distance_{p}"], "{:.2f}")
-    figure("la_offset_mv", r["la_offset_mv"], "{:.2f}")
-    figure("start_codes", r["start_codes"], "{:.2f}")
-    figure("op_cpu_s", r["op_cpu_s"], "{:.1f}")
+    print_lane(r)
     figure("cpu_s", cpu_seconds(), "{:.1f}")
 
 

@@ -5,10 +5,11 @@ the s2d loaded by the LA's input (spice/la.sp, a listed cell of the bench) and t
 and wire load. The bias block mirrors the bench's 50 uA to the blocks (out0 tia, out1 s2d, out2 la).
 The operating point is at the long-reach mean photocurrent, 10 uA DC into the pad.
 
-Long-reach code: hand-set to LR_CODE below until the logic's reach search hands one over [R12].
-LR_CODE = 0 is the code with the most transimpedance; it still meets the 2.0 GHz target at ss with
-margin, and it gave the best single-bit pulse peak over integrated output noise behind the trace in
-bench frontend_lr (codes 0, 1, 3, 7 compared at tt; design note "tia: the hand-set long-reach code").
+Long-reach code: the code that the logic's reach search found on the model at this corner [R12]. Bench
+tia_ac in signoff runs `python3 bench/lane.py --mode tia_ac`: the corner's block simulations, the model
+fitted to them and long-reach training in Verilator (bench/lane.py), then measure() below at the code
+found. `python3 bench/tia_ac.py [--code N]` runs measure() alone at a code given by hand (design time
+only; default HAND_CODE, the code with the most transimpedance, notes/tia-reach-code.md) and says so.
 
 Figures (schematic):
   gain_dbohm  |v(tia.outp) / i_pd| at 20 MHz, in dBOhm (low frequency: above the slow loop's
@@ -19,13 +20,14 @@ Figures (schematic):
   outp_dc_v, s2d_cm_v, in_dc_v, tia_ma, s2d_ma  operating point
   cpu_s
 """
+import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from common import BenchError, figure, main, measures, run_ngspice  # noqa: E402
+from common import BenchError, Corner, cpu_seconds, fail, figure, measures, run_ngspice  # noqa: E402
 
-LR_CODE = 0          # hand-set long-reach code (see the module text)
+HAND_CODE = 0        # design time only: the code with the most transimpedance (see the module text)
 I_MEAN_LR = 10e-6    # long-reach mean photocurrent, 20 uApp
 C_PD_LR = 300e-15    # long-reach photodiode
 F_LOW = 20e6         # "low frequency" of the transimpedance
@@ -79,9 +81,17 @@ def op_lines():
             "print outp_dc_v in_dc_v s2d_cm_v tia_ma s2d_ma"]
 
 
-def body(corner):
-    deck = [f"* tia_ac: 300 fF + pad -> tia -> s2d (la load), code {LR_CODE}, {corner.name}",
-            *frontend(corner, LR_CODE, I_MEAN_LR, C_PD_LR),
+NEED = ["gain_dbohm", "bw_hz", "zin_ohm", "s2d_gain_db", "s2d_bw_hz",
+        "outp_dc_v", "in_dc_v", "s2d_cm_v", "tia_ma", "s2d_ma"]
+
+
+def measure(corner, code):
+    """The .ac of the front end at reach code `code`; prints the figures (module text). Raises
+    BenchError when the run fails or a figure is not measured."""
+    if code not in range(8):
+        raise BenchError(f"reach code {code} is not one of 0..7")
+    deck = [f"* tia_ac: 300 fF + pad -> tia -> s2d (la load), code {code}, {corner.name}",
+            *frontend(corner, code, I_MEAN_LR, C_PD_LR),
             ".control", *op_lines(),
             "ac dec 40 1e4 2e10",
             "let zt_db = db(abs(v(tout)))",
@@ -97,12 +107,10 @@ def body(corner):
             ".endc", ".end"]
     log = run_ngspice("\n".join(deck) + "\n", "tia_ac", corner.dir)
     m = measures(log)
-    need = ["gain_dbohm", "bw_hz", "zin_ohm", "s2d_gain_db", "s2d_bw_hz",
-            "outp_dc_v", "in_dc_v", "s2d_cm_v", "tia_ma", "s2d_ma"]
-    missing = [k for k in need if k not in m]
+    missing = [k for k in NEED if k not in m]
     if missing:
         raise BenchError("not measured: " + ", ".join(missing))
-    print(f"long_reach_code = {LR_CODE}")
+    figure("long_reach_code", code, "{:d}")
     figure("gain_dbohm", m["gain_dbohm"], "{:.3f}")
     figure("bw_ghz", m["bw_hz"] / 1e9, "{:.4f}")
     figure("zin_ohm", m["zin_ohm"], "{:.2f}")
@@ -112,5 +120,19 @@ def body(corner):
         figure(k, m[k], "{:.4f}")
 
 
+def main():
+    ap = argparse.ArgumentParser(description="design time: tia_ac at a reach code given by hand "
+                                             "(signoff runs bench/lane.py --mode tia_ac, at the trained code)")
+    ap.add_argument("--code", type=int, default=HAND_CODE)
+    a = ap.parse_args()
+    corner = Corner()
+    print(f"* design time: reach code {a.code} given by hand, not found by training", flush=True)
+    try:
+        measure(corner, a.code)
+    except BenchError as error:
+        fail(str(error))
+    figure("cpu_s", cpu_seconds(), "{:.1f}")
+
+
 if __name__ == "__main__":
-    main(body)
+    main()

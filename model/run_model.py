@@ -323,8 +323,9 @@ def codes_for_lane(blocks, folder, reach="lr", seed=1):
     parameter file and lane constants for eye() afterwards."""
     r = fit(blocks, folder)
     f = train(r["params"], reach=reach, seed=seed, trace=Path(folder) / f"train_{reach}.trc")
-    if f["locked"] != 1.0:
-        raise ModelError(f"training at {reach} did not lock (fail = {f['fail']:.0f}): no codes for the lane")
+    if f["locked"] != 1.0 or f["fail"] != 0.0:
+        raise ModelError(f"training at {reach} found no code (locked = {f['locked']:.0f}, fail = {f['fail']:.0f}, "
+                         f"cause {f.get('fail_cause', -1):.0f}): no codes for the lane")
     return {"reach": int(f["reach"]), "pie": int(f["pie"]), "pid": int(f["pid"]), "margin": int(f["best_margin"]),
             "bringup_words": int(f["bringup_words"]), "params": r["params"], "lane": r["lane"]}
 
@@ -381,9 +382,11 @@ def blocks_stage(blocks, folder, seed=1):
     t0 = cpu_seconds()
     folder = Path(folder)
     r = fit(blocks, folder)
-    for k in ("model_ac_err_db", "model_ac_err_db_lr", "model_ac_err_db_sr", "sr_large_fit_pct",
-              "la_limit_mv", "la_delay_ps"):
+    for k in ("model_ac_err_db", "model_ac_err_db_lr", "model_ac_err_db_sr", "sr_large_fit_pct"):
         show(k, r[k])
+    # the fit's LA limit and large-signal delay, named apart from the LA bench's own la_* figures
+    show("model_la_limit_mv", r["la_limit_mv"])
+    show("model_la_delay_ps", r["la_delay_ps"])
     params = r["params"]
     tr, codes = {}, {}
     for reach in ("lr", "sr"):

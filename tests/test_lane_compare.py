@@ -102,7 +102,7 @@ def test_short_run_prints_no_errors(tmp_path):
 
 
 def test_lane_command_exits_nonzero_on_a_misaligned_run(tmp_path, monkeypatch, capsys):
-    """The whole command: a run whose words don't align ends with a non-zero exit and no errors line."""
+    """The whole command (design-time mode fixed): a run whose words don't align ends with a non-zero exit and no errors line."""
     rng = np.random.default_rng(3)
     words = [list(rng.permutation(w)) for w in sent_words(30)]
     waveforms(tmp_path / "lane.dat", lane.N_BITS, words)
@@ -115,7 +115,7 @@ def test_lane_command_exits_nonzero_on_a_misaligned_run(tmp_path, monkeypatch, c
     for name, value in {"SIGNOFF_DIR": tmp_path, "SIGNOFF_HEADER": tmp_path / "h", "SIGNOFF_NETLIST": tmp_path / "n",
                         "SIGNOFF_CORNER": "tt", "SIGNOFF_VDD": "1.2"}.items():
         monkeypatch.setenv(name, str(value))
-    monkeypatch.setattr(sys, "argv", ["lane.py", "--mode", "lane"])
+    monkeypatch.setattr(sys, "argv", ["lane.py", "--mode", "fixed"])
     with pytest.raises(SystemExit) as ended:
         lane.main()
     assert ended.value.code not in (0, None)
