@@ -94,7 +94,7 @@ The lane runs open loop at 0 ppm with hand-set codes, until the logic finds them
 and the lane script (`bench/standin/`: the behavioural stand-ins the lane was first closed on, bench
 side, never in signoff) · `tools/` PRBS, bench runner, plots · `signoff/` the configuration, the locked
 limits, the pending list · `tests/` the project's own tests · `notes/` one design failure a file ·
-`docs/` the review table, plots, interfaces · `doc/design_review.rst` the second review's cases.
+`docs/` the review table, plots, interfaces · `docs/second-review.rst` the second review's cases.
 `rtl/`, `model/`, `tb/`, `flow/` and `layout/` are pending (see `signoff/pending`).
 
 ## Sign-off state
