@@ -3,7 +3,7 @@
 
 Circuit (bench tia_ac's frontend()): a 300 fF photodiode -> lr_trace (bench/trace.sp) -> pad_esd -> tia
 -> s2d -> la, the LA loaded by the estimated sampler and wire load (60 fF a side), bias block fed 50 uA,
-the hand-set long-reach code (tia_ac's LR_CODE). The photocurrent (bench/sources.py pd_pwl) is 20 uApp
+the hand-set long-reach code (tia_ac's HAND_CODE). The photocurrent (bench/sources.py pd_pwl) is 20 uApp
 (0 for a zero, 20 uA for a one, 100 ps edges), held at its 10 uA mean until T_START so that the run
 starts from the operating point at the mean photocurrent; then 127 bits of PRBS7 (seed PRBS_SEED), one
 bit of the opposite value if the PRBS ends on the run's value, then 72 identical bits. Two transients:
@@ -51,7 +51,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import UI, BenchError, figure, main, measures, read_wrdata, run_ngspice, started_from_op  # noqa: E402
 from sources import pd_pwl, prbs7_bits  # noqa: E402
-from tia_ac import C_PD_LR, F_LOW, I_MEAN_LR, LR_CODE, frontend  # noqa: E402
+from tia_ac import C_PD_LR, F_LOW, I_MEAN_LR, HAND_CODE, frontend  # noqa: E402
 
 IPP = 20e-6            # long reach, 20 uApp
 T_EDGE = 100e-12       # photocurrent edges, 0-100 %
@@ -139,7 +139,7 @@ def deck(corner, value, with_ac, tmax=TMAX):
     pwl = pd_pwl(bits, IPP, UI, T_START, T_EDGE, mean_lead=True)
     t_stop = T_START + len(bits) * UI
     lines = []
-    for line in frontend(corner, LR_CODE, I_MEAN_LR, C_PD_LR, trace=True):
+    for line in frontend(corner, HAND_CODE, I_MEAN_LR, C_PD_LR, trace=True):
         if line.startswith("Ipd "):
             lines += [f"* photocurrent: mean until {T_START * 1e9:g} ns, {N_PRBS} bits of PRBS7, "
                       f"{RUN} bits of {value}", f"Ipd 0 pd {pwl}",
@@ -157,7 +157,7 @@ def deck(corner, value, with_ac, tmax=TMAX):
     ctl += [f"tran {tmax:g} {t_stop:.6g} 0 {tmax:g}",
             f"wrdata droop_{'ones' if value else 'zeros'}.dat v(tout) v(sp)-v(sn) v(lp)-v(ln)", ".endc", ".end"]
     text = "\n".join([f"* droop: 72 identical {'ones' if value else 'zeros'} after PRBS7, 20 uApp, "
-                      f"long reach, code {LR_CODE}, {corner.name}", *lines, *ctl]) + "\n"
+                      f"long reach, code {HAND_CODE}, {corner.name}", *lines, *ctl]) + "\n"
     return text, bits, first, t_stop
 
 
@@ -183,7 +183,7 @@ def body(corner, tmax=TMAX):
                 figures[f"level_{node}_mv"] = r["level"] * 1e3
     for node in NODES:
         figures[f"droop_{node}_pct"] = max(figures[f"droop_{node}_ones_pct"], figures[f"droop_{node}_zeros_pct"])
-    print(f"long_reach_code = {LR_CODE}")
+    print(f"long_reach_code = {HAND_CODE}")
     for name in sorted(figures):
         figure(name, figures[name], "{:.3f}")
 

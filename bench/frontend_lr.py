@@ -6,7 +6,7 @@ frontend()). One ngspice run holds all eight codes; for each: an operating point
 mean photocurrent (10 uA), .ac, two .noise runs and a one-UI pulse from no light.
 
 Figures (schematic), for each code N as NAME_cN, and for the hand-set long-reach code (tia_ac's
-LR_CODE) also under the plain NAME:
+HAND_CODE) also under the plain NAME:
   zt_dbohm         |v(tia.outp) / i_pd| at 20 MHz, photodiode current to TIA output
   bw_ghz           -3 dB frequency of that response (trace, pad and TIA together)
   s2d_zt_dbohm, s2d_bw_ghz   the same to the S2D's differential output
@@ -53,7 +53,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import UI, BenchError, figure, main, measures, run_ngspice  # noqa: E402
-from tia_ac import C_PD_LR, F_LOW, I_MEAN_LR, LR_CODE, frontend  # noqa: E402
+from tia_ac import C_PD_LR, F_LOW, I_MEAN_LR, HAND_CODE, frontend  # noqa: E402
 
 K_B = 1.380649e-23
 F_NOISE_LO = 1e6       # the slow loops' high-pass corners lie at 0.15 to 1.6 MHz, the midband at 20 MHz
@@ -225,7 +225,7 @@ def body(corner, lr_code):
 
 if __name__ == "__main__":
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--code", type=int, default=LR_CODE, choices=range(8),
+    ap.add_argument("--code", type=int, default=HAND_CODE, choices=range(8),
                     help="the code also printed under the plain names (default: tia_ac's hand-set "
                          "long-reach code)")
     args = ap.parse_args()
