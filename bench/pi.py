@@ -52,6 +52,7 @@ MARGIN = 150e-12        # the least distance of a pin edge from a capture edge t
 READ = (5 * T + T / 16, 6 * T + T / 16)   # each code's window after its capture edge
 EDGE_CODE = 50e-12      # code pins' edges
 TMAX = 20e-12           # largest time step (checked against 10 ps, docs/blocks/pi.md)
+TRTOL = 7               # ngspice's default
 PARTNER_CODE = 56       # the static partner slice's code (bench pi_step)
 C_SAMPLER = 13e-15      # a sampler's clock pin (bench/sampler.sp)
 C_DEMUX = 5e-15         # the demux's cells on a phase pin: one inverter and two flip-flops' clock gates (estimate)
@@ -62,7 +63,9 @@ def gray(c):
 
 
 def pwl_bits(codes, t_code, vdd):
-    """Six PWL sources' point lists (bit 5 first) for codes held from t_code[k]."""
+    """Six point lists (bit 5 first) for codes held from t_code[k], for behavioural sources' pwl() of
+    time: the straight segments of a PWL source without its breakpoints, which restart ngspice's
+    integration at first order and a tenth of the step at every corner."""
     out = []
     for bit in range(5, -1, -1):
         level = [(gray(c) >> bit) & 1 for c in codes]
@@ -71,7 +74,8 @@ def pwl_bits(codes, t_code, vdd):
             if level[k] != level[k - 1]:
                 pts.append((t_code[k] - EDGE_CODE / 2, level[k - 1] * vdd))
                 pts.append((t_code[k] + EDGE_CODE / 2, level[k] * vdd))
-        out.append(" ".join(f"{t:.6e} {v:.4g}" for t, v in pts))
+        pts.append((max(pts[-1][0], t_code[-1]) + 1e-6, pts[-1][1]))
+        out.append(", ".join(f"{t:.6e}, {v:.4g}" for t, v in pts))
     return out
 
 
@@ -88,7 +92,7 @@ def clock_front(vdd):
 
 def slice_lines(tag, codes, t_code, vdd, supply, iref):
     """One slice (tag d or e): its Gray-code pins stepped by the bench, and the pi on them."""
-    lines = [f"v{tag}c{bit} {tag}c{bit} 0 pwl({pts})"
+    lines = [f"b{tag}c{bit} {tag}c{bit} 0 V=pwl(time, {pts})"
              for bit, pts in zip(range(5, -1, -1), pwl_bits(codes, t_code, vdd))]
     pins = " ".join(f"{tag}c{b}" for b in range(5, -1, -1))
     outs = " ".join(f"{tag}ph{p[2:]}" for p in PHASES)
@@ -107,7 +111,8 @@ def partner_lines(vdd):
     return out
 
 
-def deck(corner_includes, vdd, codes, t_code, t_stop, tmax):
+def deck(corner_includes, vdd, codes, t_code, t_stop, tmax, trtol=None):
+    trtol = TRTOL if trtol is None else trtol
     wires = pi_table.slice_loads()
     lines = [f"* bench pi: one slice through its code pins, {len(codes)} codes, all four phases",
              corner_includes,
@@ -121,7 +126,7 @@ def deck(corner_includes, vdd, codes, t_code, t_stop, tmax):
                   f"cw_{net} {net} 0 {wires['d'][p]:.4g}"]
     vecs = "v(dph0) v(dph90) v(dph180) v(dph270) v(xd.kd)"
     # source stepping straight away: gmin stepping fails on the flip-flops' bistable loops
-    lines += [".options gminsteps=0", f".tran 5p {t_stop:.6e} 0 {tmax:.3e}",
+    lines += [f".options gminsteps=0 trtol={trtol:g}", f".tran 5p {t_stop:.6e} 0 {tmax:.3e}",
               ".control", f"save {vecs} vddd#branch vdd#branch", "run",
               "meas tran idd_slice avg i(vddd) from=1n",
               "meas tran idd_clock avg i(vdd) from=1n",
@@ -130,12 +135,12 @@ def deck(corner_includes, vdd, codes, t_code, t_stop, tmax):
     return "\n".join(lines) + "\n"
 
 
-def body(corner, tmax=TMAX):
+def body(corner, tmax=TMAX, trtol=None):
     codes = list(range(64))
     t0 = T_START + ((T_CLK0 + D_NOM + T / 2 - T_START) % T)
     t_code = [t0 + k * HOLD for k in range(64)]
     t_stop = t_code[-1] + READ[1] + 2 * T + 50e-12
-    log = common.run_ngspice(deck(corner.includes(), corner.vdd, codes, t_code, t_stop, tmax), "pi", corner.dir)
+    log = common.run_ngspice(deck(corner.includes(), corner.vdd, codes, t_code, t_stop, tmax, trtol), "pi", corner.dir)
     m = common.measures(log)
     for key in ("idd_slice", "idd_clock"):
         if key not in m:
@@ -181,10 +186,11 @@ def body(corner, tmax=TMAX):
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
     ap.add_argument("--tmax", type=float, default=TMAX * 1e12, help="largest time step, ps (step checks)")
+    ap.add_argument("--trtol", type=float, default=TRTOL, help="ngspice's trtol (step checks)")
     a = ap.parse_args()
     corner = common.Corner()
     try:
-        body(corner, a.tmax * 1e-12)
+        body(corner, a.tmax * 1e-12, a.trtol)
     except common.BenchError as error:
         common.fail(str(error))
     common.figure("cpu_s", common.cpu_seconds(), "{:.1f}")

@@ -1,15 +1,18 @@
 #!/usr/bin/env python3
 """Bench pi_spacing: the spacing of the four phases against 90 deg, both slices, a few codes [L4, L5].
 
-A short walk of bench/pi_table.py's deck (ckbuf, one pi_core a slice with its lines driven from the
-bench, each phase loaded as in spice/rx_slice.sp): the data slice at codes 8, 24, 40, 56 (the middle of
-each quadrant, where the unit sources' mismatch weighs most, with every sign state of both mixers), the
-edge slice 8 codes behind at 0, 16, 32, 48 (the quadrant ends, one weight zero). Codes jump by 16, so
-each is held SETTLE (3 T) before its measured period; one warm-up step leads into the first. At the
-edge slice's zero-weight codes the idle pair's tail node, kicked by the sign swap, is still settling
-(~7 ns, bench/pi_table.py): up to ~1.5 ps of the nominal spacing error there, the same in every sample,
-so the sigma does not see it. No symmetry is used: every code is simulated, so the bench means the
-same with or without mismatch; run it with mismatch samples for the spacing's sigma
+A short walk of bench/pi_table.py's cheap deck (ckbuf, one pi_core a slice with its lines driven from
+the bench, each phase with rx_slice's wire load and the sampler's and the demux's clock load as
+capacitors; TMAX 30 ps, trtol 20): the data slice at codes 8, 24, 40, 56 (the middle of each quadrant,
+where the unit sources' mismatch weighs most, with every sign state of both mixers), the edge slice 8
+codes behind at 0, 16, 32, 48 (the quadrant ends, one weight zero). Codes jump by 16, so each is held
+SETTLE (3 T) before its measured period; one warm-up step leads into the first. No correction is added:
+the lumped loads and the step move every phase of a slice alike (bench/pi_table.py's correction(), the
+same in every code within ~1 ps), and a spacing is a difference of two phases. At the edge slice's
+zero-weight codes the idle pair's tail node, kicked by the sign swap, is still settling (~7 ns,
+notes/pi-zero-weight-settling.md): up to ~1.5 ps of the nominal spacing error there, the same in every
+sample, so the sigma does not see it. No symmetry is used: every code is simulated, so the bench means
+the same with or without mismatch; run it with mismatch samples for the spacing's sigma
 (signoff sim ... pi_spacing --samples N).
 
 Figures:
@@ -33,6 +36,9 @@ import pi_table  # noqa: E402
 T = pi_table.T
 CODES = (8, 24, 40, 56)
 SETTLE = 3 * T          # a 16-code jump (~400 ps of phase) decays to < 0.3 ps with the ~0.6 ns mixer pole
+# bench/pi_table.py's cheap table's walk, with 3 T before each 16-code jump's measured period and one warm-up
+# step; no correction: it moves every phase alike, and a spacing is a difference of two phases
+METHOD = pi_table.replace(pi_table.CHEAP, settle=SETTLE, zero_extra=0.0, warmup=1, correct=False)
 
 
 def spacing_errors(raw_slice, codes):
@@ -47,8 +53,7 @@ def spacing_errors(raw_slice, codes):
 
 
 def body(corner):
-    raw = pi_table.measure(corner.includes(), corner.dir, corner.vdd, CODES, SETTLE, name="pi_spacing",
-                           warmup=1, zero_extra=0.0)
+    raw = pi_table.measure(corner.includes(), corner.dir, corner.vdd, CODES, METHOD, name="pi_spacing")
     errs = []
     for tag, codes in (("d", CODES), ("e", [(c - pi_table.EDGE_LEAD) % 64 for c in CODES])):
         e = spacing_errors(raw[tag], codes)

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Bench pi_table: the interpolators' code-to-phase tables, both slices, all four phases [L4, L10].
 
-    pi_tables(includes, folder, vdd, slices=("data", "edge"), mirror=None)
+    pi_tables(includes, folder, vdd, slices=("data", "edge"), mirror=None, name="pi_table", stats=None,
+              method=CHEAP)
         -> {"data": {"ph0": [64 delays, s], "ph90": [...], "ph180": [...], "ph270": [...]}, "edge": {...}}
 
 A delay is the time from the I clock's rising differential crossing at the bench source to the rising
@@ -14,40 +15,51 @@ The deck is the lane's clock path with the slices' registers left out (spice/rx_
   T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE, written as the lane writes them, common.smooth_clock_lines) through
   50 ohm into ckbuf; ckbuf's outputs carry rx_slice's estimated wire loads;
 - one pi_core a slice (two mixers, four converters, the divider's taps and their equal dummies); its
-  quadrant and thermometer lines are driven from the bench (PWL, 30 ps edges, held static over each
-  code's settling and measuring);
-- each phase line loaded as in rx_slice: a real sampler (its inputs held at the LA's output common mode,
-  0.86 V, with a settled 0.46 Vppd decision), the demux's clock load (the demux's own cells on that
-  pin: the local complement inverter dmx_inv and the clock pins of the two dmx_ff it clocks, their
-  data held), and rx_slice's estimated wire load. The capacitances are read from spice/rx_slice.sp,
-  and the demux's pin from spice/demux.sp: a change there that the bench can't follow stops it.
+  quadrant and thermometer lines are driven from the bench (behavioural pwl() sources, 30 ps edges, no
+  breakpoints), held static over each code's settling and measuring;
+- each phase line loaded by rx_slice's estimated wire load and by the sampler's clock and the demux's
+  cells on that pin: in the CI table (CHEAP) as capacitors (C_SAMPLER, C_DEMUX), in the reference
+  (REFERENCE) as the cells themselves (a real sampler with its inputs at the LA's output common mode and
+  a settled decision; the demux's dmx_inv and the two dmx_ff it clocks). The capacitances are read from
+  spice/rx_slice.sp and the demux's pin from spice/demux.sp: a change there that the bench can't follow
+  stops it.
 The data slice sits 8 codes after the edge slice at every step, as in the lane (pid = pie + 8), so
 ckbuf is loaded as in the lane.
 
-The lines step through the codes one at a time; each code is held SETTLE = 2 T and then one period,
-whose rising edge of each phase is the measured one. A +1 step settles over about three periods, with
-an overshoot of up to ~5 ps in the first (the pairs' tail nodes take the moved unit's current first):
-at tt, 2 T leaves ~1 ps, 3 T ~0.3 ps (design run runs/pi/table-tt/settled; the finer run with TMAX 5 ps
-and 3.5 T is compared in docs/blocks/pi.md). Cost: about 3 T of transient a code for ~900 MOSFETs,
-two thirds of them the loads (8 samplers, the demux's cells): ~9 CPU min at tt with the symmetry below,
-twice that in a mismatch sample; the budget of 60 CPU s is not met (docs/blocks/pi.md says why).
-Symmetry (mirror=True, the default for a run without mismatch): at code
-c + 32 both quadrant signs are inverted and the weights are those of code c, so each mixer's outputs are
-those of code c exchanged (ap <-> an, bp <-> bn) and ph0(c + 32) = ph180(c), ph90(c + 32) = ph270(c),
-ph180(c + 32) = ph0(c) + T, ph270(c + 32) = ph90(c) + T. In a slice without mismatch that is exact in
-every device that the exchange maps onto its twin (mixers, converters, taps, loads, and ckbuf's load,
-which sees each pair's gates alike in both states); the one device that is not its own mirror is the
-/2 divider (and its dummy), whose ck and ckb pins load the ph180 and ph0 taps with different gates of
-equal size. The bench's own check (mirror_check) runs all 64 codes once and prints the largest
-difference. In a mismatch sample (mirror=False; pi_tables sees the header's mismatch sections) no device has a
-twin: all 64 codes of both slices are simulated, each slice with its own draws.
+The lines step through the codes by +1 (one warm-up step leads into the first). Each code is held
+SETTLE = 2 T, more where a weight is zero (SETTLE_ZERO), and its measured period, in which each phase's
+one rising edge is taken, starts READ_LAG = T/4 later and ends T/4 after the next code's lines: a line
+step moves no edge for ~0.3 T (the mixer's latency), so the last quarter of the period needs no hold of
+its own. A +1 step settles over about three periods with an overshoot of up to ~5 ps in the first.
 
-Command use (signoff): `python3 bench/pi_table.py [--mirror-check]` prints each slice's figures
-(spacing of the four phases against 90 deg, INL of each phase, the delay at code 0) and cpu_s.
+The CI table (CHEAP) is the reference made cheap, and correction() puts back what that moves:
+- lumped loads: the 8 samplers and the demux's cells were two thirds of the reference's CPU time;
+- TMAX 30 ps with trtol 20 (the reference: 10 ps, trtol 7): about 3x fewer points and ~20 % fewer Newton
+  iterations a point; the converters' CMOS edges come out ~5 ps late at that step, the same for every
+  code within ~1 ps (the step's alignment with each edge);
+- correction(): one mixer at a static code with both its converters, the real loads at TMAX_FINE
+  (5 ps) against the lumped ones at the table's step, in one ngspice session (so the same mismatch draws
+  in a mismatch sample); the difference is added to every delay.
+docs/blocks/pi.md gives the table's difference from the reference at tt, ss and ff and its cost.
+Symmetry (mirror=True, the default for a run without mismatch): at code c + 32 both quadrant signs are
+inverted and the weights are those of code c, so each mixer's outputs are those of code c exchanged
+(ap <-> an, bp <-> bn) and ph0(c + 32) = ph180(c), ph90(c + 32) = ph270(c), ph180(c + 32) = ph0(c) + T,
+ph270(c + 32) = ph90(c) + T. In a slice without mismatch that is exact in every device that the
+exchange maps onto its twin (mixers, converters, taps, loads, and ckbuf's load, which sees each pair's
+gates alike in both states); the one device that is not its own mirror is the /2 divider (and its
+dummy), whose ck and ckb pins load the ph180 and ph0 taps with different gates of equal size. In a
+mismatch sample (mirror=False; pi_tables sees the header's mismatch sections) no device has a twin:
+all 64 codes of both slices are simulated, each slice with its own draws.
+
+Command use (signoff): `python3 bench/pi_table.py [--check [--no-mirror]]` prints each slice's figures
+(spacing of the four phases against 90 deg, INL of each phase, the delay at code 0), the correction,
+table_cpu_s (pi_tables() alone) and cpu_s; --check also makes the reference table at the same corner
+and prints the largest and the mean difference.
 Development: `python3 bench/pi_table.py --dev tt` runs in runs/pi/table-tt with tools/ngrun.py's header.
 """
 import argparse
 import json
+from dataclasses import dataclass, replace
 import math
 import os
 import re
@@ -69,20 +81,63 @@ T = sources.T_CLK
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 TAGS = {"data": "d", "edge": "e"}
 EDGE_LEAD = 8              # the edge slice's code is the data slice's minus 8 (the lane's pid = pie + 8)
-SETTLE = 2.0 * T           # a code's lines to its measured period: a +1 step has settled to ~1 ps by then
-TMAX = 10e-12              # largest time step (coarser and finer runs compared in docs/blocks/pi.md)
-WARMUP = 2                 # steps walked into the first measured code
-SETTLE_ZERO = 3.0 * T      # more hold where a slice's code has a zero weight: after the sign swap there the
-                           # idle pair's tail node floats and its kick settles with ~7 ns (runs/pi/table-tt/swap)
-T_FIRST = 10.0 * T         # from the operating point to the first code's line change: the units' bias node (~3 pF of
-                           # mirror gates, ~4 ns) settles from the static-clock operating point
+SETTLE = 2.0 * T           # a code's lines to its measured period (+ READ_LAG): a +1 step leaves < 1 ps
+TMAX = 30e-12              # largest time step; the delay it moves is in correction() (docs/blocks/pi.md)
+TRAN_OPTIONS = "trtol=20"  # no step rejected for its truncation error where TMAX holds the step anyway (the
+                           # delay that moves is in correction()); ~20 % fewer Newton iterations
+WARMUP = 1                 # +1 steps walked into the first measured code
+READ_LAG = 0.25 * T        # a code's measured period ends this long after the next code's lines: an edge
+                           # less than ~0.3 T after a line step is still the old code's (the mixer's latency;
+                           # within 1 ps, the periods' alternation, design run runs/pi/x-settle-tt)
+SETTLE_ZERO = 1.0 * T      # more hold where a slice's code has a zero weight: after the sign swap there the
+                           # idle pair's tail node floats and its kick settles with ~7 ns
+                           # (notes/pi-zero-weight-settling.md); docs/blocks/pi.md gives what is left
+T_FIRST = 2.0 * T          # from the operating point to the first warm-up step: the phases are within ~1 ps
+                           # of their settled delay after two periods, and the warm-up step follows
 LINE_EDGE = 30e-12         # bench-driven line edges, 0-100 %
+LOADS = "lumped"           # each phase's sampler and demux cells as capacitors, corrected by correction()
+C_SAMPLER = 13e-15         # lumped: a sampler's clock pin (bench/sampler.sp)
+C_DEMUX = 5e-15            # lumped: the demux's cells on a phase pin (one inverter, two flip-flops' clock gates)
+T_CAL0 = 0.5e-9            # correction: first rising crossing of its I clock
+CAL_CODE = 8               # correction: the mixer's static code (half weight on I and on Q)
+CAL_CK_CM = 1.0            # correction: ckbuf's output common mode and half swing (spice/ckbuf.sp)
+CAL_CK_AMP = 0.2
+CAL_CK_2080 = 60e-12       # correction: 20-80 % time of its clocks
+TMAX_FINE = 5e-12          # correction: the real loads' step (2.5 ps moved the delay by < 0.1 ps more)
+CAL_SKIP = 4               # correction: periods from the operating point to the first edge read (the
+                           # fine run then reads 0.07 ps later than settled, runs/pi/x-c5-tt)
+CAL_REAL = 6               # correction: periods of the fine run (2 edges read)
+CAL_LUMPED = 15            # correction: periods of the coarse run (11 edges read, as many step alignments)
 SAMPLER_CM = 0.86          # LA output common mode at tt (docs/blocks/la.md)
 SAMPLER_VD = 0.23          # half of a settled LA output (0.46 Vppd), so every sampler decides alike
 
 
 class TableError(common.BenchError):
     """A code or phase without its edge, or a deck the bench can't build."""
+
+
+@dataclass(frozen=True)
+class Method:
+    """How a table is simulated: the loads ("lumped" or "real"), ngspice's largest step and options,
+    the walk (hold before the measured period, more where a weight is zero, start, warm-up steps, the
+    measured period's lag behind the next line step) and whether correction() is added."""
+    loads: str
+    tmax: float
+    options: str
+    settle: float
+    zero_extra: float
+    first: float
+    warmup: int
+    lag: float
+    correct: bool
+    periods: int = 1
+
+
+# the table as CI makes it
+CHEAP = Method(LOADS, TMAX, TRAN_OPTIONS, SETTLE, SETTLE_ZERO, T_FIRST, WARMUP, READ_LAG, True)
+# the table as it was made before (real loads, TMAX 10 ps, 3 T a code, 10 T from the operating point):
+# the reference that --check compares with
+REFERENCE = Method("real", 10e-12, "", 2.0 * T, 3.0 * T, 10.0 * T, 2, 0.0, False)
 
 
 def gray(c):
@@ -222,17 +277,40 @@ def demux_pin_load():
 
 # ---- the deck ----
 
+def sampler_inputs():
+    return ["* sampler inputs: the LA output's common mode with a settled decision",
+            f"vsp sin_p 0 {SAMPLER_CM + SAMPLER_VD / 2:.4f}", f"vsn sin_n 0 {SAMPLER_CM - SAMPLER_VD / 2:.4f}"]
+
+
+def phase_load(net, n_ff, loads):
+    """A phase line's load but the wire: a sampler's clock and the demux's cells on that pin (real), or
+    their capacitances (lumped)."""
+    if loads == "lumped":
+        return [f"* {net}: a sampler's clock and the demux's cells as capacitors (pi_table.correction())",
+                f"cs_{net} {net} 0 {C_SAMPLER:.4g}", f"cm_{net} {net} 0 {C_DEMUX:.4g}"]
+    return ([f"* {net}: a sampler's clock, the demux's clock load",
+             f"xs_{net} sin_p sin_n {net} sq_{net} sqb_{net} vdd 0 sampler",
+             f"xi_{net} {net} {net}b vdd 0 dmx_inv"]
+            + [f"xf{j}_{net} 0 {net} {net}b fq{j}_{net} vdd 0 dmx_ff" for j in range(n_ff)])
+
+
 def _pwl(levels, t_code, vdd):
+    """A line's levels as a behavioural source's pwl() of time: the same straight segments as a PWL
+    source, without the breakpoints that restart ngspice's integration at each corner."""
     pts = [(0.0, levels[0] * vdd)]
     for k in range(1, len(levels)):
         if levels[k] != levels[k - 1]:
             pts += [(t_code[k] - LINE_EDGE / 2, levels[k - 1] * vdd), (t_code[k] + LINE_EDGE / 2, levels[k] * vdd)]
-    text = " ".join(f"{t:.6e} {v:.4g}" for t, v in pts)
-    return f"pwl({text})"
+    pts.append((max(pts[-1][0], t_code[-1]) + 1e-6, pts[-1][1]))
+    text = ", ".join(f"{t:.6e}, {v:.4g}" for t, v in pts)
+    return f"V=pwl(time, {text})"
 
 
-def deck(includes, vdd, codes, t_code, t_stop, tmax, wires, n_ff):
-    """The table's deck; codes: {tag: [code at step k]}, lines switching at t_code[k]."""
+def deck(includes, vdd, codes, t_code, t_stop, tmax, wires, n_ff, loads=LOADS, options=TRAN_OPTIONS):
+    """The table's deck; codes: {tag: [code at step k]}, lines switching at t_code[k]. loads: "real"
+    (a sampler and the demux's cells on every phase) or "lumped" (C_SAMPLER + C_DEMUX)."""
+    if loads not in ("real", "lumped"):
+        raise TableError(f"unknown loads {loads}")
     lines = [f"* pi_table: ckbuf and one pi_core a slice, lines from the bench, {len(t_code)} steps",
              includes,
              f"vdd vdd 0 {vdd}",
@@ -243,12 +321,12 @@ def deck(includes, vdd, codes, t_code, t_stop, tmax, wires, n_ff):
              "xck ckip ckin ckqp ckqn ip in qp qn vdd 0 ib_ck ckbuf"]
     for net, c in wires["ck"].items():
         lines.append(f"cw_{net} {net} 0 {c:.4g}  $ rx_slice's estimated wire load, ckbuf to both slices")
-    lines += ["* sampler inputs: the LA output's common mode with a settled decision",
-              f"vsp sin_p 0 {SAMPLER_CM + SAMPLER_VD / 2:.4f}", f"vsn sin_n 0 {SAMPLER_CM - SAMPLER_VD / 2:.4f}"]
+    if loads == "real":
+        lines += sampler_inputs()
     for tag, iref in (("d", "ib_pid"), ("e", "ib_pie")):
         table = [lines_of(c) for c in codes[tag]]
         for name in LINE_ORDER:
-            lines.append(f"v{tag}_{name} {tag}_{name} 0 {_pwl([x[name] for x in table], t_code, vdd)}")
+            lines.append(f"b{tag}_{name} {tag}_{name} 0 {_pwl([x[name] for x in table], t_code, vdd)}")
         sig = " ".join(f"{tag}_{n}" for n in LINE_ORDER)
         outs = " ".join(f"{tag}{p}" for p in PHASES)
         lines.append(f"x{tag} ip in qp qn {sig} {outs} {tag}dq {tag}dqb vdd 0 {iref} pi_core")
@@ -257,14 +335,11 @@ def deck(includes, vdd, codes, t_code, t_stop, tmax, wires, n_ff):
                   f"x{tag}kb3 {tag}dq {tag}ky vdd 0 pi_inv wn=1 wp=2"]
         for p in PHASES:
             net = f"{tag}{p}"
-            lines += [f"* {net}: a sampler's clock, the demux's clock load, the wire",
-                      f"xs_{net} sin_p sin_n {net} sq_{net} sqb_{net} vdd 0 sampler",
-                      f"xi_{net} {net} {net}b vdd 0 dmx_inv"]
-            lines += [f"xf{j}_{net} 0 {net} {net}b fq{j}_{net} vdd 0 dmx_ff" for j in range(n_ff)]
+            lines += phase_load(net, n_ff, loads)
             lines.append(f"cw_{net} {net} 0 {wires[tag][p]:.4g}")
     vecs = " ".join(f"v({tag}{p})" for tag in ("d", "e") for p in PHASES)
     lines += ["* source stepping straight away: gmin stepping wanders on the flip-flops' bistable loops",
-              ".options gminsteps=0",
+              f".options gminsteps=0 {options}",
               f".tran 5p {t_stop:.6e} 0 {tmax:.3e}",
               ".control",
               f"save {vecs}",
@@ -276,36 +351,42 @@ def deck(includes, vdd, codes, t_code, t_stop, tmax, wires, n_ff):
 
 # ---- the walk and the reading ----
 
-def schedule(data_codes, settle=None, warmup=WARMUP, zero_extra=SETTLE_ZERO):
+def schedule(data_codes, method=CHEAP):
     """A walk: the data slice's codes (warm-up codes first), the edge slice's, the line switching
     times, the start of each step's measured period, the stop time. The warm-up steps lead into the
     first measured code by +1 steps, so no measured code is the one held since the operating point;
-    a step where either slice holds a code with a zero weight (c mod 16 = 0) is held zero_extra longer."""
-    settle = SETTLE if settle is None else settle
+    a step where either slice holds a code with a zero weight (c mod 16 = 0) is held zero_extra longer.
+    A code's measured period starts settle + lag after its lines and ends lag after the next code's, or at
+    them where the next step swaps a sign."""
+    m = method
     data = list(data_codes)
-    walk = [(data[0] - k) % 64 for k in range(warmup, 0, -1)] + data
+    walk = [(data[0] - k) % 64 for k in range(m.warmup, 0, -1)] + data
     edge = [(c - EDGE_LEAD) % 64 for c in walk]
-    t, t_code, t_meas = T_FIRST, [], []
-    for dc, ec in zip(walk, edge):
-        hold = settle + (zero_extra if dc % 16 == 0 or ec % 16 == 0 else 0.0)
+    t, t_code, t_meas = m.first, [], []
+    for k, (dc, ec) in enumerate(zip(walk, edge)):
+        # a step into a zero weight swaps a quadrant sign, whose switches kick the pairs' tails at once:
+        # the period before it ends at that step, not a lag after it
+        swap = k + 1 < len(walk) and (walk[k + 1] % 16 == 0 or edge[k + 1] % 16 == 0)
+        hold = m.settle + (m.zero_extra if dc % 16 == 0 or ec % 16 == 0 else 0.0) + (m.lag if swap else 0.0)
         t_code.append(t)
-        t_meas.append(t + hold)
-        t += hold + T
-    return walk, edge, t_code, t_meas, t + T + 20e-12   # one period more closes the last pulses
+        t_meas.append(t + hold + (0.0 if swap else m.lag))
+        t += hold + m.periods * T
+    return walk, edge, t_code, t_meas, t + m.lag + T + 20e-12   # one period more closes the last pulses
 
 
-def measure(includes, folder, vdd, data_codes, settle=None, tmax=TMAX, name="pi_table", stats=None,
-            warmup=WARMUP, zero_extra=SETTLE_ZERO):
+def measure(includes, folder, vdd, data_codes, method=CHEAP, name="pi_table", stats=None):
     """One walk of both slices over data_codes (the edge slice 8 codes behind): for each slice tag,
     phase and code, the delay from an I crossing at the source to the phase's rising edge, modulo T.
     stats (a dict), if given, gets the shortest high and low pulse of any phase that starts in a code's
     measured period, in T (min_high_share, min_low_share)."""
     wires = slice_loads()
     n_ff = demux_pin_load()
-    data, edge, t_code, t_meas, t_stop = schedule(data_codes, settle, warmup, zero_extra)
+    data, edge, t_code, t_meas, t_stop = schedule(data_codes, method)
+    warmup = method.warmup
     codes = {"d": data, "e": edge}
     folder = Path(folder)
-    common.run_ngspice(deck(includes, vdd, codes, t_code, t_stop, tmax, wires, n_ff), name, folder)
+    common.run_ngspice(deck(includes, vdd, codes, t_code, t_stop, method.tmax, wires, n_ff, method.loads,
+                            method.options), name, folder)
     t, ys = common.read_wrdata(folder / "pi_table.dat")
     if t[-1] < t_stop - 1e-12:
         raise TableError(f"the transient stopped at {t[-1] * 1e9:.3f} ns of {t_stop * 1e9:.3f} ns")
@@ -313,7 +394,7 @@ def measure(includes, folder, vdd, data_codes, settle=None, tmax=TMAX, name="pi_
         raise TableError(f"pi_table.dat holds {len(ys)} vectors, not 8")
     cols = {(tag, p): ys[k * 4 + j] for k, tag in enumerate(("d", "e")) for j, p in enumerate(PHASES)}
     measured = {tag: c[warmup:] for tag, c in codes.items()}
-    raw = read_edges(t, cols, measured, t_meas[warmup:], vdd)
+    raw = read_edges(t, cols, measured, t_meas[warmup:], vdd, method.periods)
     if stats is not None:
         # pulses that start in a code's measured period: the settled duty cycle of every phase (the
         # bench's own line steps, which the slice's registers would time differently, are left out)
@@ -332,6 +413,63 @@ def measure(includes, folder, vdd, data_codes, settle=None, tmax=TMAX, name="pi_
     return raw
 
 
+def correction(includes, folder, vdd, method=CHEAP, name="pi_correction"):
+    """The table's correction, in s: the rising vdd/2 crossing of a phase line with the real loads (a
+    sampler's clock, the demux's cells) at TMAX_FINE, minus that with the lumped capacitors at the
+    table's step tmax. The piece is where both differences arise: one pi_mixer at code CAL_CODE (its
+    lines static), both its converters with their tap inverters, ph0 with rx_slice's wire load and
+    each of the two loads behind a 1 ohm / 1 Tohm switch resistor, ph180 with its wire and lumped load,
+    the mixer's reference fed 50 uA, and ideal CML clocks of ckbuf's output swing (I and Q, tanh
+    edges). The two transients run in one ngspice session with the switches exchanged (alter), so
+    the same devices, with the same mismatch draws in a mismatch sample, make both."""
+    n_ff = demux_pin_load()
+    wires = slice_loads()
+    lines_ = lines_of(CAL_CODE)
+    k = 2 * math.atanh(0.6) * T / (2 * math.pi * 0.6 * CAL_CK_2080)
+    deck_ = [f"* pi_table's correction: a mixer and its two converters at code {CAL_CODE}, real and lumped loads",
+             includes, f"vdd vdd 0 {vdd}", *sampler_inputs(),
+             "* ckbuf's outputs as ideal sources: common mode 1.0 V, 0.4 V a side peak to peak, tanh edges"]
+    for ph, lag in (("i", 0.0), ("q", T / 4)):
+        for side, sign in (("p", 1), ("n", -1)):
+            deck_.append(f"b{ph}{side} {ph}{side} 0 V={CAL_CK_CM} + {sign * CAL_CK_AMP:.4g}*tanh({k:.6g}*"
+                         f"sin({2 * math.pi / T:.10g}*(time - {T_CAL0 + lag:.10g})))")
+    deck_ += ["* the slice's reference: 50 uA into the same diode as pi_core's XMD",
+              "ical vdd nb 50u",
+              "xmd nb nb 0 0 sg13_lv_nmos w=8u l=1u ng=2 ad=2.72p as=2.72p pd=17.36u ps=17.36u"]
+    deck_ += [f"v_{n} l_{n} 0 {lines_[n] * vdd}" for n in LINE_ORDER]
+    sig = " ".join(f"l_{n}" for n in LINE_ORDER)
+    deck_ += [f"xm ip in qp qn ap an {sig} nb vdd 0 pi_mixer",
+              "xc0 ap an y k0 nb vdd 0 pi_c2c",
+              "xc180 an ap y180 k180 nb vdd 0 pi_c2c",
+              "xt0 k0 t0o vdd 0 pi_inv", "xt180 k180 t180o vdd 0 pi_inv",
+              f"cw_y180 y180 0 {wires['d']['ph180']:.4g}", *phase_load("y180", n_ff, "lumped"),
+              f"cw_y y 0 {wires['d']['ph0']:.4g}",
+              "rreal y yr 1", "rlump y yl 1e12",
+              *phase_load("yr", n_ff, "real"), *phase_load("yl", n_ff, "lumped"),
+              f".options gminsteps=0 {method.options}",
+              ".control",
+              f"tran 5p {T_CAL0 + CAL_REAL * T:.6e} 0 {TMAX_FINE:.3e}",
+              "wrdata pi_cal_real.dat v(y)",
+              "alter rreal = 1e12", "alter rlump = 1",
+              f"tran 5p {T_CAL0 + CAL_LUMPED * T:.6e} 0 {method.tmax:.3e}",
+              "wrdata pi_cal_lumped.dat v(y)",
+              ".endc", ".end"]
+    folder = Path(folder)
+    common.run_ngspice("\n".join(deck_) + "\n", name, folder)
+    mean, ref = {}, None
+    for which, periods in (("real", CAL_REAL), ("lumped", CAL_LUMPED)):
+        t, ys = common.read_wrdata(folder / f"pi_cal_{which}.dat")
+        if t[-1] < T_CAL0 + periods * T - 1e-12 or len(ys) != 1:
+            raise TableError(f"pi_cal_{which}.dat does not hold the whole run")
+        r = rising(t, ys[0], vdd / 2)
+        r = r[(r > T_CAL0 + CAL_SKIP * T) & (r < T_CAL0 + (periods - 0.5) * T)]
+        if len(r) < periods - CAL_SKIP - 1:
+            raise TableError(f"correction: {len(r)} rising edges with the {which} load")
+        ref = (r[0] - T_CAL0) % T if ref is None else ref
+        mean[which] = float(np.mean(wrap(r - T_CAL0 - ref)))
+    return mean["real"] - mean["lumped"]
+
+
 def rising(t, y, level):
     above = y > level
     idx = np.nonzero(~above[:-1] & above[1:])[0]
@@ -343,21 +481,25 @@ def wrap(x):
     return (x + T / 2) % T - T / 2
 
 
-def read_edges(t, ys, codes, t_meas, vdd):
-    """{tag: {phase: {code: delay mod T}}}: the one rising edge of each phase in each code's measured
-    period [t_meas, t_meas + T)."""
+def read_edges(t, ys, codes, t_meas, vdd, periods=1):
+    """{tag: {phase: {code: delay mod T}}}: the rising edges of each phase in each code's measured
+    periods [t_meas, t_meas + periods T), one a period, averaged (two periods: both states of the /2
+    divider, which loads the taps differently in alternate periods)."""
     out = {}
     for (tag, phase), y in ys.items():
         r = rising(t, y, vdd / 2)
         got = out.setdefault(tag, {}).setdefault(phase, {})
         for code, t0 in zip(codes[tag], t_meas):
-            inside = r[(r >= t0) & (r < t0 + T)]
-            if len(inside) == 2 and abs(inside[1] - inside[0] - T) < 0.01 * T:
-                inside = inside[1:]     # an edge at each end of the period: the later is more settled
-            if len(inside) != 1:
+            # the last edges before the window's end; an edge that sits on the window's start and drifts
+            # across it as the step settles may fall just before it
+            inside = r[r < t0 + periods * T][-periods:]
+            gaps = np.diff(inside)
+            if len(inside) != periods or inside[0] < t0 - T / 8 or np.any(np.abs(gaps - T) > T / 8):
                 raise TableError(f"{tag} slice {phase} code {code}: {len(inside)} rising edges in its "
-                                 f"measuring period [{t0 * 1e9:.3f}, {(t0 + T) * 1e9:.3f}) ns")
-            got[code] = (inside[0] - T_CLK0) % T
+                                 f"measuring window [{t0 * 1e9:.3f}, {(t0 + periods * T) * 1e9:.3f}) ns, "
+                                 "or not a period apart")
+            d0 = (inside[0] - T_CLK0) % T
+            got[code] = (d0 + float(np.mean(wrap(inside - T_CLK0 - d0)))) % T
     return out
 
 
@@ -409,19 +551,24 @@ def in_mismatch(includes):
     return False
 
 
-def pi_tables(includes, folder, vdd, slices=("data", "edge"), mirror=None, tmax=TMAX, settle=SETTLE,
-              name="pi_table", stats=None):
+def pi_tables(includes, folder, vdd, slices=("data", "edge"), mirror=None, name="pi_table", stats=None,
+              method=CHEAP):
     """The code-to-phase tables of the slices named (both are always simulated: ckbuf drives both).
-    stats: see measure()."""
+    stats: see measure(); with method.correct it also gets correction_ps."""
     if mirror is None:
         mirror = not in_mismatch(includes)
     for s in slices:
         if s not in TAGS:
             raise TableError(f"unknown slice {s}")
-    raw = measure(includes, folder, vdd, range(32 if mirror else 64), settle, tmax, name, stats)
+    raw = measure(includes, folder, vdd, range(32 if mirror else 64), method, name, stats)
+    shift = 0.0
+    if method.correct:
+        shift = correction(includes, folder, vdd, method, name=f"{name}_correction")
+        if stats is not None:
+            stats["correction_ps"] = shift * 1e12
     result = {}
     for s in slices:
-        r = raw[TAGS[s]]
+        r = {p: {c: (x + shift) % T for c, x in v.items()} for p, v in raw[TAGS[s]].items()}
         if mirror:
             r = expand_mirror(r)
         for p in PHASES:
@@ -456,25 +603,33 @@ def figures(table):
             "nonmonotonic": back, "delay0_ps": table["ph0"][0] * 1e12}
 
 
-def mirror_difference(full, mirrored):
-    """Largest |difference| of two tables of the same slices, in s."""
-    return max(abs(a - b) for s in full for p in PHASES for a, b in zip(full[s][p], mirrored[s][p]))
+def table_difference(a, b):
+    """Largest |difference| of two tables of the same slices, in s, and the mean difference."""
+    d = [x - y for s in a for p in PHASES for x, y in zip(a[s][p], b[s][p])]
+    return max(abs(x) for x in d), sum(d) / len(d)
 
 
 def body(corner, args):
     stats = {}
-    tables = pi_tables(corner.includes(), corner.dir, corner.vdd, tmax=args.tmax * 1e-12,
-                       settle=args.settle * T, stats=stats)
+    start = common.cpu_seconds()
+    tables = pi_tables(corner.includes(), corner.dir, corner.vdd, stats=stats)
+    common.figure("table_cpu_s", common.cpu_seconds() - start, "{:.1f}")
     (Path(corner.dir) / "pi_table.json").write_text(json.dumps(tables))
     for s, table in tables.items():
         for k, v in figures(table).items():
             common.figure(f"{s}_{k}", v, "{:.3f}")
     common.figure("min_high_share", stats["min_high_share"], "{:.4f}")
     common.figure("min_low_share", stats["min_low_share"], "{:.4f}")
-    if args.mirror_check:
-        full = pi_tables(corner.includes(), corner.dir, corner.vdd, mirror=False, tmax=args.tmax * 1e-12,
-                         settle=args.settle * T, name="pi_table_full")
-        common.figure("mirror_diff_ps", mirror_difference(full, tables) * 1e12, "{:.3f}")
+    common.figure("correction_ps", stats["correction_ps"], "{:.3f}")
+    if args.check:
+        # the table as it was made before, at the same corner (and sample): real loads, TMAX 10 ps, 3 T
+        # a code; with --no-mirror all 64 codes of it
+        ref = pi_tables(corner.includes(), corner.dir, corner.vdd, mirror=False if args.no_mirror else None,
+                        name="pi_table_reference", method=REFERENCE)
+        (Path(corner.dir) / "pi_table_reference.json").write_text(json.dumps(ref))
+        worst, mean = table_difference(tables, ref)
+        common.figure("reference_diff_max_ps", worst * 1e12, "{:.3f}")
+        common.figure("reference_diff_mean_ps", mean * 1e12, "{:.3f}")
 
 
 class DevCorner:
@@ -498,9 +653,8 @@ class DevCorner:
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--mirror-check", action="store_true", help="also run all 64 codes and compare")
-    ap.add_argument("--tmax", type=float, default=TMAX * 1e12, help="largest time step, ps")
-    ap.add_argument("--settle", type=float, default=SETTLE / T, help="settling before a code's period, in T")
+    ap.add_argument("--check", action="store_true", help="also make the reference table and compare")
+    ap.add_argument("--no-mirror", action="store_true", help="with --check: the reference from all 64 codes")
     ap.add_argument("--dev", metavar="CORNER", help="development only: run without signoff")
     args = ap.parse_args()
     corner = DevCorner(args.dev) if args.dev else common.Corner()

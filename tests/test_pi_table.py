@@ -79,14 +79,36 @@ def test_a_missing_edge_is_an_error():
         pt.read_edges(t, ys, {"d": data, "e": edge}, t_meas, 1.2)
 
 
-def test_the_walk_enters_every_measured_code_by_a_step():
-    data, edge, t_code, t_meas, t_stop = pt.schedule(range(32))
-    assert data[:pt.WARMUP] == [62, 63] and data[pt.WARMUP:] == list(range(32))
+@pytest.mark.parametrize("method", [pt.CHEAP, pt.REFERENCE])
+def test_the_walk_enters_every_measured_code_by_a_step(method):
+    data, edge, t_code, t_meas, t_stop = pt.schedule(range(32), method)
+    n = method.warmup
+    assert data[:n] == list(range(64 - n, 64)) and data[n:] == list(range(32))
     assert all((b - a) % 64 == 1 for a, b in zip(data, data[1:]))
     holds = [m - c for c, m in zip(t_code, t_meas)]
     for d, e, h in zip(data, edge, holds):
         zero = d % 16 == 0 or e % 16 == 0
-        assert abs(h - pt.SETTLE - (pt.SETTLE_ZERO if zero else 0)) < 1e-15
+        assert abs(h - method.settle - method.lag - (method.zero_extra if zero else 0)) < 1e-15
+    # a measured period ends a lag after the next code's lines, or at them where that step swaps a sign
+    # (enters a zero weight of either slice); the run goes on a period past the last
+    for k, (m, nxt) in enumerate(zip(t_meas, t_code[1:])):
+        swap = data[k + 1] % 16 == 0 or edge[k + 1] % 16 == 0
+        assert abs(m + pt.T - nxt - (0 if swap else method.lag)) < 1e-15
+    assert t_stop > t_meas[-1] + 2 * pt.T
+    assert 0 <= method.lag < 0.3 * pt.T       # the mixer's latency: an edge < 0.3 T after a step is the old code's
+
+
+def test_the_cheap_deck_carries_capacitors_and_the_reference_deck_the_cells():
+    wires, n_ff = pt.slice_loads(), pt.demux_pin_load()
+    data, edge, t_code, t_meas, t_stop = pt.schedule(range(2))
+    codes = {"d": data, "e": edge}
+    cheap = pt.deck("* inc", 1.2, codes, t_code, t_stop, 30e-12, wires, n_ff, "lumped", "trtol=20")
+    ref = pt.deck("* inc", 1.2, codes, t_code, t_stop, 10e-12, wires, n_ff, "real", "")
+    assert "vdd 0 sampler" not in cheap and "vdd 0 dmx_ff" not in cheap and "cs_dph0 dph0 0 1.3e-14" in cheap
+    assert cheap.count(" sampler\n") == 0 and ref.count(" sampler\n") == 8 and ref.count(" dmx_ff\n") == 16
+    assert ".options gminsteps=0 trtol=20" in cheap and ".tran 5p" in cheap and " 3.000e-11\n" in cheap
+    # lines as behavioural sources (no breakpoints), each holding its last level to the end
+    assert all(line.startswith("b") for line in cheap.splitlines() if line.startswith(("vd_", "bd_", "ve_", "be_")))
 
 
 def test_loads_come_from_rx_slice_and_demux():
