@@ -69,7 +69,8 @@ out, 2026-12-20):
     bandwidth, %                                                 0.44/0.29   0.70/0.27   0.30/0.27
   one sampler's input, precharge / balanced / latched, fF        5.8/16.1/16.0  5.7/15.2/15.1  6.0/17.1/17.0
 
-Figures printed by __main__ (schematic; run through signoff as bench `blocks`):
+Figures printed by print_figures() (schematic; bench `blocks` is `bench/lane.py --mode blocks`, which adds the
+model's figures; `python3 bench/blocks_sim.py [--check]` alone is a design-time run):
   {lr,sr}_gain_dbohm_N, _bw_ghz_N, _in_uarms_N, _tail_ua_N   per reach and code N: midband gain to
       the LA output, its -3 dB bandwidth (behind the trace at long reach), input noise, tail sum
   tail_spread_pct   (max - min) / mean of the tail sum over both reaches' codes [L6]
