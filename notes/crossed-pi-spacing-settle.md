@@ -11,14 +11,15 @@ The design target (four phases within 5 deg of 90 deg apart) holds at every cond
 
 **Cause (the bench's hold, not the slice):** each code is held SETTLE = 3 T before its measured
 period; the bench's own comment has a 16-code jump decay to < 0.3 ps in that time with a ~0.6 ns mixer
-pole, which holds at ff but not at ss, where the phase is still moving when it is read. Held 8 T
-instead (same walk, same commit, SETTLE overridden in a design-time wrapper), the worst spacing error
-at ss, 1.14 V, -40 C is 0.42 ps (0.09 deg), and 0.37 ps (0.08 deg) at the locked ss: the slice's settled spacing
-is well inside a degree, and the 3 T figure at ss is the jump's settling. Bench pi_table (a +1 step
-into every code, 2 T) gives 2.27 / 2.01 ps at ss 1.14 V -40 C (docs/blocks/pi.md), between the two.
+pole. At ss and at ss, 1.14 V, -40 C the phase is still moving when it is read: held 8 T instead (same
+walk, same commit, SETTLE overridden in a design-time wrapper) the worst spacing error is 0.42 ps
+(0.09 deg) at ss, 1.14 V, -40 C and 0.37 ps (0.08 deg) at the locked ss, so the slice's settled
+spacing is well inside a degree and the 3 T figure there is the jump's settling. At tt and ff the 8 T
+walk was not run, so how much of their 2.87 and 0.76 ps is settling is not known. Bench pi_table (a
++1 step into every code, 2 T) gives 2.27 / 2.01 ps at ss 1.14 V -40 C (docs/blocks/pi.md).
 
-**Consequence:** none for the spacing row, whose figure is the sigma of spacing_dev_ps at code 8 (the
-+1 step, settled). The worst-case figure spacing_err_deg overstates the slice's error at ss by about
+**Consequence:** none for the spacing sigma over mismatch [L5], whose figure is spacing_dev_ps at
+code 8, entered by a +1 step. The worst-case figure spacing_err_deg overstates the slice's error at ss by about
 6 ps.
 
 **Fix (bench/pi_spacing.py, not this note's file, so not made here):** hold each jumped-to code
