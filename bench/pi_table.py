@@ -356,8 +356,8 @@ def schedule(data_codes, method=CHEAP):
     times, the start of each step's measured period, the stop time. The warm-up steps lead into the
     first measured code by +1 steps, so no measured code is the one held since the operating point;
     a step where either slice holds a code with a zero weight (c mod 16 = 0) is held zero_extra longer.
-    A code's measured period starts settle + lag after its lines and ends lag after the next code's, or at
-    them where the next step swaps a sign."""
+    A code's measured period starts settle + lag after its lines and ends lag after the next code's; where
+    the next step swaps a sign, it starts settle after its lines and ends at the next code's."""
     m = method
     data = list(data_codes)
     walk = [(data[0] - k) % 64 for k in range(m.warmup, 0, -1)] + data
@@ -365,9 +365,10 @@ def schedule(data_codes, method=CHEAP):
     t, t_code, t_meas = m.first, [], []
     for k, (dc, ec) in enumerate(zip(walk, edge)):
         # a step into a zero weight swaps a quadrant sign, whose switches kick the pairs' tails at once:
-        # the period before it ends at that step, not a lag after it
+        # the period before it ends at that step, not a lag after it (the steps stay whole periods apart,
+        # so every code is read in the same state of the /2 divider as its neighbours' pattern)
         swap = k + 1 < len(walk) and (walk[k + 1] % 16 == 0 or edge[k + 1] % 16 == 0)
-        hold = m.settle + (m.zero_extra if dc % 16 == 0 or ec % 16 == 0 else 0.0) + (m.lag if swap else 0.0)
+        hold = m.settle + (m.zero_extra if dc % 16 == 0 or ec % 16 == 0 else 0.0)
         t_code.append(t)
         t_meas.append(t + hold + (0.0 if swap else m.lag))
         t += hold + m.periods * T
@@ -398,16 +399,22 @@ def measure(includes, folder, vdd, data_codes, method=CHEAP, name="pi_table", st
     if stats is not None:
         # pulses that start in a code's measured period: the settled duty cycle of every phase (the
         # bench's own line steps, which the slice's registers would time differently, are left out)
+        # (each phase's last rising and last falling edge before a measured period's end, as read_edges
+        # takes them, and the pulse that each starts)
         high, low = [], []
-        for y in cols.values():
+        for (tag, phase), y in cols.items():
             up = rising(t, y, vdd / 2)
             down = rising(t, -y, -vdd / 2)
             for lo in t_meas[warmup:]:
-                hi = lo + T
-                high += [d - u for u in up[(up >= lo) & (up < hi)] for d in down[down > u][:1]]
-                low += [u - d for d in down[(down >= lo) & (down < hi)] for u in up[up > d][:1]]
-        if len(high) < len(data_codes) * 8 or len(low) < len(data_codes) * 8:
-            raise TableError("a phase stopped toggling in a measured period")
+                hi = lo + method.periods * T
+                u, d = up[up < hi][-1:], down[down < hi][-1:]
+                d_after, u_after = (down[down > u[0]][:1] if len(u) else []), (up[up > d[0]][:1] if len(d) else [])
+                if (len(u) == 0 or len(d) == 0 or u[0] < lo - T / 8 or d[0] < lo - T / 8
+                        or len(d_after) == 0 or len(u_after) == 0):
+                    raise TableError(f"{tag} slice {phase}: no whole pulse in the measured period "
+                                     f"[{lo * 1e9:.3f}, {hi * 1e9:.3f}) ns; a phase stopped toggling")
+                high.append(d_after[0] - u[0])
+                low.append(u_after[0] - d[0])
         stats["min_high_share"] = min(high) / T
         stats["min_low_share"] = min(low) / T
     return raw

@@ -1,21 +1,40 @@
-# pi: the code-to-phase table costs minutes, not the 60 CPU s it was given
+# pi: the code-to-phase table cost minutes, not the 90 CPU s it is given
 
 Symptom: bench pi_table (both slices, all 64 codes, four phases, each phase loaded as in rx_slice)
-took 333 CPU s at tt in its first run (`python3 bench/pi_table.py --dev tt`, runs/pi/table-tt,
-32 codes by the mirror symmetry, SETTLE 2 T, TMAX 10 ps) against a budget of 60 CPU s; bench pi took
-1204 CPU s at tt with the same loads (`signoff sim runs/pi/pi.toml pi --corner tt`) against 5 minutes.
+took 580 to 670 CPU s a corner (`python3 bench/pi_table.py --dev C` as it stood at 983a71e:
+runs/pi/ref-tt 626 s, ref-ss 579 s, ref-ff 671 s; 32 codes by the mirror symmetry, 2 T of settling
+a code, 3 T more at the zero-weight codes, 10 T from the operating point, TMAX 10 ps), twice that in
+a mismatch sample, against 90 CPU s (180 in a mismatch sample). The lane and bench blocks make the
+table in every run, at three corners and in five mismatch samples.
 
-Cause, measured on 4-code walks (runs/pi/table-tt/exp_*, v_*, s*): the step sits at TMAX for ~77 % of
-the points (the circuit always has some edge: 16 phase edges, 8 sampler decisions and the dividers a
-period), so the point count is set by TMAX; at 20 ps the delays move by ~1.9 ps against a 2.5 ps run,
-at 10 ps by ~0.7 ps. The loads are two thirds of the cost (8 samplers and the demux's cells on 8
-pins: 50 s for 15 T with them, 18.5 s with capacitors). A +1 step settles over ~3 periods with an
-overshoot of up to 5 ps (runs/pi/table-tt/settled), so each code needs ~2 T of settling before its
-measured period: 64 codes x 3 T at ~2 CPU s a ns. KLU instead of Sparse saves 5 %. The only exact
-symmetry (code c + 32 = code c with the mixer outputs exchanged) halves the codes; data and edge
-slice differ by ckbuf's partner-code loading (~0.2 to 2.6 ps), so one slice can't stand for the other.
+Cause, measured on short walks at tt (runs/pi/x-*-tt):
+- the step sits at TMAX almost everywhere (10546 points for 207 ns at TMAX 20 ps), so the point count
+  is the simulated time over TMAX;
+- the loads (8 samplers, the demux's cells: 488 of ~900 MOSFETs) were two thirds of the time;
+- at TMAX 30 ps the converters' CMOS edges come out ~5 ps late, nearly the same for every code
+  (within ~1 ps: the step's alignment with each edge); the trapezoidal rule's error on the mixers'
+  0.6 ns outputs is < 0.1 ps;
+- 22 % of the time points were rejected by the truncation-error test (ngspice's trtol 7), and a point
+  takes ~4.6 Newton iterations; the device evaluation is 92 % of the time (`rusage all`);
+- a +1 step settles over ~3 periods, but an edge less than ~0.3 T after a line step is still the old
+  code's (the mixer's latency).
 
-Fix: none that keeps the table exact at 60 s. As built: 32 codes by the mirror, SETTLE 2 T, TMAX 10 ps
-(~9 CPU min at tt; all 64 codes, twice that, in a mismatch sample). Bench pi keeps its real code path
-but carries capacitors for the sampler and demux loads, no second slice, TMAX 20 ps: 506 CPU s at tt.
-Both budgets stay unmet and are listed in signoff/pending.
+Fix (bench/pi_table.py, Method CHEAP):
+- each phase's sampler and demux cells as capacitors (13 fF, 5 fF) beside rx_slice's wire load;
+- TMAX 30 ps with trtol 20 (no rejected points, ~20 % fewer iterations);
+- correction(): one mixer at a static code with both its converters, the real loads at 5 ps against
+  the lumped ones at 30 ps in one ngspice session (the same mismatch draws), added to every delay
+  (-5.3 ps at tt, -5.9 ss, -4.5 ff); 8.6 to 11.5 CPU s;
+- each code's measured period starts 2 T + T/4 after its lines and ends T/4 after the next code's
+  (at them where the next step swaps a sign), 1 T more at a zero weight, 2 T from the operating point,
+  one warm-up step; lines as behavioural pwl() sources (no breakpoints).
+Tried and not kept: 2.5 T or 2.75 T a code (the line step's phase moves against the /2 divider's
+alternate periods: 3.2 to 4.5 ps off the reference); two periods averaged a code (97 CPU s); TMAX 35
+and 40 ps (3.3 ps off, and no cheaper at 40 ps: the truncation-error test takes over).
+
+Result (`signoff sim runs/pi/pi.toml pi_table --corner C`, schematic, against the table of 983a71e
+at the same corner): largest difference 2.45 / 2.52 / 1.90 ps at tt / ss / ff, rms 0.59 / 0.51 /
+1.00 ps, mean -0.22 / -0.06 / -0.04 ps; 5705 time points; 83 to 104 CPU s at tt, 96 at ss, 112 at ff;
+a mismatch sample at tt 183 CPU s (11063 points, all 64 codes). The CPU seconds move by ~25 % with
+the machine's load (the same deck took 83 and 104 s), so the 90 s and 180 s budgets are met only on
+a lightly loaded machine; docs/blocks/pi.md has the figures.
