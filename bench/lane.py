@@ -16,7 +16,8 @@ signoff runs three benches through this command, once a corner and sample; each 
                   0 ppm on the lane's time origin (run_model.codes_for_lane), then the transistor lane
                   below at the codes found (reach, pie, pid), and the model's eye with noise off on the
                   lane's bits and window (run_model.eye_for_lane). A training that finds no code fails
-                  the bench.
+                  the bench. In a mismatch sample the block decks draw the same seed in another device
+                  order, so their offsets are another die's (notes/lane-mismatch-die.md).
   --mode tia_ac   bench `tia_ac`: the block simulations and long-reach training as for the lane, then
                   bench/tia_ac.py measure() at the reach code found (rows tia_gain, tia_bw).
   --mode fixed    design time: the transistor lane alone at the codes given (--reach, --phi: pie = phi,
