@@ -86,9 +86,13 @@ def test_the_walk_enters_every_measured_code_by_a_step(method):
     assert data[:n] == list(range(64 - n, 64)) and data[n:] == list(range(32))
     assert all((b - a) % 64 == 1 for a, b in zip(data, data[1:]))
     holds = [m - c for c, m in zip(t_code, t_meas)]
-    for d, e, h in zip(data, edge, holds):
+    for k, (d, e, h) in enumerate(zip(data, edge, holds)):
         zero = d % 16 == 0 or e % 16 == 0
-        assert abs(h - method.settle - method.lag - (method.zero_extra if zero else 0)) < 1e-15
+        swap = k + 1 < len(data) and (data[k + 1] % 16 == 0 or edge[k + 1] % 16 == 0)
+        lag = 0 if swap else method.lag
+        assert abs(h - method.settle - lag - (method.zero_extra if zero else 0)) < 1e-15
+    # the steps are whole periods apart
+    assert all(abs(((b - a) / pt.T) - round((b - a) / pt.T)) < 1e-9 for a, b in zip(t_code, t_code[1:]))
     # a measured period ends a lag after the next code's lines, or at them where that step swaps a sign
     # (enters a zero weight of either slice); the run goes on a period past the last
     for k, (m, nxt) in enumerate(zip(t_meas, t_code[1:])):
@@ -128,3 +132,33 @@ def test_mismatch_is_seen_in_the_header(tmp_path, monkeypatch):
     assert pt.in_mismatch(f".include {drawn}")
     with pytest.raises(pt.TableError):
         pt.in_mismatch(f".include {tmp_path / 'missing.spice'}")
+
+
+def square(t, edges, width):
+    """A 0/1.2 V wave high for `width` after each rising edge."""
+    y = np.zeros_like(t)
+    for e in edges:
+        y[(t >= e) & (t < e + width)] = 1.2
+    return y
+
+
+def test_an_edge_that_drifts_across_the_window_start_is_still_read():
+    t = np.arange(0, 20e-9, 0.5e-12)
+    t0 = 5e-9
+    # the period stretches by 0.3 ps as a step settles: the edge sits 0.2 ps before the window's start
+    # and the next 0.1 ps after its end, so the window [t0, t0 + T) holds none
+    edges = [t0 - 0.2e-12 - k * T for k in range(3, 0, -1)] + [t0 - 0.2e-12, t0 + T + 0.1e-12, t0 + 2 * T + 0.1e-12]
+    y = square(t, edges, T / 2)
+    ys = {("d", p): y for p in pt.PHASES}
+    raw = pt.read_edges(t, ys, {"d": [7]}, [t0], 1.2)
+    assert abs(raw["d"]["ph0"][7] - (t0 - 0.2e-12 - pt.T_CLK0) % T) < 0.3e-12
+
+
+def test_two_periods_are_averaged():
+    t = np.arange(0, 20e-9, 0.5e-12)
+    t0 = 5e-9
+    base = t0 + 0.3 * T
+    edges = [base - k * T for k in range(3, 0, -1)] + [base, base + T + 1e-12, base + 2 * T]
+    y = square(t, edges, T / 2)
+    raw = pt.read_edges(t, {("d", "ph0"): y}, {"d": [3]}, [t0], 1.2, periods=2)
+    assert abs(raw["d"]["ph0"][3] - (base + 0.5e-12 - pt.T_CLK0) % T) < 0.3e-12

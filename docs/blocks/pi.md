@@ -31,49 +31,92 @@ measured on a machine shared with other simulations, so they vary by up to ~30 %
 | supply: 32 x 50 uA units + 4 x 200 uA converters + CMOS a slice | | |
 
 ## Code-to-phase table (bench pi_table): both slices, all four phases, the lane's loads
-ckbuf and one pi_core a slice, lines driven from the bench, each phase loaded by a real sampler's
-clock, the demux's own cells on that pin and rx_slice's wire load; the edge slice 8 codes behind the
-data slice (the lane's pid = pie + 8). 32 codes are simulated and the other 32 follow from the exact
-mirror (code c + 32 = code c with each mixer's outputs exchanged); in a mismatch sample all 64.
-TMAX 10 ps; each code is entered by a +1 step and held 2 T (5 T where a weight is zero) before its
-measured period. The table (s, 4 x 64 a slice) is bench/pi_table.py's pi_tables(), which the model's
+ckbuf and one pi_core a slice, lines driven from the bench, each phase with rx_slice's wire load and
+the sampler's and demux's clock load; the edge slice 8 codes behind the data slice (the lane's
+pid = pie + 8). 32 codes are simulated and the other 32 follow from the mirror (code c + 32 = code c
+with each mixer's outputs exchanged); in a mismatch sample all 64. The table (s, 4 x 64 a slice) is
+bench/pi_table.py's pi_tables(), which the lane and bench blocks call in every run and the model's
 block data take; the command prints the figures below and writes pi_table.json.
+
+Two ways of making it (bench/pi_table.py, Method):
+- CHEAP, what pi_tables() makes: the sampler's and demux's clock load as capacitors (13 fF, 5 fF),
+  TMAX 30 ps and trtol 20, each code entered by a +1 step and held 2 T (3 T at a zero weight), its
+  measured period from 2.25 T to 3.25 T after its lines (2 T to 3 T before a sign swap), 2 T from the
+  operating point and one warm-up step; plus correction(), one mixer at code 8 with both its converters
+  and the real loads at 5 ps against the lumped ones at 30 ps (-5.30 / -5.94 / -4.53 ps at tt / ss /
+  ff), added to every delay.
+- REFERENCE, the table as it was made at 983a71e (`--check` makes it): the real sampler and demux
+  cells on every phase, TMAX 10 ps, 2 T a code (5 T at a zero weight), 10 T from the operating point.
+
+Figures of the reference (`python3 bench/pi_table.py --dev C` at 983a71e; the three left-hand corners
+rerun in runs/pi/ref-C with the same figures, to 0.01):
 
 | figure | tt | ss | ff | ss 1.14 V -40 C | ff 1.14 V 85 C | tt res bcs cap wcs | tt res wcs cap bcs |
 |---|---|---|---|---|---|---|---|
-| INL, data / edge slice, deg (end-point line, worst phase) | 2.10 / 2.08 | 2.56 / 2.71 | 4.77 / 4.76 | 1.96 / 1.94 | 1.53 / 1.45 | 2.58 / 2.54 | RWCS_INL |
-| nonmonotonic steps (4 phases, both slices) | 0 | 0 | 0 | 0 | 0 | 0 | RWCS_MON |
-| worst spacing error, data / edge, ps | 1.52 / 1.47 | 3.04 / 3.18 | 0.89 / 1.00 | 2.27 / 2.01 | 0.98 / 0.99 | 1.29 / 1.34 | RWCS_SP |
-| same, deg | 0.34 / 0.33 | 0.68 / 0.71 | 0.20 / 0.22 | 0.51 / 0.45 | 0.22 / 0.22 | 0.29 / 0.30 | RWCS_SPD |
-| I crossing to ph0 at code 0, data / edge, ps | 910.0 / 910.5 | 1049.5 / 1049.5 | 809.7 / 810.2 | 989.3 / 989.4 | 874.0 / 874.7 | 890.7 / 891.2 | RWCS_D0 |
-| shortest high / low pulse, settled, in T | 0.529 / 0.458 | 0.560 / 0.405 | 0.494 / 0.503 | 0.512 / 0.478 | 0.570 / 0.410 | 0.548 / 0.434 | RWCS_PW |
-| cpu_s | 598 | 596 | 743 | 776 | 713 | 718 | RWCS_CPU |
+| INL, data / edge slice, deg (end-point line, worst phase) | 2.10 / 2.08 | 2.56 / 2.71 | 4.77 / 4.76 | 1.96 / 1.94 | 1.53 / 1.45 | 2.58 / 2.54 | not run |
+| nonmonotonic steps (4 phases, both slices) | 0 | 0 | 0 | 0 | 0 | 0 | not run |
+| worst spacing error, data / edge, ps | 1.52 / 1.47 | 3.04 / 3.18 | 0.89 / 1.00 | 2.27 / 2.01 | 0.98 / 0.99 | 1.29 / 1.34 | not run |
+| same, deg | 0.34 / 0.33 | 0.68 / 0.71 | 0.20 / 0.22 | 0.51 / 0.45 | 0.22 / 0.22 | 0.29 / 0.30 | not run |
+| I crossing to ph0 at code 0, data / edge, ps | 910.0 / 910.5 | 1049.5 / 1049.5 | 809.7 / 810.2 | 989.3 / 989.4 | 874.0 / 874.7 | 890.7 / 891.2 | not run |
+| shortest high / low pulse, settled, in T | 0.529 / 0.458 | 0.560 / 0.405 | 0.494 / 0.503 | 0.512 / 0.478 | 0.570 / 0.410 | 0.548 / 0.434 | not run |
+| cpu_s | 598 to 626 | 579 to 596 | 671 to 743 | 776 | 713 | 718 | not run |
 
-Accuracy of the table (tt): TMAX_CHECK. MIRROR_CHECK. A +1 step settles over ~3 periods with up to
-~5 ps of overshoot; held 2 T before its period a code keeps ~1 ps of it (design run
-runs/pi/table-tt/settled). At the zero-weight codes (0, 16, 32, 48) the idle pair's tail node settles
-with ~7 ns after the sign swap, and its end point depends on the history by ~0.7 ps
-(notes/pi-zero-weight-settling.md). The phases alternate by ~0.3 ps on alternate periods (the /2
-divider's state on the taps). Against the lane: `signoff sim runs/pi/pi.toml lane --corner tt`
-(pid 14, pie 6) placed the data phases 1.0, 1.1, 2.3 and 1.4 ps (ph0, ph90, ph180, ph270) after the
-table's instants at code 14 (mean of 33-34 edges after the guard; the lane steps with TMAX 20 ps,
-which moved delays by ~2 ps in the table's step study; its edges spread 1.3-2.0 ps peak to peak).
+The CI table against the reference at the same corner (`signoff sim runs/pi/pi.toml pi_table
+--corner C`, schematic; compared code by code, both slices, four phases, with runs/pi/ref-C):
 
-Cost: 598 to 776 CPU s at one corner, ~2x in a mismatch sample, against the 60 CPU s budget: not met.
-About 2 CPU s a ns of transient for ~900 MOSFETs (two thirds of it the eight samplers and the demux
-cells), ~3 T a code with settling, and no exact symmetry beyond the mirror (notes/pi-table-cost.md).
+| figure | tt | ss | ff |
+|---|---|---|---|
+| largest difference, ps | 2.45 | 2.52 | 1.90 |
+| mean / rms difference, ps | -0.22 / 0.59 | -0.06 / 0.51 | -0.04 / 1.00 |
+| INL, data / edge slice, deg | 2.66 / 2.24 | 2.51 / 2.59 | 5.25 / 5.19 |
+| worst spacing error, data / edge, ps | 2.16 / 2.23 | 2.95 / 3.20 | 3.02 / 2.98 |
+| I crossing to ph0 at code 0, data / edge, ps | 909.5 / 909.8 | 1048.2 / 1049.8 | 808.6 / 808.8 |
+| shortest high / low pulse, in T | 0.528 / 0.459 | 0.559 / 0.410 | 0.493 / 0.503 |
+| time points | 5705 | 5705 | 5705 |
+| table_cpu_s (pi_tables() alone) | 83 to 104 | 95 | 111 |
+
+In a mismatch sample (tt, sample 1 of `signoff sim runs/pi/pi.toml pi_table --corner tt --samples
+2 -j 1`): all 64 codes, 11063 time points, 183 CPU s. The CPU seconds were measured on a machine
+shared with other simulations (load ~6 on 8 cores): the same deck took 83 s and 104 s in two runs.
+
+Accuracy of the table. The differences from the reference are mostly the /2 divider's state: a phase
+alternates by 0.3 to 1 ps between alternate periods (the divider's gates on the taps; largest at ff),
+and both tables read one period a code, in states that differ from code to code between the two
+walks; a table of two periods a code (the mean of both states) cost 97 CPU s at tt and was no closer
+to the reference (1.99 ps). The rest: the step's alignment with each edge at 30 ps (~1 ps, random from
+code to code; the correction takes its mean), the settling left of a +1 step (read 2.25 T after it,
+against 2 T in the reference: ~1 ps at most), and the zero-weight codes (0, 16, 32, 48), whose idle
+pair's tail node settles with ~7 ns after the sign swap and depends on the history by ~0.7 ps
+(notes/pi-zero-weight-settling.md): held 1 T more here against 3 T in the reference, the codes next
+to them differ by up to 2.5 ps at ss. The reference itself reads 0.4 ps late against 2.5 ps steps
+(the correction deck at code 8: 1077.16 ps at 10 ps, 1076.80 at 5 ps, 1076.72 at 2.5 ps); the CI
+table, corrected to 5 ps, does not carry that. The mirror: the CI table with all 64 codes simulated
+(design run runs/pi/x-mir-tt, tt, 11063 points, 228 CPU s) differs from the mirrored one by up to
+2.59 ps at codes 32 to 63 (rms 0.61 ps), the size of the divider's alternation and the step's
+alignment. Against the lane:
+`signoff sim runs/pi/pi.toml lane --corner tt` (pid 14, pie 6) placed the data phases 1.0, 1.1, 2.3
+and 1.4 ps (ph0, ph90, ph180, ph270) after the reference's instants at code 14 (mean of 33-34 edges
+after the guard; the lane steps with TMAX 20 ps; its edges spread 1.3-2.0 ps peak to peak).
+
+Cost: 83 to 111 CPU s at one corner (budget 90 s at tt), 183 s in a mismatch sample (budget 180 s),
+against 580 to 670 s and twice that before; what it took and what was tried: notes/pi-table-cost.md.
 
 ## Spacing over mismatch (bench pi_spacing): both slices, codes 8/24/40/56 (data), 0/16/32/48 (edge)
+The CI table's deck and walk (lumped loads, TMAX 30 ps, trtol 20), 3 T before each 16-code jump's
+measured period, no correction (it moves all phases alike). `signoff sim runs/pi/pi.toml pi_spacing
+--corner tt --samples 5 -j 1` (schematic; the same five fixed seeds as before):
+
 | figure | tt, 5 samples | tt, no mismatch |
 |---|---|---|
-| sigma of the data slice's ph0 -> ph90 spacing at code 8 (spacing_dev_ps), ps | 9.66 | (-0.08) |
-| rms of a sample's 32 spacing errors, ps | 4.47 to 10.46 | 1.08 |
-| worst spacing error, ps / deg | 10.4 to 27.2 / 2.3 to 6.1 | 2.87 / 0.64 |
-| cpu_s a run | 126 to 176 | 143 |
+| sigma of the data slice's ph0 -> ph90 spacing at code 8 (spacing_dev_ps), ps | 9.64 (samples: 1.51, -15.70, 5.71, 9.29, -2.07) | SPNOM_DEV |
+| rms of a sample's 32 spacing errors, ps | 7.55 to 12.09 | SPNOM_RMS |
+| worst spacing error, ps / deg | 19.8 to 27.0 / 4.42 to 6.05 | SPNOM_WORST |
+| cpu_s a sample | 20.7 to 27.7 | SPNOM_CPU |
 
-Design target sigma <= 5 ps [L5]: not met, best 8.37 ps (attempt 2 of notes/pi-converter-offset.md;
-9.43 to 9.66 ps as built, the same five seeds). The first cut gave 34.4 ps. What is left and what
-would meet it: notes/pi-converter-offset.md. The run costs 126 to 176 CPU s against 1.5 minutes.
+Design target sigma <= 5 ps [L5]: not met, 9.64 ps (9.66 ps with the real loads and TMAX 10 ps, the
+same seeds; best 8.37 ps, attempt 2 of notes/pi-converter-offset.md). The first cut gave 34.4 ps. What
+is left and what would meet it: notes/pi-converter-offset.md. The run costs 21 to 28 CPU s a sample
+(126 to 176 s before), within its 1.5 minutes.
 
 ## One slice through its code path (bench pi): 64 codes, all four phases
 The whole slice `pi` (synchroniser, decoder, registers) walked through its Gray pins, one code every
