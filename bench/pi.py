@@ -23,7 +23,9 @@ phase is read 1 to 2 periods after its lines switched. A +1 step settles over ~3
 step: the same for every code, so it moves that phase's whole curve and shows in spacing_err_deg
 (up to ~1 deg more than bench pi_table's settled spacing), hardly in INL.
 
-TMAX 20 ps (checked against 10 ps at each corner, docs/blocks/pi.md).
+TMAX 30 ps: against 10 ps the figures move by up to 0.15 deg at tt and ss (docs/blocks/pi.md), for 26 %
+fewer time points than 20 ps. The code pins are behavioural pwl() sources: a PWL source's breakpoint at
+every pin edge restarts ngspice's integration at first order and a tenth of the step.
 
 Figures: nonmonotonic, inl_deg, dnl_deg (every phase, end-point line through code 0 and code 64),
 spacing_err_deg (worst |spacing - 90 deg| over codes and the four spacings) [L4], delay_code0_ps (I
@@ -51,8 +53,8 @@ D_NOM = 700e-12         # I crossing at the source to the capture edge (ph0 at c
 MARGIN = 150e-12        # the least distance of a pin edge from a capture edge that the run accepts
 READ = (5 * T + T / 16, 6 * T + T / 16)   # each code's window after its capture edge
 EDGE_CODE = 50e-12      # code pins' edges
-TMAX = 20e-12           # largest time step (checked against 10 ps, docs/blocks/pi.md)
-TRTOL = 7               # ngspice's default
+TMAX = 30e-12           # largest time step (checked against 10 ps, docs/blocks/pi.md)
+TRTOL = 7               # ngspice's default (20 made no difference here: the step sits at TMAX)
 PARTNER_CODE = 56       # the static partner slice's code (bench pi_step)
 C_SAMPLER = 13e-15      # a sampler's clock pin (bench/sampler.sp)
 C_DEMUX = 5e-15         # the demux's cells on a phase pin: one inverter and two flip-flops' clock gates (estimate)

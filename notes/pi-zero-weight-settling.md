@@ -13,7 +13,8 @@ gate edges kick the idle pair's tail node, which then has no current to restore 
 back slowly; the idle pair's little current moves the crossing until it has.
 
 Fix: in the benches, bench/pi_table.py walks into every measured code by +1 steps and holds a
-zero-weight code 3 T longer (~1 ps left); bench pi_spacing reads its zero-weight codes after 3 T and
+zero-weight code 3 T longer in its reference table (~1 ps left) and 1 T longer in the table CI makes
+(cost; the codes next to the four differ from the reference by up to 2.5 ps at ss, docs/blocks/pi.md); bench pi_spacing reads its zero-weight codes after 3 T and
 says so. In the circuit, nothing yet: a small bleed on each tail node would hold it (it changes the
 weights and so the INL; not tried). The ~1 ps, history-dependent at four codes, stays in the table's
 accuracy (docs/blocks/pi.md).

@@ -108,13 +108,15 @@ measured period, no correction (it moves all phases alike). `signoff sim runs/pi
 
 | figure | tt, 5 samples | tt, no mismatch |
 |---|---|---|
-| sigma of the data slice's ph0 -> ph90 spacing at code 8 (spacing_dev_ps), ps | 9.64 (samples: 1.51, -15.70, 5.71, 9.29, -2.07) | SPNOM_DEV |
-| rms of a sample's 32 spacing errors, ps | 7.55 to 12.09 | SPNOM_RMS |
-| worst spacing error, ps / deg | 19.8 to 27.0 / 4.42 to 6.05 | SPNOM_WORST |
-| cpu_s a sample | 20.7 to 27.7 | SPNOM_CPU |
+| sigma of the data slice's ph0 -> ph90 spacing at code 8 (spacing_dev_ps), ps | 9.64 (samples: 1.51, -15.70, 5.71, 9.29, -2.07) | (0.53) |
+| rms of a sample's 32 spacing errors, ps | 7.55 to 12.09 | 1.25 |
+| worst spacing error, ps / deg | 19.8 to 27.0 / 4.42 to 6.05 | 3.22 / 0.72 |
+| cpu_s a sample | 20.7 to 27.7 | 16.6 |
 
 Design target sigma <= 5 ps [L5]: not met, 9.64 ps (9.66 ps with the real loads and TMAX 10 ps, the
-same seeds; best 8.37 ps, attempt 2 of notes/pi-converter-offset.md). The first cut gave 34.4 ps. What
+same seeds; best 8.37 ps, attempt 2 of notes/pi-converter-offset.md). The rms and the worst error of a
+sample are larger than those recorded before (4.47 to 10.46 ps, 10.4 to 27.2 ps; the nominal run
+agrees with its 1.08 ps and 2.87 ps within 0.4 ps): not followed up. The first cut gave 34.4 ps. What
 is left and what would meet it: notes/pi-converter-offset.md. The run costs 21 to 28 CPU s a sample
 (126 to 176 s before), within its 1.5 minutes.
 
@@ -124,22 +126,36 @@ The whole slice `pi` (synchroniser, decoder, registers) walked through its Gray 
 (13 fF, 5 fF) beside rx_slice's wire load, so its absolute delays run ~17 ps earlier than the table's.
 Each phase is read 1 to 2 periods after its lines switch, so spacing_err_deg carries up to ~1.5 deg
 (tt) to ~4 deg (ss) of the step's settling that bench pi_table does not (compare the table's spacing).
-TMAX 20 ps.
+TMAX 30 ps, the code pins as behavioural pwl() sources (no breakpoints). `signoff sim
+runs/pi/pi.toml pi_t30 --corner C` (bench/pi.py --tmax 30, the default now; schematic):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | nonmonotonic (rows pi_monotonic, max 0) | 0 | 0 | 0 |
-| inl_deg (row pi_inl, max 15; target 5) | 3.62 | 3.86 | 5.35 |
-| dnl_deg | 2.95 | 3.68 | 1.72 |
-| spacing_err_deg (read 1-2 periods after the step) | 2.51 | 4.47 | 1.19 |
-| delay_code0_ps | 893.5 | 1032.9 | 792.9 |
-| capture_margin_ps | 1155 | 1379 | 579 |
+| inl_deg (row pi_inl, max 15; target 5) | 3.77 | 4.02 | 5.95 |
+| dnl_deg | 2.86 | 3.81 | 1.82 |
+| spacing_err_deg (read 1-2 periods after the step) | 2.69 | 4.56 | 1.46 |
+| delay_code0_ps | 894.5 | 1034.0 | 793.4 |
+| capture_margin_ps | 1160 | 1381 | 575 |
 | supply, slice under test / bias + ckbuf, mA | 2.80 / 1.99 | 2.48 / 1.83 | 3.11 / 2.16 |
-| cpu_s | 350 | 413 | 441 |
-| TMAX 10 ps: inl / spacing / delay0 | 3.65 / 2.54 / 891.7 (cpu 1358) | 3.89 / 4.43 / 1031.5 (cpu 1169) | PIFINE_FF |
+| time points | 8471 | | |
+| cpu_s | 284 | 238 | 268 |
 
-Cost: 350 to 441 CPU s against the 5-minute budget: not met (the 32 register and divider
-flip-flops and the decoder are ~470 of the slice's MOSFETs and are evaluated at every step).
+The step against finer runs (inl / dnl / spacing_err_deg / delay_code0_ps):
+
+| TMAX, code pins | tt | ss | ff |
+|---|---|---|---|
+| 30 ps, pwl() | 3.77 / 2.86 / 2.69 / 894.5 | 4.02 / 3.81 / 4.56 / 1034.0 | 5.95 / 1.82 / 1.46 / 793.4 |
+| 25 ps, pwl() | 3.63 / 2.92 / 2.55 / 894.1 (9347 points, cpu 357) | not run | not run |
+| 20 ps, pwl() | 3.69 / 2.99 / 2.65 / 893.0 (11515 points, cpu 358; with trtol 20 the same figures and points, cpu 386) | not run | PIT20_FF |
+| 30 ps, PWL sources | 3.91 / 3.00 / 2.91 / 894.5 (8471 points, cpu 338) | not run | not run |
+| 20 ps, PWL sources (before) | 3.62 / 2.95 / 2.51 / 893.5 (cpu 350) | 3.86 / 3.68 / 4.47 / 1032.9 (cpu 413) | 5.35 / 1.72 / 1.19 / 792.9 (cpu 441) |
+| 10 ps, PWL sources (before) | 3.65 / - / 2.54 / 891.7 (cpu 1358) | 3.89 / - / 4.43 / 1031.5 (cpu 1169) | PIT10_FF |
+
+At tt and ss the 30 ps step moves the figures by up to 0.15 deg from the 10 ps run; at ff INL_FF_NOTE.
+Cost: 238 to 284 CPU s a corner against the 5-minute budget (300 s); the same deck's CPU seconds move
+by ~25 % with the machine's load. The 32 register and divider flip-flops and the decoder are ~470 of
+the slice's ~830 MOSFETs and are evaluated at every step.
 
 ## Stepping (bench pi_step, a make target): 0 -> 63 -> 0, one code a word (8 T)
 One slice `pi` with its demux (ck311 on its own split), the other slice's pi_core beside ckbuf with
@@ -150,14 +166,15 @@ time; the table moved by 0.4 ps between the two).
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| shortest high / low pulse of ph0..ph270, in T (target >= 0.40) | 0.501 / 0.430 | STEP_SS_PW | STEP_FF_PW |
-| ck311 shortest pulse, in 2T | 0.473 | STEP_SS_CK | STEP_FF_CK |
-| largest ph0 period change, codes (0 to 2) | 1.628 | STEP_SS_J | STEP_FF_J |
-| ck311 rising edges / expected | 510 / 510 | STEP_SS_N | STEP_FF_N |
-| closest pin edge to a capture edge, ps | 4.6 | STEP_SS_G | STEP_FF_G |
-| cpu_s | 7367 | STEP_SS_CPU | STEP_FF_CPU |
+| shortest high / low pulse of ph0..ph270, in T (target >= 0.40) | 0.501 / 0.430 | not run | not run |
+| ck311 shortest pulse, in 2T | 0.473 | not run | not run |
+| largest ph0 period change, codes (0 to 2) | 1.628 | not run | not run |
+| ck311 rising edges / expected | 510 / 510 | not run | not run |
+| closest pin edge to a capture edge, ps | 4.6 | not run | not run |
+| cpu_s | 7367 | not run | not run |
 
-With one code a word the 2.68-code jump of the first run (pins every 2 T, two codes merged at one
+Not rerun since the lane's tanh clock edges and the behavioural code pins (about 2 CPU hours a corner,
+`make pi-step CORNER=C`); ss and ff not run. With one code a word the 2.68-code jump of the first run (pins every 2 T, two codes merged at one
 capture edge) is gone: the largest period change is 1.63 codes at tt, with the pin edge 4.6 ps from a
 capture edge.
 
@@ -168,9 +185,13 @@ flip-flop at vdd/2 (xa) and from an illegal line state (xb): both toggle from th
 with the first revision's converter (before the preamplifier); not rerun since.
 
 ## Open
-- Spacing sigma over mismatch 9.66 ps against the 5 ps target (pending list).
-- Costs: pi_table ~10 CPU min (budget 60 s), bench pi ~6-7 CPU min (budget 5), pi_spacing ~2.5 CPU min
-  (budget 1.5), pi_step ~2 CPU h a corner (not in CI).
-- INL at ff: 4.77 deg in the table, 5.35 in bench pi (target 5; limit 15).
-- Low pulse at ss 0.405 T settled (the converters' rise/fall asymmetry, high 0.56 T).
-- History-dependent ~1 ps at the four zero-weight codes (floating tail node).
+- Spacing sigma over mismatch 9.64 ps against the 5 ps target (pending list).
+- Costs: pi_table's CI table 83 to 111 CPU s a corner (budget 90 s at tt) and 183 to 228 s for all 64
+  codes (budget 180 s in a mismatch sample) on the shared machine; bench pi 238 to 284 s (budget 300 s);
+  pi_spacing 21 to 28 s a sample; pi_step ~2 CPU h a corner (a make target, not rerun).
+- INL at ff: 4.77 deg in the reference table, 5.25 in the CI table, 5.95 in bench pi at TMAX 30 ps
+  (target 5; limit 15).
+- Low pulse at ss 0.41 T settled (the converters' rise/fall asymmetry, high 0.56 T).
+- History-dependent ~1 ps at the four zero-weight codes (floating tail node), up to 2.5 ps in the codes
+  next to them between the CI table and the reference.
+- The /2 divider's alternate periods move a phase by 0.3 to 1 ps; the table reads one period a code.
