@@ -428,7 +428,11 @@ def correction(includes, folder, vdd, method=CHEAP, name="pi_correction"):
     each of the two loads behind a 1 ohm / 1 Tohm switch resistor, ph180 with its wire and lumped load,
     the mixer's reference fed 50 uA, and ideal CML clocks of ckbuf's output swing (I and Q, tanh
     edges). The two transients run in one ngspice session with the switches exchanged (alter), so
-    the same devices, with the same mismatch draws in a mismatch sample, make both."""
+    the same devices, with the same mismatch draws in a mismatch sample, make both. The deck is a
+    numerical calibration of the simulator's step and of the lumped loads, not a figure of the IP, and
+    is judged by the table it corrects against the reference (docs/blocks/pi.md). Fed instead through
+    ckbuf, which then drives one mixer where the lane's drives four, its faster edges take their own
+    step error: -6.24 ps at tt against -5.30 ps here, and the table 1 ps further from the reference."""
     n_ff = demux_pin_load()
     wires = slice_loads()
     lines_ = lines_of(CAL_CODE)
