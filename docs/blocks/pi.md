@@ -146,13 +146,17 @@ The step against finer runs (inl / dnl / spacing_err_deg / delay_code0_ps):
 | TMAX, code pins | tt | ss | ff |
 |---|---|---|---|
 | 30 ps, pwl() | 3.77 / 2.86 / 2.69 / 894.5 | 4.02 / 3.81 / 4.56 / 1034.0 | 5.95 / 1.82 / 1.46 / 793.4 |
-| 25 ps, pwl() | 3.63 / 2.92 / 2.55 / 894.1 (9347 points, cpu 357) | not run | not run |
-| 20 ps, pwl() | 3.69 / 2.99 / 2.65 / 893.0 (11515 points, cpu 358; with trtol 20 the same figures and points, cpu 386) | not run | PIT20_FF |
+| 25 ps, pwl() | 3.63 / 2.92 / 2.55 / 894.1 (9347 points, cpu 357) | not run | 5.61 / 1.36 / 1.21 / 792.6 (cpu 307) |
+| 20 ps, pwl() | 3.69 / 2.99 / 2.65 / 893.0 (11515 points, cpu 358; with trtol 20 the same figures and points, cpu 386) | not run | 5.33 / 1.61 / 1.20 / 792.7 (cpu 342) |
 | 30 ps, PWL sources | 3.91 / 3.00 / 2.91 / 894.5 (8471 points, cpu 338) | not run | not run |
 | 20 ps, PWL sources (before) | 3.62 / 2.95 / 2.51 / 893.5 (cpu 350) | 3.86 / 3.68 / 4.47 / 1032.9 (cpu 413) | 5.35 / 1.72 / 1.19 / 792.9 (cpu 441) |
-| 10 ps, PWL sources (before) | 3.65 / - / 2.54 / 891.7 (cpu 1358) | 3.89 / - / 4.43 / 1031.5 (cpu 1169) | PIT10_FF |
+| 10 ps, PWL sources (before) | 3.65 / - / 2.54 / 891.7 (cpu 1358) | 3.89 / - / 4.43 / 1031.5 (cpu 1169) | not run |
+| 10 ps, pwl() | not run | not run | 5.31 / 1.58 / 1.17 / 791.5 (cpu 574) |
 
-At tt and ss the 30 ps step moves the figures by up to 0.15 deg from the 10 ps run; at ff INL_FF_NOTE.
+At tt and ss the 30 ps step moves the figures by up to 0.15 deg from the 10 ps run; at ff it reads
+INL 0.63 deg high (5.95 against 5.31 at 10 ps; 5.61 at 25 ps, 307 CPU s), DNL 0.24 deg, the spacing
+0.29 deg and the delay 1.9 ps late: the step's alignment with single edges at ff's faster edges. Kept
+for the cost; row pi_inl (max 15 deg) is far from it, and the 5 deg target is missed at ff either way.
 Cost: 238 to 284 CPU s a corner against the 5-minute budget (300 s); the same deck's CPU seconds move
 by ~25 % with the machine's load. The 32 register and divider flip-flops and the decoder are ~470 of
 the slice's ~830 MOSFETs and are evaluated at every step.
