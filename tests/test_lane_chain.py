@@ -292,3 +292,12 @@ def test_codes_for_lane_needs_a_lock_without_fail(tmp_path, monkeypatch, locked,
                                                               "bringup_words": 100})
     with pytest.raises(run_model.ModelError, match="found no code"):
         run_model.codes_for_lane(tmp_path / "b.json", tmp_path)
+
+
+@pytest.mark.parametrize("extra", [["--standin", "tia"], ["--dev", "tt"], ["--op-only"]])
+def test_signoff_modes_refuse_design_time_options(bench, monkeypatch, capsys, extra):
+    monkeypatch.setattr(sys, "argv", ["lane.py", "--mode", "lane", *extra])
+    with pytest.raises(SystemExit) as ended:
+        lane.main()
+    assert ended.value.code not in (0, None)
+    assert "--mode fixed" in capsys.readouterr().err and bench["simulate"] == 0
