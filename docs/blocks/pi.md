@@ -188,8 +188,9 @@ converters): two slices from every flip-flop at vdd/2 (xa) and from an illegal l
 toggle from the first periods (first ph0 edges 2.82 and 3.43 ns), both load code 37 (sI = sQ = 1,
 t4 = 1, t5 = 0 at the end) and end on the same edge (22.805 / 22.807 ns). The deck's initial
 conditions on each flip-flop's q and qb had named nodes that do not exist (q and qb are the cell's
-ports), so ngspice ignored them, in this run's first try and in the first revision's run (first ph0
-edges 1.80 and 2.47 ns); they are now set on the slice's nets that the flip-flops drive.
+ports), so ngspice ignored them in this run's first try; the same lines stood in the deck of the
+first revision's run (first ph0 edges 1.80 and 2.47 ns). They are now set on the slice's nets that the
+flip-flops drive (notes/pi-powerup-ic.md).
 
 ## Open
 - Spacing sigma over mismatch 9.64 ps against the 5 ps target (pending list).
