@@ -99,7 +99,7 @@ separated in a run). The reach DAC loses its upper codes at ss_cold (notes/cross
 
 | figure | target | ss_cold | ff_hot | tt_rb_cw | tt_rw_cb | locked ss / ff |
 |---|---|---|---|---|---|---|
-| settle after 0 -> 7 / 7 -> 3, ns | 1.5 x within SETTLE_WORDS = 320 words (4.1 us) | 1852 / 1614 | 2534 / - (docs/logic.md) | STEP_RB | STEP_RW | 2206 / -, 1183 / - (docs/logic.md) |
+| settle after 0 -> 7 / 7 -> 3, ns | 1.5 x within SETTLE_WORDS = 320 words (4.1 us) | 1852 / 1614 | 2534 / - (docs/logic.md) | 457 / 424 | 1698 / 405 | 2206 / -, 1183 / - (docs/logic.md) |
 
 ### LA: bench/la_ac.sp and la_tran.sp (notes/crossed-la-gain.md)
 
@@ -150,10 +150,15 @@ an edge sample comes 19.7 ps ahead of it; the words themselves were right
 
 Nothing stopped the slice: the lane ran without error at ss, 1.14 V, -40 C and, at the codes training
 found, at the other three crossings. One function is partly lost: at ss_cold the reach DAC's codes
-above 3 move the transimpedance by less than 0.6 dB (notes/crossed-reach-dac-cold.md). Missed design targets there: the LA's gain and bandwidth (ff_hot,
-tt_rb_cw, tt_rw_cb), the reach DAC's tail sum (99 % at ss_cold), the sampler's clk-to-q (641 ps at
-ss_cold), and the bandwidth behind the trace (1.12 GHz at ff_hot), each listed with its note; the
-demux timing bench failed at ss_cold on its own pairing check, not on the circuit.
+above 3 move the transimpedance by less than 0.6 dB (notes/crossed-reach-dac-cold.md). Missed design
+targets there: the LA's gain and bandwidth (ff_hot, tt_rb_cw, tt_rw_cb; notes/crossed-la-gain.md),
+the reach DAC's tail sum (99 % at ss_cold), the sampler's clk-to-q (641 ps at ss_cold;
+notes/crossed-sampler-cold.md) and the bandwidth behind the trace (1.12 GHz at ff_hot;
+notes/crossed-lr-bandwidth-hot.md). Every row that a crossed run printed a figure for held there
+(errors, bits, eye, droop at the LA output, TIA gain and bandwidth at code 0). Bench demux_timing
+failed at ss_cold on its own pairing check, not on the circuit
+(notes/crossed-demux-timing-pairing.md), and bench pi_spacing's worst-case figure at ss carries the
+16-code jump's settling (notes/crossed-pi-spacing-settle.md).
 
 ## Runs
 
@@ -174,7 +179,7 @@ table bench as it stood in the working tree then.
 | T | `tia_ac_hand --corner C` (`bench/tia_ac.py`, code 0) | a989bf8; pi_table.py (not imported by this bench) |
 | F | `frontend_lr --corner C` | 3b03776; blocks_sim.py, pi.py, pi_spacing.py, pi_table.py (not imported by this bench) |
 | D | `droop --corner C` | 3b03776; the same |
-| S | `reach_step --corner C` | STEP_STATE |
+| S | `reach_step --corner C` (ff_hot: the earlier run quoted in docs/logic.md, not rerun here) | ss_cold a989bf8, tt_rw_cb 8902aa1, tt_rb_cw a14b964; pi_table.py or pi.py changed (neither imported by this bench) |
 | P | bench pi_spacing at C: a design-time wrapper in the run folder (not committed) that runs bench/pi_spacing.py's body with copies of it, bench/pi_table.py, common.py and sources.py taken from fd771f7, so that the interpolator work then in the working tree did not mix in | fd771f7 (copies) |
 | Pl | P at tt, ss, ff (a design-time configuration holding the locked corners as the locked limits file writes them) | fd771f7 (copies) |
 | P8 | P with SETTLE = 8 T, at ss_cold and at ss | fd771f7 (copies) |
