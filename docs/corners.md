@@ -17,8 +17,9 @@ Configuration: `docs/corners/crossed.toml` (kept for reruns; it holds these four
 corners, signoff/rx.toml's library and benches, and the design-time benches pi_spacing,
 tia_ac_hand, lane_fixed, reach_step). A run is
 `signoff sim docs/corners/crossed.toml BENCH --corner NAME --samples 0`; the runs below were made with
-a copy in the run folder holding the same corners and bench commands. Every figure is from the schematic (transistors and kit devices,
-estimated wire loads, no layout), on 2026-12-20. Runs are named in brackets and listed at the end.
+a copy in the run folder holding the same corners and bench commands. Every figure is from the
+schematic (transistors and kit devices, estimated wire loads, no layout), on 2026-12-20. Runs are
+named in brackets and listed at the end.
 
 ## The lane at ss, 1.14 V, -40 C [R11]
 
