@@ -29,8 +29,9 @@ Fix (bench/pi_table.py, Method CHEAP):
   (at them where the next step swaps a sign), 1 T more at a zero weight, 2 T from the operating point,
   one warm-up step; lines as behavioural pwl() sources (no breakpoints).
 Tried and not kept: 2.5 T or 2.75 T a code (the line step's phase moves against the /2 divider's
-alternate periods: 3.2 to 4.5 ps off the reference); two periods averaged a code (97 CPU s); TMAX 35
-and 40 ps (3.3 ps off, and no cheaper at 40 ps: the truncation-error test takes over).
+alternate periods: 3.2 to 4.5 ps off the reference); two periods averaged a code (97 CPU s, no
+closer); TMAX 35 ps (4892 points, 3.25 ps off, rms 1.07 ps) and 40 ps (4282 points but more Newton
+iterations a point, 90 CPU s, rms 1.33 ps; with trtol 7 it took 5965 points).
 
 Result (`signoff sim runs/pi/pi.toml pi_table --corner C`, schematic, against the table of 983a71e
 at the same corner): largest difference 2.45 / 2.52 / 1.90 ps at tt / ss / ff, rms 0.59 / 0.51 /
