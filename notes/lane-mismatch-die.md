@@ -8,7 +8,9 @@
   9.90, -10.10, 5.70 (data) and 35.15, 7.60, -0.55, -7.20 mV (edge). The lane ran clean (0 errors in
   136 bits, eye 940.6 mVppd, model_eye_error_pct 1.63), and training's codes (reach 0, pie 58, pid 2)
   put the data samplers -1.73 codes from the transistor eye's centre (-2.44 for the ph90 sampler)
-  against -1.31 on the model.
+  against -1.31 on the model. Sample 2 the same way: LA alone -23.3 mV and the front end's LA output
+  -7.2 mV at code 1 in the block data, la_offset_mv = -36.70 in the lane (0 errors in 136 bits,
+  model_eye_error_pct 1.30).
 - Cause: the kit's mismatch models draw each device's deviations with agauss() in the parameters of
   each subcircuit instance, from the sample's `.option seed`, in the order ngspice expands the deck.
   The block decks (bench/blocks_sim.py: front end, LA alone, samplers, interpolator tables) hold other
