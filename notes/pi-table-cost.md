@@ -36,6 +36,6 @@ iterations a point, 90 CPU s, rms 1.33 ps; with trtol 7 it took 5965 points).
 Result (`signoff sim runs/pi/pi.toml pi_table --corner C`, schematic, against the table of 983a71e
 at the same corner): largest difference 2.45 / 2.52 / 1.90 ps at tt / ss / ff, rms 0.59 / 0.51 /
 1.00 ps, mean -0.22 / -0.06 / -0.04 ps; 5705 time points; 83 to 104 CPU s at tt, 96 at ss, 112 at ff;
-a mismatch sample at tt 183 CPU s (11063 points, all 64 codes). The CPU seconds move by ~25 % with
+a mismatch sample at tt 161 to 183 CPU s (11063 points, all 64 codes). The CPU seconds move by ~25 % with
 the machine's load (the same deck took 83 and 104 s), so the 90 s and 180 s budgets are met only on
 a lightly loaded machine; docs/blocks/pi.md has the figures.

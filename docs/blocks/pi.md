@@ -75,8 +75,9 @@ The CI table against the reference at the same corner (`signoff sim runs/pi/pi.t
 | time points | 5705 | 5705 | 5705 |
 | table_cpu_s (pi_tables() alone) | 83 to 104 | 95 | 111 |
 
-In a mismatch sample (tt, sample 1 of `signoff sim runs/pi/pi.toml pi_table --corner tt --samples
-2 -j 1`): all 64 codes, 11063 time points, 183 CPU s. The CPU seconds were measured on a machine
+In a mismatch sample (tt, `signoff sim runs/pi/pi.toml pi_table --corner tt --samples 2 -j 1`): all
+64 codes, 11063 time points, 182 and 161 CPU s (samples 1 and 2; 183 s for sample 1 in an earlier
+run); no nonmonotonic step; correction -5.16 and -5.22 ps. The CPU seconds were measured on a machine
 shared with other simulations (load ~6 on 8 cores): the same deck took 83 s and 104 s in two runs.
 
 Accuracy of the table. The differences from the reference are mostly the /2 divider's state: a phase
@@ -98,7 +99,7 @@ alignment. Against the lane:
 and 1.4 ps (ph0, ph90, ph180, ph270) after the reference's instants at code 14 (mean of 33-34 edges
 after the guard; the lane steps with TMAX 20 ps; its edges spread 1.3-2.0 ps peak to peak).
 
-Cost: 83 to 111 CPU s at one corner (budget 90 s at tt), 183 s in a mismatch sample (budget 180 s),
+Cost: 83 to 111 CPU s at one corner (budget 90 s at tt), 161 to 183 s in a mismatch sample (budget 180 s),
 against 580 to 670 s and twice that before; what it took and what was tried: notes/pi-table-cost.md.
 
 ## Spacing over mismatch (bench pi_spacing): both slices, codes 8/24/40/56 (data), 0/16/32/48 (edge)
@@ -194,7 +195,7 @@ flip-flops drive (notes/pi-powerup-ic.md).
 
 ## Open
 - Spacing sigma over mismatch 9.64 ps against the 5 ps target (pending list).
-- Costs: pi_table's CI table 83 to 111 CPU s a corner (budget 90 s at tt) and 183 to 228 s for all 64
+- Costs: pi_table's CI table 83 to 111 CPU s a corner (budget 90 s at tt) and 161 to 228 s for all 64
   codes (budget 180 s in a mismatch sample) on the shared machine; bench pi 238 to 284 s (budget 300 s);
   pi_spacing 21 to 28 s a sample; pi_step ~2 CPU h a corner (a make target, not rerun).
 - INL at ff: 4.77 deg in the reference table, 5.25 in the CI table, 5.95 in bench pi at TMAX 30 ps
