@@ -27,7 +27,7 @@ bench: check-corner deps model
 	signoff sim $(CONFIG) $(B) --corner $(CORNER) --samples 0
 
 # The project's own tests (channel, PRBS compare, readers, block netlists, bad input).
-test: deps
+test: deps model
 	$(PYTHON) -m pytest -q tests
 
 # The Python packages that the benches, tools and tests import, into this interpreter (works with an

@@ -57,14 +57,22 @@ data sampling instant's distance from the eye centre, `code_distance`, -0.46 cod
 
 ## Set-up
 
-Two commands, from the repository's root, after `bash .ci/run` has installed what the project uses
-(or `python3 -m pip install numpy scipy matplotlib pytest`):
+Two commands, from the repository's root, on a machine with the tools below (`bash .ci/run` also
+installs make and patch with apt); each installs the Python packages it uses (`make deps`: numpy,
+scipy, matplotlib, pytest, with pip, works with an empty HOME) and builds the model with the logic in
+Verilator (`make model`, about 2 minutes, once):
 
-    make lane CORNER=tt     # the transistor lane at one corner: prints the bits compared and the errors
+    make lane CORNER=tt     # main job: block simulations, the model fitted to them, training in
+                            # Verilator, then the transistor lane at the codes found; prints the codes,
+                            # the bits compared, the errors and the eye, and its progress as it goes
     make test               # the project's own tests (pytest)
 
-Other targets: `make bench B=tia_ac CORNER=ss` runs one bench at one corner; `make signoff` runs the
-whole sign-off; `make pending` prints the open items.
+Other targets: `make bench B=tia_ac CORNER=ss` runs one bench at one corner; `make train MODE=long
+CORNER=tt` prints the chosen codes, the lock time and the margin scan and writes `docs/train_long.png`
+and `docs/margin_long.png`; `make logic` runs the logic bench and the reset test; `make reach-step`,
+`make lane-step`, `make pi-step` (CORNER=...) run the review benches kept out of CI; `make signoff`
+runs the whole sign-off; `make pending` prints the open items. Each calls `signoff sim` or `signoff
+run` directly and passes on its exit status.
 
 ## Tools the project needs
 
@@ -74,28 +82,28 @@ whole sign-off; `make pending` prints the open items.
   edited). Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
   everything that failed is on the pending list, `signoff/pending`.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models loaded from the corner by signoff);
+  Verilator (the model and the logic bench), Icarus Verilog (the reset test), Yosys (logic checks);
   Python 3 with numpy, scipy, matplotlib and pytest.
 
 ## Lane codes
 
-The lane runs open loop at 0 ppm with hand-set codes, until the logic finds them on the model:
-- reach = 0: bench frontend_lr at tt gave the largest pulse peak over output noise at code 0 (11.1,
-  against 10.7 to 10.9 for codes 1, 3 and 7) behind the trace, and code 0 still meets 2.85 GHz at ss in
-  tia_ac (notes/tia-reach-code.md).
-- phi = 6 (pie = 6, pid = 14): the first whole-transistor lane at tt ran at phi = 0 and printed
-  `code_distance` -5.76 codes (the data sampling instant 5.76 codes before the eye centre); phi was moved
-  up by 6 codes and the lane then printed -0.46 at tt, +1.18 at ss and -1.77 at ff, inside the +-2
-  codes of [R3].
-
+The lane no longer runs hand-set codes. At each corner and mismatch sample, bench `lane` simulates
+the blocks on transistors (front end per reach and code, LA, samplers, both interpolators' code-to-phase
+tables), fits the real-number model to them (`model/fit.py`), trains the logic (`rtl/`) on that model in
+Verilator at 0 ppm on the lane's own time origin, and runs the transistor lane with the reach, pie and
+pid it found [R3]. The codes found in the CI run are in the results above. `python3 bench/lane.py
+--mode fixed` keeps the design-time run at hand-set codes (reach 0, pie 6, pid 14).
 
 ## Layout of the repository
 
 `spice/` one block a file (ports in `docs/interfaces.md`) · `bench/` benches, the channel, the sources
 and the lane script (`bench/standin/`: the behavioural stand-ins the lane was first closed on, bench
-side, never in signoff) · `tools/` PRBS, bench runner, plots · `signoff/` the configuration, the locked
+side, never in signoff) · `tools/` PRBS, pi reader, plots · `signoff/` the configuration, the locked
 limits, the pending list · `tests/` the project's own tests · `notes/` one design failure a file ·
 `docs/` the review table, plots, interfaces · `docs/second-review.rst` the second review's cases.
-`rtl/`, `model/`, `tb/`, `flow/` and `layout/` are pending (see `signoff/pending`).
+`rtl/` the logic (docs/logic.md) · `model/` the real-number model and its fit (docs/model.md) · `tb/`
+the logic bench, the reset test, the unit benches · `docs/blocks/` block datasheets · `docs/corners.md`
+the crossed corners. `flow/` and `layout/` are pending (see `signoff/pending`).
 
 ## Sign-off state
 
