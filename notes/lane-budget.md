@@ -2,7 +2,7 @@
 
 - Symptom: with bench/pi_table.py as committed at 3b03776, bench `lane` (block simulations, model,
   training, then the transistor lane) took 1110.0 CPU s at tt against its 600 s budget, and bench
-  `blocks` 666.3 s at tt against 120 s (571.5 s at ss). Runs: `signoff sim runs/lane/lane.toml
+  `blocks` 666.3 s at tt against 120 s (lane 1045.2 / 1342.4 s and blocks 571.5 / 621.6 s at ss / ff). Runs: `signoff sim runs/lane/lane.toml
   lane|blocks --corner C --samples 0|2` in a clean checkout of 3b03776 (runs/lane/lane.toml: a
   design-time copy of signoff/rx.toml with the three benches of bench/lane.py), schematic, on a
   shared machine (load 6 to 8 on 8 cores), 2026-12-20.
