@@ -1,21 +1,51 @@
-# Review table: findings R1 to R12 of the plan's design review
+# Review table: the plan's design review (R1 to R12), its second review (cases 1 to 4) and the review of the first lane (L1 to L13)
 
-Each finding of the plan's design review ("Design review of the plan", 2026-12-19) with the test or run
-that covers it in the project, and its result. Figures come from the schematic (transistors, kit models,
-estimated wire loads); no layout exists yet. "Pending" names the part the item waits for; every pending
-item is also in `signoff/pending`.
+Each finding with the test or run that covers it in the project, and its result. Figures come from
+the schematic (transistors, kit models, estimated wire loads; no layout yet) unless they say "model"
+(the real-number model in Verilator, fitted to the same corner's block simulations) or "RTL". "CI"
+means `signoff run signoff/rx.toml` inside the clean-clone `.ci/run` of this landing (2026-12-20);
+"design-time" names a `signoff sim` run outside CI. Every open item is also in `signoff/pending`.
+
+## The plan's design review
 
 | finding | test or run in the project | result |
 |---|---|---|
-| R1 eight streams retimed on one phase | Per-slice staged retime in `spice/demux.sp` (stage 1 on the slice's phase 180 deg later, divided clocks per phase, 1:2, launch on ck311's fall); bench `demux_timing` (worst setup and hold per stage, edge samplers at 1 mV, codes at quadrant boundaries, both ends of the offset range); the lane checks every edge bit against its data neighbours (`edge_checked`, `edge_errors`) | Met in the runs made: worst setup/hold per stage at tt (pie 16, pid 16): s1 476/962 ps, divider 228/659, s2 776/663, s3 924/1060, xfer 1526/1583; at ss (pie 16, pid 31, edge leading by 376 ps): s1 311/1031, divider 158/768, s2 762/604, s3 968/1003, xfer 1516/1294; at ff with bench-side clocks only. These come from the bench's analysis of runs made at design time (runs/sampling r_tt, r_ss, schematic), before the bench's operating-point fix; `signoff sim signoff/rx.toml demux_timing` has not yet been run to its end at any corner (about 28 CPU minutes a corner). The lane: 0 edge errors of 62, 64 and 62 checked at tt, ss and ff (lane in `signoff run`, schematic) |
-| R2 ck311 into the RTL, same-edge race | demux and xfer launch on ck311's falling edge; bench `demux_timing` prints the clk-to-q from ck311's fall to d and e for the SDC's input delays | Built; clk-to-q from ck311's fall: to d 136-164 ps (tt), 193-231 (ss), 96-117 (ff); to e 249-294, 354-413, 181-211 ps (same design-time runs as R1). The SDC and the flow's slack: pending (flow) |
-| R3 margin scan against the CDR; lane codes a snapshot | The lane prints the data code's distance from its own eye centre (`code_distance`) | code_distance -0.46 codes at tt, +1.18 at ss and -1.77 at ff (lane in `signoff run`, schematic), within 2 codes. The codes found by the logic on the model, and the logic-bench cases at -200, 0, +200 ppm: pending (logic, model) |
-| R4 code steps glitch the clocks | `spice/pi.sp`: Gray code in, two registers on the slice's divided clock, decode, every line registered once more; quadrant signs swap only at zero weight. Bench `pi_step`: 0 -> 63 -> 0 in +-1 steps with clocks running, shortest pulse on ph0..ph270 and ck311, largest jump per step, ck311 edge count | At tt (design-time run of bench pi_step, schematic): shortest high pulse 0.487 T, low 0.459 T, ck311 0.476 of its period, ck311 edges 132 of 132 expected on both slices; largest phase jump 2.68 codes, over the 0-to-2 bar (one event a slice, where a code edge met the capture edge at codes 32-34): a miss, listed in signoff/pending. Not run at ss or ff (62 CPU minutes at tt). Power-up from a forced worst register state (bench/pi_powerup.sp, tt): both slices toggle from the first period and load the code within about 5 periods |
-| R5 PRBS checker passes a dead input | Pending: the RTL checker (transition count per word) and its logic-bench cases wait for `rtl/`. The lane's own compare (`tools/prbs.py`) already refuses stuck, inverted and random streams (`tests/test_prbs.py`) | pending (logic) |
-| R6 reach-code step settles through loops the model lacks | The TIA's reach DAC is constant-sum (base + code to the feedback pairs, 7 - code to dummies): outp DC moves < 1 mV over codes 0..7 (`bench/frontend_ac.sp`, tt, schematic). Bench reach_step and the model's settle: pending | partly: DAC built; reach_step pending |
-| R7 a row with only a maximum passes when nothing was measured | Benches exit non-zero on any failed or non-finite measure (`bench/common.py`); the lane prints `errors` only after >= 127 bits aligned; tests: `tests/test_prbs.py` (misaligned, random, stuck and short streams never score), the pi reader's stuck-code test, `tests/test_lane_compare.py` (a misaligned word stream makes the lane's compare exit non-zero); frontend_lr fails if the input noise is below sqrt(4kT/R_T). The budget's zero-noise test waits for `make budget` | All these tests pass in `make test` (pytest); the budget's zero-noise test is pending with `make budget` |
-| R8 short reach chosen by a linear model, run by no transistor bench | Pending: frontend_sr and the model's large-signal curve. A design-time run (130 fF, 400 uApp) showed pulse-width distortion 0.01 to 0.05 UI at the TIA, S2D and LA (notes of the front end) | pending (frontend_sr, model) |
-| R9 long-reach noise and channel on the wrong network | Bench `frontend_lr`: 300 fF photodiode -> trace -> pad -> TIA -> S2D -> LA load, .ac, .noise and a one-UI pulse | tt: 69.8 dBOhm, 1.29 GHz behind the trace, input noise 1.75 uArms referred to the photodiode (floor 0.10 uArms), pulse peak 60 mV at the TIA output; ss: 68.0 dBOhm, 0.98 GHz, 1.79 uArms; ff: 70.8 dBOhm, 1.62 GHz, 1.60 uArms (frontend_lr, schematic). The noise misses the 1.0 uArms budget (listed in signoff/pending). `make budget` and the model fitted to this bench: pending |
-| R10 CI time | Every bench prints `cpu_s`; one ngspice transient a lane; CI's wall time is printed by `.ci/run` | cpu_s per run (schematic): lane about 1200 to 1300 s, pi 1150 to 1270 s, tia_ac 0.5 s, frontend_lr 3 s; CI wall time: printed at the end of `.ci/run`, CI_TIME in the run before this landing |
-| R11 ss at 1.14 V and -40 C never run | Pending: a recorded `make lane` at that condition, after the three corners stand | pending |
-| R12 tia_ac can't read the code the logic found | tia_ac is a command in Python; it takes the hand-set long-reach code until the logic finds one | partly: command bench built; the found code waits for the logic and model |
+| R1 eight streams retimed on one phase | Per-slice staged retime (`spice/demux.sp`); bench `demux_timing`: every retime stage's setup and hold, edge samplers driven through zero at their own clock edge (an input ramping at the LA's slope); the lane checks every edge bit against its data neighbours (`edge_checked`, `edge_errors`) | Every stage keeps > 100 ps: worst setup / hold 162.4 / 600.3 ps at ss (design-time, `signoff sim signoff/rx.toml demux_timing --corner ss`), 164.5 / 598.7 ps at ss 1.14 V -40 C (docs/corners.md). The lane: 0 edge errors at tt, ss, ff and in the mismatch samples (CI). demux_timing costs ~4 CPU min a corner and is not in CI (pending: review_demux_row) |
+| R2 ck311 into the RTL, same-edge race | demux and xfer launch on ck311's falling edge; demux_timing prints the clk-to-q from ck311's fall to d and e, for the SDC's input delays | clk-to-q to d 196.6-239.7 ps, to e 364.1-422.3 ps at ss (design-time demux_timing). The SDC and the flow's slack wait for the flow (pending: flow) |
+| R3 margin scan against the CDR; lane codes a snapshot | Logic: pie = phi, pid = phi + 8 + offset, loop closed on the edge slice, offset one code a word (docs/logic.md); logic bench: both reaches x (-200, 0, +200 ppm) x 16 start phases, reach and margin within 1 code, a one-code channel; the lane's codes from a 0 ppm training on the lane's own time origin; the lane prints each data sampler's distance from its eye centre | logic bench 0 failures of 311 checks (CI, row logic_bench). Distance of the data samplers from the transistor eye's centre at the trained codes: @@CI_CD@@ (CI, lane), within 2 codes. A stand-in bench (tb/unit, `run.py train`) still misses R3's agreement at 3 of 17 far-end start phases: a listed miss (pending: logic_standin_start_phase) |
+| R4 code steps glitch the clocks | `spice/pi.sp`: Gray code in, two registers on the slice's divided clock, decode, lines registered once more, signs swap at zero weight; the logic moves pid and pie one code a word at most (logic bench's step check); bench `pi_step` at one code a word (`make pi-step`) | logic: 0 violations in every logic-bench case (RTL). pi_step at one code a word, tt (design-time, schematic, docs/blocks/pi.md, with the clock sources before the lane's tanh edges): largest ph0 period change 1.63 codes, within the 0-to-2 bar; not run at ss and ff (~2 CPU h a corner; pending: target_pi_step_jump) |
+| R5 PRBS checker passes a dead input | `rtl/prbs7.sv` counts transitions: a word with fewer than 8 is errored; logic-bench cases stuck at 0, stuck at 1, noise only, one dead code, every code dead; fault `logic_no_transition_check` removes the count | cases pass (margin 0, fail = 1 where every code is dead; CI, logic). The fault is caught by row logic_bench (CI, faults) |
+| R6 reach-code step settles through loops the model lacks | Constant-sum reach DAC; bench `reach_step` (`make reach-step`, codes 0 -> 7 -> 3 at 20 uApp); SETTLE_WORDS = 320 words (4.1 us) after each code step | settle 0 -> 7: 1492 / 2206 / 1183 ns at tt / ss / ff, 2534 ns at ff 1.14 V 85 C (design-time, schematic); 1.5 x 2534 ns = 296 words < 320. The model's own settle is 0 ns (its front end has no code-step transient), so the model and reach_step do not agree within 20 %: a listed miss (pending: model_settle) |
+| R7 a max-only row passes when nothing was measured | Benches exit non-zero on any failed or non-finite measure; the lane prints errors only after >= 127 aligned bits; a run that never locks prints its length + 1; frontend_lr and the block simulations fail below sqrt(4kT/R_T); tests feed a misaligned stream, a stuck pi code, a broken noise reading | `make test` passes (CI). The budget's zero-noise test waits for `make budget` (pending: make_budget) |
+| R8 short reach by a linear model, run by no transistor bench | The model fits the 400 uApp large-signal curve of the short-reach front end (block simulations); bench frontend_sr and the PWD figure wait for their part | model fit of the large-signal curve: `sr_large_fit_pct` in bench blocks (CI). frontend_sr: pending |
+| R9 long-reach noise and channel on the wrong network | Block simulations and bench frontend_lr: 300 fF photodiode -> trace -> pad -> TIA -> S2D -> LA with the samplers' load; noise at the LA output over the whole band, referred by the midband gain | input noise at code 0: @@CI_NOISE@@ (CI, blocks). Target 1.2 uArms missed (L1) |
+| R10 CI time | Every bench prints cpu_s; `.ci/run` prints its wall and CPU time | @@CI_TIME@@ |
+| R11 ss at 1.14 V and -40 C never run | The lane at ss, 1.14 V, -40 C, block simulations, model and training at that condition, then the transistor lane (docs/corners.md, run L2t) | 136 bits, 0 errors, 59 edge bits with 0 errors, eye 895.3 mVppd / 0.984 UI, 21.42 mW, data samplers -1.28 codes from the eye centre, model eye 0.11 % off, at the codes training found there (reach 2, pie 56, pid 0); staged op without source stepping, 524 CPU s (design-time, schematic) |
+| R12 tia_ac can't read the code the logic found | bench `tia_ac` = block simulations, model, training, then the .ac at the long-reach code found (`bench/lane.py --mode tia_ac`) | at ss: @@CI_TIA@@ (CI) |
+
+## The second review of the plan (docs/second-review.rst)
+
+| case | test or run | result |
+|---|---|---|
+| 1 phase codes crossing into the slices | Gray code out of the logic, one code a word at most, scan offset included; two registers in each slice | logic bench's one-step check: 0 violations (RTL, CI); pi_step: see R4 |
+| 2 edge bits a word late through xfer | the logic delays d by one word to pair with e; the lane checks every edge bit | logic bench locks in every case (CI); lane edge errors 0 (CI) |
+| 3 margin scan moving the detector's samples | votes frozen during each offset's count, phi advanced by the frozen integrator, back to offset 0 and re-lock before the next, integrator cleared at each code (rtl/reach_search.sv) | logic bench: reach and margin agree within 1 code over 16 start phases x +-200 ppm x both reaches (CI) |
+| 4 interpolator that powers up with no clock | complementary steering on every line; bench/pi_powerup.sp from a forced worst register state | both slices toggle from the first period and load the code within ~5 periods (design-time, tt) |
+
+## The review of the first lane
+
+| finding | test or run | result |
+|---|---|---|
+| L1 front-end noise puts sensitivity out of reach | noise at the LA output, whole band, referred by the midband gain (block simulations, frontend_lr); bench blocks prints sensitivity_uapp (model estimate) | sensitivity @@CI_SENS@@ (CI, model estimate; row 30 uApp). The TIA's redesign for noise is the next step (pending: rx:spec:sensitivity, target_tia_noise) |
+| L2 the lane's operating point is numerical luck | staged operating point (front end alone, then the back end with seeds consistent with each latch's clock, merged as .nodeset; bench/common.py), no source stepping | converges at tt, ss, ff, in all five mismatch samples (CI) and at the four crossed conditions (docs/corners.md); the op costs ~20 to 25 CPU s |
+| L3 the lane costs 10 to 24 CPU s a bit | TMAX 30 ps, trtol 20, breakpoint-free sources, checked against 5 ps runs at tt, ss, ff (notes/lane-step.md, `make lane-step`); 156 bits; cheap interpolator table | lane @@CI_LANE_CPU@@ (CI); budgets: notes/lane-budget.md, pending target_budget_* |
+| L4 phases 84.5 / 95.5 deg apart | equal loads on the four converter outputs; bench pi reads all four phases (project row pi_spacing); the lane prints each sampler's distance | worst spacing against 90 deg 2.69 / 4.56 / 1.46 deg at tt / ss / ff (bench pi, design-time; project row pi_spacing, max 5 deg, judged in CI); the lane's four data samplers sit within 0.05 codes of each other (lane, code_distance_0..270) |
+| L5 converter offset becomes phase error | bench pi_spacing in mismatch samples (project row pi_spacing_sigma) | sigma 9.64 ps over 5 samples at tt against 5 ps (bench pi_spacing, design-time; judged in CI): unmet after three recorded attempts (34.4, 8.37, 9.64 ps; notes/pi-converter-offset.md); pending rx:spec:pi_spacing_sigma |
+| L6 reach code: constant sum and bandwidth | frontend_lr and the block simulations print the tail sum and the bandwidth behind the trace per code | tail-sum spread 22.7 / 42.1 / 17.0 % (tt / ss / ff; target 5 %), best bandwidth behind the trace to the LA output 1.57 / 1.45 / 1.61 GHz (target 1.75 at ss) (design-time block simulations, schematic): listed with the TIA's redesign (pending: target_reach_dac_sum, target_lr_bandwidth) |
+| L7 baseline wander | bench droop (72 identical bits, LA output; project row droop, max 5 %); slow-loop corner | droop 3.7 / 4.1 / 2.9 % (row met; CI); slow-loop corner 0.66 / 0.29 / 1.55 MHz at tt / ss / ff against 0.3 (design-time droop, schematic): pending target_slow_loop |
+| L8 make lane and make bench exit 0 on a missed row | the Makefile calls `signoff sim` directly and passes on its status | `make bench` returns signoff's exit status (Makefile; no wrapper) |
+| L9 fresh machine | `make deps` installs the Python packages with an empty HOME; the README's two commands; the lane prints its progress | `.ci/run` passes with an empty HOME on a clean clone (CI) |
+| L10 edge slice leads by 7.3 codes | the model uses both slices' transistor tables, all four phases (bench/pi_table.py in every block simulation) | model eye against the lane @@CI_ME@@ (CI, model_agreement) |
+| L11 review benches that never run in CI | project rows droop, pi_spacing, pi_spacing_sigma in CI; reach_step, pi_step, lane_step as make targets; demux_timing with ramped edge inputs | see R1, R4, R6, L4, L5, L7 |
+| L12 text | no file names a lead or an issue; one docs folder (`docs/`); stale notes mended; no placeholder | checked by reading the tree (grep for the words) at this landing |
+| L13 LA residual offset | the lane prints `la_offset_mv` | @@CI_LAOFF@@ (CI) |
