@@ -21,39 +21,56 @@ at quarter rate by two CML phase-interpolator slices (data and edge, 64 codes a 
 
 ## Results
 
-Figures of the transistor lane and the block benches: schematic (transistors and kit devices, estimated
-wire loads, no layout yet), from `signoff run signoff/rx.toml` in `.ci/run` on a clean clone on
-2026-12-20 (lane, pi, tia_ac) and from `signoff sim signoff/rx.toml BENCH --corner C --samples 0`
-where the row says so. "met" means met at every corner that the row names and that was
-run; every open item is in `signoff/pending`. The verdict of record is `signoff run signoff/rx.toml` in CI.
+Figures from `signoff run signoff/rx.toml` in a clean-clone `.ci/run` of 2026-12-20 (empty HOME, 8
+cores; 1814 s wall, 9386 CPU s), unless the row says otherwise. "schematic": transistors and kit
+devices with estimated wire loads, no layout yet; "model": the real-number model fitted to the same
+corner's block simulations (schematic), trained in Verilator; "RTL": the logic in Verilator and
+Icarus. Every open item is in `signoff/pending`; the verdict of record is the last line of `signoff
+run signoff/rx.toml`, which reads SIGNOFF OPEN (not signed off): every failing item is a pending row.
 
-| row (lock name) | limit | figure (worst over the corners run) | status | run | from |
+Codes found by training at each corner (bench lane; long reach, 0 ppm, on the lane's time origin), and
+the data samplers' distance from the transistor eye's centre:
+
+| corner | reach | pie | pid | margin (codes) | distance from eye centre |
 |---|---|---|---|---|---|
-| prbs_tt | 0 errors, tt | 0 errors in 136 bits | met | lane, tt | transistors |
-| prbs | 0 errors, every corner | 0 errors at tt, ss, ff (136, 144, 136 bits), hand-set codes | met with hand-set codes; the codes found by the logic wait for the logic and model | lane, tt ss ff | transistors |
-| prbs_bits | >= 127 bits | 136 (tt, ff), 144 (ss) | met | lane, tt ss ff | transistors |
-| prbs_mismatch | 0 errors, 5 samples, tt | samples 2 and 3: 0 errors in 136 and 144 bits; samples 1, 4, 5: no operating point found, no figure | pending | lane, tt, samples 1..5 | transistors |
-| eye_height | >= 150 mVppd | 891.6 mVppd (ss); 917.3 tt, 919.1 ff | met | lane, tt ss ff | transistors |
-| eye_width | >= 0.6 UI | 0.953 UI (ss); 0.984 tt, ff | met | lane, tt ss ff | transistors |
-| power | <= 65 mW, tt | 25.36 mW (21.2 at ss, 30.1 at ff) | met | lane, tt | transistors |
-| model_agreement | <= 20 % | none: the model is not built | pending | - | model vs transistors |
-| tia_gain | >= 48 dBOhm, ss | 67.96 dBOhm | met on the schematic; the layout is pending | tia_ac, ss | schematic (the row asks for the extracted layout) |
-| tia_bw | >= 1.75 GHz, ss | 2.85 GHz | met on the schematic; the layout is pending | tia_ac, ss | schematic (the row asks for the extracted layout) |
-| sr_eye_width | >= 0.6 UI | none: frontend_sr is not built | pending | - | transistors |
-| pi_monotonic | 0 backward steps | 0 (tt, ss, ff; both slices, 64 codes each) | met | pi, tt ss ff | transistors |
-| pi_inl | <= 15 deg | 7.34 deg (ff); 5.28 tt, 4.72 ss | met | pi, tt ss ff | transistors |
-| sensitivity | <= 30 uApp | none: bench blocks is not built | pending | - | model (estimate) |
-| lock | <= 4000 words | none: the model is not built | pending | - | model |
-| logic_bench, logic_reset | 0 failures, 0 unknown outputs | none: the logic is not built | pending | - | RTL |
+| tt | 1 | 58 | 2 | 9 | -1.45 codes |
+| ss | 6 | 6 | 14 | 8 | -0.85 |
+| ff | 0 | 61 | 5 | 10 | -0.82 |
+| tt, mismatch samples 1..5 | 0, 1, 0, 0, 1 | 59, 59, 59, 59, 58 | 3, 3, 3, 3, 2 | 8, 8, 8, 8, 9 | -0.67, -0.30, -0.85, -0.86, -1.12 |
+
+| row (lock name) | limit | figure | status | run | from |
+|---|---|---|---|---|---|
+| prbs_tt | 0 errors, tt | 0 errors in 136 bits | met | lane, tt | schematic |
+| prbs | 0 errors, every corner, codes found | 0 at tt, ss, ff (136, 128, 136 bits) | met | lane, tt ss ff | schematic, codes from the model |
+| prbs_bits | >= 127 bits | 128 (ss); 136 tt, ff and every sample | met | lane | schematic |
+| prbs_mismatch | 0 errors, 5 samples, tt | 0 in each of the 5 samples (136 bits each) | met | lane, tt samples 1..5 | schematic, each sample's codes from its own block data |
+| eye_height | >= 150 mVppd | 834.0 (ss); 911.4 tt, 925.3 ff | met | lane | schematic |
+| eye_width | >= 0.6 UI | 0.953 (ss); 0.984 tt, ff | met | lane | schematic |
+| power | <= 65 mW, tt | 26.54 mW (22.02 ss, 31.44 ff) | met | lane, tt | schematic |
+| model_agreement | <= 20 % | 4.58 % (ss); 0.05 tt, 0.73 ff, 0.99 to 2.68 in the samples | met | lane | model against schematic |
+| tia_gain | >= 48 dBOhm, ss | 62.51 dBOhm at the code found (6) | met on the schematic; the layout is pending | tia_ac, ss | schematic (the row asks for the extracted layout) |
+| tia_bw | >= 1.75 GHz, ss | 3.87 GHz at code 6 | met on the schematic; the layout is pending | tia_ac, ss | schematic (as above) |
+| sr_eye_width | >= 0.6 UI | none: frontend_sr is not built | pending | - | schematic |
+| pi_monotonic | 0 backward steps | 0 at tt, ss, ff | met | pi | schematic |
+| pi_inl | <= 15 deg | 5.95 deg (ff); 3.77 tt, 4.02 ss | met | pi | schematic |
+| sensitivity | <= 30 uApp | 36.65 (ss); 31.98 tt, 26.59 ff | missed at tt and ss: pending (front-end noise, L1) | blocks | model estimate |
+| lock | <= 4000 words | 267 (ss); 204 tt, 183 ff; no run failed to lock | met | blocks | model with the RTL |
+| logic_bench | 0 failures | 0 of 311 checks, 105 cases | met | logic | RTL around the model |
+| logic_reset | 0 unknown outputs | 0 in 14,036 samples | met | logic | RTL (Icarus) |
 | slack_setup, slack_hold, flow_derate, route_violations | >= 0 ns, >= 0 ns, >= 5 %, 0 | none: the flow is not built | pending | - | OpenROAD flow |
-| sensitivity_stretch, overload_stretch | stretch | not built | printed, gates nothing | - | model, transistors |
+| sensitivity_stretch, overload_stretch | <= 20 uApp; 0 errors | 36.65 uApp; lane_overload not built | printed, gates nothing | blocks | model |
 
-Lane figures beside the rows (same run, schematic): 0 errors among 62, 64 and 62 edge bits (tt, ss, ff)
-held against their data neighbours with the word alignment as built (the transfer costs one word); the
-data sampling instant's distance from the eye centre, `code_distance`, -0.46 codes at tt, +1.18 at ss,
--1.77 at ff (within the +-2 codes of [R3]). The lane's eye at typical is in
-`docs/eye_tt.png`; the trace's loss in `docs/channel_loss.png`.
-
+The project's own rows (design targets, not locked): droop at the LA output over 72 identical bits
+3.72 / 4.12 / 2.92 % at tt / ss / ff (max 5 %, met; bench droop); interpolator spacing against 90 deg
+2.69 / 4.56 / 1.46 deg (max 5 deg, met; bench pi); the spacing's sigma over 5 mismatch samples 9.64 ps
+(max 5 ps, missed: pending; bench pi_spacing). Faults: the three planted slips (logic transition
+check, TIA follower length, S2D reference capacitor) are each caught by the row they aim at (check
+faults, 3 of 3). Beside the rows: 0 errors among 56 to 59 edge bits in every run; LA output offset
+-0.02 / -0.01 / -0.06 mV at tt / ss / ff and -41.4 to +22.3 mV in the samples. The lane at the
+crossed conditions, including ss at 1.14 V and -40 C [R11], is in `docs/corners.md` (design-time);
+the review findings and their runs are in `docs/review.md`. The lane's eye at tt (codes found, a
+design-time run of bench lane; tools/plot_eye.py) is `docs/eye_tt.png`; the trace's loss
+`docs/channel_loss.png`; training traces and margin scans `docs/train_*.png`, `docs/margin_*.png`.
 
 ## Set-up
 
@@ -107,7 +124,8 @@ the crossed corners. `flow/` and `layout/` are pending (see `signoff/pending`).
 
 ## Sign-off state
 
-The clean-clone `.ci/run` of 2026-12-20 ended `SIGNOFF OPEN rx (not signed off)`: 10 of the 21 rows
-of check spec met, the other 11 on the pending list (the mismatch row, whose samples 1, 4 and 5 find no
-operating point, and the rows whose parts are not built yet). Its wall time was 2152 s. Nothing is
-signed off until the last line reads SIGNOFF PASS.
+The clean-clone `.ci/run` of 2026-12-20 ended `SIGNOFF OPEN rx (not signed off)`: 17 of the 24 items
+of check spec met, the other 7 on the pending list (sensitivity, the spacing's sigma, and the rows
+whose parts are not built yet: frontend_sr and the flow's four); faults 3 of 3 caught. Its wall time
+was 1814 s and its CPU time 9386 s, over the 120 CPU minutes it aims at (listed). Nothing is signed
+off until the last line reads SIGNOFF PASS.
