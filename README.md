@@ -81,12 +81,13 @@ Verilator (`make model`, about 2 minutes, once):
 
     make lane CORNER=tt     # main job: block simulations, the model fitted to them, training in
                             # Verilator, then the transistor lane at the codes found; prints the codes,
-                            # the bits compared, the errors and the eye, and its progress as it goes
+                            # the bits compared, the errors and the eye; the bench's log is shown as it runs
     make test               # the project's own tests (pytest)
 
 Other targets: `make bench B=tia_ac CORNER=ss` runs one bench at one corner; `make train MODE=long
 CORNER=tt` prints the chosen codes, the lock time and the margin scan and writes `docs/train_long.png`
-and `docs/margin_long.png`; `make logic` runs the logic bench and the reset test; `make reach-step`,
+and `docs/margin_long.png` (it trains even when a row of bench blocks is missed, and then exits with
+signoff's status); `make logic` runs the logic bench and the reset test; `make reach-step`,
 `make lane-step`, `make pi-step` (CORNER=...) run the review benches kept out of CI; `make signoff`
 runs the whole sign-off; `make pending` prints the open items. Each calls `signoff sim` or `signoff
 run` directly and passes on its exit status.
