@@ -28,5 +28,5 @@ transfer carried the right bits: with the pairing taken from the same sampler (d
 **Fix (bench/demux_timing.py, not this block's file, so not made here):** pair by sampler rather than
 by a fixed time window: take the first data sample of edge sampler k's own sampler index after te
 (or the first data sample after te + UI/2 - T/8), so that a code's spacing of less than 20 ps cannot
-move it. Proposed for the pending list; until then the bench's timing figures at this condition stand
+move it. Listed in signoff/pending (bench_demux_pairing); until then the bench's timing figures at this condition stand
 (printed before the exit) and its verdict is a failure.

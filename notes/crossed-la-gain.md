@@ -25,5 +25,4 @@ over-neutralised and peaks.
 **Fix (not made here: the block works, and this is its redesign):** tails from a current that tracks
 1/R of an rppd (a reference voltage across an rppd), so that Itail RL, the swing and the gain hold
 over the resistor corner; neutralisation sized between the ss -40 C and the res-wcs/cap-bcs ends.
-Its pending line, target_la_crossed, is proposed for signoff/pending with these figures (it was not in
-the list when this note was first written).
+Listed in signoff/pending as target_la_crossed with these figures.

@@ -18,5 +18,5 @@ The two effects were read from the benches' separate figures, not separated in o
 
 **Fix:** none in this step: the target is already missed at the locked corners and waits for the
 TIA's redesign (input network and reach code [L6]); the LA's tails that track 1/R
-(notes/crossed-la-gain.md) would hold its gain and bandwidth at this condition. Proposed for the
-pending list with these figures.
+(notes/crossed-la-gain.md) would hold its gain and bandwidth at this condition. Listed in
+signoff/pending (target_lr_bandwidth) with these figures.

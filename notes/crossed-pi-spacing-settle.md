@@ -25,4 +25,4 @@ code 8, entered by a +1 step. The worst-case figure spacing_err_deg overstates t
 **Fix (bench/pi_spacing.py, not this note's file, so not made here):** hold each jumped-to code
 longer at slow corners (8 T settles to < 0.5 ps at ss and at ss 1.14 V -40 C) or walk into each
 measured code by +1 steps as bench pi_table does; or say in its figure's text that it includes the
-jump's settling. Proposed for the pending list.
+jump's settling. Listed in signoff/pending (bench_pi_spacing_settle).

@@ -16,6 +16,5 @@ against 0.155 / 0.223 / 0.277 V; operating point of bench/frontend_ac.sp's circu
 
 **Fix:** with the reach code's redesign [L6] (tails with headroom over the corners and the crossed
 conditions, constant sum within 5 %); the TIA works here (gain 69.5 dBOhm, 3.48 GHz without the trace,
-Zin 52 ohm, loops in range), so nothing is changed in this step. Its
-pending line, target_reach_dac_sum, is proposed for signoff/pending (it was not in the list when
-this note was first written); the spread at the other crossed conditions is 26 to 31 % (docs/corners.md).
+Zin 52 ohm, loops in range), so nothing is changed in this step. Listed
+in signoff/pending as target_reach_dac_sum; the spread at the other crossed conditions is 26 to 31 % (docs/corners.md).

@@ -20,4 +20,4 @@ at most 367 ps there (398 ps at the locked ss). The 1 mV static overdrive of ben
 harder case, and the one the 240 ps target names.
 
 **Fix:** the sampler's redesign already listed (double-tail latch or a pre-amplifier); the crossed
-figure is proposed for target_sampler_tcq in signoff/pending.
+figure stands in target_sampler_tcq in signoff/pending.

@@ -27,7 +27,7 @@
   and in samples 2 and 3 (runs/optest2), but not in samples 1, 4 and 5, where ngspice reports trouble
   in the TIA (its booster load, the pad's ESD diode) during source stepping; clamping the latches
   (`.ic`) and gmin stepping did not help there (runs/optest4), and a 60 us pseudo-transient ran over
-  7 CPU minutes without ending (runs/optest3). Open: row prbs_mismatch is in signoff/pending.
+  7 CPU minutes without ending (runs/optest3). Row prbs_mismatch was then in signoff/pending.
 - Closed by the staged operating point (notes/lane-staged-op.md): the latches are now seeded from
   their own clocks' levels and the code pins, the op needs no source stepping, and samples 1 and 4
   converge by plain Newton (`signoff sim runs/lane/lane.toml lane --corner tt`, samples 1 and 4,
