@@ -616,15 +616,22 @@ def block_data(corner, clock):
     return out
 
 
+def model_step(what, name, *args, **kwargs):
+    """model/run_model.py's function NAME called with these arguments; a ModelError becomes a
+    BenchError that starts with WHAT, so the bench exits non-zero with a plain message."""
+    rm = _model()
+    try:
+        return getattr(rm, name)(*args, **kwargs)
+    except rm.ModelError as error:
+        raise BenchError(f"{what}: {error}")
+
+
 def trained_codes(corner, clock):
     """Block data, fit and long-reach training at 0 ppm: the codes found (run_model.codes_for_lane).
     A training that finds no code raises BenchError with a plain message."""
     block_data(corner, clock)
-    rm = _model()
-    try:
-        found = rm.codes_for_lane(Path(corner.dir) / "blocks.json", corner.dir)
-    except rm.ModelError as error:
-        raise BenchError(f"the model gave no codes at {corner.name}: {error}")
+    found = model_step(f"the model gave no codes at {corner.name}", "codes_for_lane",
+                       Path(corner.dir) / "blocks.json", corner.dir)
     clock.lap("model")
     return found
 
@@ -639,11 +646,7 @@ def mode_blocks(corner):
     clock = Clock()
     out = block_data(corner, clock)
     _blocks_sim().print_figures(out)
-    rm = _model()
-    try:
-        res = rm.blocks_stage(Path(corner.dir) / "blocks.json", corner.dir)
-    except rm.ModelError as error:
-        raise BenchError(f"model: {error}")
+    res = model_step("model", "blocks_stage", Path(corner.dir) / "blocks.json", corner.dir)
     clock.lap("model")
     if res["codes"] is None:
         print("codes: long-reach training found none (found_lr = 0)", flush=True)
@@ -663,12 +666,8 @@ def mode_lane(corner, plot=None):
           f"pid {found['pid']}; the transistor lane follows", flush=True)
     r = run_corner(corner, reach=found["reach"], pie=found["pie"], pid=found["pid"], plot=plot)
     clock.lap("lane")
-    rm = _model()
-    try:
-        me = rm.eye_for_lane(found, corner.dir, bits=prbs.prbs7_bits(N_BITS, SEED), t_lo=r["eye_t_lo"],
-                             t_hi=r["eye_t_hi"])
-    except rm.ModelError as error:
-        raise BenchError(f"the model's eye: {error}")
+    me = model_step("the model's eye", "eye_for_lane", found, corner.dir, bits=prbs.prbs7_bits(N_BITS, SEED),
+                    t_lo=r["eye_t_lo"], t_hi=r["eye_t_hi"])
     clock.lap("model")
     if (r["reach"], r["pie"], r["pid"]) != (found["reach"], found["pie"], found["pid"]):
         raise BenchError("the lane did not run the codes that training found")

@@ -4,7 +4,7 @@
 #   make -f model/model.mk            (the top Makefile's `make model`)
 #   make -f model/model.mk RTL_DIR=D OUT=O   another copy of the logic into another folder (run it with
 #                                            MODEL_BINARY=O/Vtb_rx python3 model/run_model.py ...)
-# Never -march=native: the C++ is compiled with the flags below only.
+# No flag that tunes the code to the building machine: the C++ is compiled with the flags below only.
 VERILATOR ?= verilator
 OUT       ?= build/model
 MODEL_SV  := model/mdl_pkg.sv model/mdl_source.sv model/mdl_frontend.sv model/mdl_la.sv \

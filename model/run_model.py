@@ -68,6 +68,19 @@ def binary():
 FIGURE = re.compile(r"^([A-Za-z_][\w]*) = ([-+0-9.eEinfa]+)$")
 
 
+def parse_figures(text):
+    """The "name = number" lines of a run's output as {name: float}, and its other non-empty lines
+    (those starting "- " are the binary's progress and are dropped)."""
+    figures, other = {}, []
+    for line in text.splitlines():
+        m = FIGURE.match(line.strip())
+        if m:
+            figures[m.group(1)] = float(m.group(2))
+        elif line.strip() and not line.startswith("- "):
+            other.append(line.strip())
+    return figures, other
+
+
 def run(params, **plus):
     """Run the binary with +key=value plusargs; return its "name = number" figures as floats."""
     cmd = [str(binary()), f"+params={params}"] + [f"+{k}={v}" for k, v in plus.items()]
@@ -75,13 +88,7 @@ def run(params, **plus):
         done = subprocess.run(cmd, capture_output=True, text=True, timeout=RUN_TIMEOUT_S, cwd=ROOT)
     except subprocess.TimeoutExpired:
         raise ModelError(f"model run timed out after {RUN_TIMEOUT_S} s: {' '.join(cmd)}")
-    figures, other = {}, []
-    for line in done.stdout.splitlines():
-        m = FIGURE.match(line.strip())
-        if m:
-            figures[m.group(1)] = float(m.group(2))
-        elif line.strip() and not line.startswith("- "):
-            other.append(line.strip())
+    figures, other = parse_figures(done.stdout)
     if done.returncode != 0 or figures.get("done") != 1.0:
         tail = "; ".join((done.stderr.strip().splitlines() + other)[-6:])
         raise ModelError(f"model run failed (exit {done.returncode}): {' '.join(cmd[1:])}: {tail}")

@@ -32,12 +32,7 @@ OP_LOG = ("lane_op_begin\nTotal analysis time (seconds) = 1.5\nTotal iterations 
 
 
 def figures(text):
-    out = {}
-    for line in text.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep and " " not in name:
-            out[name] = float(value)
-    return out
+    return run_model.parse_figures(text)[0]
 
 
 @pytest.fixture

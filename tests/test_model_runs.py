@@ -24,12 +24,7 @@ def model_binary():
 
 
 def figures(text):
-    out = {}
-    for line in text.splitlines():
-        name, sep, value = line.partition(" = ")
-        if sep and " " not in name:
-            out[name] = float(value)
-    return out
+    return run_model.parse_figures(text)[0]
 
 
 def test_all(tmp_path):

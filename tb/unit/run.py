@@ -14,7 +14,7 @@
 Prints "BENCH.failures = N" for each run (and the bench's other "name = value" lines, prefixed), then
 "failures = N" summed. Exits non-zero when any bench fails, or cannot be built or run, or prints no
 "failures = N" line: a bench that did not run is never a pass. Verilator builds with its own default
-C++ options (no -march=native).
+C++ options (none that tune the code to the building machine).
 """
 import argparse
 import re

@@ -35,7 +35,7 @@ cached between runs.
     python3 model/run_model.py eye   --blocks B.json --dir D --reach-code C --pid N --pie N
     python3 tb/logic/logic_bench.py                                   # the logic bench
 
-The C++ is compiled with `-O2` and Verilator's own flags (never `-march=native`). The binary prints its
+The C++ is compiled with `-O2` and Verilator's own flags (no flag that tunes the code to the building machine). The binary prints its
 figures as `name = number`; `run_model.py` refuses a run that exits non-zero, does not print `done = 1`,
 or prints a non-finite figure, and the benches then exit non-zero.
 
