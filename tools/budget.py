@@ -51,8 +51,13 @@ Computation (printed as "name = number", every assumption with it):
                     harmonics (19.6 MHz apart) up to the file's top frequency, z_la interpolated in log
                     magnitude and unwrapped phase on log f; the pattern's mean (harmonic 0) is left out:
                     the TIA's mean-photocurrent loop and the LA's offset loop remove it
+  sens_phase_ui     that phase, in UI after the start of the bit decided (the latency included)
   isi_pct           at that phase, no jitter: 100 (1 - min s_n x_n / mean |x_n|), as the model's sens_isi_pct
   sens_penalty_db   10 log10(sensitivity / sens_noise): what ISI, jitter, offset and hysteresis add
+
+Settings checked on bench budget's file at tt, code 0 (schematic, design-time runs): 64 / 128 / 512
+phases a UI with 256 / 256 / 1024 waveform points a UI gave sensitivity_uapp 32.016 / 31.977 / 31.964
+(128 phases: 0.04 % from the finest); 1024 points a UI at 128 phases moved it by 0.01 %.
 """
 import argparse
 import math
@@ -77,7 +82,7 @@ BER_TARGET = 1e-12
 PERIOD = 127                    # PRBS7
 SEED = 0x5A                     # bench/lane.py's start state (any start gives the same period)
 OVERSAMPLE = 256                # time points a UI of the periodic waveform
-N_PHASES = 64                   # sampling phases tried in the UI
+N_PHASES = 128                  # sampling phases tried in the UI (6.3 ps / 3.1 ps: see below)
 N_JITTER = 161                  # jitter grid, +-8 sigma_j (the model's)
 IPP_MAX = 1e-2                  # the search's top (the model's)
 QUARTER = 4                     # a sampler decides every fourth bit
@@ -240,8 +245,9 @@ def mean_ber(ipp, xs, sign, theta, w, sigma):
 
 
 def sensitivity(x, bits, sigma, jitter_ui, offset_v, hyst_v):
-    """(Ipp in A, phase index, isi fraction): the least swing over N_PHASES sampling phases at which the
-    mean BER reaches BER_TARGET; Ipp None when no phase opens below IPP_MAX."""
+    """(Ipp in A, phase in UI after the bit's start, isi fraction): the least swing over N_PHASES
+    sampling phases, one UI about the latency, at which the mean BER reaches BER_TARGET; Ipp None when
+    no phase opens below IPP_MAX."""
     m = len(x)
     t = np.arange(m) / OVERSAMPLE                          # in UI
     sign = np.where(bits == 1, 1.0, -1.0)
@@ -252,9 +258,13 @@ def sensitivity(x, bits, sigma, jitter_ui, offset_v, hyst_v):
     w[0] *= 0.5
     w[-1] *= 0.5
     w /= w.sum()
+    # the chain's latency: the instant (in UI after the bit's start, over the whole period) where the
+    # waveform correlates best with the bits sent; the phases tried span one UI centred on it
+    corr = np.fft.irfft(np.fft.rfft(x) * np.conj(np.fft.rfft(np.repeat(sign, OVERSAMPLE), m)), m)
+    centre = int(np.argmax(corr)) / OVERSAMPLE
     best = (None, None, None)
     for p in range(N_PHASES):
-        phase = p / N_PHASES
+        phase = centre + (p - N_PHASES // 2) / N_PHASES
         inst = np.arange(PERIOD)[:, None] + phase + jitter_ui * delta[None, :]
         xs = np.interp(inst.ravel() % PERIOD, t, x, period=PERIOD).reshape(inst.shape)
         if mean_ber(IPP_MAX, xs, sign, theta, w, sigma) > BER_TARGET:
@@ -267,9 +277,9 @@ def sensitivity(x, bits, sigma, jitter_ui, offset_v, hyst_v):
             else:
                 hi = mid
         if best[0] is None or hi < best[0]:
-            centre = xs[:, N_JITTER // 2]
-            isi = 1 - float(np.min(sign * centre)) / float(np.mean(np.abs(centre)))
-            best = (hi, p, isi)
+            mid = xs[:, N_JITTER // 2]
+            isi = 1 - float(np.min(sign * mid)) / float(np.mean(np.abs(mid)))
+            best = (hi, phase, isi)
     return best
 
 
@@ -301,7 +311,7 @@ def budget(path, offset_mv=0.0, hyst_mv=0.0, jitter_ui=0.02, t_edge_ps=100.0):
         "q": q,
         "sens_noise_uapp": 2 * q * noise_a * 1e6,
         "sensitivity_uapp": ipp * 1e6,
-        "sens_phase_ui": phase / N_PHASES,
+        "sens_phase_ui": phase,
         "isi_pct": isi * 100,
         "sens_penalty_db": 10 * math.log10(ipp / (2 * q * noise_a)),
         "jitter_uirms": jitter_ui,
