@@ -1,6 +1,7 @@
 """make budget's reader and integrator (tools/budget.py) on the noise files of
 tests/cases/budget_make_cases.py [R7]: a white-noise file with a known answer, the same with twice the
-density (the figure moves by sqrt 2 and the known-answer check rejects it), and files that must fail:
+density (the figure moves by sqrt 2 and the known-answer check rejects it), the same noise behind a
+delay of 1.3 UI (the latency found), and files that must fail:
 zero noise, garbled, nan, frequencies out of order, below the thermal floor, empty, missing."""
 import functools
 import math
@@ -87,6 +88,13 @@ def test_double_density_caught():
     assert abs(f["sensitivity_uapp"] / known_sensitivity_uapp(math.sqrt(2) * NOISE_UARMS) - 1) < 3e-3
     # a tool that read the density twice too high would fail the known-answer check
     assert not known_answer_ok(f)
+
+
+def test_delay_found():
+    """A chain's latency over 1 UI: the phase search finds the bit, not its neighbour."""
+    f = computed("budget_white_delay.txt")
+    assert known_answer_ok(f), f
+    assert 1.3 < f["sens_phase_ui"] < 2.3, f["sens_phase_ui"]
 
 
 def must_fail(name, words):

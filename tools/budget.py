@@ -262,14 +262,17 @@ def sensitivity(x, bits, sigma, jitter_ui, offset_v, hyst_v):
     # waveform correlates best with the bits sent; the phases tried span one UI centred on it
     corr = np.fft.irfft(np.fft.rfft(x) * np.conj(np.fft.rfft(np.repeat(sign, OVERSAMPLE), m)), m)
     centre = int(np.argmax(corr)) / OVERSAMPLE
+    # phases from the centre outwards; a phase whose BER at the best swing so far is above the target
+    # needs a larger swing and is passed over after that one evaluation (the same minimum, found cheaply)
     best = (None, None, None)
-    for p in range(N_PHASES):
+    for p in sorted(range(N_PHASES), key=lambda k: abs(k - N_PHASES // 2)):
         phase = centre + (p - N_PHASES // 2) / N_PHASES
         inst = np.arange(PERIOD)[:, None] + phase + jitter_ui * delta[None, :]
         xs = np.interp(inst.ravel() % PERIOD, t, x, period=PERIOD).reshape(inst.shape)
-        if mean_ber(IPP_MAX, xs, sign, theta, w, sigma) > BER_TARGET:
+        top = IPP_MAX if best[0] is None else best[0]
+        if mean_ber(top, xs, sign, theta, w, sigma) > BER_TARGET:
             continue
-        lo, hi = 1e-9, IPP_MAX
+        lo, hi = 1e-9, top
         while hi / lo > 1.00005:
             mid = math.sqrt(lo * hi)
             if mean_ber(mid, xs, sign, theta, w, sigma) > BER_TARGET:

@@ -12,6 +12,9 @@ tools/budget.py reads. Run from the project's root: python3 tests/cases/budget_m
   budget_backward.txt     the white file with two frequencies swapped: must fail
   budget_floor.txt        white noise 1e-6 of budget_white's, below sqrt(4kT/R_T x B): must fail [R7]
   budget_empty.txt        an empty file: must fail
+  budget_white_delay.txt  budget_white's noise with z_la a pure delay of 1.3 UI (522.4 ps) on a grid of
+                          400 points a decade (the phase turns by < 0.2 rad a step to 20 GHz): the
+                          same known answer, found 1.3 UI after the bit's start
 """
 from pathlib import Path
 
@@ -23,10 +26,14 @@ R_LA = 1e5              # ohm, photodiode -> LA output
 R_TIA = 1e4             # ohm, photodiode -> TIA output (the floor's R_T)
 
 
-def grid():
-    """ngspice's dec 40 from 1 MHz to 20 GHz: 1e6 x 10^(k/40), k = 0 .. 172, then 20 GHz itself."""
-    k = np.arange(0, 173)
-    f = 1e6 * 10 ** (k / 40)
+UI = 1 / 2.48832e9
+DELAY = 1.3 * UI
+
+
+def grid(per_dec=40):
+    """ngspice's dec 40 from 1 MHz to 20 GHz: 1e6 x 10^(k/40), then 20 GHz itself."""
+    k = np.arange(0, int(4.31 * per_dec) + 1)
+    f = 1e6 * 10 ** (k / per_dec)
     return np.append(f[f < 2e10 * (1 - 1e-9)], 2e10)
 
 
@@ -64,6 +71,9 @@ def main():
     lines[50] = lines[50][:25] + " xx"
     files["budget_garbled.txt"] = "\n".join(lines).replace("white noise, 2e-12", "garbled: must fail; white noise, 2e-12", 1) + "\n"
     files["budget_empty.txt"] = ""
+    fd = grid(400)
+    files["budget_white_delay.txt"] = text(fd, np.full(len(fd), S0), R_LA * np.exp(-2j * np.pi * fd * DELAY),
+                                           "white noise, 2e-12 V^2/Hz, 100 kohm delayed by 1.3 UI")
     for name, body in files.items():
         (HERE / name).write_text(body)
 
