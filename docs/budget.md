@@ -20,8 +20,11 @@ about 2 CPU s per corner.
   - that noise;
   - the ISI of the linear PRBS7 waveform built from the file's own transimpedance, with 100 ps edges;
   - Gaussian jitter of 0.02 UIrms;
-  - sampler offset and hysteresis (0 by default: bench blocks measures 0.000 mV for both at the
-    corners, where there is no mismatch).
+  - sampler offset and hysteresis, 0 by default. Bench blocks measured 0.000 mV for both at tt and
+    ff in the runs on this machine (a corner has no mismatch, to the bench's 0.05 / 0.1 mV
+    resolution). Referred to the LA's linear output, where the noise is 0.4 to 0.6 Vrms, offsets of
+    a few mV hardly matter. On the tt file of [B1], `--offset-mv 10 --hyst-mv 5` moves the estimate
+    from 31.98 to 32.01 uApp (+0.1 %).
 
   The sampling phase is the best of 128 phases over one UI, centred on the chain's latency. This is
   the model's `sensitivity()` equation, applied to the .ac response instead of the model's kernel.
