@@ -37,7 +37,9 @@ Computation (printed as "name = number", every assumption with it):
                     [R7], or the run fails
   sens_noise_uapp   2 Q noise_uarms: the swing at which noise alone gives BER 1e-12 (Q = 7.034)
   sensitivity_uapp  the swing Ipp at which the mean BER over one PRBS7 period reaches 1e-12, at the
-                    sampling phase (of 64 in the UI) where that swing is least: for each bit n,
+                    sampling phase where that swing is least (128 phases over one UI, centred on the
+                    lag where the waveform correlates best with the bits sent: the chain's latency,
+                    the model's cursor); for each bit n,
                     BER_n = integral phi(d; sigma_j) Q(s_n (Ipp x_n(d) - theta_n) / noise_out) dd, with
                     x_n(d) the linear LA output per A of Ipp at bit n's instant moved by the jitter d
                     (Gaussian, jitter_ui rms, +-8 sigma on 161 points), s_n = +-1 the bit sent, and
