@@ -32,8 +32,11 @@ about 2 CPU s per corner.
 
 `tools/budget.py` fails on a file that is missing, empty, zero, NaN, garbled or has frequencies out of
 order. It also fails on noise below sqrt(4kT/R_T x B). `tests/test_budget.py` checks all of these. It
-also checks a white-noise file with a known answer, and a file with twice that density, which moves
-the figure by sqrt 2 and is rejected by the known-answer check.
+also checks:
+- a white-noise file with a known answer;
+- a file with twice that density, which moves the figure by sqrt 2 and is rejected by the
+  known-answer check;
+- the same noise behind a pure delay of 1.3 UI, where the latency must be found.
 
 ![noise density and its integral](budget_noise.png)
 
