@@ -1,11 +1,11 @@
 # anser-rx: make lane CORNER=tt | make test | make bench B=pi CORNER=tt | make train MODE=long |
-#           make model | make logic | make reach-step CORNER=ss | make signoff | make pending
+#           make model | make logic | make reach-step CORNER=ss | make signoff | make pending | make budget
 CORNERS := tt ss ff
 CORNER ?= tt
 PYTHON ?= python3
 CONFIG := signoff/rx.toml
 
-.PHONY: lane bench test deps signoff pending plots check-corner model logic train reach-step lane-step pi-step check-mode
+.PHONY: lane bench test deps signoff pending budget plots check-corner model logic train reach-step lane-step pi-step check-mode
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -52,9 +52,21 @@ signoff:
 pending:
 	@cat signoff/pending
 
+# Noise to sensitivity [R7]: bench budget at tt, ss and ff (the long-reach front end's .ac and .noise
+# into a noise file, then tools/budget.py: noise_uarms and sensitivity_uapp with their assumptions,
+# docs/budget.md). Each corner keeps its own folder (signoff sim empties its --out first); signoff's
+# line of figures is followed by tools/budget.py's assumptions from the bench's log; every corner
+# runs, and the target fails if any failed.
+budget: deps
+	@status=0; for c in $(CORNERS); do \
+	  signoff sim $(CONFIG) budget --corner $$c --samples 0 --out build/signoff/rx.sim.budget-$$c || status=1; \
+	  sed -n 's/^budget: /  /p' build/signoff/rx.sim.budget-$$c/spec/budget/$$c/command.log 2>/dev/null; \
+	done; exit $$status
+
 # Small PNG plots for docs/ (generated; each generator says so in the plot).
 plots:
 	$(PYTHON) tools/plot_channel.py docs/channel_loss.png
+	$(PYTHON) tools/plot_budget.py docs/budget_noise.png $(foreach c,$(CORNERS),build/signoff/rx.sim.budget-$(c)/spec/budget/$(c)/budget_noise_$(c).txt)
 
 # The real-number model with the logic, one Verilator binary (build/model/Vtb_rx); remade when an
 # rtl/, model/ or tb/train/ source changes.

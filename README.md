@@ -87,7 +87,10 @@ Verilator (`make model`, about 2 minutes, once):
 Other targets: `make bench B=tia_ac CORNER=ss` runs one bench at one corner; `make train MODE=long
 CORNER=tt` prints the chosen codes, the lock time and the margin scan and writes `docs/train_long.png`
 and `docs/margin_long.png` (it trains even when a row of bench blocks is missed, and then exits with
-signoff's status); `make logic` runs the logic bench and the reset test; `make reach-step`,
+signoff's status); `make logic` runs the logic bench and the reset test; `make budget` runs bench
+budget at tt, ss and ff: the long-reach front end's .noise at the LA output, integrated over 1 MHz
+to 20 GHz and referred to the photodiode, and a sensitivity estimate at BER 1e-12 with its
+assumptions printed (tools/budget.py, docs/budget.md); `make reach-step`,
 `make lane-step`, `make pi-step` (CORNER=...) run the review benches kept out of CI; `make signoff`
 runs the whole sign-off; `make pending` prints the open items. Each calls `signoff sim` or `signoff
 run` directly and passes on its exit status.
@@ -121,7 +124,7 @@ limits, the pending list · `tests/` the project's own tests · `notes/` one des
 `docs/` the review table, plots, interfaces · `docs/second-review.rst` the second review's cases.
 `rtl/` the logic (docs/logic.md) · `model/` the real-number model and its fit (docs/model.md) · `tb/`
 the logic bench, the reset test, the unit benches · `docs/blocks/` block datasheets · `docs/corners.md`
-the crossed corners. `flow/` and `layout/` are pending (see `signoff/pending`).
+the crossed corners. `docs/budget.md` make budget against the model. `flow/` and `layout/` are pending (see `signoff/pending`).
 
 ## Sign-off state
 

@@ -16,7 +16,7 @@ means `signoff run signoff/rx.toml` inside the clean-clone `.ci/run` of this lan
 | R4 code steps glitch the clocks | `spice/pi.sp`: Gray code in, two registers on the slice's divided clock, decode, lines registered once more, signs swap at zero weight; the logic moves pid and pie one code a word at most (logic bench's step check); bench `pi_step` at one code a word (`make pi-step`) | logic: 0 violations in every logic-bench case (RTL). pi_step at one code a word, tt (design-time, schematic, docs/blocks/pi.md, with the clock sources before the lane's tanh edges): largest ph0 period change 1.63 codes, within the 0-to-2 bar; not run at ss and ff (~2 CPU h a corner; pending: target_pi_step_jump) |
 | R5 PRBS checker passes a dead input | `rtl/prbs7.sv` counts transitions: a word with fewer than 8 is errored; logic-bench cases stuck at 0, stuck at 1, noise only, one dead code, every code dead; fault `logic_no_transition_check` removes the count | cases pass (margin 0, fail = 1 where every code is dead; CI, logic). The fault is caught by row logic_bench (CI, faults) |
 | R6 reach-code step settles through loops the model lacks | Constant-sum reach DAC; bench `reach_step` (`make reach-step`, codes 0 -> 7 -> 3 at 20 uApp); SETTLE_WORDS = 320 words (4.1 us) after each code step | settle 0 -> 7: 1492 / 2206 / 1183 ns at tt / ss / ff, 2534 ns at ff 1.14 V 85 C (design-time, schematic); 1.5 x 2534 ns = 296 words < 320. The model's own settle is 0 ns (its front end has no code-step transient), so the model and reach_step do not agree within 20 %: a listed miss (pending: model_settle) |
-| R7 a max-only row passes when nothing was measured | Benches exit non-zero on any failed or non-finite measure; the lane prints errors only after >= 127 aligned bits; a run that never locks prints its length + 1; frontend_lr and the block simulations fail below sqrt(4kT/R_T); tests feed a misaligned stream, a stuck pi code, a broken noise reading | `make test` passes (CI). The budget's zero-noise test waits for `make budget` (pending: make_budget) |
+| R7 a max-only row passes when nothing was measured | Benches exit non-zero on any failed or non-finite measure; the lane prints errors only after >= 127 aligned bits; a run that never locks prints its length + 1; frontend_lr and the block simulations fail below sqrt(4kT/R_T); tests feed a misaligned stream, a stuck pi code, a broken noise reading | `make test` passes (CI). tests/test_budget.py: tools/budget.py exits non-zero on zero-noise, garbled, nan, out-of-order, below-floor, empty and missing files, and finds the known answer of a white-noise file (twice the density moves it by sqrt 2 and fails the check) |
 | R8 short reach by a linear model, run by no transistor bench | The model fits the 400 uApp large-signal curve of the short-reach front end (block simulations); bench frontend_sr and the PWD figure wait for their part | model fit of the large-signal curve: `sr_large_fit_pct` in bench blocks (CI). frontend_sr: pending |
 | R9 long-reach noise and channel on the wrong network | Block simulations and bench frontend_lr: 300 fF photodiode -> trace -> pad -> TIA -> S2D -> LA with the samplers' load; noise at the LA output over the whole band, referred by the midband gain | input noise at code 0: 2.11 / 2.26 / 1.84 uArms at tt / ss / ff (CI, blocks). Target 1.2 uArms missed (L1) |
 | R10 CI time | Every bench prints cpu_s; `.ci/run` prints its wall and CPU time | CI on a clean clone (8 cores, empty HOME): 1814 s wall, 9386 CPU s (156 CPU min) against 120 CPU min: listed (pending: target_ci_time); the lane's eight runs are 6,131 CPU s of it |
