@@ -101,3 +101,12 @@ lane-step: check-corner deps
 	signoff sim $(CONFIG) lane_step --corner $(CORNER) --samples 0
 pi-step: check-corner deps
 	signoff sim $(CONFIG) pi_step --corner $(CORNER) --samples 0
+
+# The TIA's layout: Magic in batch runs layout/tia.tcl, which places the kit's device generators, wires
+# them and writes build/gds/tia.gds (never committed); `signoff run signoff/tia.toml` then runs DRC, LVS,
+# the extraction and row tia_bw_drawn on it. Works with an empty HOME (Magic's rc file is the kit's).
+.PHONY: tia-gds
+tia-gds:
+	@rm -f build/gds/tia.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tia.tcl </dev/null
+	@test -s build/gds/tia.gds || { echo "make: layout/tia.tcl wrote no build/gds/tia.gds" >&2; exit 1; }
