@@ -1,4 +1,4 @@
-* s2d: single-to-differential stage of anser-rx (first cut, schematic).
+* s2d: single-to-differential stage of anser-rx (second cut, schematic: noise bandwidth set here).
 * Ports: in outp outn vdd vss iref
 *   in     from tia.outp (DC ~0.75 V); the other side of the pair sees in's mean through an
 *          rppd + cap_cmim low-pass (corner <= 200 kHz at every corner)
@@ -19,6 +19,10 @@ XM1 outp in s1 vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=10.88p as=10.88p pd=69.44u
 XM2 outn ref s2 vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=10.88p as=10.88p pd=69.44u ps=69.44u
 * degeneration between the sources, ~180 Ohm: sets the gain, widens the linear range
 XRS s1 s2 vss rppd w=4u l=2.6u b=0
+* noise bandwidth [L1]: 25 fF across the outputs (~50 fF a side for the differential signal) puts a
+* pole near 2.6 GHz on the loads, so the chain behind the trace ends near 1.8 GHz at ss with a steep
+* roll-off instead of passing the input noise, which rises with frequency, to the LA's ~2.6 GHz
+XCf outp outn cap_cmim w=4u l=4u
 * loads ~370 Ohm: ~0.31 V drop puts the outputs' common mode near 0.89 V
 XRL1 vdd outp vss rppd w=4u l=5.5u b=0
 XRL2 vdd outn vss rppd w=4u l=5.5u b=0
