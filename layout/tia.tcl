@@ -11,76 +11,77 @@
 # The netlist is spice/tia.sp: device names, sizes and nets follow it (LVS checks them).
 
 # ---------------------------------------------------------------------------------------------
-# Devices: name kind sizes nets row. Rows are listed bottom to top, devices left to right.
-#   n/p  sg13_lv_nmos/pmos: w (total) l nf [gen: more generator settings] [apart: the fingers as
-#        single-finger devices side by side]; nets d g s b; flip takes the source strips up. Magic
-#        names the right-hand diffusion of a single finger its drain: the DAC's diodes and tails are
-#        drawn with their drain there (flip, apart), for the benches that probe the tails' drain
-#        current and find the diodes by drain = gate.
-#   r    rppd: w l [seg N: N equal straight pieces in series]; nets a b bulk; a is the top end.
+# Devices: name kind sizes nets [flip]. Rows are listed bottom to top, devices left to right.
+#   n/p  sg13_lv_nmos/pmos: w (total) l nf [gen {more generator settings}]; nets d g s b. Drains go
+#        up, sources down; flip swaps them. dright: unshared fingers, each with its drain on its
+#        right-hand strip, which Magic's extraction names the drain: the DAC's diodes and tails, for
+#        the benches that find the diodes by drain = gate and sum the tails' drain currents.
+#   r    rppd: w l [seg N: N equal straight pieces in series, folded]; nets a b bulk; a on top.
 #   c    cap_cmim: w l; nets top bottom.
 # ---------------------------------------------------------------------------------------------
 set rows {
   {
-    {XCi   c {w 73 l 73}            {nsg vss}}
-    {XRlp  r {w 0.5 l 77 seg 2}      {olp outp vss}}
-    {XCq   c {w 20 l 20}             {vq vss}}
-    {XCbf  c {w 36 l 36}             {nbpf vdd}}
-    {XRbf  r {w 0.5 l 96 seg 2}      {nbpf nbp vss}}
+    {XCi   c {w 73 l 73}                 {nsg vss}}
+    {XRlp  r {w 0.5 l 77 seg 2}          {olp outp vss}}
+    {XCq   c {w 20 l 20}                 {vq vss}}
+    {XCbf  c {w 36 l 36}                 {nbpf vdd}}
+    {XRbf  r {w 0.5 l 96 seg 2}          {nbpf nbp vss}}
   }
   {
-    {XNot  n {w 0.3 l 12 nf 1 gen {set_x_to_guard 1.0}} {tot iref vss vss}}
-    {XMoa  n {w 1 l 0.13 nf 1}       {nmo vq tot vss}}
-    {XMob  n {w 1 l 0.13 nf 1}       {nsg olp tot vss}}
-    {XPoa  p {w 2 l 1 nf 1}          {nmo nmo vdd vdd}}
-    {XPob  p {w 2 l 1 nf 1}          {nsg nmo vdd vdd}}
-    {XNref n {w 6 l 0.5 nf 2}        {iref iref vss vss}}
-    {XNbp  n {w 6 l 0.5 nf 2}        {nbp iref vss vss}}
-    {XPbd  p {w 8 l 0.5 nf 2}        {nbp nbp vdd vdd}}
-    {XPu0  p {w 0.5 l 0.5 nf 1}      {nf nbpf vdd vdd}}
-    {XPu1  p {w 0.5 l 0.5 nf 1}      {s1 nbpf vdd vdd}}
-    {XSp1  p {w 1 l 0.13 nf 1}       {nd reach0 s1 vdd}}
-    {XSn1  n {w 1 l 0.13 nf 1}       {s1 reach0 nf vss}}
-    {XPu2  p {w 1 l 0.5 nf 1}        {s2 nbpf vdd vdd}}
-    {XSp2  p {w 1.5 l 0.13 nf 1}     {nd reach1 s2 vdd}}
-    {XSn2  n {w 1.5 l 0.13 nf 1}     {s2 reach1 nf vss}}
-    {XPu4  p {w 2 l 0.5 nf 1}        {s4 nbpf vdd vdd}}
-    {XSp4  p {w 2 l 0.13 nf 1}       {nd reach2 s4 vdd}}
-    {XSn4  n {w 2 l 0.13 nf 1}       {s4 reach2 nf vss}}
-    {XNf   n {w 1 l 0.5 nf 1}        {nf nf vss vss} flip}
-    {XNd   n {w 1 l 0.5 nf 1}        {nd nd vss vss} flip}
+    {XMoa  n {w 1 l 0.13 nf 1}           {nmo vq tot vss}}
+    {XMob  n {w 1 l 0.13 nf 1}           {nsg olp tot vss}}
+    {XPoa  p {w 2 l 1 nf 1}              {nmo nmo vdd vdd}}
+    {XPob  p {w 2 l 1 nf 1}              {nsg nmo vdd vdd}}
+    {XNref n {w 6 l 0.5 nf 2}            {iref iref vss vss}}
+    {XNbp  n {w 6 l 0.5 nf 2}            {nbp iref vss vss}}
+    {XPbd  p {w 8 l 0.5 nf 2}            {nbp nbp vdd vdd}}
+    {XPu0  p {w 0.5 l 0.5 nf 1}          {nf nbpf vdd vdd}}
+    {XPu1  p {w 0.5 l 0.5 nf 1}          {s1 nbpf vdd vdd}}
+    {XSp1  p {w 1 l 0.13 nf 1}           {nd reach0 s1 vdd}}
+    {XSn1  n {w 1 l 0.13 nf 1}           {s1 reach0 nf vss}}
+    {XPu2  p {w 1 l 0.5 nf 2}            {s2 nbpf vdd vdd}}
+    {XSp2  p {w 2 l 0.13 nf 2}           {nd reach1 s2 vdd}}
+    {XSn2  n {w 2 l 0.13 nf 2}           {s2 reach1 nf vss}}
+    {XPu4  p {w 2 l 0.5 nf 4}            {s4 nbpf vdd vdd}}
+    {XSp4  p {w 4 l 0.13 nf 4}           {nd reach2 s4 vdd}}
+    {XSn4  n {w 4 l 0.13 nf 4}           {s4 reach2 nf vss}}
+    {XNf   n {w 6 l 0.5 nf 1 dright 1}   {nf nf vss vss}}
+    {XNd   n {w 6 l 0.5 nf 1 dright 1}   {nd nd vss vss}}
   }
   {
-    {XRB   r {w 2 l 1.7}             {vss in vss}}
-    {XMsk  n {w 20 l 0.15 nf 5}      {in nsg vss vss}}
-    {XM1   n {w 24 l 0.13 nf 6}      {na ng1 in vss}}
-    {XMsf  p {w 20 l 0.13 nf 4}      {vss in ns ns} flip}
-    {XRsf  r {w 2 l 17 seg 2}        {ns vdd vss}}
-    {XM2   n {w 9 l 0.13 nf 3}       {ng1 ns vss vss}}
-    {XRD2  r {w 2 l 6}               {ng1 vdd vss}}
-    {XRL1  r {w 2 l 4}               {na vdd vss}}
-    {XM3   n {w 8 l 0.13 nf 4}       {nb na vss vss}}
-    {XR3   r {w 2 l 6.4}             {nb vdd vss}}
-    {XM4   n {w 8 l 0.13 nf 4}       {nc nb vss vss}}
-    {XR4   r {w 2 l 6.4}             {nc vdd vss}}
-    {XM5   n {w 8 l 0.13 nf 4}       {outp nc vss vss}}
-    {XR5   r {w 2 l 6.4}             {outp vdd vss}}
-    {XM6   n {w 2 l 0.13 nf 1}       {vq vq vss vss}}
-    {XR6   r {w 0.5 l 6.4}           {vq vdd vss}}
+    {XNot  n {w 0.5 l 160 nf 1}          {tot iref vss vss}}
   }
   {
-    {XNt1  n {w 8 l 0.5 nf 2 apart 1} {t1 nf vss vss} flip}
-    {XNu1  n {w 8 l 0.5 nf 2 apart 1} {u1 nd vss vss} flip}
-    {XMd1b n {w 4 l 0.13 nf 1}       {vdd vq u1 vss} flip}
-    {XMd1a n {w 4 l 0.13 nf 1}       {na vq u1 vss} flip}
-    {XMf1  n {w 4 l 0.13 nf 1}       {na nc t1 vss} flip}
-    {XMr1  n {w 4 l 0.13 nf 1}       {vdd vq t1 vss} flip}
-    {XMf2  n {w 4 l 0.13 nf 1}       {nb outp t2 vss} flip}
-    {XMr2  n {w 4 l 0.13 nf 1}       {vdd vq t2 vss} flip}
-    {XMd2a n {w 4 l 0.13 nf 1}       {nb vq u2 vss} flip}
-    {XMd2b n {w 4 l 0.13 nf 1}       {vdd vq u2 vss} flip}
-    {XNu2  n {w 8 l 0.5 nf 2 apart 1} {u2 nd vss vss} flip}
-    {XNt2  n {w 8 l 0.5 nf 2 apart 1} {t2 nf vss vss} flip}
+    {XRB   r {w 2 l 2}                   {vss in vss}}
+    {XMsk  n {w 8 l 0.15 nf 2}           {in nsg vss vss}}
+    {XM1   n {w 90 l 0.13 nf 18}         {na ng1 in vss}}
+    {XMsf  p {w 780 l 0.13 nf 130}       {vss in ns ns} flip}
+    {XRsf  r {w 2 l 3.5}                 {ns vdd vss}}
+    {XM2   n {w 48 l 0.13 nf 12}         {ng1 ns vss vss}}
+    {XRD2  r {w 2 l 1}                   {ng1 vdd vss}}
+    {XRL1  r {w 2.5 l 4}                 {na vdd vss}}
+    {XM3   n {w 28 l 0.13 nf 14}         {nb na vss vss}}
+    {XR3   r {w 2 l 8}                   {nb vdd vss}}
+    {XM4   n {w 8 l 0.13 nf 4}           {nc nb vss vss}}
+    {XR4   r {w 2 l 6.4}                 {nc vdd vss}}
+    {XM5   n {w 8 l 0.13 nf 4}           {outp nc vss vss}}
+    {XR5   r {w 2 l 6.4}                 {outp vdd vss}}
+    {XM6   n {w 2 l 0.13 nf 1}           {vq vq vss vss}}
+    {XR6   r {w 0.5 l 6.4}               {vq vdd vss}}
+  }
+  {
+    {XNt1  n {w 48 l 0.5 nf 12 dright 1} {t1 nf vss vss}}
+    {XNu1  n {w 48 l 0.5 nf 12 dright 1} {u1 nd vss vss}}
+    {XMd1b n {w 16 l 0.13 nf 4}          {vdd vq u1 vss} flip}
+    {XMd1a n {w 16 l 0.13 nf 4}          {na vq u1 vss} flip}
+    {XMf1  n {w 16 l 0.13 nf 4}          {na nc t1 vss} flip}
+    {XMr1  n {w 16 l 0.13 nf 4}          {vdd vq t1 vss} flip}
+    {XMf2  n {w 16 l 0.13 nf 4}          {nb outp t2 vss} flip}
+    {XMr2  n {w 16 l 0.13 nf 4}          {vdd vq t2 vss} flip}
+    {XMd2a n {w 16 l 0.13 nf 4}          {nb vq u2 vss} flip}
+    {XMd2b n {w 16 l 0.13 nf 4}          {vdd vq u2 vss} flip}
+    {XNu2  n {w 48 l 0.5 nf 12 dright 1} {u2 nd vss vss}}
+    {XNt2  n {w 48 l 0.5 nf 12 dright 1} {t2 nf vss vss}}
   }
 }
 # Ports in the order of spice/tia.sp's subcircuit.
@@ -114,8 +115,9 @@ proc make {name kind sizes} {
             # per-finger width; gate bars at both ends (no Metal2 on them); guard ring without its
             # top contacts and metal, so the gate's Metal1 can leave over it
             set extra [expr {[dict exists $sizes gen] ? [dict get $sizes gen] : {}}]
-            magic::gencell sg13g2::$gen $name w [expr {$w / $nf}] l $l nf $nf topc 1 botc 1 \
-                conn_gates 1 viagate 0 guard 1 gtc 0 full_metal 0 {*}$extra
+            magic::gencell sg13g2::$gen $name w [expr {double($w) / $nf}] l $l nf $nf topc 1 botc 1 \
+                conn_gates 1 viagate 0 guard 1 gtc 0 full_metal 0 \
+                doverlap [expr {[dict exists $sizes dright] ? 0 : 1}] {*}$extra
         }
         r { magic::gencell sg13g2::rppd $name w $w l $l b 0 bar 0 }
         c { magic::gencell sg13g2::cap_cmim $name w $w l $l wmax 75 lmax 75 }
@@ -145,13 +147,7 @@ foreach row $rows {
         lassign $dev name kind sizes nets flip
         set seg [expr {[dict exists $sizes seg] ? [dict get $sizes seg] : 1}]
         set parts {}
-        if {[dict exists $sizes apart]} {
-            set nf [dict get $sizes nf]
-            for {set i 0} {$i < $nf} {incr i} {
-                lappend parts [list ${name}_$i [dict replace [dict remove $sizes apart] \
-                    w [expr {double([dict get $sizes w]) / $nf}] nf 1]]
-            }
-        } elseif {$seg > 1} {
+        if {$seg > 1} {
             set ls [expr {double([dict get $sizes l]) / $seg}]
             for {set i 0} {$i < $seg} {incr i} {
                 lappend parts [list ${name}_$i [dict replace $sizes l $ls]]
@@ -204,34 +200,64 @@ foreach p $placed {
             if {$flip eq "flip"} { lassign [list $s $d] d s }
             set nf [dict get $sizes nf]
             set w [dict get $sizes w]
-            if {$nf > 1} { set first [at $iname D0]; set second [at $iname S1] } \
-            else         { set first [at $iname D];  set second [at $iname S] }
-            set x0 [lindex $first 0]; set ys [lindex $first 1]
-            set dx [expr {[lindex $second 0] - $x0}]
-            for {set k 0} {$k <= $nf} {incr k} {
-                set xk [expr {$x0 + $k * $dx}]
+            # strips: {x net dir}. Shared diffusions: strip k at x0 + k dx, drains (even k) up,
+            # sources (odd k) down; the gate leaves at the first source strip's x (free above the
+            # gate bar) and the ring's via sits under the first drain strip (free below).
+            # dright: unshared fingers (the generator's doverlap 0), each with its drain on its
+            # right-hand strip (up) and its source on the left (down).
+            set strips {}
+            if {[dict exists $sizes dright]} {
+                for {set i 0} {$i < $nf} {incr i} {
+                    set lab [expr {$nf > 1 ? $i : ""}]
+                    lassign [at $iname D$lab] xd ys
+                    set xs [lindex [at $iname S$lab] 0]
+                    lappend strips [list [expr {min($xd,$xs)}] $s down] [list [expr {max($xd,$xs)}] $d up]
+                }
+                set xg [lindex $strips [expr {$nf > 1 ? 2 : 0}] 0]
+                set xring [lindex $strips 1 0]
+                set xmid [expr {([lindex $strips 0 0] + [lindex $strips 1 0]) / 2.0}]
+            } else {
+                if {$nf > 1} { set first [at $iname D0]; set second [at $iname S1] } \
+                else         { set first [at $iname D];  set second [at $iname S] }
+                set x0 [lindex $first 0]; set ys [lindex $first 1]
+                set dx [expr {[lindex $second 0] - $x0}]
+                for {set k 0} {$k <= $nf} {incr k} {
+                    lappend strips [list [expr {$x0 + $k * $dx}] [expr {$k % 2 ? $s : $d}] [expr {$k % 2 ? "down" : "up"}]]
+                }
+                set xg [expr {$x0 + $dx}]
+                set xring $x0
+                set xmid [expr {$x0 + $dx / 2.0}]
+            }
+            set k 0
+            foreach strip $strips {
+                lassign $strip xk net dir
                 # a finger under 0.5 um: its end strips' Metal1 is under the minimum area
-                set narrow [expr {$w / $nf < 0.5 && ($k == 0 || $k == $nf) ? ($k ? "right" : "left") : ""}]
-                if {$k % 2} { lappend terms [list $s $xk $ys down m2 $r $narrow] } \
-                else        { lappend terms [list $d $xk $ys up m2 $r $narrow] }
+                set narrow [expr {double($w) / $nf < 0.5 && ($k == 0 || $k == [llength $strips] - 1) ? ($k ? "right" : "left") : ""}]
+                lappend terms [list $net $xk $ys $dir m2 $r $narrow]
+                incr k
             }
             set yg [lindex [at $iname G] 1]
             set yb [lindex [at $iname B] 1]
             # the ring's top side lies as far above the cell's middle as its bottom side below
             set ringtop [expr {$y1 + $y2 - $yb}]
-            # the gate leaves at the first source strip's x: sources go down, so above the gate bar
-            # that column is free
-            set xg [expr {$x0 + $dx}]
             set ygv [expr {$ringtop + 0.55}]
             lappend terms [list $g $xg $yg up gate $r $ygv]
             # a single finger's bottom gate contact is under Metal1's minimum area: widen it sideways
             # (below the strips' ends, clear of the ring's sides)
             if {$nf == 1} {
                 set ygb [expr {2 * $ys - $yg}]
-                lappend pads [list $iname [expr {$xg - $dx/2.0 - 0.4}] [expr {$ygb - 0.08}] \
-                    [expr {$xg - $dx/2.0 + 0.4}] [expr {$ygb + 0.08}]]
+                lappend pads [list $iname [expr {$xmid - 0.4}] [expr {$ygb - 0.08}] \
+                    [expr {$xmid + 0.4}] [expr {$ygb + 0.08}]]
             }
-            lappend terms [list $b $x0 $yb down ring $r]
+            # unshared fingers have a gate contact each, top and bottom: Metal1 bars join them
+            if {[dict exists $sizes dright] && $nf > 1} {
+                set xa [expr {[lindex $strips 0 0] - 0.1}]
+                set xb [expr {[lindex $strips end 0] + 0.1}]
+                set ygb [expr {2 * $ys - $yg}]
+                lappend pads [list $iname $xa [expr {$yg - 0.08}] $xb [expr {$yg + 0.08}]]
+                lappend pads [list $iname $xa [expr {$ygb - 0.08}] $xb [expr {$ygb + 0.08}]]
+            }
+            lappend terms [list $b $xring $yb down ring $r]
             set top [expr {max($y2, $ygv + 0.2)}]
         }
         r {
