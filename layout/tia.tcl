@@ -59,7 +59,7 @@ set rows {
     {XRsf  r {w 2 l 3.5}                 {ns vdd vss}}
     {XM2   n {w 48 l 0.13 nf 12}         {ng1 ns vss vss}}
     {XRD2  r {w 2 l 1}                   {ng1 vdd vss}}
-    {XRL1  r {w 2.5 l 4}                 {na vdd vss}}
+    {XRL1  r {w 3 l 4}                   {na vdd vss}}
     {XM3   n {w 28 l 0.13 nf 14}         {nb na vss vss}}
     {XR3   r {w 2 l 8}                   {nb vdd vss}}
     {XM4   n {w 8 l 0.13 nf 4}           {nc nb vss vss}}
@@ -72,14 +72,14 @@ set rows {
   {
     {XNt1  n {w 48 l 0.5 nf 12 dright 1} {t1 nf vss vss}}
     {XNu1  n {w 48 l 0.5 nf 12 dright 1} {u1 nd vss vss}}
-    {XMd1b n {w 16 l 0.13 nf 4}          {vdd vq u1 vss} flip}
-    {XMd1a n {w 16 l 0.13 nf 4}          {na vq u1 vss} flip}
-    {XMf1  n {w 16 l 0.13 nf 4}          {na nc t1 vss} flip}
-    {XMr1  n {w 16 l 0.13 nf 4}          {vdd vq t1 vss} flip}
-    {XMf2  n {w 16 l 0.13 nf 4}          {nb outp t2 vss} flip}
-    {XMr2  n {w 16 l 0.13 nf 4}          {vdd vq t2 vss} flip}
-    {XMd2a n {w 16 l 0.13 nf 4}          {nb vq u2 vss} flip}
-    {XMd2b n {w 16 l 0.13 nf 4}          {vdd vq u2 vss} flip}
+    {XMd1b n {w 8 l 0.13 nf 2}           {vdd vq u1 vss} flip}
+    {XMd1a n {w 8 l 0.13 nf 2}           {na vq u1 vss} flip}
+    {XMf1  n {w 8 l 0.13 nf 2}           {na nc t1 vss} flip}
+    {XMr1  n {w 8 l 0.13 nf 2}           {vdd vq t1 vss} flip}
+    {XMf2  n {w 8 l 0.13 nf 2}           {nb outp t2 vss} flip}
+    {XMr2  n {w 8 l 0.13 nf 2}           {vdd vq t2 vss} flip}
+    {XMd2a n {w 8 l 0.13 nf 2}           {nb vq u2 vss} flip}
+    {XMd2b n {w 8 l 0.13 nf 2}           {vdd vq u2 vss} flip}
     {XNu2  n {w 48 l 0.5 nf 12 dright 1} {u2 nd vss vss}}
     {XNt2  n {w 48 l 0.5 nf 12 dright 1} {t2 nf vss vss}}
   }
@@ -116,7 +116,7 @@ proc make {name kind sizes} {
             # top contacts and metal, so the gate's Metal1 can leave over it
             set extra [expr {[dict exists $sizes gen] ? [dict get $sizes gen] : {}}]
             magic::gencell sg13g2::$gen $name w [expr {double($w) / $nf}] l $l nf $nf topc 1 botc 1 \
-                conn_gates 1 viagate 0 guard 1 gtc 0 full_metal 0 \
+                conn_gates 1 viagate 0 viasrc 0 viadrn 0 guard 1 gtc 0 full_metal 0 \
                 doverlap [expr {[dict exists $sizes dright] ? 0 : 1}] {*}$extra
         }
         r { magic::gencell sg13g2::rppd $name w $w l $l b 0 bar 0 }
@@ -184,7 +184,8 @@ foreach row $rows {
 }
 
 # ---------------------------------------------------------------------------------------------
-# 2. Terminals: {net x y dir how}, y from the row's bottom. how: m2 (a Metal2 strip or pad is there),
+# 2. Terminals: {net x y dir how}, y from the row's bottom. how: strip (a MOS diffusion strip's
+#    Metal1: a via to the stub), m2 (a resistor's end, where the generator put Metal2),
 #    gate (Metal1 from the gate bar over the ring's open top to a via), ring (via on the guard
 #    ring's bottom Metal1), top (MIM top plate, TopMetal1), bot (MIM bottom plate, Metal5).
 set terms {}
@@ -233,7 +234,11 @@ foreach p $placed {
                 lassign $strip xk net dir
                 # a finger under 0.5 um: its end strips' Metal1 is under the minimum area
                 set narrow [expr {double($w) / $nf < 0.5 && ($k == 0 || $k == [llength $strips] - 1) ? ($k ? "right" : "left") : ""}]
-                lappend terms [list $net $xk $ys $dir m2 $r $narrow]
+                # the strip's via to its stub sits at the strip's end on the stub's side, so that
+                # a strip carries no Metal2 beside its neighbours of the other net
+                set off [expr {max(0, double($w) / $nf / 2 - 0.22)}]
+                set yk [expr {$dir eq "up" ? $ys + $off : $ys - $off}]
+                lappend terms [list $net $xk $yk $dir strip $r $narrow]
                 incr k
             }
             set yg [lindex [at $iname G] 1]
@@ -412,10 +417,15 @@ foreach t $terms {
     set e [expr {$dir eq "up" ? 0.15 : -0.15}]
     switch $how {
         m2 {
+            rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$yt + $e}]
+            cut via2 $x $yt
+        }
+        strip {
             # a narrow finger's end strip: its Metal1 widened outwards, away from the gate bars
             if {$yv eq "left"}  { rect metal1 [expr {$x - 0.55}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}] }
             if {$yv eq "right"} { rect metal1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.55}] [expr {$y + 0.105}] }
-            rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$yt + $e}]
+            rect metal2 [expr {$x - 0.1}] [expr {$y - $e}] [expr {$x + 0.1}] [expr {$yt + $e}]
+            cut via1 $x $y
             cut via2 $x $yt
         }
         gate {
