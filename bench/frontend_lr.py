@@ -14,9 +14,10 @@ HAND_CODE) also under the plain NAME:
   la_bw_ghz        -3 dB frequency of the photodiode-to-LA-output response (the bandwidth behind the
                    trace [L6]; design target >= 1.75 GHz at ss at the best code)
   la_noise_uarms   noise at the LA output (differential), integrated over the whole band, 1 MHz to
-                   20 GHz (the LA's roll-off is at ~2.6 GHz, the chain's behind the trace at 1 to
-                   1.6 GHz), divided by la_zt: the noise referred to the photodiode current where the
-                   sampler decides [L1] (design target <= 1.2 uArms)
+                   20 GHz (the chain behind the trace ends at 1.8 to 2.0 GHz, set by the S2D's
+                   output capacitor; the LA's own roll-off is at ~2.6 GHz), divided by la_zt: the noise
+                   referred to the photodiode current where the sampler decides [L1] (design target
+                   <= 1.2 uArms)
   la_out_noise_mvrms   that output noise, 1 MHz to 20 GHz
   in_noise_out_uarms   the earlier figure, beside it: noise at tia.outp integrated over 1 MHz to 2 GHz,
                    divided by zt (a band cut at 2 GHz at the TIA output, which L1 found too narrow)
@@ -41,9 +42,10 @@ Over the codes:
   cpu_s
 The .noise runs must use the SPARSE solver (KLU breaks .noise): the bench fails unless the log says so.
 Bench settings: the pulse's transient step is capped at TMAX_PULSE = 2 ps; the same deck with 1 ps
-gave every code's peaks at the TIA, S2D and LA outputs within 0.01 % (tt, schematic, design-time run
-of this deck). The LA output's noise integrated to 50 GHz equals the 20 GHz figure to six digits
-(code 0, tt): 20 GHz is the whole band.
+gave every code's peaks at the TIA, S2D and LA outputs within 0.008 % (tt, schematic, the second cut
+of the TIA; design-time script runs/tia/fe_step.py through signoff sim, 2026-12-20). The LA output's
+noise integrated to 50 GHz equals the 20 GHz figure to the printed digits (code 0, tt, same run):
+20 GHz is the whole band.
 """
 import argparse
 import math

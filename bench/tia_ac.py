@@ -9,7 +9,8 @@ Long-reach code: the code that the logic's reach search found on the model at th
 tia_ac in signoff runs `python3 bench/lane.py --mode tia_ac`: the corner's block simulations, the model
 fitted to them and long-reach training in Verilator (bench/lane.py), then measure() below at the code
 found. `python3 bench/tia_ac.py [--code N]` runs measure() alone at a code given by hand (design time
-only; default HAND_CODE, the code with the most transimpedance, notes/tia-reach-code.md) and says so.
+only; default HAND_CODE, the code with the most transimpedance and the least noise, notes/tia-reach-code.md)
+and says so.
 
 Figures (schematic):
   gain_dbohm  |v(tia.outp) / i_pd| at 20 MHz, in dBOhm (low frequency: above the slow loop's
@@ -27,7 +28,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from common import BenchError, Corner, cpu_seconds, fail, figure, measures, run_ngspice  # noqa: E402
 
-HAND_CODE = 0        # design time only: the code with the most transimpedance (see the module text)
+HAND_CODE = 0        # design time only: the code with the most transimpedance and the least noise, and
+                     # the long-reach code training finds at tt, ss, ff (notes/tia-reach-code.md)
 I_MEAN_LR = 10e-6    # long-reach mean photocurrent, 20 uApp
 C_PD_LR = 300e-15    # long-reach photodiode
 F_LOW = 20e6         # "low frequency" of the transimpedance

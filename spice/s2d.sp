@@ -19,9 +19,10 @@ XM1 outp in s1 vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=10.88p as=10.88p pd=69.44u
 XM2 outn ref s2 vss sg13_lv_nmos w=32u l=0.13u ng=8 ad=10.88p as=10.88p pd=69.44u ps=69.44u
 * degeneration between the sources, ~180 Ohm: sets the gain, widens the linear range
 XRS s1 s2 vss rppd w=4u l=2.6u b=0
-* noise bandwidth [L1]: 25 fF across the outputs (~50 fF a side for the differential signal) puts a
-* pole near 2.6 GHz on the loads, so the chain behind the trace ends near 1.8 GHz at ss with a steep
-* roll-off instead of passing the input noise, which rises with frequency, to the LA's ~2.6 GHz
+* noise bandwidth [L1]: 25 fF across the outputs (~50 fF a side for the differential signal) takes
+* the stage from ~5.8 to 3.9 / 3.6 / 4.1 GHz at tt / ss / ff (LA-loaded, bench tia_ac), so the chain
+* behind the trace ends at 1.8 to 1.9 GHz at code 0 and rolls off steeply instead of passing the input
+* noise, which rises with frequency, on to the LA's ~2.6 GHz
 XCf outp outn cap_cmim w=4u l=4u
 * loads ~370 Ohm: ~0.31 V drop puts the outputs' common mode near 0.89 V
 XRL1 vdd outp vss rppd w=4u l=5.5u b=0

@@ -1,29 +1,26 @@
 # tia: the hand-set long-reach code
 
-Until the logic's reach search hands one over, benches tia_ac and frontend_lr use reach code 0
-(base 1 unit to the feedback pairs, 7 to the dummies).
+Benches frontend_lr and droop, and `python3 bench/tia_ac.py` run by hand, use reach code 0 (base 1 unit
+to the feedback pairs, 7 to the dummies) as the long-reach code; bench tia_ac in signoff runs at the
+code that training finds on the model.
 
-**How it was chosen:** frontend_lr at tt (300 fF -> trace -> pad -> TIA -> S2D, schematic) for codes
-0, 1, 3, 7: single-bit pulse peak at tia.outp over the integrated output noise (1 MHz-2 GHz):
+**How it was chosen (second cut of the TIA):** bench frontend_lr (300 fF -> trace -> pad -> TIA -> S2D
+-> LA, all eight codes in one run, `signoff sim` with a design-time copy of signoff/rx.toml, schematic):
 
-| code | Zt (dBOhm) | bw through the trace (GHz) | pulse peak (mV) | out noise (mVrms) | ratio |
-|---|---|---|---|---|---|
-| 0 | 69.8 | 1.29 | 60.0 | 5.41 | 11.1 |
-| 1 | 67.4 | 1.33 | 45.3 | 4.17 | 10.9 |
-| 3 | 64.5 | 1.35 | 32.4 | 3.02 | 10.7 |
-| 7 | 61.8 | 1.37 | 23.7 | 2.21 | 10.7 |
+| code | Zt tt (dBOhm) | la_bw tt / ss / ff (GHz) | la_noise tt / ss / ff (uArms) |
+|---|---|---|---|
+| 0 | 70.72 | 1.878 / 1.793 / 1.903 | 1.277 / 1.360 / 1.138 |
+| 1 | 67.99 | 1.944 / 1.914 / 1.926 | 1.324 / 1.437 / 1.156 |
+| 3 | 64.96 | 1.983 / 1.993 / 1.945 | 1.352 / 1.498 / 1.169 |
+| 7 | 61.51 | 1.997 / 2.025 / 1.951 | 1.365 / 1.533 / 1.173 |
 
-(bench/frontend_lr.py --code N run by hand with the tt header, schematic of this cut.) Code 0 has the most
-signal and the best ratio, and still meets the TIA's 2.0 GHz design target at ss (row tia_bw: 1.75 GHz)
-with 2.85 GHz (bench tia_ac).
-**Finding:** behind the trace the code barely moves the bandwidth (1.29 to 1.37 GHz): the trace and the
-input impedance set it, not the gain stages. The code trades 8 dB of gain (69.8 to 61.8 dBOhm at tt)
-for the TIA's own bandwidth (3.9 to 5.7 GHz at tt, design-time deck bench/frontend_ac.sp), which is what short reach needs (less compression), not
-what long reach needs. The lane runs code 0 (bench/lane.py, REACH).
+Code 0 has the most transimpedance and the least noise at every corner, and its bandwidth behind the
+trace meets the 1.75 GHz design target at ss; the higher codes trade up to 9.2 dB of gain for up to
+0.23 GHz of bandwidth (ss), monotonically at every corner, which is what short reach needs (less
+compression). Training on the model finds reach 0 for long reach at tt, ss and ff (bench blocks,
+`signoff sim signoff/rx.toml blocks --corner C`, schematic block data, 2026-12-20), the same code.
 
-**At every code, behind the trace, to the LA output** (bench frontend_lr, all eight codes in one run,
-`signoff sim` with a copy of signoff/rx.toml, schematic): the bandwidth from the photodiode to the LA
-output is 1.26 to 1.44 GHz at ss over codes 0 to 7 (1.49 to 1.59 at tt, 1.59 to 1.64 at ff) against
-the 1.75 GHz design target at ss, and the reach DAC's tail sum (feedback + dummy) moves by 28.6 %
-(tt), 60.1 % (ss) and 21.0 % (ff) over the codes against 5 %: the sum first rises and then falls
-with the code (Gf1's pair: 204, 229 and 178 uA at codes 0, 3 and 7, tt; 170, 195, 122 uA at ss). Both wait for the TIA's redesign (reach code and slow loop) and stand in signoff/pending.
+**First cut, kept for the record:** code 0 at tt gave 69.8 dBOhm and 1.29 GHz through the trace, code
+7 61.8 dBOhm and 1.37 GHz: the code barely moved the bandwidth behind the trace, and the reach DAC's
+tail sum moved by 28.6 / 60.1 / 21.0 % (tt / ss / ff) over the codes; the causes and fixes are in
+notes/tia-trace-input-impedance.md and notes/tia-reach-dac-headroom.md.
