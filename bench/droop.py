@@ -39,7 +39,8 @@ Figures (schematic):
   s2d_hp_mhz, la_hp_mhz   the same to the S2D and LA outputs (all the loops in the path)
   cpu_s
 Bench settings: transient step capped at TMAX (10 ps, 1/40 UI); checked against 2 ps at tt
-(signoff sim with --tmax 2e-12, schematic: every droop figure within 0.2 percentage points).
+(signoff sim with --tmax 2e-12, schematic: every droop figure within 0.2 percentage points; again on
+the second cut of the TIA, 2026-12-20: within 0.10 points, LA output 2.600 % against 2.634 %).
 """
 import argparse
 import math
