@@ -39,12 +39,13 @@ schematic, ss unless said):
 3. A coordinate search over eleven sizes (follower, its load, booster, its load, M1, RL1, stage 1, RB,
    S2D capacitor) minimising the noise at ss, code 0, with la_bw >= 1.82 GHz and a current cap: with
    5.5 mA at ss (7.0 at tt) 1.33 uArms at ss (the committed design, 1.36 after the feedback pairs
-   went back to 8 um, notes/tia-feedback-peaking.md); with 6 mA at ss (7.4 at tt) 1.27 at ss and 1.22
-   at tt. Each further 0.05 uArms cost about 0.5 mA.
+   went back to 8 um, notes/tia-feedback-peaking.md); with 6 mA at ss (7.4 at tt, still with 16 um
+   pairs) 1.27 at ss and 1.22 at tt. Each further 0.05 uArms cost about 0.5 mA.
 
-**Why it stays open:** at la_bw = 1.8 GHz the integral of (en Ys / Ht)^2 with en = 1.3 nV/sqrt(Hz)
-is ~0.7 uArms, and the low-frequency floor of ~17 pA/sqrt(Hz) (M1's 1.4 to 1.7 mA through RB, the sink
-and RL1, stage 1, the dummy pairs) another ~0.7 uArms over the same band; the chain's real roll-off
-adds ~20 %. Halving en needs four times the follower and booster gm (~+10 mA), and lowering the floor
-needs less M1 current, which raises Zin and loses the bandwidth (attempt 1). The figure stands in
+**Why it stays open** (estimates from the figures above): at la_bw = 1.8 GHz the integral of
+(en Ys / Ht)^2 with en = 1.3 nV/sqrt(Hz) is ~0.7 uArms, and the low-frequency floor of ~19
+pA/sqrt(Hz) (M1's 1.4 to 1.7 mA through RB, the sink and RL1, stage 1, the dummy pairs) another ~0.8
+uArms over the same band; the chain's real roll-off adds ~20 %. Halving en needs four times the
+follower and booster gm (~+10 mA), and lowering the floor needs less M1 current, which raises Zin
+and loses the bandwidth (attempt 1). The figure stands in
 signoff/pending (target_tia_noise) with its best values; the locked sensitivity row is what it feeds.

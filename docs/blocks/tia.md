@@ -72,10 +72,10 @@ tail sum spreads by 2.6 % and the noise is 1.41 uArms at code 0 (deck).
 
 ## Noise: where it comes from now (deck, ss, code 0)
 
-Share of the photodiode-referred noise density at 0.1 / 1.0 / 2.0 GHz (17.4 / 31.5 / 47.6
-pA/sqrt(Hz) in total): follower 4 / 24 / 23 %, booster 5 / 21 / 24 %, booster load 2 / 10 / 11 %, RB
-20 / 5 / 2 %, sink 19 / 4 / 2 %, RL1 16 / 5 / 4 %, stage 1 13 / 6 / 6 % (design-time sizes of the
-coordinate search, before the feedback pairs went to 8 um). The high-frequency part is the booster
+Share of the photodiode-referred noise density at 0.1 / 1.0 / 2.0 GHz (19.5 / 32.1 / 47.4
+pA/sqrt(Hz) in total): booster 6 / 21 / 25 %, follower 4 / 22 / 22 %, booster load 2 / 10 / 12 %,
+sink 26 / 6 / 3 %, RB 16 / 4 / 2 %, RL1 16 / 6 / 4 %, stage 1 13 / 6 / 6 %, M1 1 / 5 / 6 % (deck,
+runs/tia/breakdown.py on the committed netlist). The high-frequency part is the booster
 path's noise voltage times the admittance that the trace presents (5 to 27 mS from 0.25 to 1.75 GHz),
 the low-frequency floor is M1's bias current through RB, the sink and RL1
 (notes/tia-noise-source-admittance.md).
