@@ -11,9 +11,11 @@
 # The netlist is spice/tia.sp: device names, sizes and nets follow it (LVS checks them).
 
 # ---------------------------------------------------------------------------------------------
-# Devices: name kind sizes nets [flip]. Rows are listed bottom to top, devices left to right.
+# Devices: name kind sizes nets [flip]. Rows are listed bottom to top, devices left to right; a row
+# that begins {align A B} is moved sideways until its device A stands over device B.
 #   n/p  sg13_lv_nmos/pmos: w (total) l nf [gen {more generator settings}]; nets d g s b. Drains go
-#        up, sources down; flip swaps them. dright: unshared fingers, each with its drain on its
+#        up, sources down; flip swaps them; gright takes the gate up at the last source strip, not
+#        the first. dright: unshared fingers, each with its drain on its
 #        right-hand strip, which Magic's extraction names the drain: the DAC's diodes and tails, for
 #        the benches that find the diodes by drain = gate and sum the tails' drain currents.
 #   r    rppd: w l [seg N: N equal straight pieces in series, folded]; nets a b bulk; a on top.
@@ -22,7 +24,6 @@
 set rows {
   {
     {XCi   c {w 73 l 73}                 {nsg vss}}
-    {XRlp  r {w 0.5 l 77 seg 2}          {olp outp vss}}
     {XCq   c {w 20 l 20}                 {vq vss}}
     {XCbf  c {w 36 l 36}                 {nbpf vdd}}
     {XRbf  r {w 0.5 l 96 seg 2}          {nbpf nbp vss}}
@@ -47,41 +48,40 @@ set rows {
     {XSn4  n {w 4 l 0.13 nf 4}           {s4 reach2 nf vss}}
     {XNf   n {w 6 l 0.5 nf 1 dright 1}   {nf nf vss vss}}
     {XNd   n {w 6 l 0.5 nf 1 dright 1}   {nd nd vss vss}}
+    {XNt1  n {w 48 l 0.5 nf 12 dright 1} {t1 nf vss vss}}
+    {XNu1  n {w 48 l 0.5 nf 12 dright 1} {u1 nd vss vss}}
+    {XMd1b n {w 8 l 0.13 nf 2}           {vdd vq u1 vss} flip}
+    {XMr1  n {w 8 l 0.13 nf 2}           {vdd vq t1 vss} flip}
+    {XMr2  n {w 8 l 0.13 nf 2}           {vdd vq t2 vss} flip}
+    {XMd2b n {w 8 l 0.13 nf 2}           {vdd vq u2 vss} flip}
+    {XNu2  n {w 48 l 0.5 nf 12 dright 1} {u2 nd vss vss}}
+    {XNt2  n {w 48 l 0.5 nf 12 dright 1} {t2 nf vss vss}}
+    {XM6   n {w 2 l 0.13 nf 1}           {vq vq vss vss}}
+    {XR6   r {w 0.5 l 6.4}               {vq vdd vss}}
   }
   {
     {XNot  n {w 0.5 l 160 nf 1}          {tot iref vss vss}}
   }
   {
-    {XRB   r {w 2 l 2}                   {vss in vss}}
-    {XMsk  n {w 8 l 0.15 nf 2}           {in nsg vss vss}}
-    {XM1   n {w 90 l 0.13 nf 18}         {na ng1 in vss}}
-    {XMsf  p {w 780 l 0.13 nf 130}       {vss in ns ns} flip}
+    {XMsf  p {w 780 l 0.13 nf 130 gright 1} {vss in ns ns} flip}
     {XRsf  r {w 2 l 3.5}                 {ns vdd vss}}
     {XM2   n {w 48 l 0.13 nf 12}         {ng1 ns vss vss}}
     {XRD2  r {w 2 l 1}                   {ng1 vdd vss}}
+    {XRB   r {w 2 l 2}                   {vss in vss}}
+    {XMsk  n {w 8 l 0.15 nf 2}           {in nsg vss vss}}
+    {XM1   n {w 90 l 0.13 nf 18}         {na ng1 in vss}}
     {XRL1  r {w 3 l 4}                   {na vdd vss}}
+    {XMd1a n {w 8 l 0.13 nf 2}           {na vq u1 vss}}
+    {XMf1  n {w 8 l 0.13 nf 2}           {na nc t1 vss}}
     {XM3   n {w 28 l 0.13 nf 14}         {nb na vss vss}}
     {XR3   r {w 2 l 8}                   {nb vdd vss}}
+    {XMf2  n {w 8 l 0.13 nf 2}           {nb outp t2 vss}}
+    {XMd2a n {w 8 l 0.13 nf 2}           {nb vq u2 vss}}
     {XM4   n {w 8 l 0.13 nf 4}           {nc nb vss vss}}
     {XR4   r {w 2 l 6.4}                 {nc vdd vss}}
     {XM5   n {w 8 l 0.13 nf 4}           {outp nc vss vss}}
     {XR5   r {w 2 l 6.4}                 {outp vdd vss}}
-    {XM6   n {w 2 l 0.13 nf 1}           {vq vq vss vss}}
-    {XR6   r {w 0.5 l 6.4}               {vq vdd vss}}
-  }
-  {
-    {XNt1  n {w 48 l 0.5 nf 12 dright 1} {t1 nf vss vss}}
-    {XNu1  n {w 48 l 0.5 nf 12 dright 1} {u1 nd vss vss}}
-    {XMd1b n {w 8 l 0.13 nf 2}           {vdd vq u1 vss} flip}
-    {XMd1a n {w 8 l 0.13 nf 2}           {na vq u1 vss} flip}
-    {XMf1  n {w 8 l 0.13 nf 2}           {na nc t1 vss} flip}
-    {XMr1  n {w 8 l 0.13 nf 2}           {vdd vq t1 vss} flip}
-    {XMf2  n {w 8 l 0.13 nf 2}           {nb outp t2 vss} flip}
-    {XMr2  n {w 8 l 0.13 nf 2}           {vdd vq t2 vss} flip}
-    {XMd2a n {w 8 l 0.13 nf 2}           {nb vq u2 vss} flip}
-    {XMd2b n {w 8 l 0.13 nf 2}           {vdd vq u2 vss} flip}
-    {XNu2  n {w 48 l 0.5 nf 12 dright 1} {u2 nd vss vss}}
-    {XNt2  n {w 48 l 0.5 nf 12 dright 1} {t2 nf vss vss}}
+    {XRlp  r {w 0.5 l 77 seg 8}          {outp olp vss}}
   }
 }
 # Ports in the order of spice/tia.sp's subcircuit.
@@ -91,7 +91,7 @@ set ports {in outp vdd vss iref reach2 reach1 reach0}
 # not at vdd), track pitch and width, margins of a channel.
 set gap 1.2
 set wellgap 2.4
-set pitch 0.6
+set pitch 0.8
 set trackw 0.24
 set margin 0.5
 
@@ -104,9 +104,12 @@ proc rect {layer x1 y1 x2 y2} {
 # A via of Magic contact type $via at (x, y); its metals are painted by the caller.
 proc cut {via x y {h 0.1}} { rect $via [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
 
-# Generate one device at the origin; returns its instance name.
+# Generate one device; returns its instance name.
+# Magic drops a new use that lands on an identical one, so each device is generated at a place of
+# its own (far below the layout) and each row is first put together at a height of its own.
 proc make {name kind sizes} {
-    box values 0 0 0 0
+    global made
+    box values 0 [expr {-1000 - 100 * [incr made]}] 0 [expr {-1000 - 100 * $made}]
     set w [dict get $sizes w]; set l [dict get $sizes l]
     switch $kind {
         n - p {
@@ -135,16 +138,19 @@ proc at {inst label} {
 if {[catch {
 
 # ---------------------------------------------------------------------------------------------
-# 1. Generate every device at the origin, then place the rows.
+# 1. Generate every device, then place the rows.
 load tia
+set made 0
 set placed {}
 set r 0
 set rowy 0
+set aligns {}
 foreach row $rows {
     set x 0
     set rowh 0
     foreach dev $row {
         lassign $dev name kind sizes nets flip
+        if {$name eq "align"} { lappend aligns [list $r $kind $sizes]; continue }
         set seg [expr {[dict exists $sizes seg] ? [dict get $sizes seg] : 1}]
         set parts {}
         if {$seg > 1} {
@@ -164,7 +170,7 @@ foreach row $rows {
             if {$name eq "XMsf" || [lindex $placed end 0] eq "XMsf"} { set g $wellgap }
             if {$x > 0} { set x [expr {$x + $g}] }
             select cell $iname
-            move to [snap $x] 0
+            move to [snap $x] [expr {1000 * $r}]
             # nets of this piece: a series string's inner nodes are ${name}_m$i
             set pnets $nets
             if {$seg > 1} {
@@ -182,9 +188,21 @@ foreach row $rows {
     lappend rowheights $rowh
     incr r
 }
+# a row that says "align A B" moves sideways until device A stands over device B
+proc centre {inst} { lassign [bbox $inst] x1 y1 x2 y2; return [expr {($x1 + $x2) / 2.0}] }
+foreach a $aligns {
+    lassign $a r dev under
+    set dx [expr {[centre $under] - [centre $dev]}]
+    foreach p $placed {
+        if {[lindex $p 4] != $r} continue
+        lassign [bbox [lindex $p 0]] x1 y1
+        select cell [lindex $p 0]
+        move to [snap [expr {$x1 + $dx}]] $y1
+    }
+}
 
 # ---------------------------------------------------------------------------------------------
-# 2. Terminals: {net x y dir how}, y from the row's bottom. how: strip (a MOS diffusion strip's
+# 2. Terminals: {net x y dir how}, y where the row was put together (1000 um x its index). how: strip (a MOS diffusion strip's
 #    Metal1: a via to the stub), m2 (a resistor's end, where the generator put Metal2),
 #    gate (Metal1 from the gate bar over the ring's open top to a via), ring (via on the guard
 #    ring's bottom Metal1), top (MIM top plate, TopMetal1), bot (MIM bottom plate, Metal5).
@@ -225,7 +243,9 @@ foreach p $placed {
                 for {set k 0} {$k <= $nf} {incr k} {
                     lappend strips [list [expr {$x0 + $k * $dx}] [expr {$k % 2 ? $s : $d}] [expr {$k % 2 ? "down" : "up"}]]
                 }
+                # gright: the gate leaves at the last source strip instead
                 set xg [expr {$x0 + $dx}]
+                if {[dict exists $sizes gright]} { set xg [expr {$x0 + ($nf % 2 ? $nf : $nf - 1) * $dx}] }
                 set xring $x0
                 set xmid [expr {$x0 + $dx / 2.0}]
             }
@@ -281,7 +301,7 @@ foreach p $placed {
             lappend terms [list $cb [expr {$ex - 0.6}] $ey down bot $r]
         }
     }
-    dict set tops $iname $top
+    dict set tops $iname [expr {$top - 1000 * $r}]
 }
 
 # ---------------------------------------------------------------------------------------------
@@ -330,7 +350,7 @@ foreach p $placed {
 set moved {}
 foreach t $terms {
     lassign $t net x y dir how r yv
-    set dy [lindex $rowbot $r]
+    set dy [expr {[lindex $rowbot $r] - 1000 * $r}]
     set t [lreplace $t 2 2 [expr {$y + $dy}]]
     if {$how eq "gate"} { set t [lreplace $t 6 6 [expr {$yv + $dy}]] }
     lappend moved $t
@@ -339,7 +359,8 @@ set terms $moved
 
 foreach pad $pads {
     lassign $pad iname x1 y1 x2 y2
-    set dy [lindex $rowbot [lindex [lsearch -inline -index 0 $placed $iname] 4]]
+    set r [lindex [lsearch -inline -index 0 $placed $iname] 4]
+    set dy [expr {[lindex $rowbot $r] - 1000 * $r}]
     rect metal1 $x1 [expr {$y1 + $dy}] $x2 [expr {$y2 + $dy}]
 }
 
