@@ -65,6 +65,8 @@ buys noise and bandwidth behind the trace.
 | tia_gain / tia_bw at the code found (300 fF + pad, no trace) | - | 69.38 dBOhm / 2.392 GHz | - | >= 48 / >= 1.75 at ss | tia_ac |
 | Zin at 1.5 GHz, ohm | 23.4 (deck) | 30.83 | 17.7 (deck) | <= 60 | tia_ac at ss; deck |
 | TIA supply, mA | 7.03 | 5.66 | 8.65 | - | frontend_lr |
+| lane: errors / bits, eye at the samplers, power | - | 0 / 136 (0 of 59 edge bits), 912 mVppd, 0.984 UI, 25.24 mW | - | 0 errors; >= 150 mVppd, >= 0.6 UI | lane (codes from training: reach 0, pie 57, pid 1), 591 CPU s |
+| model_eye_error_pct | - | 0.62 | - | <= 20 | lane |
 
 Worst peaking of the TIA's own response (300 fF and pad, no trace) over codes 0, 3, 7 at tt, ss, ff and
 ss 1.14 V -40 C: +3.7 dB at 7.1 GHz (ff, code 7); none at tt and ss (deck). At ss 1.14 V -40 C the
