@@ -91,7 +91,7 @@ set ports {in outp vdd vss iref reach2 reach1 reach0}
 # not at vdd), track pitch and width, margins of a channel.
 set gap 1.2
 set wellgap 2.4
-set pitch 0.8
+set pitch 0.6
 set trackw 0.24
 set margin 0.5
 
@@ -185,6 +185,14 @@ foreach row $rows {
             incr i
         }
     }
+    # devices hang from the row's top: drains, gates and resistors' first ends (the signal nodes)
+    # get short stubs up; sources and rings (mostly vss) take the long way down
+    foreach p $placed {
+        if {[lindex $p 4] != $r} continue
+        lassign [bbox [lindex $p 0]] x1 y1 x2 y2
+        select cell [lindex $p 0]
+        move to $x1 [snap [expr {$y1 + $rowh - ($y2 - $y1)}]]
+    }
     lappend rowheights $rowh
     incr r
 }
@@ -266,7 +274,10 @@ foreach p $placed {
             # the ring's top side lies as far above the cell's middle as its bottom side below
             set ringtop [expr {$y1 + $y2 - $yb}]
             set ygv [expr {$ringtop + 0.55}]
-            lappend terms [list $g $xg $yg up gate $r $ygv]
+            # the gate's stub rises beside the device, in the gap to its neighbour, away from the
+            # drain stubs (Miller capacitance): left of it, or right with gright
+            set xv [expr {[dict exists $sizes gright] ? $x2 + $gap / 2.0 : $x1 - $gap / 2.0}]
+            lappend terms [list $g $xv $yg up gate $r $ygv $xg]
             # a single finger's bottom gate contact is under Metal1's minimum area: widen it sideways
             # (below the strips' ends, clear of the ring's sides)
             if {$nf == 1} {
@@ -345,7 +356,7 @@ foreach p $placed {
     lassign $p iname kind sizes nets r
     lassign [bbox $iname] x1 y1
     select cell $iname
-    move to $x1 [lindex $rowbot $r]
+    move to $x1 [snap [expr {$y1 + [lindex $rowbot $r] - 1000 * $r}]]
 }
 set moved {}
 foreach t $terms {
@@ -450,8 +461,9 @@ foreach t $terms {
             cut via2 $x $yt
         }
         gate {
-            rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $yv
-            rect metal1 [expr {$x - 0.15}] [expr {$yv - 0.15}] [expr {$x + 0.15}] [expr {$yv + 0.15}]
+            set xg [lindex $t 7]
+            rect metal1 [expr {$xg - 0.15}] $y [expr {$xg + 0.15}] $yv
+            rect metal1 [expr {min($x, $xg) - 0.15}] [expr {$yv - 0.15}] [expr {max($x, $xg) + 0.15}] [expr {$yv + 0.15}]
             rect metal2 [expr {$x - 0.1}] [expr {$yv - 0.15}] [expr {$x + 0.1}] [expr {$yt + $e}]
             cut via1 $x $yv
             cut via2 $x $yt
