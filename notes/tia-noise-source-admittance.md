@@ -40,7 +40,9 @@ schematic, ss unless said):
    S2D capacitor) minimising the noise at ss, code 0, with la_bw >= 1.82 GHz and a current cap: with
    5.5 mA at ss (7.0 at tt) 1.33 uArms at ss (the committed design, 1.36 after the feedback pairs
    went back to 8 um, notes/tia-feedback-peaking.md); with 6 mA at ss (7.4 at tt, still with 16 um
-   pairs) 1.27 at ss and 1.22 at tt. Each further 0.05 uArms cost about 0.5 mA.
+   pairs) 1.27 at ss and 1.22 at tt. On the committed design, 0.8 mA more in the follower and the
+   booster (its load 2.8 um long, booster 60 um with a 0.8 um load) gives 1.253 / 1.332 / 1.120
+   uArms at tt / ss / ff (deck): about 1.5 mA for each further 0.05 uArms.
 
 **Why it stays open** (estimates from the figures above): at la_bw = 1.8 GHz the integral of
 (en Ys / Ht)^2 with en = 1.3 nV/sqrt(Hz) is ~0.7 uArms, and the low-frequency floor of ~19
