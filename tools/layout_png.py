@@ -13,7 +13,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 
-def main(gds, png, width=900, height=900):
+def main(gds, png, width=900):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
@@ -22,7 +22,9 @@ def main(gds, png, width=900, height=900):
     top = layout.top_cell()
     box = top.dbbox()
     # a margin at the bottom for the caption
-    view.zoom_box(db.DBox(box.left - 2, box.bottom - 0.09 * box.height(), box.right + 2, box.top + 2))
+    shown = db.DBox(box.left - 2, box.bottom - 0.09 * box.height(), box.right + 2, box.top + 2)
+    view.zoom_box(shown)
+    height = int(width * shown.height() / shown.width())
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     caption = (f"{top.name}: {box.width():.1f} x {box.height():.1f} um, from {os.path.basename(gds)}. "
