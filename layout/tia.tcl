@@ -2,8 +2,9 @@
 # build/gds/tia.gds. Run by `make tia-gds`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tia.tcl
 #
-# Scheme: the devices stand in rows. Every MOS has its own guard ring (a p-tap ring on vss, an n-tap
-# ring in its own n-well on vdd, or on ns for the follower XMsf). Each terminal is taken by a Metal2
+# Scheme: the devices stand in rows. Every MOS and resistor has its own guard ring (a p-tap ring on
+# vss, the one substrate ground; a PMOS an n-tap ring in its own n-well, on vdd, or on ns for the
+# follower XMsf). Each terminal is taken by a Metal2
 # stub into the channel above or below its row, where each net has a horizontal Metal3 track: drain
 # strips, gates, a resistor's first end and a MIM's top plate go up; source strips, guard rings, a
 # resistor's second end and a MIM's bottom plate go down. A net with tracks in more than one channel
@@ -11,13 +12,12 @@
 # The netlist is spice/tia.sp: device names, sizes and nets follow it (LVS checks them).
 
 # ---------------------------------------------------------------------------------------------
-# Devices: name kind sizes nets [flip]. Rows are listed bottom to top, devices left to right; a row
-# that begins {align A B} is moved sideways until its device A stands over device B.
+# Devices: name kind sizes nets [flip]. Rows are listed bottom to top, devices left to right.
 #   n/p  sg13_lv_nmos/pmos: w (total) l nf [gen {more generator settings}]; nets d g s b. Drains go
-#        up, sources down; flip swaps them; gright takes the gate up at the last source strip, not
-#        the first. dright: unshared fingers, each with its drain on its
-#        right-hand strip, which Magic's extraction names the drain: the DAC's diodes and tails, for
-#        the benches that find the diodes by drain = gate and sum the tails' drain currents.
+#        up, sources down; flip swaps them; a gate rises beside the device's left end, or its right
+#        end with gright. dright: unshared fingers, each with its drain on its right-hand strip,
+#        which Magic's extraction names the drain: the DAC's diodes and tails, for the benches that
+#        find the diodes by drain = gate and sum the tails' drain currents.
 #   r    rppd: w l [seg N: N equal straight pieces in series, folded]; nets a b bulk; a on top.
 #   c    cap_cmim: w l; nets top bottom.
 # ---------------------------------------------------------------------------------------------
@@ -104,7 +104,8 @@ proc rect {layer x1 y1 x2 y2} {
 # A via of Magic contact type $via at (x, y); its metals are painted by the caller.
 proc cut {via x y {h 0.1}} { rect $via [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}] }
 
-# Generate one device; returns its instance name.
+# Generate one device with Magic's device-generator call (magic::gencell and the kit's sg13g2::
+# generators); returns its instance name.
 # Magic drops a new use that lands on an identical one, so each device is generated at a place of
 # its own (far below the layout) and each row is first put together at a height of its own.
 proc make {name kind sizes} {
@@ -123,7 +124,10 @@ proc make {name kind sizes} {
                 doverlap [expr {[dict exists $sizes dright] ? 0 : 1}] {*}$extra
         }
         r { magic::gencell sg13g2::rppd $name w $w l $l b 0 bar 0 }
-        c { magic::gencell sg13g2::cap_cmim $name w $w l $l wmax 75 lmax 75 }
+        c {
+            # the generator stops at 30 um a side; the kit's rule MIM.g allows 5625 um2 (75 um square)
+            magic::gencell sg13g2::cap_cmim $name w $w l $l wmax 75 lmax 75
+        }
     }
     return $name
 }
@@ -143,14 +147,11 @@ load tia
 set made 0
 set placed {}
 set r 0
-set rowy 0
-set aligns {}
 foreach row $rows {
     set x 0
     set rowh 0
     foreach dev $row {
         lassign $dev name kind sizes nets flip
-        if {$name eq "align"} { lappend aligns [list $r $kind $sizes]; continue }
         set seg [expr {[dict exists $sizes seg] ? [dict get $sizes seg] : 1}]
         set parts {}
         if {$seg > 1} {
@@ -193,20 +194,7 @@ foreach row $rows {
         select cell [lindex $p 0]
         move to $x1 [snap [expr {$y1 + $rowh - ($y2 - $y1)}]]
     }
-    lappend rowheights $rowh
     incr r
-}
-# a row that says "align A B" moves sideways until device A stands over device B
-proc centre {inst} { lassign [bbox $inst] x1 y1 x2 y2; return [expr {($x1 + $x2) / 2.0}] }
-foreach a $aligns {
-    lassign $a r dev under
-    set dx [expr {[centre $under] - [centre $dev]}]
-    foreach p $placed {
-        if {[lindex $p 4] != $r} continue
-        lassign [bbox [lindex $p 0]] x1 y1
-        select cell [lindex $p 0]
-        move to [snap [expr {$x1 + $dx}]] $y1
-    }
 }
 
 # ---------------------------------------------------------------------------------------------
