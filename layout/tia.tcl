@@ -27,6 +27,7 @@ set rows {
     {XCq   c {w 20 l 20}                 {vq vss}}
     {XCbf  c {w 36 l 36}                 {nbpf vdd}}
     {XRbf  r {w 0.5 l 96 seg 2}          {nbpf nbp vss}}
+    {XRlp  r {w 0.5 l 77 seg 2}          {outp olp vss}}
   }
   {
     {XMoa  n {w 1 l 0.13 nf 1}           {nmo vq tot vss}}
@@ -81,7 +82,6 @@ set rows {
     {XR4   r {w 2 l 6.4}                 {nc vdd vss}}
     {XM5   n {w 8 l 0.13 nf 4}           {outp nc vss vss}}
     {XR5   r {w 2 l 6.4}                 {outp vdd vss}}
-    {XRlp  r {w 0.5 l 77 seg 8}          {outp olp vss}}
   }
 }
 # Ports in the order of spice/tia.sp's subcircuit.
