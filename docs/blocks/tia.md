@@ -67,6 +67,7 @@ buys noise and bandwidth behind the trace.
 | TIA supply, mA | 7.03 | 5.66 | 8.65 | - | frontend_lr |
 | lane: errors / bits, eye at the samplers, power | - | 0 / 136 (0 of 59 edge bits), 912 mVppd, 0.984 UI, 25.24 mW | - | 0 errors; >= 150 mVppd, >= 0.6 UI | lane (codes from training: reach 0, pie 57, pid 1), 591 CPU s |
 | model_eye_error_pct | - | 0.62 | - | <= 20 | lane |
+| reach-code step settle 0 -> 7 / 7 -> 3, ns (eye at the LA output within 5 %) | - | 51.5 / 141.3 (first cut: 2206 ns at ss) | - | the search waits 320 words (4.1 us) >= 1.5 x [R6] | reach_step (design-time copy of the configuration), 1497 CPU s |
 
 Worst peaking of the TIA's own response (300 fF and pad, no trace) over codes 0, 3, 7 at tt, ss, ff and
 ss 1.14 V -40 C: +3.7 dB at 7.1 GHz (ff, code 7); none at tt and ss (deck). At ss 1.14 V -40 C the
