@@ -12,4 +12,7 @@ pairs 8 um (ng 2), whose lower Vgs leaves the tails >= 0.17 V at ss. Tail sum no
 over the codes at tt / ss / ff (bench frontend_lr, schematic), 2.6 % at ss 1.14 V -40 C (design-time
 deck runs/tia/explore.py). The codes now trade 9.2 dB of transimpedance (70.7 to 61.5 dBOhm at tt)
 monotonically, and the bandwidth behind the trace rises monotonically with the code at every corner
-(1.79 to 2.03 GHz at ss); why the code moves it little: notes/tia-trace-input-impedance.md.
+(1.79 to 2.03 GHz at ss); why the code moves it little: notes/tia-trace-input-impedance.md. A code
+step now settles in 51.5 ns (0 -> 7) and 141.3 ns (7 -> 3) at ss (bench reach_step through signoff
+sim with a design-time copy of the configuration, schematic), against 2206 ns with the first cut,
+since the stages' DC no longer moves.

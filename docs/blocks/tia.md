@@ -88,12 +88,12 @@ the low-frequency floor is M1's bias current through RB, the sink and RL1
 - The 1.2 uArms noise target is met at ff only (1.277 tt, 1.360 ss): three attempts and the analysis
   are in notes/tia-noise-source-admittance.md; listed in signoff/pending as target_tia_noise.
 - The slow loop slews the sink's gate at ~5 mV/us (40 nA into 8 pF).
-- Margins outside the specification's corners (deck): at ff, 1.14 V, 85 C (res, cap bcs) M1 sits at the edge of
-  saturation (vds 0.209 V, saturation 0.217 V: na falls to 0.46 V with the low thresholds while the
-  input rises to 0.25 V) and the bandwidth behind the trace is 1.29 GHz at code 0 (1.45 at code 7),
-  where the chain without the trace already ends at 1.74 GHz; a 20 um stage 1 would give M1 0.24 V there for +1 % of
-  noise at ss (not taken in this cut). At 400 uA of mean photocurrent (ss) the sink's gate reaches
-  1.02 V, the top of the OTA's range, and outp sits 10 mV under vq.
+- Margins outside the specification's corners (deck): at ff, 1.14 V, 85 C (res, cap bcs) M1 sits at
+  the edge of saturation (vds 0.209 V, saturation 0.217 V: na falls to 0.46 V with the low thresholds
+  while the input rises to 0.25 V) and the bandwidth behind the trace is 1.29 GHz at code 0 (1.45 at
+  code 7), where the chain without the trace already ends at 1.74 GHz; a 20 um stage 1 would give M1
+  0.24 V there for +1 % of noise at ss (not taken in this cut). At 400 uA of mean photocurrent (ss)
+  the sink's gate reaches 1.02 V, the top of the OTA's range, and outp sits 10 mV under vq.
 - Crossed conditions (bench frontend_lr through `signoff sim docs/corners/crossed.toml frontend_lr
   --corner C`, schematic): ss_cold (ss, 1.14 V, -40 C) tail sum 2.61 %, la_bw 2.30 to 2.35 GHz, noise
   1.41 uArms at code 0; ff_hot (ff, 1.14 V, 85 C) tail sum 4.79 %, la_bw 1.29 to 1.45 GHz, noise 1.19
