@@ -15,10 +15,10 @@ device's row, place and sizes):
 
 | row | devices | why there |
 |---|---|---|
-| 1 | XCi (73 um square, 8 pF), XCq (20 um), XCbf (36 um), XRbf (96 um as two 48 um pieces) | the big capacitors and the bias filter to the side, away from the signal path |
+| 1 | XCi (73 um square, 8 pF), XCq (20 um), XCbf (36 um), XRbf (96 um as two 48 um pieces), XRlp (77 um as two 38.5 um pieces) | the big capacitors and the long slow resistors to the side, away from the signal path |
 | 2 | slow-loop OTA, bias mirrors, reach DAC (units, switches, diodes XNf, XNd), DAC tails XNt1/XNu1/XNt2/XNu2, the feedback pairs' reference and dummy halves (XMr1, XMd1b, XMr2, XMd2b), replica XM6, XR6 | the DAC's diodes beside their tails; the tails under the signal halves of their pairs |
 | 3 | XNot (0.5 um x 160 um, the OTA's tail) | a single 160 um finger sets the layout's width |
-| 4 | XMsf (780 um, 130 fingers, own n-well tied to ns), XRsf, XM2, XRD2, XRB, XMsk, XM1, XRL1, XMd1a, XMf1, XM3, XR3, XMf2, XMd2a, XM4, XR4, XM5, XR5, XRlp (77 um as eight pieces) | the signal path left to right; each feedback pair's signal half beside the stage whose node it drives, so na, nb, nc and outp each stay on one track |
+| 4 | XMsf (780 um, 130 fingers, own n-well tied to ns), XRsf, XM2, XRD2, XRB, XMsk, XM1, XRL1, XMd1a, XMf1, XM3, XR3, XMf2, XMd2a, XM4, XR4, XM5, XR5 | the signal path left to right; each feedback pair's signal half beside the stage whose node it drives, so na, nb, nc and outp each stay on one track |
 
 Wiring: each terminal is taken by a Metal2 stub to a horizontal Metal3 track of its net in the channel
 above its row (drains, gates, a resistor's first end, a MIM top plate through TopMetal1) or below it
@@ -35,18 +35,23 @@ Magic writes rppd without EXTBlock (111/0); the script adds it (notes/layout-rpp
 
 ## What was run, and the figures
 
-All from /work/main at commit c7974a3 (layout/tia.tcl) with spice/tia.sp of commit 32bb70b, on
-2026-12-20, on a machine shared with other simulations.
+All from /work/main at commit 915aa26 (layout/tia.tcl) with spice/tia.sp of commit 32bb70b (its final
+sizes), on 2026-12-20, on a machine shared with other simulations.
 
 | what | command | result |
 |---|---|---|
-| layout | `make tia-gds` | 61 device cells (55 devices; XRlp and XRbf in 8 and 2 series pieces), 62 tracks, 19 connectors; 3.3 s wall, 3.2 s CPU |
-| DRC | `signoff run signoff/tia.toml` (kit's KLayout deck) | 0 errors (antenna and density rules not run: signoff runs neither here) |
+| layout | `make tia-gds` | 55 device cells (53 devices; XRbf and XRlp in two series pieces each), 57 tracks, 20 connectors; 3.3 s wall, 3.2 s CPU |
+| DRC | `signoff run signoff/tia.toml -j 2` (the kit's KLayout deck) | 0 errors (antenna and density rules are not run there) |
 | LVS | same run (Magic extraction, netgen) | match with spice/tia.sp (parallel fingers and series pieces merged) |
-| extraction | same run, parasitics "c" | tia.wiring_fF = 898.7 fF (all nets, coupling counted once); capacitance only, no wire resistance |
-| area | same run | tia.area_um2 = 28488 um2 (200.9 x 142.0 um bounding box) |
-| layout fault | same run, [[fault]] tia_layout_gate_via (tests/faults/tia_layout_gate_via.patch, build `make tia-gds`) | caught by lvs: "69 nets in the layout, 29 in the schematic; port in lacks 1 sg13_lv_pmos gate; ..." |
-| whole run | `signoff run signoff/tia.toml -j 2` | SIGNOFF PASS; 11 min 39 s wall, 17 min 28 s CPU (user) |
+| extraction | same run, parasitics "c" | tia.wiring_fF = 889.0 fF (all nets; capacitance only, no wire resistance) |
+| area | same run | tia.area_um2 = 25448 um2 (185.3 x 137.4 um) |
+| layout fault | same run, [[fault]] tia_layout_gate_via (tests/faults/tia_layout_gate_via.patch, build `make tia-gds`) | caught by lvs ("69 nets in the layout, 29 in the schematic; in the layout, port in lacks 1 sg13_lv_pmos gate; ...") |
+| whole run | same run | SIGNOFF PASS; 14 min 8 s wall, 21 min 5 s CPU (user) |
+
+In signoff/tia.toml only the TIA is a cell: the bench's other blocks (pad, S2D, LA, bias, clock path,
+samplers, demux) are its fixture, read from their schematics in every simulation's header ([spice]
+include), since kind analog counts a row whose bench holds a cell without layout as met on the
+schematic only. They are judged in signoff/rx.toml.
 
 Row tia_bw_drawn (at least 1.75 GHz; bench tia_ac: block simulations, the model fitted to them,
 training, then the .ac of photodiode, pad, extracted TIA, S2D and LA at the long-reach code found),
@@ -54,34 +59,36 @@ from that run, extracted layout:
 
 | corner | code found | bandwidth | transimpedance | Zin at 1.5 GHz | TIA supply |
 |---|---|---|---|---|---|
-| tt | 1 | 3.5155 GHz | 68.03 dBOhm | 23.6 ohm | 7.04 mA |
-| ss | 3 | 3.2720 GHz | 64.18 dBOhm | 30.6 ohm | 5.67 mA |
-| ff | 0 | 3.6753 GHz | 71.41 dBOhm | 18.2 ohm | 8.65 mA |
+| tt | 2 | 3.9905 GHz | 66.30 dBOhm | 23.2 ohm | 7.04 mA |
+| ss | 0 | 2.0331 GHz | 69.41 dBOhm | 32.3 ohm | 5.66 mA |
+| ff | 0 | 3.6444 GHz | 71.41 dBOhm | 18.2 ohm | 8.65 mA |
 
-The code that training finds moves the figure: at code 0 the bandwidth is lowest. Design-time runs
-at ss, code 0 (both found code 0): `signoff sim signoff/tia.toml tia_ac --corner ss --samples 0
---schematic` gave 2.3918 GHz on the schematic (with its estimated loads: none in the TIA), and the same
-bench's .ac deck (ss, code 0) rerun on this layout's extracted netlist gave 2.035 GHz; with every
-extracted wiring capacitor removed it gives 2.258 GHz (the rest is the extracted junctions).
+The code that training finds moves the figure, and it moved between runs (an earlier whole run, on
+the layout of step 7 below, found code 3 at ss: 3.2720 GHz; code 1 at tt: 3.5155 GHz). Code 0 gives
+the lowest bandwidth, which binds at ss. Against the schematic at the same code: `signoff sim
+signoff/tia.toml tia_ac --corner ss --samples 0 --schematic` (design-time, spice/tia.sp of 32bb70b,
+code 0 found) gave 2.3918 GHz; the extracted layout 2.0331 GHz. Bench tia_ac's ss .ac deck at code 0,
+rerun on this extraction with every extracted wiring capacitor removed, gives 2.266 GHz (the rest is
+the extracted junctions and device sizes).
 Not run: the row at the crossed corners, mismatch samples, wire resistance ("rc"), the lane on the
 extracted TIA (signoff/rx.toml still simulates the schematic TIA).
 
 ## Where the wiring capacitance sits, and what it costs (design-time, ss, code 0)
 
-Extracted capacitance on the signal nodes of the final layout (fF, with its largest partners):
+Extracted capacitance on the signal nodes (fF, with its largest partners; the netlist of the run above):
 
 | net | total | largest couplings |
 |---|---|---|
-| in | 95.7 | ns 47.1 (the follower's gate to its own source strips), vss 26.7, na 13.1 |
-| na | 34.0 | in 13.1 (XM1's drain and source strips), vss 11.0, vq 3.5 |
-| ns | 180.9 | vss 131.8 (the follower's 130 fingers: source and drain strips side by side), in 47.1 |
-| ng1 | 23.7 | vss 15.3, in 4.5 |
-| nb | 20.9 | vss 11.0, nc 3.5, outp 1.6 |
-| nc | 14.7 | vss 6.3, nb 3.5, vq 2.9 |
-| outp | 9.2 | vss 5.6, nb 1.6, nc 1.0 |
+| in | 93.7 | ns 47.1 (the follower's gate to its own source strips), vss 25.0, na 13.1 |
+| na | 33.8 | in 13.1 (XM1's drain and source strips), vss 11.0, vq 3.5 |
+| ns | 179.8 | vss 130.7 (the follower's 130 fingers: source and drain strips side by side), in 47.1 |
+| ng1 | 23.1 | vss 14.5, in 4.5 |
+| nb | 21.0 | vss 11.3, nc 3.5, outp 1.6 |
+| nc | 14.8 | vss 6.4, nb 3.5, vq 2.9 |
+| outp | 14.6 | vss 9.5, nb 1.6, nc 1.1 |
 
 Removing one net pair's extracted coupling from the netlist and rerunning the deck shows that gate to
-drain coupling of the gain stages (Miller capacitance) cost the most: on the layout of step 3 below,
+drain coupling of the gain stages (Miller capacitance) cost the most: on the layout of step 5 below,
 nb-nc (7.1 fF) alone took 0.25 GHz. The row was missed at ss until the layout was changed for it, step
 by step ("bench": `signoff sim signoff/tia.toml tia_ac --corner ss --samples 0`, code 0 found each
 time; "deck": the bench's ss .ac deck at code 0 rerun on the new extraction):
@@ -94,7 +101,8 @@ time; "deck": the bench's ss .ac deck at code 0 rerun on the new extraction):
 | 4 | XRlp (8 pieces) beside XR5 | 1.698 GHz (deck) |
 | 5 | the pairs' signal halves beside the stages they drive, their other halves and the tails in the bias row | 1.8374 GHz (bench) |
 | 6 | devices hang from their row's top: short drain and gate stubs | 1.988 GHz (deck) |
-| 7 | each gate's stub rises beside its device, not between its drain stubs (this layout) | 2.035 GHz (deck) |
+| 7 | each gate's stub rises beside its device, not between its drain stubs | 2.035 GHz (deck) |
+| 8 | XRlp back in the capacitor row, two pieces (outp 14.6 fF instead of 9.2; 10 % less area): this layout | 2.033 GHz (deck) |
 
 Track pitch (0.6, 0.8 or 1.0 um) moved the figure by less than 0.01 GHz and stays at 0.6 um.
 
