@@ -230,16 +230,19 @@ def _subckt_lines(netlist_text, name):
 def dac_tails(netlist_text):
     """The reach DAC's tails in the tia: the mirrors of its feedback and dummy diodes (nets nf, nd).
 
+    A diode is an NMOS with its gate on nf or nd and its drain or its source on the gate, a tail one
+    with its gate there and neither: an extracted netlist names either diffusion the drain (Magic: a
+    finger's right-hand one), so the caller sums the tails' currents as magnitudes.
     Returns the instance names (lower case). A netlist without both diodes and their mirrors raises."""
     tails, diodes = [], set()
     for line in _subckt_lines(netlist_text, "tia"):
         words = [w for w in line.split() if "=" not in w]
         if not words[0].lower().startswith("x") or len(words) < 6:
             continue
-        d, g = words[1].lower(), words[2].lower()
+        d, g, s = words[1].lower(), words[2].lower(), words[3].lower()
         if words[-1].lower() != "sg13_lv_nmos" or g not in ("nf", "nd"):
             continue
-        if d == g:
+        if g in (d, s):
             diodes.add(g)
         else:
             tails.append(words[0].lower())
@@ -308,7 +311,7 @@ def frontend_deck(corner, reach, netlist_text, tmax, csa, codes=CODES, transient
     PRBS) a code (transient=False: no transient). Returns (deck, t_stop, large)."""
     pwl, t_stop, large = photodiode_pwl(reach, _lane("T_EDGE"))
     tails = dac_tails(netlist_text)
-    tail_expr = " + ".join(f"@n.xtia.{d}.nsg13_lv_nmos[ids]" for d in tails)
+    tail_expr = " + ".join(f"abs(@n.xtia.{d}.nsg13_lv_nmos[ids])" for d in tails)
     lines = [f"* blocks: front end, {'long reach (300 fF -> trace -> pad)' if reach == 'lr' else 'short reach (130 fF at the pad)'}, "
              f"reach codes {codes[0]}..{codes[-1]}, {corner.name}",
              *frontend_circuit(corner, reach, pwl, csa),

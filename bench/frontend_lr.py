@@ -29,8 +29,9 @@ HAND_CODE) also under the plain NAME:
                    lower bound on la_noise_uarms (a first-order chain's noise bandwidth is pi/2 wider);
                    the bench fails if la_noise_uarms does not exceed it [R7]
   tail_f1_ua, tail_d1_ua, tail_sum1_ua   the reach DAC's tails at the operating point: Gf1's feedback
-                   tail (tia.XNt1), its dummy's (tia.XNu1) and their sum; tail_f2_ua, tail_d2_ua,
-                   tail_sum2_ua the same for Gf2 (XNt2, XNu2)
+                   tail (tia.XNt1, feeding t1), its dummy's (tia.XNu1, u1) and their sum; tail_f2_ua,
+                   tail_d2_ua, tail_sum2_ua the same for Gf2 (XNt2, XNu2). Each tail is found by the net
+                   it feeds (tail_devices()), so the bench reads the extracted TIA's fingers too
   pulse_peak_mv    peak excursion at tia.outp for one UI of 20 uA (0 -> 20 uA -> 0, 100 ps edges)
   pulse_s2d_mvppd, pulse_la_mvppd   peak differential excursion at the S2D and LA outputs, same pulse
   outp_dc_v, tia_ma   operating point (tia.outp, the TIA's supply current)
@@ -67,7 +68,30 @@ T_START = 1.0e-9       # pulse starts here
 T_STOP = 6.0e-9
 TMAX_PULSE = 2e-12     # largest transient step of the pulse run
 CODES = range(8)
-TAILS = {"f1": "xnt1", "d1": "xnu1", "f2": "xnt2", "d2": "xnu2"}
+TAILS = {"f1": "t1", "d1": "u1", "f2": "t2", "d2": "u2"}   # each tail by the net it feeds
+
+
+def tail_devices(netlist_text):
+    """The reach DAC's four tails by the net each feeds (Gf1's t1, its dummy's u1, Gf2's t2, u2): the
+    NMOS instances of the tia with the gate on nf or nd and a diffusion on that net. On the schematic
+    one instance a tail; on the extracted TIA one a finger, named by Magic with either diffusion as
+    the drain, so the deck sums magnitudes. A tail not found raises."""
+    from blocks_sim import _subckt_lines
+    found = {k: [] for k in TAILS}
+    for line in _subckt_lines(netlist_text, "tia"):
+        words = [w for w in line.split() if "=" not in w]
+        if not words[0].lower().startswith("x") or len(words) < 6 or words[-1].lower() != "sg13_lv_nmos":
+            continue
+        d, g, s = (w.lower() for w in words[1:4])
+        if g not in ("nf", "nd"):
+            continue
+        for k, net in TAILS.items():
+            if net in (d, s):
+                found[k].append(words[0].lower())
+    missing = [TAILS[k] for k, v in found.items() if not v]
+    if missing:
+        raise BenchError(f"no reach-DAC tail feeding {', '.join(missing)} in the tia's netlist")
+    return found
 
 PER_CODE = ["zt_dbohm", "bw_hz", "s2d_zt_dbohm", "s2d_bw_hz", "la_zt_dbohm", "la_bw_hz",
             "la_onoise_vrms", "tia_onoise_vrms", "tia_inoise_arms", "outp_dc_v", "tia_ma",
@@ -77,6 +101,7 @@ PER_CODE = ["zt_dbohm", "bw_hz", "s2d_zt_dbohm", "s2d_bw_hz", "la_zt_dbohm", "la
 
 def deck(corner):
     """One deck: every code's op, .ac, .noise and pulse, printed as NAME_cN = value."""
+    tails = tail_devices(Path(corner.netlist).read_text())
     t2 = T_START + UI
     pulse = (f"Ipu 0 pd PWL(0 0 {T_START - T_EDGE / 2:.6g} 0 {T_START + T_EDGE / 2:.6g} {I_PULSE:g} "
              f"{t2 - T_EDGE / 2:.6g} {I_PULSE:g} {t2 + T_EDGE / 2:.6g} 0 {T_STOP:.6g} 0)")
@@ -102,7 +127,8 @@ def deck(corner):
                 f"alterparam c2={bits[0]}", f"alterparam c1={bits[1]}", f"alterparam c0={bits[2]}",
                 f"alterparam imean={I_MEAN_LR:g}", "reset",
                 "op",
-                *[f"let tail_{k}_a = @n.xtia.{dev}.nsg13_lv_nmos[ids]" for k, dev in TAILS.items()],
+                *[f"let tail_{k}_a = " + " + ".join(f"abs(@n.xtia.{dev}.nsg13_lv_nmos[ids])" for dev in devs)
+                  for k, devs in tails.items()],
                 "let outp_dc_v = v(tout)", "let tia_ma = -i(Vddt) * 1000",
                 *[f'echo "tail_{k}_a{s} = $&tail_{k}_a"' for k in TAILS],
                 f'echo "outp_dc_v{s} = $&outp_dc_v"', f'echo "tia_ma{s} = $&tia_ma"',

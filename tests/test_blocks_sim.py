@@ -134,3 +134,17 @@ def test_garbled_pi_is_refused(change, message):
         d["pi"]["data"]["ph0"][17] = math.nan
     with pytest.raises(ContractError, match=message):
         validate(d, need_pi=True)
+
+
+def test_dac_tails_on_schematic_and_extracted_fingers():
+    """The reach DAC's diodes and tails: the schematic's four tails, and an extracted TIA's fingers with
+    either diffusion named the drain (a diode by its drain or its source on the gate)."""
+    assert sorted(blocks_sim.dac_tails((ROOT / "spice" / "tia.sp").read_text())) == ["xnt1", "xnt2", "xnu1", "xnu2"]
+    extracted = "\n".join([
+        ".subckt tia in outp vdd vss iref reach2 reach1 reach0",
+        "X1 t1 nf vss vss sg13_lv_nmos w=4u l=0.5u", "X2 vss nf t1 vss sg13_lv_nmos w=4u l=0.5u",
+        "X3 u1 nd vss vss sg13_lv_nmos w=4u l=0.5u", "X6 nf nf vss vss sg13_lv_nmos w=6u l=0.5u",
+        "X7 vss nd nd vss sg13_lv_nmos w=6u l=0.5u", ".ends"])
+    assert blocks_sim.dac_tails(extracted) == ["x1", "x2", "x3"]
+    with pytest.raises(blocks_sim.BenchError):
+        blocks_sim.dac_tails(extracted.replace("X7 vss nd nd", "X7 vss nd n9"))

@@ -81,6 +81,7 @@ def test_dead_tail_fails():
 class _Corner:
     name = "tt"
     temp = 25.0
+    netlist = str(ROOT / "spice" / "tia.sp")
 
     @staticmethod
     def includes(extra=()):
@@ -94,3 +95,19 @@ def test_deck_holds_every_code_once():
     for c in F.CODES:
         assert f"la_onoise_vrms_c{c} = " in text
     assert f"tran {F.TMAX_PULSE:g} {F.T_STOP:g} 0 {F.TMAX_PULSE:g}" in text   # TMAX given
+
+
+def test_tails_found_on_schematic_and_extracted_fingers():
+    """The schematic's four tails, and an extracted TIA's fingers with either diffusion named the drain."""
+    found = F.tail_devices((ROOT / "spice" / "tia.sp").read_text())
+    assert found == {"f1": ["xnt1"], "d1": ["xnu1"], "f2": ["xnt2"], "d2": ["xnu2"]}
+    extracted = "\n".join([
+        ".subckt tia in outp vdd vss iref reach2 reach1 reach0",
+        "X1 t1 nf vss vss sg13_lv_nmos w=4u l=0.5u", "X2 vss nf t1 vss sg13_lv_nmos w=4u l=0.5u",
+        "X3 u1 nd vss vss sg13_lv_nmos w=4u l=0.5u", "X4 vss nf t2 vss sg13_lv_nmos w=4u l=0.5u",
+        "X5 u2 nd vss vss sg13_lv_nmos w=4u l=0.5u", "X6 nf nf vss vss sg13_lv_nmos w=6u l=0.5u",
+        ".ends"])
+    found = F.tail_devices(extracted)
+    assert found == {"f1": ["x1", "x2"], "d1": ["x3"], "f2": ["x4"], "d2": ["x5"]}
+    with pytest.raises(BenchError):
+        F.tail_devices(extracted.replace("X5 u2", "X5 u9"))
