@@ -92,7 +92,11 @@ budget at tt, ss and ff: the long-reach front end's .noise at the LA output, int
 to 20 GHz and referred to the photodiode, and a sensitivity estimate at BER 1e-12 with its
 assumptions printed (tools/budget.py, docs/budget.md); `make reach-step`,
 `make lane-step`, `make pi-step` (CORNER=...) run the review benches kept out of CI; `make signoff`
-runs the whole sign-off; `make pending` prints the open items. Each calls `signoff sim` or `signoff
+runs the whole sign-off; `make pending` prints the open items. `make tia-gds` draws the TIA with
+Magic from the kit's device generators (`layout/tia.tcl`) into `build/gds/tia.gds`; `signoff run
+signoff/tia.toml` then runs its DRC, LVS, extraction, layout fault and row tia_bw_drawn on the
+extracted netlist (`docs/blocks/tia_layout.md`), and every bench of `signoff/rx.toml` simulates that
+extracted TIA. Each calls `signoff sim` or `signoff
 run` directly and passes on its exit status.
 
 ## Tools the project needs
@@ -105,6 +109,8 @@ run` directly and passes on its exit status.
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models loaded from the corner by signoff);
   Verilator (the model and the logic bench), Icarus Verilog (the reset test), Yosys (logic checks);
   Python 3 with numpy, scipy, matplotlib and pytest.
+- Magic 8.3 and netgen (the TIA's layout, extraction and LVS), KLayout with the klayout Python module
+  in `$PYTHON_EXE` (the kit's DRC deck, and the EXTBlock that `layout/tia.tcl` adds to Magic's GDS).
 
 ## Lane codes
 
@@ -124,7 +130,8 @@ limits, the pending list · `tests/` the project's own tests · `notes/` one des
 `docs/` the review table, plots, interfaces · `docs/second-review.rst` the second review's cases.
 `rtl/` the logic (docs/logic.md) · `model/` the real-number model and its fit (docs/model.md) · `tb/`
 the logic bench, the reset test, the unit benches · `docs/blocks/` block datasheets · `docs/corners.md`
-the crossed corners. `docs/budget.md` make budget against the model. `flow/` and `layout/` are pending (see `signoff/pending`).
+the crossed corners. `docs/budget.md` make budget against the model. `layout/` the TIA's Magic Tcl
+(`layout/tia.tcl`) · `signoff/tia.toml` the drawn TIA's configuration. `flow/` is pending (see `signoff/pending`).
 
 ## Sign-off state
 

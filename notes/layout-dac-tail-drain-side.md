@@ -13,5 +13,9 @@
   separate gate contacts. Every diode and tail finger then extracts with the schematic's drain.
   The bench still depends on the terminal order that an extraction happens to give; reading a diode
   as drain or source = gate and summing the tails' currents by magnitude would end that dependence
-  (bench/blocks_sim.py is not part of the layout; the change is proposed, not made).
+  (bench/blocks_sim.py is not part of the layout; the change was made there afterwards: dac_tails
+  takes a diode with its drain or its source on the gate and the deck sums abs() of each tail's
+  current; bench frontend_lr finds each tail by the net it feeds and sums magnitudes too. Tests:
+  tests/test_blocks_sim.py and tests/test_review_frontend_lr.py, on the schematic and on extracted
+  fingers with alternating drains).
   Rerun: bench tia_ac ran on the extracted TIA at ss (see docs/blocks/tia_layout.md).
