@@ -106,7 +106,11 @@ pi-step: check-corner deps
 # them and writes build/gds/tia.gds (never committed); `signoff run signoff/tia.toml` then runs DRC, LVS,
 # the extraction and row tia_bw_drawn on it. Works with an empty HOME (Magic's rc file is the kit's).
 .PHONY: tia-gds
+# Magic's chatter goes to build/gds/tia.magic.log; the script's own summary lines (tia: ...) are shown,
+# and on a failure the log's last lines.
 tia-gds:
-	@rm -f build/gds/tia.gds
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tia.tcl </dev/null
-	@test -s build/gds/tia.gds || { echo "make: layout/tia.tcl wrote no build/gds/tia.gds" >&2; exit 1; }
+	@rm -f build/gds/tia.gds; mkdir -p build/gds
+	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tia.tcl \
+	  </dev/null > build/gds/tia.magic.log 2>&1; status=$$?; grep '^tia:' build/gds/tia.magic.log; \
+	if [ $$status -ne 0 ] || [ ! -s build/gds/tia.gds ]; then tail -n 30 build/gds/tia.magic.log >&2; \
+	  echo "make: layout/tia.tcl failed (exit $$status) or wrote no build/gds/tia.gds (log: build/gds/tia.magic.log)" >&2; exit 1; fi
