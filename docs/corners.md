@@ -88,6 +88,15 @@ the LA has its least gain, 2.41 GHz and no peaking; at ss_cold the chain reaches
 at 1.15 GHz, where the LA peaks by 5.1 dB at 1.9 GHz (notes/crossed-la-gain.md; the two were not
 separated in a run). The reach DAC loses its upper codes at ss_cold (notes/crossed-reach-dac-cold.md).
 
+The table above is of the TIA's first cut. The second cut (docs/blocks/tia.md: the booster path sized
+for noise, tails with headroom, a low input impedance; schematic) was rerun at two of the crossings with
+`signoff sim docs/corners/crossed.toml frontend_lr --corner C` (design-time, 2026-12-20): ss_cold 2.30 to
+2.35 GHz behind the trace over the codes, tail-sum spread 2.61 %, noise 1.41 uArms at code 0; ff_hot
+1.29 to 1.45 GHz (the chain without the trace already ends at 1.74 GHz there: the LA, target_la_crossed),
+tail-sum spread 4.79 %, noise 1.19 uArms. tt_rb_cw and tt_rw_cb were not rerun, and neither was the
+droop table below (the second cut's slow-loop corner at the locked corners is 0.13 / 0.07 / 0.26 MHz,
+bench droop, design-time).
+
 ### Baseline wander: bench droop (72 identical bits after PRBS7, code 0) [D]
 
 | figure | target [limit] | ss_cold | ff_hot | tt_rb_cw | tt_rw_cb | locked tt / ss / ff |
