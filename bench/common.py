@@ -114,6 +114,10 @@ def smooth_pwl_lines(lines):
 def run_ngspice(deck_text, name, folder):
     """Write folder/name.sp, run ngspice on it in batch mode, return the log text.
 
+    ngspice's output (prints, echoes, measures) goes to folder/name.log and its messages to
+    folder/name.err; the text returned is the output followed by the messages. The two are kept apart
+    because ngspice buffers its output and not its messages: in one file a message such as "Note:
+    Starting dynamic gmin stepping" landed inside a printed number (notes/bench-ngspice-streams.md).
     A non-zero exit, an error line or a failed measure raises BenchError.
     """
     folder = Path(folder)
@@ -121,10 +125,14 @@ def run_ngspice(deck_text, name, folder):
     deck = folder / f"{name}.sp"
     deck.write_text(deck_text)
     log = folder / f"{name}.log"
-    with open(log, "w") as stream:
-        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
-                               stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    err = folder / f"{name}.err"
+    with open(log, "w") as out_stream, open(err, "w") as err_stream:
+        code = subprocess.call(["ngspice", "-b", deck.name], cwd=folder, stdout=out_stream,
+                               stderr=err_stream, stdin=subprocess.DEVNULL)
     text = log.read_text(errors="replace")
+    messages = err.read_text(errors="replace")
+    if messages:
+        text += ("" if text.endswith("\n") or not text else "\n") + messages
     # gmin and source stepping may fail, and a step of source stepping may meet a singular matrix, on
     # the way to an operating point that a later method finds: those warnings are not failures (an
     # analysis that does not recover prints an error, which is)
@@ -133,7 +141,7 @@ def run_ngspice(deck_text, name, folder):
            and "no error" not in line.lower()
            and not re.match(r"\s*Warning: ((dynamic gmin|true gmin|gmin|source) stepping failed|singular matrix)", line, re.I)]
     if code != 0 or bad:
-        raise BenchError(f"ngspice on {deck} exited {code}: " + "; ".join(bad[:5]) + f" (log {log})")
+        raise BenchError(f"ngspice on {deck} exited {code}: " + "; ".join(bad[:5]) + f" (log {log}, {err.name})")
     return text
 
 
