@@ -12,8 +12,13 @@
 - Fix: the fault stays in, planted in the schematic and in the layout's device table alike (the
   slice's benches simulate the extracted TIA, so a schematic-only patch would change nothing they
   run; build "make tia-gds"), and its miss is listed in signoff/pending (rx:faults:tia_follower_length).
-  Beside it, fault tia_follower_width plants a slip of the same device that the design does not
-  tolerate: the follower drawn 78 um wide instead of 780 um. In a patched copy (make tia-gds, then
-  `signoff sim signoff/rx.toml blocks --corner tt`, extracted TIA, 2026-12-20) the block data stopped
-  on its own check (frontend.sr[0].noise.midband_ohm = 0.97 outside 10 .. 1e9) and row lock was not
-  measured: caught.
+- Tried beside it: the follower drawn 78 um wide instead of 780 um (a slip the design does not
+  tolerate). In a patched copy (make tia-gds, then `signoff sim signoff/rx.toml blocks --corner tt`,
+  extracted TIA, 2026-12-20) the block data stopped on its own check (frontend.sr[0].noise.midband_ohm
+  = 0.97 outside 10 .. 1e9), so row lock had no value; in the clean-clone CI run of 2026-12-20 (17:09
+  UTC start) the faults check did not count it ("no item of spec:lock went from pass to fail": a row
+  with no value is an error, not a fail). It was taken out before it landed.
+- The TIA's caught slip is now fault tia_integrator_cap: the slow loop's integrator capacitor XCi
+  drawn 7.3 um square instead of 73 um (schematic and layout). In a patched copy (make tia-gds, then
+  `signoff sim signoff/rx.toml droop --corner tt`, extracted TIA with merged fingers, 2026-12-20) row
+  droop read 136.6 % against 2.94 % without the slip: caught.
