@@ -70,8 +70,23 @@ signoff/tia.toml tia_ac --corner ss --samples 0 --schematic` (design-time, spice
 code 0 found) gave 2.3918 GHz; the extracted layout 2.0331 GHz. Bench tia_ac's ss .ac deck at code 0,
 rerun on this extraction with every extracted wiring capacitor removed, gives 2.266 GHz (the rest is
 the extracted junctions and device sizes).
-Not run: the row at the crossed corners, mismatch samples, wire resistance ("rc"), the lane on the
-extracted TIA (signoff/rx.toml still simulates the schematic TIA).
+Not run: the row at the crossed corners, mismatch samples, wire resistance ("rc").
+
+## The slice's benches on the extracted TIA: fingers merged
+
+signoff/rx.toml simulates the drawn TIA in every bench (its `layout` key), from the netlist that
+`make tia-gds` writes after `signoff extract`: Magic's, with the fingers of each transistor merged into
+one multi-finger device by tools/merge_fingers.py (40 PSP instances instead of 284, every wiring
+capacitor as extracted; notes/tia-extracted-cost.md). Magic's single-finger netlist made the
+front-end block simulations about five times dearer (clean-clone CI of 2026-12-20, 17:09 UTC start).
+The two netlists give the same transimpedance but not the same bandwidth: bench tia_ac's ss deck at
+code 0, run twice in one folder with only the TIA's netlist swapped (design-time, 2026-12-20), gave
+69.41 dBOhm and 2.442 GHz merged against 69.41 dBOhm and 2.033 GHz with Magic's fingers. The kit's
+PSP model gives each instance its own gate-edge terms: one 28u/0.13u NMOS at ss has Cgg 21.4 fF as a
+14-finger device and 31.7 fF as 14 single-finger devices (the same deck). The drawn TIA's own row
+above stays on Magic's single-finger netlist, the more pessimistic of the two; the slice's rows
+(tia_gain, tia_bw, the lane, every block simulation) run the merged one. Figures of the slice's
+benches are in the README, named by run.
 
 ## Where the wiring capacitance sits, and what it costs (design-time, ss, code 0)
 
