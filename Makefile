@@ -108,19 +108,23 @@ pi-step: check-corner deps $(TIA_GDS)
 # The TIA's layout: Magic in batch runs layout/tia.tcl, which places the kit's device generators, wires
 # them and writes build/gds/tia.gds (never committed); `signoff run signoff/tia.toml` then runs DRC, LVS,
 # the extraction and row tia_bw_drawn on it. Works with an empty HOME (Magic's rc file is the kit's).
-.PHONY: tia-gds
-$(TIA_GDS): layout/tia.tcl spice/tia.sp tools/merge_fingers.py
-	@$(MAKE) -s tia-gds
 # Magic's chatter goes to build/gds/tia.magic.log; the script's own summary lines (tia: ...) are shown,
-# and on a failure the log's last lines. Then signoff's extraction of the drawn TIA (LVS match and
-# Magic's netlist, build/extracted/tia.spice) and its fingers merged into multi-finger devices for the
-# slice's benches (tools/merge_fingers.py -> build/extracted/tia_merged.spice; notes/tia-extracted-cost.md).
+# and on a failure the log's last lines.
+.PHONY: tia-gds tia-net
 tia-gds:
 	@rm -f build/gds/tia.gds; mkdir -p build/gds
 	@magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/tia.tcl \
 	  </dev/null > build/gds/tia.magic.log 2>&1; status=$$?; grep '^tia:' build/gds/tia.magic.log; \
 	if [ $$status -ne 0 ] || [ ! -s build/gds/tia.gds ]; then tail -n 30 build/gds/tia.magic.log >&2; \
 	  echo "make: layout/tia.tcl failed (exit $$status) or wrote no build/gds/tia.gds (log: build/gds/tia.magic.log)" >&2; exit 1; fi
+
+# The drawn TIA as the slice's benches simulate it: the layout, signoff's extraction (its LVS match and
+# Magic's netlist, build/extracted/tia.spice), and each transistor's fingers merged into one
+# multi-finger device (tools/merge_fingers.py -> build/extracted/tia_merged.spice, the `extracted` key
+# of signoff/rx.toml; notes/tia-extracted-cost.md).
+tia-net: tia-gds
 	@signoff extract signoff/tia.toml tia > build/gds/tia.extract.log 2>&1 \
 	  || { cat build/gds/tia.extract.log >&2; echo "make: signoff extract of the TIA failed" >&2; exit 1; }
 	@$(PYTHON) tools/merge_fingers.py build/extracted/tia.spice build/extracted/tia_merged.spice
+$(TIA_GDS): layout/tia.tcl spice/tia.sp tools/merge_fingers.py
+	@$(MAKE) -s tia-net

@@ -19,6 +19,9 @@
   UTC start) the faults check did not count it ("no item of spec:lock went from pass to fail": a row
   with no value is an error, not a fail). It was taken out before it landed.
 - The TIA's caught slip is now fault tia_integrator_cap: the slow loop's integrator capacitor XCi
-  drawn 7.3 um square instead of 73 um (schematic and layout). In a patched copy (make tia-gds, then
-  `signoff sim signoff/rx.toml droop --corner tt`, extracted TIA with merged fingers, 2026-12-20) row
-  droop read 136.6 % against 2.94 % without the slip: caught.
+  drawn 16 um square instead of 73 um (schematic and layout). Patched copies (make tia-net, then
+  `signoff sim signoff/rx.toml droop --corner C`, extracted TIA with merged fingers, 2026-12-20): row
+  droop 6.25 / 6.96 / 6.64 % at tt / ss / ff against 2.94 / 4.42 / 2.44 % without. A 7.3 um capacitor
+  (the first version of the patch) read 136.6 % at tt but closed the bench's reference eye at ff in
+  the clean-clone CI of 2026-12-20 (18:06 UTC start), an error rather than a fail, which the faults
+  check does not count; 23 um read 5.68 / 6.06 / 5.42 % and 11 um 7.89 / 8.16 / 132.9 %.
