@@ -21,56 +21,69 @@ at quarter rate by two CML phase-interpolator slices (data and edge, 64 codes a 
 
 ## Results
 
-Figures from `signoff run signoff/rx.toml` in a clean-clone `.ci/run` of 2026-12-20 (empty HOME, 8
-cores; 1814 s wall, 9386 CPU s), unless the row says otherwise. "schematic": transistors and kit
-devices with estimated wire loads, no layout yet; "model": the real-number model fitted to the same
-corner's block simulations (schematic), trained in Verilator; "RTL": the logic in Verilator and
-Icarus. Every open item is in `signoff/pending`; the verdict of record is the last line of `signoff
-run signoff/rx.toml`, which reads SIGNOFF OPEN (not signed off): every failing item is a pending row.
+Figures from `signoff run signoff/rx.toml` and `signoff run signoff/tia.toml` in the clean-clone
+`.ci/run` of this landing (2026-12-20, empty HOME, 8 cores; WALL_S s wall, CPU_S CPU s), unless the
+row says otherwise. "extracted": the TIA drawn (layout/tia.tcl) and extracted with capacitance only;
+in signoff/rx.toml every bench simulates it with each transistor's fingers merged into one
+multi-finger device, in signoff/tia.toml Magic's single-finger netlist (docs/blocks/tia_layout.md
+compares the two: the same gain, 2.44 against 2.03 GHz at ss). "schematic": the other blocks,
+transistors and kit devices with estimated wire loads. "model": the real-number model fitted to the
+same corner's block simulations, trained in Verilator; "RTL": the logic in Verilator and Icarus.
+Every open item is in `signoff/pending`; the verdict of record is the last line of each `signoff
+run`: SIGNOFF OPEN for rx (every failing item a pending row), SIGNOFF PASS for tia.
 
 Codes found by training at each corner (bench lane; long reach, 0 ppm, on the lane's time origin), and
 the data samplers' distance from the transistor eye's centre:
 
 | corner | reach | pie | pid | margin (codes) | distance from eye centre |
 |---|---|---|---|---|---|
-| tt | 1 | 58 | 2 | 9 | -1.45 codes |
-| ss | 6 | 6 | 14 | 8 | -0.85 |
-| ff | 0 | 61 | 5 | 10 | -0.82 |
-| tt, mismatch samples 1..5 | 0, 1, 0, 0, 1 | 59, 59, 59, 59, 58 | 3, 3, 3, 3, 2 | 8, 8, 8, 8, 9 | -0.67, -0.30, -0.85, -0.86, -1.12 |
+| tt | 1 | 59 | 3 | 12 | -0.99 codes |
+| ss | 0 | 56 | 0 | 12 | -1.29 |
+| ff | 6 | 61 | 5 | 13 | -0.32 |
+| tt, mismatch samples 1..5 | 0, 1, 0, 1, 1 | 61, 60, 59, 59, 59 | 5, 4, 3, 3, 3 | 12 each | 0.69, 0.22, -1.32, -1.08, -0.88 |
 
 | row (lock name) | limit | figure | status | run | from |
 |---|---|---|---|---|---|
-| prbs_tt | 0 errors, tt | 0 errors in 136 bits | met | lane, tt | schematic |
-| prbs | 0 errors, every corner, codes found | 0 at tt, ss, ff (136, 128, 136 bits) | met | lane, tt ss ff | schematic, codes from the model |
-| prbs_bits | >= 127 bits | 128 (ss); 136 tt, ff and every sample | met | lane | schematic |
-| prbs_mismatch | 0 errors, 5 samples, tt | 0 in each of the 5 samples (136 bits each) | met | lane, tt samples 1..5 | schematic, each sample's codes from its own block data |
-| eye_height | >= 150 mVppd | 834.0 (ss); 911.4 tt, 925.3 ff | met | lane | schematic |
-| eye_width | >= 0.6 UI | 0.953 (ss); 0.984 tt, ff | met | lane | schematic |
-| power | <= 65 mW, tt | 26.54 mW (22.02 ss, 31.44 ff) | met | lane, tt | schematic |
-| model_agreement | <= 20 % | 4.58 % (ss); 0.05 tt, 0.73 ff, 0.99 to 2.68 in the samples | met | lane | model against schematic |
-| tia_gain | >= 48 dBOhm, ss | 62.51 dBOhm at the code found (6) | met on the schematic; the layout is pending | tia_ac, ss | schematic (the row asks for the extracted layout) |
-| tia_bw | >= 1.75 GHz, ss | 3.87 GHz at code 6 | met on the schematic; the layout is pending | tia_ac, ss | schematic (as above) |
-| sr_eye_width | >= 0.6 UI | none: frontend_sr is not built | pending | - | schematic |
+| prbs_tt | 0 errors, tt | 0 errors in 136 bits | met | lane, tt | extracted TIA, schematic elsewhere |
+| prbs | 0 errors, every corner, codes found | 0 at tt, ss, ff (136 bits each) | met | lane, tt ss ff | as above, codes from the model |
+| prbs_bits | >= 127 bits | 136 in every run | met | lane | as above |
+| prbs_mismatch | 0 errors, 5 samples, tt | 0 in each of the 5 samples (136 bits each) | met | lane, tt samples 1..5 | as above, each sample's codes from its own block data |
+| eye_height | >= 150 mVppd | 900.8 (ff); 913.4 tt, 915.2 ss | met | lane | as above |
+| eye_width | >= 0.6 UI | 0.969 (ss); 1.000 tt, 0.984 ff | met | lane | as above |
+| power | <= 65 mW, tt | 30.51 mW (25.21 ss, 36.36 ff) | met | lane, tt | as above |
+| model_agreement | <= 20 % | 0.91 % (ff); 0.13 tt, 0.26 ss, 0.82 to 3.48 in the samples | met | lane | model against the lane |
+| tia_gain | >= 48 dBOhm, ss | 69.41 dBOhm at the code found (0) | met | tia_ac, ss | extracted TIA (fingers merged) |
+| tia_bw | >= 1.75 GHz, ss | 2.442 GHz at code 0 | met | tia_ac, ss | extracted TIA (fingers merged) |
+| tia_bw_drawn (signoff/tia.toml) | >= 1.75 GHz, tt ss ff | 2.033 GHz (ss, code 0); 3.991 tt (code 2), 3.644 ff (code 0) | met | tia.toml, tia_ac | extracted TIA (Magic's fingers) |
+| sr_eye_width | >= 0.6 UI | none: frontend_sr is not built | pending | - | - |
 | pi_monotonic | 0 backward steps | 0 at tt, ss, ff | met | pi | schematic |
 | pi_inl | <= 15 deg | 5.95 deg (ff); 3.77 tt, 4.02 ss | met | pi | schematic |
-| sensitivity | <= 30 uApp | 36.65 (ss); 31.98 tt, 26.59 ff | missed at tt and ss: pending (front-end noise, L1) | blocks | model estimate |
-| lock | <= 4000 words | 267 (ss); 204 tt, 183 ff; no run failed to lock | met | blocks | model with the RTL |
+| sensitivity | <= 30 uApp | 18.87 (ss); 17.77 tt, 15.73 ff | met | blocks | model estimate on extracted-TIA block data |
+| lock | <= 4000 words | 184 (ff); 169 tt, 171 ss; no run failed to lock | met | blocks | model with the RTL |
 | logic_bench | 0 failures | 0 of 311 checks, 105 cases | met | logic | RTL around the model |
 | logic_reset | 0 unknown outputs | 0 in 14,036 samples | met | logic | RTL (Icarus) |
 | slack_setup, slack_hold, flow_derate, route_violations | >= 0 ns, >= 0 ns, >= 5 %, 0 | none: the flow is not built | pending | - | OpenROAD flow |
-| sensitivity_stretch, overload_stretch | <= 20 uApp; 0 errors | 36.65 uApp; lane_overload not built | printed, gates nothing | blocks | model |
+| sensitivity_stretch, overload_stretch | <= 20 uApp; 0 errors | 18.87 uApp (ss); lane_overload not built | printed, gates nothing | blocks | model |
 
-The project's own rows (design targets, not locked): droop at the LA output over 72 identical bits
-3.72 / 4.12 / 2.92 % at tt / ss / ff (max 5 %, met; bench droop); interpolator spacing against 90 deg
-2.69 / 4.56 / 1.46 deg (max 5 deg, met; bench pi); the spacing's sigma over 5 mismatch samples 9.64 ps
-(max 5 ps, missed: pending; bench pi_spacing). Faults: the three planted slips (logic transition
-check, TIA follower length, S2D reference capacitor) are each caught by the row they aim at (check
-faults, 3 of 3). Beside the rows: 0 errors among 56 to 59 edge bits in every run; LA output offset
--0.02 / -0.01 / -0.06 mV at tt / ss / ff and -41.4 to +22.3 mV in the samples. The lane at the
-crossed conditions, including ss at 1.14 V and -40 C [R11], is in `docs/corners.md` (design-time);
-the review findings and their runs are in `docs/review.md`. The lane's eye at tt (codes found, a
-design-time run of bench lane; tools/plot_eye.py) is `docs/eye_tt.png`; the trace's loss
-`docs/channel_loss.png`; training traces and margin scans `docs/train_*.png`, `docs/margin_*.png`.
+The drawn TIA (signoff/tia.toml): DRC 0 errors on the kit's KLayout deck, LVS match with spice/tia.sp,
+capacitance-only extraction (889.0 fF of wiring), 25448 um2 (185.3 x 137.4 um), the layout fault
+caught by LVS; `docs/tia_layout.png`. The project's own rows (design targets, not locked): droop at
+the LA output over 72 identical bits 2.94 / 4.42 / 2.44 % at tt / ss / ff (max 5 %, met; bench
+droop), the TIA's slow-loop corner there 0.131 / 0.068 / 0.259 MHz; interpolator spacing against 90
+deg 2.69 / 4.56 / 1.46 deg (max 5 deg, met; bench pi); the spacing's sigma over 5 mismatch samples
+9.64 ps (max 5 ps, missed: pending; bench pi_spacing). Behind the trace (bench blocks, extracted TIA):
+input noise at the LA output referred to the photodiode 1.218 / 1.295 / 1.081 uArms at code 0 (target
+1.2: pending), bandwidth 1.86 to 1.96 / 1.79 to 1.98 / 1.86 to 1.92 GHz over the codes, the reach DAC's
+tail sum within 1.88 / 2.37 / 1.49 %. Faults: the planted slips (logic transition check, TIA
+integrator capacitor, S2D reference capacitor, the layout's missing gate via) are each caught by the
+check they aim at; the TIA follower-length slip, which the TIA's second cut tolerates, is a listed
+miss (notes/fault-tia-follower-length.md). Beside the rows: 0 errors among 59 edge bits in every run;
+LA output offset -0.02 / -0.01 / -0.05 mV at tt / ss / ff and -110.3 to +69.1 mV in the samples. The
+lane at the crossed conditions [R11] is in `docs/corners.md` (design-time, the TIA's first cut); the
+review findings and their runs are in `docs/review.md`. The lane's eye at tt (a design-time run of an
+earlier landing; tools/plot_eye.py) is `docs/eye_tt.png`; the trace's loss `docs/channel_loss.png`;
+training traces and margin scans `docs/train_*.png`, `docs/margin_*.png`; `make budget`'s noise
+`docs/budget_noise.png`.
 
 ## Set-up
 
