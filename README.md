@@ -118,7 +118,8 @@ run` directly and passes on its exit status.
   bench of `signoff/rx.toml` at the tt, ss and ff corners and the mismatch samples, and holds each
   figure to the locked rows in `signoff/rx.limits.toml` (a copy of the specification's lock, never
   edited). Its last line is the verdict: only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
-  everything that failed is on the pending list, `signoff/pending`.
+  everything that failed is on the pending list, `signoff/pending`. `signoff run signoff/tia.toml` judges the drawn
+  TIA (DRC, LVS, extraction and its row, including the locked `signoff/tia.limits.toml`).
 - ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT` (models loaded from the corner by signoff);
   Verilator (the model and the logic bench), Icarus Verilog (the reset test), Yosys (logic checks);
   Python 3 with numpy, scipy, matplotlib and pytest.
