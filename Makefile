@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/rx.toml
 # the drawn TIA, which every bench of signoff/rx.toml simulates extracted, its fingers merged (remade
 # when its script, its schematic or the merge changes)
-TIA_GDS := build/extracted/tia_merged.spice
+TIA_NET := build/extracted/tia_merged.spice
 
 .PHONY: lane bench test deps signoff pending budget plots check-corner model logic train reach-step lane-step pi-step check-mode
 
@@ -25,14 +25,14 @@ check-mode:
 # (the block simulations, training, the operating point's stages, the transient), and the target exits
 # with signoff's status.
 LANE_LOG = build/signoff/rx.sim.lane/spec/lane/$(CORNER)/command.log
-lane: check-corner deps model $(TIA_GDS)
+lane: check-corner deps model $(TIA_NET)
 	@rm -f $(LANE_LOG); \
 	  tail -F -n +1 --pid=$$$$ $(LANE_LOG) 2>/dev/null | sed -u 's/^/  lane: /' & \
 	  signoff sim $(CONFIG) lane --corner $(CORNER) --samples 0; status=$$?; \
 	  sleep 2; exit $$status
 
 # Any bench of signoff/rx.toml at one corner: make bench B=tia_ac CORNER=ss
-bench: check-corner deps model $(TIA_GDS)
+bench: check-corner deps model $(TIA_NET)
 	@test -n "$(B)" || { echo "make: name a bench, e.g. make bench B=pi" >&2; exit 2; }
 	signoff sim $(CONFIG) $(B) --corner $(CORNER) --samples 0
 
@@ -48,7 +48,7 @@ build/deps.stamp: Makefile
 	@mkdir -p build && touch $@
 
 # The whole sign-off, every configuration in signoff/ (what CI runs after make test).
-signoff: $(TIA_GDS)
+signoff: $(TIA_NET)
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
 
@@ -60,7 +60,7 @@ pending:
 # docs/budget.md). Each corner keeps its own folder (signoff sim empties its --out first); signoff's
 # line of figures is followed by tools/budget.py's assumptions from the bench's log; every corner
 # runs, and the target fails if any failed.
-budget: deps $(TIA_GDS)
+budget: deps $(TIA_NET)
 	@status=0; for c in $(CORNERS); do \
 	  signoff sim $(CONFIG) budget --corner $$c --samples 0 --out build/signoff/rx.sim.budget-$$c || status=1; \
 	  sed -n 's/^budget: /  /p' build/signoff/rx.sim.budget-$$c/spec/budget/$$c/command.log 2>/dev/null; \
@@ -77,7 +77,7 @@ model:
 	$(MAKE) -s -f model/model.mk
 
 # The logic alone: its self-checking bench around the model and its Icarus reset test.
-logic: deps model $(TIA_GDS)
+logic: deps model $(TIA_NET)
 	signoff sim $(CONFIG) logic
 
 # Training on the model fitted to one corner's block simulations (bench blocks at that corner first):
@@ -87,7 +87,7 @@ MODE ?= long
 # The block data come from bench blocks through signoff sim; training runs on them even when a row of
 # that bench is missed (sensitivity is still pending), and the target then exits with signoff's status.
 BLOCKS_JSON = build/signoff/rx.sim.blocks/spec/blocks/$(CORNER)/blocks.json
-train: check-corner check-mode deps model $(TIA_GDS)
+train: check-corner check-mode deps model $(TIA_NET)
 	@rm -f $(BLOCKS_JSON)
 	@signoff sim $(CONFIG) blocks --corner $(CORNER) --samples 0; status=$$?; \
 	  test -s $(BLOCKS_JSON) || { echo "make: bench blocks wrote no $(BLOCKS_JSON)" >&2; exit 1; }; \
@@ -98,11 +98,11 @@ train: check-corner check-mode deps model $(TIA_GDS)
 # Review benches outside CI (each costs 15 to 30 CPU minutes a corner): the settling after a reach-code
 # step [R6], the lane's transient step against a 5 ps run [L3], the interpolator stepped one code a
 # word [R4].
-reach-step: check-corner deps $(TIA_GDS)
+reach-step: check-corner deps $(TIA_NET)
 	signoff sim $(CONFIG) reach_step --corner $(CORNER) --samples 0
-lane-step: check-corner deps $(TIA_GDS)
+lane-step: check-corner deps $(TIA_NET)
 	signoff sim $(CONFIG) lane_step --corner $(CORNER) --samples 0
-pi-step: check-corner deps $(TIA_GDS)
+pi-step: check-corner deps $(TIA_NET)
 	signoff sim $(CONFIG) pi_step --corner $(CORNER) --samples 0
 
 # The TIA's layout: Magic in batch runs layout/tia.tcl, which places the kit's device generators, wires
@@ -126,5 +126,5 @@ tia-net: tia-gds
 	@signoff extract signoff/tia.toml tia > build/gds/tia.extract.log 2>&1 \
 	  || { cat build/gds/tia.extract.log >&2; echo "make: signoff extract of the TIA failed" >&2; exit 1; }
 	@$(PYTHON) tools/merge_fingers.py build/extracted/tia.spice build/extracted/tia_merged.spice
-$(TIA_GDS): layout/tia.tcl spice/tia.sp tools/merge_fingers.py
+$(TIA_NET): layout/tia.tcl spice/tia.sp tools/merge_fingers.py
 	@$(MAKE) -s tia-net

@@ -227,14 +227,16 @@ def _subckt_lines(netlist_text, name):
     return lines
 
 
-def dac_tails(netlist_text):
-    """The reach DAC's tails in the tia: the mirrors of its feedback and dummy diodes (nets nf, nd).
+def dac_tail_groups(netlist_text):
+    """The reach DAC's tails in the tia, the mirrors of its feedback and dummy diodes (nets nf, nd),
+    grouped by the net each feeds (its diffusion that is not vss: t1, u1, t2, u2 in spice/tia.sp).
 
     A diode is an NMOS with its gate on nf or nd and its drain or its source on the gate, a tail one
     with its gate there and neither: an extracted netlist names either diffusion the drain (Magic: a
-    finger's right-hand one), so the caller sums the tails' currents as magnitudes.
-    Returns the instance names (lower case). A netlist without both diodes and their mirrors raises."""
-    tails, diodes = [], set()
+    finger's right-hand one) and may hold a tail as several fingers, so callers sum the tails'
+    currents as magnitudes. Returns {net: [instance names, lower case]}. A netlist without both diodes
+    and their mirrors raises."""
+    groups, diodes = {}, set()
     for line in _subckt_lines(netlist_text, "tia"):
         words = [w for w in line.split() if "=" not in w]
         if not words[0].lower().startswith("x") or len(words) < 6:
@@ -245,11 +247,16 @@ def dac_tails(netlist_text):
         if g in (d, s):
             diodes.add(g)
         else:
-            tails.append(words[0].lower())
-    if diodes != {"nf", "nd"} or len(tails) < 2:
+            groups.setdefault(s if d == "vss" else d, []).append(words[0].lower())
+    if diodes != {"nf", "nd"} or sum(len(v) for v in groups.values()) < 2:
         raise BenchError("the reach DAC's feedback and dummy diodes (nets nf, nd) and their tails are not "
                          "found in the tia's netlist")
-    return tails
+    return groups
+
+
+def dac_tails(netlist_text):
+    """Every instance of the reach DAC's tails (dac_tail_groups()), in one list."""
+    return [name for names in dac_tail_groups(netlist_text).values() for name in names]
 
 
 # ------------------------------------------------------------------------------------------------

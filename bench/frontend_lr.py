@@ -72,26 +72,15 @@ TAILS = {"f1": "t1", "d1": "u1", "f2": "t2", "d2": "u2"}   # each tail by the ne
 
 
 def tail_devices(netlist_text):
-    """The reach DAC's four tails by the net each feeds (Gf1's t1, its dummy's u1, Gf2's t2, u2): the
-    NMOS instances of the tia with the gate on nf or nd and a diffusion on that net. On the schematic
-    one instance a tail; on the extracted TIA one a finger, named by Magic with either diffusion as
-    the drain, so the deck sums magnitudes. A tail not found raises."""
-    from blocks_sim import _subckt_lines
-    found = {k: [] for k in TAILS}
-    for line in _subckt_lines(netlist_text, "tia"):
-        words = [w for w in line.split() if "=" not in w]
-        if not words[0].lower().startswith("x") or len(words) < 6 or words[-1].lower() != "sg13_lv_nmos":
-            continue
-        d, g, s = (w.lower() for w in words[1:4])
-        if g not in ("nf", "nd"):
-            continue
-        for k, net in TAILS.items():
-            if net in (d, s):
-                found[k].append(words[0].lower())
-    missing = [TAILS[k] for k, v in found.items() if not v]
+    """The reach DAC's four tails by the net each feeds (Gf1's t1, its dummy's u1, Gf2's t2, u2), from
+    blocks_sim.dac_tail_groups(): one instance a tail on the schematic, one a finger on the extracted
+    TIA, so the deck sums magnitudes. A tail not found raises."""
+    from blocks_sim import dac_tail_groups
+    groups = dac_tail_groups(netlist_text)
+    missing = [net for net in TAILS.values() if not groups.get(net)]
     if missing:
         raise BenchError(f"no reach-DAC tail feeding {', '.join(missing)} in the tia's netlist")
-    return found
+    return {k: groups[net] for k, net in TAILS.items()}
 
 PER_CODE = ["zt_dbohm", "bw_hz", "s2d_zt_dbohm", "s2d_bw_hz", "la_zt_dbohm", "la_bw_hz",
             "la_onoise_vrms", "tia_onoise_vrms", "tia_inoise_arms", "outp_dc_v", "tia_ma",

@@ -106,7 +106,7 @@ def test_tails_found_on_schematic_and_extracted_fingers():
         "X1 t1 nf vss vss sg13_lv_nmos w=4u l=0.5u", "X2 vss nf t1 vss sg13_lv_nmos w=4u l=0.5u",
         "X3 u1 nd vss vss sg13_lv_nmos w=4u l=0.5u", "X4 vss nf t2 vss sg13_lv_nmos w=4u l=0.5u",
         "X5 u2 nd vss vss sg13_lv_nmos w=4u l=0.5u", "X6 nf nf vss vss sg13_lv_nmos w=6u l=0.5u",
-        ".ends"])
+        "X7 vss nd nd vss sg13_lv_nmos w=6u l=0.5u", ".ends"])
     found = F.tail_devices(extracted)
     assert found == {"f1": ["x1", "x2"], "d1": ["x3"], "f2": ["x4"], "d2": ["x5"]}
     with pytest.raises(BenchError):
