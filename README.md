@@ -22,7 +22,7 @@ at quarter rate by two CML phase-interpolator slices (data and edge, 64 codes a 
 ## Results
 
 Figures from `signoff run signoff/rx.toml` and `signoff run signoff/tia.toml` in the clean-clone
-`.ci/run` of this landing (2026-12-20, empty HOME, 8 cores; 2235 s wall, 12105 CPU s), unless the
+`.ci/run` of this landing (2026-12-20, empty HOME, 8 cores; 2062 s wall, 11322 CPU s; the run before it on the same benches 2235 s, 12105 CPU s), unless the
 row says otherwise. "extracted": the TIA drawn (layout/tia.tcl) and extracted with capacitance only;
 in signoff/rx.toml every bench simulates it with each transistor's fingers merged into one
 multi-finger device, in signoff/tia.toml Magic's single-finger netlist (docs/blocks/tia_layout.md
@@ -154,6 +154,6 @@ The clean-clone `.ci/run` of this landing (2026-12-20) exited 0. `signoff run si
 list (the spacing's sigma, and the rows whose parts are not built yet: frontend_sr and the flow's
 four); faults 3 of 4 caught, the fourth (the TIA follower-length slip, which the TIA's second cut
 tolerates) on the pending list. `signoff run signoff/tia.toml` ended `SIGNOFF PASS tia` (DRC, LVS,
-extraction, row tia_bw_drawn at tt, ss and ff, the layout fault caught). The run took 2235 s wall and
-12105 CPU s, over the 30 minutes and 120 CPU minutes it aims at (listed: target_ci_time). Nothing is
+extraction, row tia_bw_drawn at tt, ss and ff, the layout fault caught). The run took 2062 s wall and
+11322 CPU s (2235 s and 12105 CPU s in the run before it), over the 30 minutes and 120 CPU minutes it aims at (listed: target_ci_time). Nothing is
 signed off until the last line of every configuration reads SIGNOFF PASS.
