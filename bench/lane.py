@@ -118,7 +118,14 @@ PHI = 6              # CDR phase: edge slice pie = PHI
 PID_OFFSET = 0       # mission offset; pid = PHI + 8 + offset (mod 64)
 
 IPP = 20e-6          # photocurrent swing, long reach
-C_PD = 300e-15       # long-reach photodiode
+C_PD = 300e-15       # long-reach photodiode, behind the package trace (bench/trace.sp)
+# short reach (specification, "Inputs and channel"; architecture, "Numbers every block shares"): the
+# photodiode straight at the pad, no trace
+C_PD_SR = 130e-15    # short-reach photodiode
+IPP_SR = 400e-6      # short-reach swing (mean 200 uA); bench/blocks_sim.py's large-signal run takes it
+IPP_OVERLOAD = 800e-6  # overload stretch, row overload_stretch (bench lane_overload): mean 400 uA, the
+                       # top of the TIA's mean-current loop (0 to 400 uA, spice/tia.sp)
+REACH_MODES = ("lr", "sr")
 T_EDGE = 100e-12     # photocurrent edges 0-100 % (20-80 %: 60 ps)
 T_START = 1.0e-9     # mean photocurrent held until here: the .op is at the mean
 SEED = 0x5A          # PRBS7 start state (fixed)
@@ -176,25 +183,45 @@ def code_lines(pins, prefix):
             for pin, level in sorted(pins.items(), reverse=True) if pin.startswith(prefix)]
 
 
-def deck(corner_includes, bits, tstop, reach, pid, pie, stage=None, top_file=None):
+def input_of(reach_mode="lr", ipp=None):
+    """(swing in A, photodiode capacitance in F) of a reach mode: "lr" long reach (IPP, C_PD, behind
+    the trace), "sr" short reach (IPP_SR unless ipp is given, C_PD_SR at the pad)."""
+    if reach_mode not in REACH_MODES:
+        raise BenchError(f"reach mode {reach_mode!r} is none of {REACH_MODES}")
+    ipp = (IPP if reach_mode == "lr" else IPP_SR) if ipp is None else ipp
+    if not 0 < ipp < 2e-3:
+        raise BenchError(f"photocurrent swing {ipp} A is not between 0 and 2 mApp")
+    return ipp, (C_PD if reach_mode == "lr" else C_PD_SR)
+
+
+def deck(corner_includes, bits, tstop, reach, pid, pie, stage=None, top_file=None, reach_mode="lr", ipp=None):
     """The lane's circuit (no .control, no .end). stage None: the whole deck; "front", "clocks" or
     "logic": the bench sources that stage needs, around the stage's cut of rx_slice (top_file), with
-    the clocks held at their t = 0 levels."""
+    the clocks held at their t = 0 levels. reach_mode "lr": the 300 fF photodiode behind the package
+    trace (the long-reach deck, unchanged since before the reach mode); "sr": the 130 fF photodiode
+    straight at the pad, no trace. ipp: the photocurrent swing (default IPP, or IPP_SR at "sr"); its
+    mean ipp/2 is held until T_START, so the op sits at the mean."""
+    ipp, c_pd = input_of(reach_mode, ipp)
+    long_reach = reach_mode == "lr"
     pins = code_levels(reach, pid, pie)
     lines = [f"* anser-rx lane{'' if stage is None else ', operating point stage ' + stage}: PRBS7 "
-             f"{IPP*1e6:.0f} uApp, long reach, reach {reach}, pid {pid}, pie {pie}",
+             f"{ipp*1e6:.0f} uApp, {'long' if long_reach else 'short'} reach, reach {reach}, pid {pid}, pie {pie}",
              corner_includes,
              f".include {top_file or ROOT / 'spice/rx_slice.sp'}",
-             f".include {ROOT / 'bench/trace.sp'}",
+             *([f".include {ROOT / 'bench/trace.sp'}"] if long_reach else []),
              "* the IP's own supply; bench-side code lines and the reference use their own",
              "Vdd vdd 0 {vdd}",
              "Vbench vb 0 {vdd}"]
     if stage in (None, "front", "clocks"):
         lines.append("Iref vb iref 50u")
     if stage in (None, "front"):
-        pwl = sources.pd_pwl(bits, IPP, UI, T_START, T_EDGE)
-        lines += [*smooth_pwl_lines(sources.photodiode("pd", "pdn", C_PD, pwl)), "Xtrace pdn pad lr_trace",
-                  *code_lines(pins, "reach")]
+        pwl = sources.pd_pwl(bits, ipp, UI, T_START, T_EDGE)
+        if long_reach:
+            lines += [*smooth_pwl_lines(sources.photodiode("pd", "pdn", c_pd, pwl)), "Xtrace pdn pad lr_trace"]
+        else:
+            lines += ["* short reach: the photodiode straight at the pad, no trace",
+                      *smooth_pwl_lines(sources.photodiode("pd", "pad", c_pd, pwl))]
+        lines += code_lines(pins, "reach")
     if stage in (None, "clocks"):
         clocks = smooth_clock_lines(sources.clocks(T_CLK0, CLK_VPPD, CLK_CM, CLK_EDGE), static=stage is not None)
         lines += [*clocks,
@@ -440,7 +467,7 @@ def op_figures(log):
     return float(op_time.group(1)), (float(lap.group(1)) - float(lan.group(1))) * 1e3
 
 
-def lane_op(includes, cells_file, folder, vdd, reach=REACH, phi=PHI):
+def lane_op(includes, cells_file, folder, vdd, reach=REACH, phi=PHI, reach_mode="lr", ipp=None):
     """Design time (--op-only): the staged operating point and the lane's own op by plain Newton,
     without the transient; returns (op_cpu_s, la_offset_mv, stages, lane op iterations)."""
     pie, pid = phi % 64, (phi + 8 + PID_OFFSET) % 64
@@ -450,7 +477,7 @@ def lane_op(includes, cells_file, folder, vdd, reach=REACH, phi=PHI):
     folder.mkdir(parents=True, exist_ok=True)
 
     def circuit_of(stage, top_file):
-        return deck(includes, bits_tx, tstop, reach, pid, pie, stage, top_file)
+        return deck(includes, bits_tx, tstop, reach, pid, pie, stage, top_file, reach_mode=reach_mode, ipp=ipp)
 
     before = cpu_seconds()
     op = staged_op(circuit_of, Path(cells_file).read_text(), folder, vdd, code_levels(reach, pid, pie))
@@ -462,16 +489,18 @@ def lane_op(includes, cells_file, folder, vdd, reach=REACH, phi=PHI):
 
 def run_lane(includes, cells_file, folder, vdd, reach=REACH, pid=None, pie=None, phi=PHI,
              tmax=TMAX, reltol=RELTOL, method=METHOD, trtol=TRTOL, extra="", n_bits=None, plot=None,
-             staged=True):
+             staged=True, reach_mode="lr", ipp=None):
     """The transistor lane with the codes given; returns its figures as a dict (see the docstring).
 
     includes: the .include lines of the corner's header and netlist; cells_file: that netlist;
     folder: where the decks and waveforms go; pid, pie: interpolator codes (default from phi:
-    pie = phi, pid = phi + 8 + PID_OFFSET). Raises BenchError on any failed run or measure.
+    pie = phi, pid = phi + 8 + PID_OFFSET); reach_mode, ipp: the input (deck(): "lr" long reach at
+    IPP, "sr" short reach, IPP_SR unless ipp is given). Raises BenchError on any failed run or measure.
     """
     pie = phi % 64 if pie is None else pie % 64
     pid = (phi + 8 + PID_OFFSET) % 64 if pid is None else pid % 64
     n_bits = n_bits or N_BITS
+    ipp, _ = input_of(reach_mode, ipp)
     bits_tx = prbs.prbs7_bits(n_bits, SEED)
     tstop = T_START + n_bits * UI
     pins = code_levels(reach, pid, pie)
@@ -479,7 +508,7 @@ def run_lane(includes, cells_file, folder, vdd, reach=REACH, pid=None, pie=None,
     folder.mkdir(parents=True, exist_ok=True)
 
     def circuit_of(stage, top_file):
-        return deck(includes, bits_tx, tstop, reach, pid, pie, stage, top_file)
+        return deck(includes, bits_tx, tstop, reach, pid, pie, stage, top_file, reach_mode=reach_mode, ipp=ipp)
 
     before = cpu_seconds()
     if staged:
@@ -500,7 +529,7 @@ def run_lane(includes, cells_file, folder, vdd, reach=REACH, pid=None, pie=None,
         raise BenchError(f"the data slice's first edges sit {r['start_codes']:+.2f} codes from its later ones: "
                          "the interpolators' registers did not start holding their codes")
     r.update(la_offset_mv=la_offset, op_cpu_s=stage_cpu + lane_op_s, stages=stages,
-             reach=reach, pid=pid, pie=pie)
+             reach=reach, pid=pid, pie=pie, reach_mode=reach_mode, ipp=ipp)
     return r
 
 
@@ -508,6 +537,7 @@ def run_corner(corner, reach=REACH, pie=None, pid=None, folder=None, **settings)
     """run_lane() at a signoff corner (common.Corner: header, netlist, run folder, vdd) with the codes
     given, for a stage that finds the codes first (blocks, model, training) and then runs the lane:
         r = lane.run_corner(Corner(), reach=code, pie=phi, pid=(phi + 8) % 64)
+    settings go to run_lane(): reach_mode="sr" and ipp for the short-reach input, tmax, n_bits, ...
     Returns the figures' dict; raises BenchError (or prbs.NoAlignment) when a run or measure fails."""
     return run_lane(corner.includes(), corner.netlist, folder or corner.dir, corner.vdd,
                     reach=reach, pie=pie, pid=pid, **settings)
@@ -522,14 +552,16 @@ STEP_TOLERANCE = {"eye_mvppd": ("pct", 2.0),      # the model's agreement row al
                   "la_offset_mv": ("abs", 0.1)}
 
 
-def step_check(includes, netlist, folder, vdd, reach=REACH, phi=PHI):
+def step_check(includes, netlist, folder, vdd, reach=REACH, phi=PHI, reach_mode="lr", ipp=None, pid=None):
     """Run the lane at its own settings (METHOD, RELTOL, TMAX) and at REFERENCE, print both sets of
     figures and their differences, and fail when the errors differ or a difference exceeds
-    STEP_TOLERANCE (notes/lane-step.md)."""
+    STEP_TOLERANCE (notes/lane-step.md). reach_mode, ipp: the input, as run_lane() takes them (the
+    overload's check: reach_mode "sr", ipp IPP_OVERLOAD, notes/overload-step.md)."""
     runs = {}
     for name, settings in (("lane", dict(method=METHOD, reltol=RELTOL, tmax=TMAX, trtol=TRTOL)), ("ref", REFERENCE)):
         try:
-            runs[name] = run_lane(includes, netlist, Path(folder) / name, vdd, reach=reach, phi=phi, **settings)
+            runs[name] = run_lane(includes, netlist, Path(folder) / name, vdd, reach=reach, phi=phi, pid=pid,
+                                  reach_mode=reach_mode, ipp=ipp, **settings)
         except (BenchError, prbs.NoAlignment) as error:
             fail(f"step check, {name} run: {error}")
     bad = []
@@ -626,12 +658,14 @@ def model_step(what, name, *args, **kwargs):
         raise BenchError(f"{what}: {error}")
 
 
-def trained_codes(corner, clock):
-    """Block data, fit and long-reach training at 0 ppm: the codes found (run_model.codes_for_lane).
-    A training that finds no code raises BenchError with a plain message."""
+def trained_codes(corner, clock, reach_mode="lr"):
+    """Block data, fit and training at 0 ppm, long reach (reach_mode "lr") or short reach ("sr"): the
+    codes found (run_model.codes_for_lane). A training that finds no code raises BenchError with a
+    plain message."""
     block_data(corner, clock)
-    found = model_step(f"the model gave no codes at {corner.name}", "codes_for_lane",
-                       Path(corner.dir) / "blocks.json", corner.dir)
+    reach = {} if reach_mode == "lr" else {"reach": reach_mode}
+    found = model_step(f"the model gave no {'short' if reach else 'long'}-reach codes at {corner.name}",
+                       "codes_for_lane", Path(corner.dir) / "blocks.json", corner.dir, **reach)
     clock.lap("model")
     return found
 
@@ -683,6 +717,33 @@ def mode_lane(corner, plot=None):
     figure("cpu_transient_s", clock.parts["lane"] - r["op_cpu_s"], "{:.1f}")
 
 
+def mode_lane_overload(corner, plot=None):
+    """Bench lane_overload (row overload_stretch, printed, gating nothing): the block simulations and
+    the model as for the lane, short-reach training at 0 ppm (run_model.codes_for_lane, reach "sr"),
+    then the transistor lane with the short-reach input at IPP_OVERLOAD (130 fF at the pad, no trace,
+    800 uApp PRBS7, mean 400 uA held until T_START) at the codes found. The model's eye is not taken
+    here: the model's large-signal curve is fitted to the 400 uApp run of the block data
+    (bench/blocks_sim.py), and 800 uApp lies outside it."""
+    clock = Clock()
+    found = trained_codes(corner, clock, reach_mode="sr")
+    print(f"* short-reach codes from training (model, {corner.name}): reach {found['reach']}, pie {found['pie']}, "
+          f"pid {found['pid']}; the transistor lane at {IPP_OVERLOAD*1e6:.0f} uApp follows", flush=True)
+    r = run_corner(corner, reach=found["reach"], pie=found["pie"], pid=found["pid"], plot=plot,
+                   reach_mode="sr", ipp=IPP_OVERLOAD)
+    clock.lap("lane")
+    if (r["reach"], r["pie"], r["pid"]) != (found["reach"], found["pie"], found["pid"]):
+        raise BenchError("the lane did not run the codes that training found")
+    if r["reach_mode"] != "sr" or abs(r["ipp"] - IPP_OVERLOAD) > 1e-12:
+        raise BenchError("the lane did not run the short-reach input at the overload swing")
+    figure("ipp_uapp", r["ipp"] * 1e6, "{:.0f}")
+    print_lane(r)
+    print_codes(found)
+    figure("cpu_blocks_s", clock.parts["blocks"], "{:.1f}")
+    figure("cpu_model_s", clock.parts["model"], "{:.1f}")
+    figure("cpu_op_s", r["op_cpu_s"], "{:.1f}")
+    figure("cpu_transient_s", clock.parts["lane"] - r["op_cpu_s"], "{:.1f}")
+
+
 def model_eye_error(model_mvppd, lane_mvppd):
     """|model - transistors| / transistors x 100 (row model_agreement)."""
     if not lane_mvppd > 0:
@@ -722,14 +783,22 @@ def print_lane(r):
 
 def main():
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("--mode", choices=["lane", "blocks", "tia_ac", "fixed", "stepcheck"], default="lane",
-                    help="lane, blocks, tia_ac: signoff's benches (codes from training); fixed: the lane at "
-                         "--reach/--phi (design time); stepcheck: the lane's step settings against a 5 ps run")
+    ap.add_argument("--mode", choices=["lane", "blocks", "tia_ac", "lane_overload", "fixed", "stepcheck"],
+                    default="lane",
+                    help="lane, blocks, tia_ac, lane_overload: signoff's benches (codes from training); fixed: "
+                         "the lane at --reach/--phi (design time); stepcheck: the lane's step settings against "
+                         "a 5 ps run")
     ap.add_argument("--standin", default="", help="development only: comma list of blocks, or 'all'")
     ap.add_argument("--dev", metavar="CORNER", help="development only: run without signoff")
     ap.add_argument("--plot", help="write an eye PNG here")
     ap.add_argument("--reach", type=int, default=REACH)
     ap.add_argument("--phi", type=int, default=PHI)
+    ap.add_argument("--pid", type=int, default=None, help="design time: data slice code (default phi + 8)")
+    ap.add_argument("--reach-mode", choices=REACH_MODES, default="lr",
+                    help="design time (fixed, stepcheck, --op-only): lr, the 300 fF photodiode behind the "
+                         "trace; sr, the 130 fF photodiode at the pad")
+    ap.add_argument("--ipp", type=float, default=None,
+                    help="design time: photocurrent swing, A (default 20u at lr, 400u at sr; the overload 800u)")
     ap.add_argument("--tmax", type=float, default=TMAX, help="largest transient step, s (step check)")
     ap.add_argument("--reltol", type=float, default=RELTOL, help="ngspice reltol (step check)")
     ap.add_argument("--method", choices=["gear", "trap"], default=METHOD, help="integration (step check)")
@@ -739,14 +808,15 @@ def main():
     ap.add_argument("--op-only", action="store_true",
                     help="design time: the staged operating point and the lane's op, no transient")
     a = ap.parse_args()
-    if a.mode in ("lane", "blocks", "tia_ac"):
-        if a.standin or a.dev or a.op_only:
-            fail(f"--mode {a.mode} runs through signoff on the real blocks: --standin, --dev and --op-only "
-                 "belong to --mode fixed")
+    if a.mode in ("lane", "blocks", "tia_ac", "lane_overload"):
+        if a.standin or a.dev or a.op_only or a.reach_mode != "lr" or a.ipp is not None or a.pid is not None:
+            fail(f"--mode {a.mode} runs through signoff on the real blocks: --standin, --dev, --op-only, "
+                 "--reach-mode, --ipp and --pid belong to --mode fixed")
         corner = Corner()
         try:
             {"lane": lambda: mode_lane(corner, a.plot), "blocks": lambda: mode_blocks(corner),
-             "tia_ac": lambda: mode_tia_ac(corner)}[a.mode]()
+             "tia_ac": lambda: mode_tia_ac(corner),
+             "lane_overload": lambda: mode_lane_overload(corner, a.plot)}[a.mode]()
         except (BenchError, prbs.NoAlignment) as error:
             fail(str(error))
         figure("cpu_s", cpu_seconds(), "{:.1f}")
@@ -780,12 +850,17 @@ def main():
     for name in BLOCKS:
         if name not in standins and not (ROOT / "spice" / f"{name}.sp").exists():
             fail(f"block file spice/{name}.sp is missing")
+    try:
+        input_of(a.reach_mode, a.ipp)
+    except BenchError as error:
+        fail(str(error))
     if a.mode == "stepcheck":
-        step_check(includes, netlist, folder, vdd, a.reach, a.phi)
+        step_check(includes, netlist, folder, vdd, a.reach, a.phi, reach_mode=a.reach_mode, ipp=a.ipp, pid=a.pid)
         return
     if a.op_only:
         try:
-            op_cpu, offset, stages, iters = lane_op(includes, netlist, folder, vdd, a.reach, a.phi)
+            op_cpu, offset, stages, iters = lane_op(includes, netlist, folder, vdd, a.reach, a.phi,
+                                                    reach_mode=a.reach_mode, ipp=a.ipp)
         except BenchError as error:
             fail(str(error))
         for stage, method, seeds, held in stages:
@@ -796,9 +871,9 @@ def main():
         figure("cpu_s", cpu_seconds(), "{:.1f}")
         return
     try:
-        r = run_lane(includes, netlist, folder, vdd, reach=a.reach, phi=a.phi, tmax=a.tmax,
+        r = run_lane(includes, netlist, folder, vdd, reach=a.reach, phi=a.phi, pid=a.pid, tmax=a.tmax,
                      reltol=a.reltol, method=a.method, trtol=a.trtol, extra=a.options, n_bits=a.bits, plot=a.plot,
-                     staged=not standins)
+                     staged=not standins, reach_mode=a.reach_mode, ipp=a.ipp)
     except (BenchError, prbs.NoAlignment) as error:
         fail(str(error))
     if standins:
