@@ -3,7 +3,7 @@
 quarter-rate interpolators and StrongARM samplers to the 1:2 demuxes, on transistors, in ngspice, at
 the codes that the logic found on the model of the same corner and mismatch sample.
 
-signoff runs three benches through this command, once a corner and sample; each starts from nothing
+signoff runs four benches through this command, once a corner and sample; each starts from nothing
 (no cache: every run makes its own block data, parameters and codes in $SIGNOFF_DIR):
   --mode blocks   bench `blocks`: the block simulations (bench/blocks_sim.py simulate_blocks: front end
                   per reach and code, LA, samplers, both interpolators), the model fitted to them and
@@ -20,9 +20,18 @@ signoff runs three benches through this command, once a corner and sample; each 
                   order, so their offsets are another die's (notes/lane-mismatch-die.md).
   --mode tia_ac   bench `tia_ac`: the block simulations and long-reach training as for the lane, then
                   bench/tia_ac.py measure() at the reach code found (rows tia_gain, tia_bw).
+  --mode lane_overload  bench `lane_overload` (row overload_stretch, a stretch row: printed, gating
+                  nothing): the block simulations and the model as for the lane, SHORT-reach training
+                  at 0 ppm (run_model.codes_for_lane, reach "sr"), then the transistor lane with the
+                  short-reach input, the 130 fF photodiode straight at the pad (no trace), 800 uApp
+                  PRBS7 (IPP_OVERLOAD, mean 400 uA held until T_START), at the codes found. A training
+                  that finds no code fails the bench. It prints the lane's figures below, ipp_uapp and
+                  the codes; no model eye (the model's large-signal curve is fitted at 400 uApp).
   --mode fixed    design time: the transistor lane alone at the codes given (--reach, --phi: pie = phi,
-                  pid = phi + 8), open loop at 0 ppm.
-  --mode stepcheck  design time: the lane's step settings against a 5 ps run (notes/lane-step.md).
+                  pid = phi + 8, or --pid), open loop at 0 ppm; --reach-mode sr (--ipp) for the
+                  short-reach input.
+  --mode stepcheck  design time: the lane's step settings against a 5 ps run (notes/lane-step.md), at
+                  either reach (--reach-mode, --ipp; notes/overload-step.md at 800 uApp).
 Every mode but fixed and stepcheck first checks the model binary (build/model/Vtb_rx, or
 $MODEL_BINARY): missing, or older than any rtl/*.sv, model/*.sv or tb/train/*.sv, the bench fails
 before it simulates anything (`make model` rebuilds it).
@@ -30,7 +39,10 @@ before it simulates anything (`make model` rebuilds it).
 The transistor decks include $SIGNOFF_HEADER (models, temperature, vdd of the corner, mismatch sample)
 and $SIGNOFF_NETLIST (every leaf block), and spice/rx_slice.sp on top. The run starts from the
 operating point at the mean photocurrent (the photodiode holds Ipp/2 until the data starts), open loop
-at 0 ppm with the codes given (run_lane(), run_corner()).
+at 0 ppm with the codes given (run_lane(), run_corner()). The input is a reach mode (deck(): "lr", the
+default, the 300 fF photodiode behind bench/trace.sp at IPP; "sr", the 130 fF photodiode at the pad,
+IPP_SR or the swing given); the long-reach decks are byte for byte those written before the reach
+mode existed (tests/test_lane_overload.py against tests/cases/lane_deck_lr_tt.txt).
 
 Operating point, in stages [L2] (staged_op(), common.staged_operating_point()):
   1 front   bias, pad, TIA, S2D, LA with the photodiode at its mean, alone: Newton, then ngspice's
