@@ -10,6 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "bench"))
 import datasheet  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "datasheet"
@@ -168,3 +169,34 @@ def test_short_reach_without_codes_fails(case):
     folder.mkdir(parents=True)
     (folder / "command.log").write_text("errors = 0\ncpu_s = 10.0\n")
     assert run(case) == 1
+
+
+# ---- tools/power_split.py: the probed copy of rx_slice (the split's simulation is design-time) ----
+
+def test_power_split_probes_every_instance():
+    import power_split
+    from common import logical_lines
+    text, probes = power_split.probe_top((ROOT / "spice" / "rx_slice.sp").read_text())
+    cells = [cell for _, cell in probes]
+    assert len(probes) == 19          # bias, pad, tia, s2d, la, ckbuf, 2 pi, 8 samplers, 2 demux, xfer
+    assert cells.count("sampler") == 8 and cells.count("pi") == 2 and cells.count("demux") == 2
+    lines = logical_lines(text)
+    for inst, _ in probes:
+        assert f"Vp_{inst} vdd vdd_{inst} 0" in lines
+    for line in lines:
+        words = line.lower().split()
+        if words[0].startswith("x"):
+            assert "vdd" not in words[1:]
+
+
+@pytest.mark.parametrize("body, reason", [
+    ("Xa in out vdd vss buf\nCdec vdd vss 1p\n", "touches vdd"),
+    ("Xa in vdd vdd vss buf\n", "2 vdd nodes"),
+    ("Xa in out vss buf\n", "0 vdd nodes"),
+    ("R1 in out 1k\n", "no instance"),
+])
+def test_power_split_refuses_unbooked_current(body, reason):
+    import power_split
+    from common import BenchError
+    with pytest.raises(BenchError, match=reason):
+        power_split.probe_top(f".subckt rx_slice in out vdd vss\n{body}.ends rx_slice\n")

@@ -163,6 +163,18 @@ def command_figures(path):
     return out
 
 
+def margin_scan(path, reach):
+    """[margin of reach code 0..7] from a blocks log's `margin scan lr: c0:12  c1:12 ...` line."""
+    for line in read_text(path).splitlines():
+        m = re.match(rf"^margin scan {reach}: (.*?)(\(|$)", line)
+        if m:
+            pairs = re.findall(r"c(\d):(\S+)", m.group(1))
+            if [int(c) for c, _ in pairs] != list(range(8)):
+                raise DatasheetError(f"{path}: margin scan {reach} does not list codes 0 to 7")
+            return [number(v, f"{path}: margin scan {reach}") for _, v in pairs]
+    raise DatasheetError(f"{path}: no margin scan {reach} line")
+
+
 def need(figs, key, where):
     if key not in figs:
         raise DatasheetError(f"{where}: no figure {key}")
@@ -384,6 +396,15 @@ def section_codes(rx, tag):
             out.append(f"| {label} reach, blocks {run_label(name)} | " + " | ".join(
                 fmt(need(f, f"{k}_{reach}", path)) for k in ("reach", "pie", "pid", "margin"))
                 + " | — | model training (bench blocks) |")
+    out += ["", "Margin of each reach code in the training's scan (clean data offsets, codes of UI/16; "
+            "bench blocks, model):", "",
+            "| run | " + " | ".join(f"code {c}" for c in range(8)) + " |", "|---|" + "---|" * 8]
+    for name, path in bench_runs(rx.folder, "blocks").items():
+        f = command_figures(path)
+        for reach, label in (("lr", "long"), ("sr", "short")):
+            if need(f, f"found_{reach}", path) == 1:
+                out.append(f"| {label} reach, {run_label(name)} | "
+                           + " | ".join(fmt(v) for v in margin_scan(path, reach)) + " |")
     if not short:
         out += ["", "Short reach on transistors: no figure: benches frontend_sr and lane_overload are not "
                 "in this run; the short-reach codes above are the model's (bench blocks)."]
