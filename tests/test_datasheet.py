@@ -59,7 +59,9 @@ def test_good_run(case):
     assert "| 3.9905 | 2.0331 |" in row_line(doc, "tia_bw_drawn")
     assert "| long reach, lane tt | 1 | 59 | 3 | 12 | -0.99 |" in section(doc, "codes")
     assert "| short reach, blocks ss | 0 | 6 | 14 | 13 |" in section(doc, "codes")
+    assert "| long reach, tt | 12 | 12 | 13 | 12 | 12 | 12 | 12 | 12 |" in section(doc, "codes")
     assert "| lane tt | 30.51 | 12.26 |" in section(doc, "power")
+    assert "| lane ss | 136 | 0 | 915.2 | 0.969 | 917.61 | 0.26 | -0.01 | 0 |" in section(doc, "lanes")
     assert "| lane ss | 25.21 | 10.13 |" in section(doc, "power")
     assert "rx:spec:pi_spacing_sigma" in section(doc, "open")
     assert "tia_follower_length (rx): not caught" in section(doc, "open")
@@ -108,6 +110,8 @@ BROKEN = {
                                          lambda t: t.replace("power_mw = 25.21\n", "")),
     "lane power garbled": lambda c: broken(c, "rx/spec/lane/tt/command.log",
                                            lambda t: t.replace("power_mw = 30.51", "power_mw = 30.51 mW")),
+    "margin scan missing": lambda c: broken(c, "rx/spec/blocks/ss/command.log", lambda t: "\n".join(
+        ln for ln in t.splitlines() if not ln.startswith("margin scan sr")) + "\n"),
     "code printed twice": lambda c: broken(c, "rx/spec/lane/tt/command.log", lambda t: t + "reach = 4\n"),
     "lane log missing": lambda c: (c / "rx/spec/lane/tt/command.log").unlink(),
     "no lane run": lambda c: shutil.rmtree(c / "rx/spec/lane"),
@@ -142,6 +146,7 @@ REASON = {
     "tia lacks lvs": "no check lvs",
     "marker missing": "one marker pair for section cpu",
     "marker twice": "one marker pair for section rows",
+    "margin scan missing": "no margin scan sr line",
 }
 
 

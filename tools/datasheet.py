@@ -14,7 +14,7 @@ row there must be in the run's report.
 
 The document keeps its hand-written text; the parts between
     <!-- BEGIN GENERATED: NAME -->  and  <!-- END GENERATED: NAME -->
-(NAME: verdict, rows, codes, power, beside, tia, open, cpu) are rewritten, each headed by a comment
+(NAME: verdict, rows, lanes, codes, power, beside, tia, open, cpu) are rewritten, each headed by a comment
 that says it is generated, by this script, from which run.
 
 A row with no figure (bench not built, or not run) is printed as such, never as met. The script exits
@@ -33,7 +33,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BIT_RATE_GBPS = 2.48832          # mW / (Gb/s) = pJ/bit
-SECTIONS = ("verdict", "rows", "codes", "power", "beside", "tia", "open", "cpu")
+SECTIONS = ("verdict", "rows", "lanes", "codes", "power", "beside", "tia", "open", "cpu")
 # benches whose figures are not transistor simulations of the slice
 NOT_TRANSISTORS = {
     "blocks": "model fitted to block simulations",
@@ -352,8 +352,8 @@ def section_rows(rx, tia, tag):
             "· the row is not held there (another corner, or the mismatch samples alone); — no figure. \"met\" and \"missed\" are signoff's "
             "judgement of the figures in this run; a stretch row is printed and gates nothing. Rows "
             "marked (own) are the project's own, in signoff/rx.toml (design targets, not locked limits); "
-            "the others are the specification's locked rows, and the last comes from the drawn TIA's "
-            "configuration (signoff/tia.toml)."]
+            "the others are the specification's locked rows; the rows of signoff/tia.toml, the drawn TIA's "
+            "configuration, come last."]
     return out
 
 
@@ -365,6 +365,25 @@ def section_verdict(rx, tia, run_name):
         return (f"- signoff run {name}: verdict **{rep['verdict']}**; check spec {spec['status']}, "
                 f"{met} of {len(spec['items'])} items met")
     return [f"Run: {run_name}.", "", line(rx, "signoff/rx.toml"), line(tia, "signoff/tia.toml")]
+
+
+def section_lanes(rx, tag):
+    """Every transistor lane run of the bench lane: corners and mismatch samples alike."""
+    keys = ("bits", "errors", "eye_mvppd", "eye_ui", "model_eye_mvppd", "model_eye_error_pct", "la_offset_mv",
+            "edge_errors")
+    out = ["| run | bits | errors | eye (mVppd) | eye (UI) | model's eye (mVppd) | model against transistors (%) "
+           "| LA offset (mV) | edge errors |", "|---|" + "---|" * len(keys)]
+    lane = bench_runs(rx.folder, "lane")
+    if not lane:
+        raise DatasheetError(f"{rx.folder}: no run of bench lane")
+    for name, path in lane.items():
+        f = command_figures(path)
+        out.append(f"| lane {run_label(name)} | " + " | ".join(fmt(need(f, k, path)) for k in keys) + " |")
+    out += ["", f"Run {tag}, bench lane of signoff/rx.toml: long reach, 20 uApp PRBS7 through the trace, at the "
+            "codes that training found at the same corner or sample; transistors (TIA extracted, the rest "
+            "schematic), beside the model's eye (noise off) on the same bits and window. A mismatch sample's codes come from its own block data. The transient carries no "
+            "device noise: the bits compared prove the eye, not a low error rate."]
+    return out
 
 
 def section_codes(rx, tag):
@@ -533,6 +552,7 @@ def section_cpu(rx, tia, tag):
 
 def generate(rx, tia, run_name, tag):
     return {"verdict": section_verdict(rx, tia, run_name), "rows": section_rows(rx, tia, tag),
+            "lanes": section_lanes(rx, tag),
             "codes": section_codes(rx, tag), "power": section_power(rx, tag),
             "beside": section_beside(rx, tag), "tia": section_tia(tia, tag), "open": section_open(rx, tia),
             "cpu": section_cpu(rx, tia, tag)}

@@ -6,6 +6,8 @@ Hand-written paragraph that stays.
 <!-- END GENERATED: verdict -->
 <!-- BEGIN GENERATED: rows -->
 <!-- END GENERATED: rows -->
+<!-- BEGIN GENERATED: lanes -->
+<!-- END GENERATED: lanes -->
 <!-- BEGIN GENERATED: codes -->
 <!-- END GENERATED: codes -->
 <!-- BEGIN GENERATED: power -->
