@@ -404,8 +404,9 @@ def section_codes(rx, tag):
             short = True
             cells = [fmt(need(f, k, path)) for k in ("reach", "pie", "pid")]
             cells += [fmt(f[k]) if k in f else "—" for k in ("margin", "code_distance")]
-            out.append(f"| short reach, {bench} {run_label(name)} | " + " | ".join(cells)
-                       + " | training on the model; transistors at those codes |")
+            what = ("training on the model; the transistor front end at that reach code" if bench == "frontend_sr"
+                    else "training on the model; transistor lane at those codes, 800 uApp")
+            out.append(f"| short reach, {bench} {run_label(name)} | " + " | ".join(cells) + f" | {what} |")
     for name, path in bench_runs(rx.folder, "blocks").items():
         f = command_figures(path)
         for reach, label in (("lr", "long"), ("sr", "short")):
