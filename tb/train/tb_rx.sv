@@ -14,9 +14,17 @@
 //   +run=sens           open loop at given codes: x at each data sampler's phase +- jitter, for every
 //                       bit of a PRBS7 period, at 1 A; thresholds and noise, to +out=FILE
 //   +run=settle         reach code 0 -> 7 -> 3 with no light swing: settle time of the code step [R6]
+//   +run=jtol           jitter tolerance at one point (tools/jtol.py): reach code set (FORCE), bring-up
+//                       to locked, LOCKED held for +hold_words; then sinusoidal jitter +sj_uipp at
+//                       +sj_hz ramped in over +ramp_words, the checker cleared and +words words counted:
+//                       errored words and checker flags, locked at the end
 //   +reach=lr|sr  +ppm=R  +t0=S (train: the clock's start phase, s)  +noise=0|1  +jitter=UI  +seed=N  +pattern=prbs|zeros|ones|none  +ipp=A
 //   +words=N (train: the run's length)  +trace=FILE (train: one line a word)  +force_reach=C
 //   +nphase=N (lock)  +code=C +pid=N +pie=N (wave, sens)  +t_lo= +t_hi= +t_step= (wave)
+//   +sj_uipp=A +sj_hz=F +sj_phase=RAD  sinusoidal jitter on the sampling instants (mdl_clock), A UIpp at
+//                       F Hz, default 0 (off): train and lock from the run's start, jtol after lock;
+//                       refused by the open-loop runs (wave, sens, settle)
+//   +hold_words=N +ramp_words=N (jtol)
 `timescale 1ps / 1fs
 module tb_rx;
   import mdl_pkg::*;
@@ -55,6 +63,8 @@ module tb_rx;
   string params, run, reach_s, pattern_s, trace_f, out_f;
   real   ppm, jitter, t_lo, t_hi, t_step, t0;
   int    noise, seed, words, force_reach, nphase, code, pid_c, pie_c, rr, pattern;
+  real   sj_uipp, sj_hz, sj_phase;
+  int    hold_words, ramp_words;
 
   function automatic int pattern_of(string s);
     case (s)
@@ -69,7 +79,7 @@ module tb_rx;
 
   task automatic args();
     if (!$value$plusargs("params=%s", params)) $fatal(1, "tb: +params=FILE is required");
-    if (!$value$plusargs("run=%s", run)) $fatal(1, "tb: +run=train|lock|wave|sens|settle is required");
+    if (!$value$plusargs("run=%s", run)) $fatal(1, "tb: +run=train|lock|wave|sens|settle|jtol is required");
     if (!$value$plusargs("reach=%s", reach_s)) reach_s = "lr";
     if (reach_s == "lr") rr = 0;
     else if (reach_s == "sr") rr = 1;
@@ -92,7 +102,19 @@ module tb_rx;
     if (!$value$plusargs("t_lo=%f", t_lo)) t_lo = 0.0;
     if (!$value$plusargs("t_hi=%f", t_hi)) t_hi = 0.0;
     if (!$value$plusargs("t_step=%f", t_step)) t_step = 2e-12;
+    if (!$value$plusargs("sj_uipp=%f", sj_uipp)) sj_uipp = 0.0;
+    if (!$value$plusargs("sj_hz=%f", sj_hz)) sj_hz = 0.0;
+    if (!$value$plusargs("sj_phase=%f", sj_phase)) sj_phase = 0.0;
+    if (!$value$plusargs("hold_words=%d", hold_words)) hold_words = 512;
+    if (!$value$plusargs("ramp_words=%d", ramp_words)) ramp_words = 1024;
+    if (sj_uipp < 0.0 || sj_hz < 0.0 || (sj_uipp > 0.0 && sj_hz <= 0.0) || hold_words < 0 || ramp_words < 0)
+      $fatal(1, "tb: +sj_uipp=%g +sj_hz=%g +hold_words=%0d +ramp_words=%0d", sj_uipp, sj_hz, hold_words, ramp_words);
   endtask
+
+  // sinusoidal jitter from the run's start (train, lock), when asked for
+  function automatic void sj_from_start();
+    if (sj_uipp > 0.0) u_model.u_clk.sj_set(sj_uipp, sj_hz, sj_phase, u_model.u_clk.nominal(0), 0.0);
+  endfunction
 
   function automatic real ipp_of_reach();
     real v;
@@ -159,6 +181,7 @@ module tb_rx;
     reset_logic();
     u_model.start(rr, int'(reach), pattern, ipp_of_reach(), ppm, t0, noise != 0, jitter,
                   longint'(seed), pid, pie);
+    sj_from_start();
     if (trace_f != "") begin
       tfd = $fopen(trace_f, "w");
       if (tfd == 0) $fatal(1, "tb: cannot write %s", trace_f);
@@ -222,6 +245,7 @@ module tb_rx;
     code_t = 4.0 * u_model.ui / 64.0;
     reset_logic();
     u_model.start(rr, 0, pattern, ipp_of_reach(), ppm, 0.0, noise != 0, jitter, longint'(seed), pid, pie);
+    sj_from_start();
     reg_write(4'h1, 16'(force_reach));
     reg_write(4'h0, 16'h0004);
     worst = 0;
@@ -377,16 +401,70 @@ module tb_rx;
     show("settle_threshold_mv", thr * 1e3);
   endtask
 
+  // ---------------------------------------------------------------------------- jitter tolerance
+  // One point of the sweep: the reach code set, bring-up to locked from reset (bias wait, settle,
+  // final acquire; no search), LOCKED held for hold_words (the tracking gear comes GEAR_WORDS = 256
+  // words in); then the SJ, ramped in over ramp_words from zero displacement, the checker cleared and
+  // `words` words counted. errored words (ERRWORDS) and checker flags (ERRBITS) are read at the end.
+  // A bring-up that does not lock prints jtol_locked = 0 and counts nothing.
+  task automatic do_jtol();
+    logic [15:0] v;
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic [15:0] st;                          // STATUS: locked and fail read
+    /* verilator lint_on UNUSEDSIGNAL */
+    longint w0;
+    real t_on, t_ramp;
+    if (force_reach < 0) $fatal(1, "tb: +run=jtol needs +force_reach=C (the reach code found by training)");
+    reset_logic();
+    u_model.start(rr, 0, pattern, ipp_of_reach(), ppm, t0, noise != 0, jitter, longint'(seed), pid, pie);
+    reg_write(4'h1, 16'(force_reach));
+    reg_write(4'h0, 16'h0004);
+    w0 = nword;
+    while (!locked && !fail && nword - w0 < 16384) @(posedge word_clk);
+    show("jtol_lock_words", real'(nword - w0));
+    show("jtol_locked", locked);
+    if (!locked) begin
+      show("jtol_fail", fail);
+      show("jtol_counted_words", 0.0);
+      return;
+    end
+    repeat (hold_words) @(posedge word_clk);
+    // SJ from the next cycle's nominal instant on, ramped in over ramp_words words (8 periods a word)
+    t_on = u_model.u_clk.nominal(2 * (u_model.cyc + 1));
+    t_ramp = real'(ramp_words) * 8.0 * u_model.u_clk.t_rx;
+    u_model.u_clk.sj_set(sj_uipp, sj_hz, sj_phase, t_on, t_ramp);
+    repeat (ramp_words) @(posedge word_clk);
+    reg_write(4'h0, 16'h0044);                // err_clr (pulse), force_reach_en kept
+    w0 = nword;
+    repeat (words) @(posedge word_clk);
+    show("jtol_counted_words", real'(nword - w0));
+    reg_read(4'hA, v);
+    show("jtol_err_words", v);
+    reg_read(4'hB, v);
+    show("jtol_err_flags", v);
+    reg_read(4'h2, st);
+    show("jtol_locked_end", st[0]);
+    show("jtol_fail_end", st[1]);
+    show("jtol_reach", reach);
+    reg_read(4'hE, v);
+    show("jtol_integ_end", real'($signed(v)) / 16384.0);
+    show("pi_violations", u_model.u_pid.violations + u_model.u_pie.violations);
+    show("model_cycles", real'(u_model.cyc));
+  endtask
+
   initial begin
     args();
     u_model.load(params);
+    if (sj_uipp > 0.0 && run != "train" && run != "lock" && run != "jtol")
+      $fatal(1, "tb: +sj_uipp is for train, lock and jtol runs, not +run=%s", run);
     case (run)
       "train":  do_train();
       "lock":   do_lock();
       "wave":   do_wave();
       "sens":   do_sens();
       "settle": do_settle();
-      default:  $fatal(1, "tb: +run=%s (train, lock, wave, sens or settle)", run);
+      "jtol":   do_jtol();
+      default:  $fatal(1, "tb: +run=%s (train, lock, wave, sens, settle or jtol)", run);
     endcase
     $display("done = 1");
     $finish;
