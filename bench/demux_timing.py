@@ -42,7 +42,10 @@ Figures (per case the worst is kept): setup_<stage>_<slice>_ps, hold_<stage>_<sl
 setup_xfer_ps, hold_xfer_ps, worst_setup_ps, worst_hold_ps (over s1, div, s2, s3 of both slices),
 tcq_sampler_edge_max_ps, tcq_sampler_data_min_ps, tcq_d_min_ps, tcq_d_max_ps, tcq_e_min_ps,
 tcq_e_max_ps (from ck311's falling edge at its pin to d / e_out), words_checked, word_errors,
-sampler_errors, e_word_lag, op_cpu_s, cpu_s.
+sampler_errors, e_word_lag, op_cpu_s, cpu_s;
+sdc_d_max_margin_ps, sdc_d_min_margin_ps, sdc_e_max_margin_ps, sdc_e_min_margin_ps: the SDC's input
+delays (flow/rx_logic.sdc) less this run's largest clk-to-q, and this run's smallest less the SDC's
+-min [R2]; negative where the SDC does not cover the run.
 
     signoff sim signoff/rx.toml demux_timing --corner tt
 """
@@ -58,6 +61,8 @@ from common import (ROOT, T, BenchError, cpu_seconds, figure, main, run_ngspice,
                     smooth_clock_lines, smooth_pwl_lines, staged_operating_point, started_from_op)
 import sources  # noqa: E402
 import lane  # noqa: E402
+sys.path.insert(0, str(ROOT / "flow"))
+import sdc as flow_sdc  # noqa: E402
 
 CASES = [(16, 16), (16, 31)]               # (pie, pid)
 N_PERIODS = 10.5                           # run length in 622.08 MHz periods: two words whose decisions
@@ -432,6 +437,15 @@ def body(corner, cases=CASES, tmax=TMAX, reltol=RELTOL, trtol=TRTOL):
         raise BenchError(f"edge word lag not measured or not the same in every case: {lags}")
     figure("e_word_lag", lags[0], "{:.0f}")
     figure("op_cpu_s", op_cpu, "{:.1f}")
+    # R2's other half: this run's clk-to-q against the input delays of the logic's SDC
+    # (flow/rx_logic.sdc, generated from the record flow/demux_tcq.toml); a negative margin is printed
+    try:
+        sdc = flow_sdc.input_bounds((ROOT / "flow" / "rx_logic.sdc").read_text())
+    except (OSError, flow_sdc.RecordError) as exc:
+        raise BenchError(f"the SDC's input delays: {exc}")
+    for pin, (lo, hi) in (("d", tqd), ("e", tqe)):
+        figure(f"sdc_{pin}_max_margin_ps", sdc[pin][1] - hi * 1e12, "{:.1f}")
+        figure(f"sdc_{pin}_min_margin_ps", lo * 1e12 - sdc[pin][0], "{:.1f}")
 
 
 STAGES = [("clocks", ("bias", "ckbuf", "pi"), "settle"),

@@ -1,0 +1,9 @@
+# Routing tracks of rx_logic (ihp-sg13g2), in place of the platform's make_tracks.tcl (MAKE_TRACKS in
+# flow/config.mk). The platform's tracks miss the cells' pin grid; pitches of 0.48 um in x and 0.42 um
+# in y on Metal1 to Metal5 follow it (the closing notes of signoff's help: routing took a third of the
+# time on this kit). TopMetal1 and TopMetal2 as the platform has them (the power grid's layers).
+foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
+  make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
+}
+make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
+make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0

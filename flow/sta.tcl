@@ -1,0 +1,37 @@
+# The bench flow's timing of the routed rx_logic at one Liberty corner (one corner loaded a session, so a
+# divided clock's latency is that corner's alone): flow/bench.py runs it once for slow and once for fast.
+# Environment: RX_ODB (6_final.odb), RX_SPEF (6_final.spef, the flow's OpenRCX extraction), RX_LIB (the
+# corner's Liberty), RX_SDC (flow/rx_logic.sdc), RX_CORNER (a name), RX_SDC_OUT (the constraints as read,
+# written back for the bench to check the derate). Every result is a line "rxsta KEY VALUE" (ns).
+foreach v {RX_ODB RX_SPEF RX_LIB RX_SDC RX_CORNER RX_SDC_OUT} {
+  if { ![info exists ::env($v)] } { error "sta.tcl: $v is not set" }
+}
+read_liberty $::env(RX_LIB)
+read_db $::env(RX_ODB)
+set ::clock_tree_built 1
+source $::env(RX_SDC)
+read_spef $::env(RX_SPEF)
+write_sdc -no_timestamp $::env(RX_SDC_OUT)
+
+proc rx_slack { paths } {
+  if { [llength $paths] == 0 } { return "none" }
+  return [sta::format_time [[lindex $paths 0] slack] 4]
+}
+
+puts "rxsta corner $::env(RX_CORNER)"
+puts "rxsta clocks [join [lsort [get_object_name [all_clocks]]] ,]"
+puts "rxsta setup [rx_slack [find_timing_paths -path_delay max -group_path_count 1 -sort_by_slack]]"
+puts "rxsta hold [rx_slack [find_timing_paths -path_delay min -group_path_count 1 -sort_by_slack]]"
+# R2: the 16 capture paths from d and e, with the demux bench's delays
+set ins [get_ports {d[*] e[*]}]
+set in_max [find_timing_paths -from $ins -path_delay max -group_path_count 100 -endpoint_path_count 1 -sort_by_slack]
+set in_min [find_timing_paths -from $ins -path_delay min -group_path_count 100 -endpoint_path_count 1 -sort_by_slack]
+puts "rxsta input_paths [llength $in_max] [llength $in_min]"
+puts "rxsta input_setup [rx_slack $in_max]"
+puts "rxsta input_hold [rx_slack $in_min]"
+report_checks -path_delay min_max -format full_clock_expanded -fields {slew cap fanout} -digits 3
+report_checks -from $ins -path_delay min_max -format full_clock_expanded -digits 3
+report_clock_skew -digits 3
+report_design_area
+puts "rxsta cells [llength [get_cells -filter "ref_name !~ sg13g2_fill*" *]]"
+puts "rxsta end"

@@ -1,0 +1,3 @@
+create_clock -name ck311 -period 3.2150 [get_ports {ck311}]
+set_timing_derate -cell_delay -early 0.9500
+set_timing_derate -cell_delay -late 1.0500

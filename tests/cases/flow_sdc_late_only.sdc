@@ -1,0 +1,2 @@
+create_clock -name ck311 -period 3.2150 [get_ports {ck311}]
+set_timing_derate -late 1.0500
