@@ -39,8 +39,12 @@ that cannot be measured at some code ends the bench with a non-zero exit, after 
 could be measured is printed.
 
 Bench settings: TMAX = 10 ps (the block data's front-end step, bench/blocks_sim.py TMAX_FE), reltol
-1e-3. Against a 5 ps run (design time, `--tmax 5e-12`, tt, 2026-12-20): see notes/sr-step.md for the
-figures of both runs.
+1e-3. Against a 5 ps run of the same bench at tt (design time, `--tmax 5e-12`, 2026-12-20;
+notes/sr-step.md): every code's PWD within 0.0001 UI, eye height within 0.2 mV, eye width within one
+step of the eye's UI/64 grid, for 70 against 163 CPU s of transient. Settling: the delays of the rising
+and of the falling zero crossings at the LA output, averaged over each 16 bits from the first bit on,
+show no trend (within +-0.02 UI of their means, which come from the bits' patterns; tt and ss, code
+1): N_SETTLE leaves margin.
 
 Design time: `signoff sim CONFIG frontend_sr --corner C --samples 0` on a configuration that lists this
 bench (runs/frontend_sr/sr.toml); `--plot FILE` writes the eye at the code found as a PNG;

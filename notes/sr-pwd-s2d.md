@@ -1,0 +1,52 @@
+# frontend_sr: the pulse-width distortion misses 0.1 UI at ss, made in the S2D
+
+**Symptom.** Bench frontend_sr (130 fF, 400 uApp PRBS7, one PRBS7 period measured at the LA output)
+gives PWD 0.107 to 0.122 UI over the eight reach codes at ss, against the 0.1 UI that the review's R8
+sets at every code; the ones come out wider than the zeros at every code and corner. tt: 0.063 to
+0.076 UI, ff: 0.026 to 0.043 UI. The eye itself stays open: 0.953 UI, 926 mVppd at ss at the code
+found (reach 1). Design-time runs, `signoff sim runs/frontend_sr/sr.toml frontend_sr --corner C
+--samples 0`, 2026-12-20: the TIA extracted from its layout (fingers merged, as signoff/rx.toml gives
+it), the other blocks schematic.
+
+**Where.** The same run's waveforms at each stage, ss, code 1 (the one at the LA output is the
+bench's pwd_signed_ui: + means ones wider):
+
+| stage (threshold) | ones - zeros, UI |
+|---|---|
+| TIA output, at its mean over the window (the S2D's reference is that mean through a 120 kHz low-pass) | -0.056 |
+| S2D output, zero crossings | +0.110 |
+| LA output, zero crossings | +0.117 |
+
+The S2D's switching delay is asymmetric: 37 ps from the TIA output crossing its mean to the S2D's
+output crossing zero when a one begins (the TIA output falls), 71 ps when it ends (tt: 40 and 58 ps);
+the LA's delay is the same both ways (164 and 165 ps at ss). At 400 uApp the TIA output swings from
+0.18 to 1.11 V at code 1 (0.37 to 0.95 V at code 7), far beyond the S2D's degenerated pair (about
++-150 mV of linear range), which clips at -531 / +370 mV: when the TIA output sits at its low level
+the input device is cut off, and the pair is slow to leave that state.
+
+**Tried (design-time, the ss deck of the bench run with spice/s2d.sp changed in a copy, code 1 unless
+said; scripts runs/frontend_sr/exp/run.py and thr.py, not in the repository):**
+
+| change in the S2D copy | PWD at the LA output, UI |
+|---|---|
+| none (reproduces the bench) | 0.117 |
+| degeneration XRS doubled (l 5.2 um) | 0.152 (code 7: 0.140) |
+| XRS halved (l 1.3 um) | 0.096 (code 7: 0.085; code 0: 0.1005) |
+| 150 fF across XRS | 0.122 (code 7: 0.104) |
+| ideal 0.8 mA tails instead of XNt1, XNt2 | 0.217 |
+| no change, 200 uApp instead of 400 (a swing check, not a fix) | 0.100 |
+
+None of these is a fix: the best (XRS halved) still misses at code 0 and changes the long-reach
+gain, bandwidth and noise that the S2D was sized for.
+
+**Cause.** The S2D is driven into hard cut-off on one side by the short-reach swing at every reach code
+(the reach DAC spans only 8 dB, 107 to 99 dBOhm to the LA output), and it recovers from that state more
+slowly than it enters it; the LA passes the duty error on, and its offset loop cannot take it out (it
+would need about 130 mV at the LA's input to move each crossing by 12 ps; its subtractor has a fifth of
+the input pair's gm).
+
+**Fix (proposed; the S2D and TIA are not this bench's files).** Keep the S2D out of cut-off at short
+reach: a short-reach transimpedance step in the TIA (R8's "at >= 60 dBOhm the TIA swings 400 mV"
+assumed codes that reach that low; the TIA output should stay within about +-0.25 V of its mean at
+400 uApp), or a clamp of the S2D's input swing about its reference; or a duty-cycle loop that nulls
+the LA output's mean (19 mV at ss here). Until then the miss is listed (signoff/pending).
