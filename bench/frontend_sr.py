@@ -47,8 +47,9 @@ show no trend (within +-0.02 UI of their means, which come from the bits' patter
 1): N_SETTLE leaves margin.
 
 Design time: `signoff sim CONFIG frontend_sr --corner C --samples 0` on a configuration that lists this
-bench (runs/frontend_sr/sr.toml); `--plot FILE` writes the eye at the code found as a PNG;
-`--tmax S` sets the largest step (the step check).
+bench; `--plot FILE` writes the eye at the code found as a PNG (docs/eye_sr.png: plot_eye() on the
+LA output of the design-time tt run of 2026-12-20, reach code 1); `--tmax S` sets the largest step
+(the step check).
 """
 import argparse
 import math
@@ -243,7 +244,7 @@ def plot_eye(path, t, v, centre, bits, t_lo, t_hi, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    fig, ax = plt.subplots(figsize=(5, 3.2), dpi=100)
+    fig, ax = plt.subplots(figsize=(6, 3.4), dpi=100)
     for k in bits_in_window(len(bits), centre, t_lo, t_hi):
         a = lane_bench.T_START + k * UI + centre - UI
         keep = (t >= a) & (t <= a + 2 * UI)
@@ -291,9 +292,9 @@ def body(corner, tmax=TMAX, plot=None):
         if plot:
             t, v = waves[code]
             plot_eye(plot, t, v, res[code]["centre"], bits, t_lo, t_hi,
-                     f"bench frontend_sr, {corner.name}: short-reach code {code} (found by training), 130 fF,\n"
+                     f"bench frontend_sr, {corner.name}, transistors: short-reach code {code} (found by training), 130 fF,\n"
                      f"400 uApp PRBS7, {N_EYE} bits; eye {res[code]['eye_ui']:.3f} UI, "
-                     f"{res[code]['eye_mvppd']:.0f} mVppd, PWD {res[code]['pwd_ui']:.3f} UI (transistors)")
+                     f"{res[code]['eye_mvppd']:.0f} mVppd, PWD {res[code]['pwd_ui']:.3f} UI")
     figure("reach", code, "{:d}")
     for key in ("pie", "pid", "margin"):
         figure(key, found[key], "{:d}")
