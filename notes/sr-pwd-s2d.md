@@ -20,9 +20,10 @@ bench's pwd_signed_ui: + means ones wider):
 The S2D's switching delay is asymmetric: 37 ps from the TIA output crossing its mean to the S2D's
 output crossing zero when a one begins (the TIA output falls), 71 ps when it ends (tt: 40 and 58 ps);
 the LA's delay is the same both ways (164 and 165 ps at ss). At 400 uApp the TIA output swings from
-0.18 to 1.11 V at code 1 (0.37 to 0.95 V at code 7), far beyond the S2D's degenerated pair (about
-+-150 mV of linear range), which clips at -531 / +370 mV: when the TIA output sits at its low level
-the input device is cut off, and the pair is slow to leave that state.
+0.18 to 1.11 V at code 1 (0.37 to 0.95 V at code 7), far beyond the linear range of the S2D's
+degenerated pair (tail current times XRS, about 150 mV: an estimate); its output spans -531 to
++370 mV. While the TIA output sits at its low level the input device is cut off, and the delays above
+show the pair slower to leave that state than to enter it.
 
 **Tried (design-time, the ss deck of the bench run with spice/s2d.sp changed in a copy, code 1 unless
 said; scripts runs/frontend_sr/exp/run.py and thr.py, not in the repository):**
@@ -32,7 +33,7 @@ said; scripts runs/frontend_sr/exp/run.py and thr.py, not in the repository):**
 | none (reproduces the bench) | 0.117 |
 | degeneration XRS doubled (l 5.2 um) | 0.152 (code 7: 0.140) |
 | XRS halved (l 1.3 um) | 0.096 (code 7: 0.085; code 0: 0.1005) |
-| 150 fF across XRS | 0.122 (code 7: 0.104) |
+| about 150 fF (cap_cmim 10 x 10 um) across XRS | 0.122 (code 7: 0.104) |
 | ideal 0.8 mA tails instead of XNt1, XNt2 | 0.217 |
 | no change, 200 uApp instead of 400 (a swing check, not a fix) | 0.100 |
 
@@ -41,12 +42,13 @@ gain, bandwidth and noise that the S2D was sized for.
 
 **Cause.** The S2D is driven into hard cut-off on one side by the short-reach swing at every reach code
 (the reach DAC spans only 8 dB, 107 to 99 dBOhm to the LA output), and it recovers from that state more
-slowly than it enters it; the LA passes the duty error on, and its offset loop cannot take it out (it
-would need about 130 mV at the LA's input to move each crossing by 12 ps; its subtractor has a fifth of
-the input pair's gm).
+slowly than it enters it; the LA passes the duty error on, and its offset loop cannot take it out (an
+estimate: moving each crossing by 12 ps at the S2D output's slope of about 11 mV/ps takes about 130 mV
+at the LA's input, and the loop's subtractor has a fifth of the input pair's gm).
 
 **Fix (proposed; the S2D and TIA are not this bench's files).** Keep the S2D out of cut-off at short
 reach: a short-reach transimpedance step in the TIA (R8's "at >= 60 dBOhm the TIA swings 400 mV"
-assumed codes that reach that low; the TIA output should stay within about +-0.25 V of its mean at
-400 uApp), or a clamp of the S2D's input swing about its reference; or a duty-cycle loop that nulls
-the LA output's mean (19 mV at ss here). Until then the miss is listed (signoff/pending).
+assumed codes that reach that low; how far the swing must fall is not measured here: at +-0.28 V about
+its mean (200 uApp, code 1) the PWD was still 0.100 UI at ss), or a clamp of the S2D's input swing
+about its reference; or a duty-cycle loop that nulls the LA output's mean (19 mV at ss here). Until
+then the miss is listed (signoff/pending).
