@@ -25,8 +25,10 @@ signoff runs four benches through this command, once a corner and sample; each s
                   at 0 ppm (run_model.codes_for_lane, reach "sr"), then the transistor lane with the
                   short-reach input, the 130 fF photodiode straight at the pad (no trace), 800 uApp
                   PRBS7 (IPP_OVERLOAD, mean 400 uA held until T_START), at the codes found. A training
-                  that finds no code fails the bench. It prints the lane's figures below, ipp_uapp and
-                  the codes; no model eye (the model's large-signal curve is fitted at 400 uApp).
+                  that finds no code fails the bench. It prints the lane's figures below, ipp_uapp,
+                  pwd_ui (the LA output's pulse-width distortion: mean falling less mean rising zero
+                  crossing, UI, > 0 when ones are wider) and the codes; no model eye (the model's
+                  large-signal curve is fitted at 400 uApp).
   --mode fixed    design time: the transistor lane alone at the codes given (--reach, --phi: pie = phi,
                   pid = phi + 8, or --pid), open loop at 0 ppm; --reach-mode sr (--ipp) for the
                   short-reach input.
@@ -335,6 +337,22 @@ def eye(t, vd, bits_tx, t_lo, t_hi):
     return heights[i0], min(width, 1.0), centre, delays, heights
 
 
+def pulse_width_distortion(t, vd, t_lo, t_hi):
+    """Pulse-width distortion of vd in UI: the mean time of its falling zero crossings (1 -> 0) less
+    that of its rising ones (0 -> 1), each taken modulo one UI about their common circular mean; > 0
+    when ones are wider. NaN when either sense has fewer than 8 crossings in (t_lo, t_hi)."""
+    rise, fall = crossings(t, vd, 0.0, True), crossings(t, vd, 0.0, False)
+    rise, fall = rise[(rise > t_lo) & (rise < t_hi)], fall[(fall > t_lo) & (fall < t_hi)]
+    if len(rise) < 8 or len(fall) < 8:
+        return float("nan")
+    ref = np.angle(np.mean(np.exp(2j * np.pi * (np.concatenate([rise, fall]) - T_START) / UI))) / (2 * np.pi)
+
+    def phase(x):
+        return np.mod((x - T_START) / UI - ref + 0.5, 1.0) - 0.5
+
+    return float(np.mean(phase(fall)) - np.mean(phase(rise)))
+
+
 def circular_codes(instants, centre):
     """Circular mean of the sampling instants' distance from the eye centre, in codes."""
     rel = (np.asarray(instants) - T_START - centre) / UI
@@ -418,6 +436,7 @@ def analyse(datfile, bits_tx, vdd, tstop, plot=None):
         plot_eye(plot, t, vd, centre, bits_tx)
     r = dict(bits=bits, errors=errors, compared=compared, edge_checked=checked, edge_errors=wrong,
              eye_mvppd=height * 1e3, eye_ui=width, power_mw=power * 1e3, code_distance=distance,
+             pwd_ui=pulse_width_distortion(t, vd, T_GUARD - 6e-9, t_end),
              start_codes=start, eye_t_lo=T_GUARD - 6e-9, eye_t_hi=t_end)
     for p in (0, 90, 180, 270):
         r[f"code_distance_{p}"] = circular_codes(per[p], centre)
@@ -749,6 +768,7 @@ def mode_lane_overload(corner, plot=None):
         raise BenchError("the lane did not run the short-reach input at the overload swing")
     figure("ipp_uapp", r["ipp"] * 1e6, "{:.0f}")
     print_lane(r)
+    figure("pwd_ui", r["pwd_ui"], "{:.3f}")
     print_codes(found)
     figure("cpu_blocks_s", clock.parts["blocks"], "{:.1f}")
     figure("cpu_model_s", clock.parts["model"], "{:.1f}")

@@ -11,6 +11,7 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -124,6 +125,7 @@ def test_overload_runs_the_short_reach_codes_at_800uapp(bench, monkeypatch, caps
     f = figures(out)
     assert (f["reach"], f["pie"], f["pid"]) == (4, 5, 13)
     assert f["bits"] >= 127 and f["errors"] == 0 and f["ipp_uapp"] == 800
+    assert f["pwd_ui"] == pytest.approx(0.0, abs=0.01)
     for name in ("eye_mvppd", "eye_ui", "code_distance", "power_mw", "la_offset_mv", "margin", "bringup_words",
                  "cpu_blocks_s", "cpu_model_s", "cpu_op_s", "cpu_transient_s", "cpu_s"):
         assert name in f, name
@@ -188,3 +190,31 @@ def test_fixed_mode_takes_the_short_reach(bench, monkeypatch, capsys):
     deck = bench["decks"][-1]
     assert "Xtrace" not in deck and max(pwl_points(deck, "pad")[1]) == pytest.approx(800e-6)
     assert "800 uApp, short reach, reach 2, pid 13, pie 5" in deck.splitlines()[0]
+
+
+# ---- pulse-width distortion at the LA output ----
+
+@pytest.mark.parametrize("wider", [0.0, 0.1, -0.06])
+def test_pulse_width_distortion_of_a_known_stream(wider):
+    """Ones stretched by `wider` UI (each rise early by half of it, each fall late by half): the
+    measure returns it, whatever the latency."""
+    bits = np.array(BITS)
+    t = np.arange(0, TSTOP, 1e-12)
+    x = (t - lane.T_START - 3.3 * lane.UI) / lane.UI          # a made-up latency of 3.3 UI
+    k = np.clip(np.floor(x).astype(int), 0, len(bits) - 1)
+    frac = x - np.floor(x)
+    now, before, after = bits[k], bits[np.clip(k - 1, 0, None)], bits[np.clip(k + 1, None, len(bits) - 1)]
+    one = now.astype(bool)
+    one |= (now == 0) & (before == 1) & (frac < wider / 2)          # the fall comes late
+    one |= (now == 0) & (after == 1) & (frac > 1 - wider / 2)       # the next rise comes early
+    one &= ~((now == 1) & (before == 0) & (frac < -wider / 2))      # negative: the rise comes late
+    one &= ~((now == 1) & (after == 0) & (frac > 1 + wider / 2))    # and the fall early
+    vd = np.where(one, 0.4, -0.4)
+    vd[x < 0] = -0.4
+    got = lane.pulse_width_distortion(t, vd, lane.T_GUARD - 6e-9, TSTOP - 0.5e-9)
+    assert got == pytest.approx(wider, abs=0.01)
+
+
+def test_pulse_width_distortion_needs_crossings():
+    t = np.linspace(0, TSTOP, 5000)
+    assert np.isnan(lane.pulse_width_distortion(t, np.full(len(t), 0.3), 0.0, TSTOP))
