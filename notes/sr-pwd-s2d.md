@@ -22,33 +22,42 @@ output crossing zero when a one begins (the TIA output falls), 71 ps when it end
 the LA's delay is the same both ways (164 and 165 ps at ss). At 400 uApp the TIA output swings from
 0.18 to 1.11 V at code 1 (0.37 to 0.95 V at code 7), far beyond the linear range of the S2D's
 degenerated pair (tail current times XRS, about 150 mV: an estimate); its output spans -531 to
-+370 mV. While the TIA output sits at its low level the input device is cut off, and the delays above
-show the pair slower to leave that state than to enter it.
++370 mV.
 
 **Tried (design-time, the ss deck of the bench run with spice/s2d.sp changed in a copy, code 1 unless
 said; scripts runs/frontend_sr/exp/run.py and thr.py, not in the repository):**
 
-| change in the S2D copy | PWD at the LA output, UI |
+| change in the copy | PWD at the LA output, UI |
 |---|---|
 | none (reproduces the bench) | 0.117 |
-| degeneration XRS doubled (l 5.2 um) | 0.152 (code 7: 0.140) |
+| S2D degeneration XRS doubled (l 5.2 um) | 0.152 (code 7: 0.140) |
 | XRS halved (l 1.3 um) | 0.096 (code 7: 0.085; code 0: 0.1005) |
 | about 150 fF (cap_cmim 10 x 10 um) across XRS | 0.122 (code 7: 0.104) |
 | ideal 0.8 mA tails instead of XNt1, XNt2 | 0.217 |
 | no change, 200 uApp instead of 400 (a swing check, not a fix) | 0.100 |
+| the S2D's input driven by an ideal copy of the TIA output (a behavioural source, so the S2D no longer loads the TIA) | -0.008 |
+| the same copy through 300 ohm | +0.008 |
+| the same copy through 860 ohm (about the TIA's stage-3 load) | +0.069 |
+| the same copy clamped to +-0.3 V / +-0.15 V about the S2D's reference (tanh) | +0.032 / +0.032 |
+| S2D input pair XM1, XM2 at half width (16 um, 4 fingers) | +0.029 |
 
-None of these is a fix: the best (XRS halved) still misses at code 0 and changes the long-reach
-gain, bandwidth and noise that the S2D was sized for.
+The S2D's swing alone is not the cause: fed from a stiff copy of the TIA output it takes the full
+swing and gives no duty error. The error appears as the source driving the S2D's input gets weaker,
+and the TIA's output is the drain of a common-source stage with an rppd load of about 860 ohm
+(spice/tia.sp, stage 3). The TIA output's own PWD at its mean hardly changes between these runs
+(-0.056 UI loaded by the S2D, -0.060 with the S2D on the copy), so what the S2D adds lies in how its
+input pair, swinging between cut-off and full current, draws charge from that node; that inner
+mechanism is an inference, not separated here.
 
-**Cause.** The S2D is driven into hard cut-off on one side by the short-reach swing at every reach code
-(the reach DAC spans only 8 dB, 107 to 99 dBOhm to the LA output), and it recovers from that state more
-slowly than it enters it; the LA passes the duty error on, and its offset loop cannot take it out (an
-estimate: moving each crossing by 12 ps at the S2D output's slope of about 11 mV/ps takes about 130 mV
-at the LA's input, and the loop's subtractor has a fifth of the input pair's gm).
+**Cause.** The S2D's input pair (32 um) on the TIA's high-impedance output, under the short-reach swing
+at every reach code: the ones come out wider. The LA passes the duty error on, and its offset loop
+cannot take it out (an estimate: moving each crossing by 12 ps at the S2D output's slope of about
+11 mV/ps takes about 130 mV at the LA's input, and the loop's subtractor has a fifth of the input
+pair's gm).
 
-**Fix (proposed; the S2D and TIA are not this bench's files).** Keep the S2D out of cut-off at short
-reach: a short-reach transimpedance step in the TIA (R8's "at >= 60 dBOhm the TIA swings 400 mV"
-assumed codes that reach that low; how far the swing must fall is not measured here: at +-0.28 V about
-its mean (200 uApp, code 1) the PWD was still 0.100 UI at ss), or a clamp of the S2D's input swing
-about its reference; or a duty-cycle loop that nulls the LA output's mean (19 mV at ss here). Until
+**Fix (proposed; the S2D and TIA are not this bench's files).** Drive the S2D from a lower impedance
+than the TIA's stage 3: a buffer of about 300 ohm or less between the TIA output and the S2D (0.008 UI
+here; its level shift and current are the designer's), or a smaller S2D input pair (16 um: 0.029 UI
+here, with the S2D's gain, noise and tail headroom at long reach to be checked again), or a lower
+stage-3 load in the TIA. Bench frontend_sr measures any of them at every code and corner. Until
 then the miss is listed (signoff/pending).
