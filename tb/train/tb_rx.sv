@@ -437,7 +437,7 @@ module tb_rx;
     reg_write(4'h0, 16'h0044);                // err_clr (pulse), force_reach_en kept
     w0 = nword;
     repeat (words) @(posedge word_clk);
-    show("jtol_counted_words", real'(nword - w0));
+    $display("jtol_counted_words = %0d", nword - w0);   // exact: show() keeps 6 digits
     reg_read(4'hA, v);
     show("jtol_err_words", v);
     reg_read(4'hB, v);
