@@ -95,6 +95,22 @@ train: check-corner check-mode deps model $(TIA_NET)
 	    --mode $(MODE) --plots docs || exit 1; \
 	  exit $$status
 
+# Jitter tolerance on the model (outside CI; about 5 CPU minutes of model runs after bench blocks' 3 at
+# tt): bench blocks at CORNER (as make train; JTOL_BLOCKS=FILE takes that blocks.json instead), then
+# tools/jtol.py trains long reach and, at each of eight SJ frequencies (10 kHz to 20 MHz), finds the
+# largest SJ amplitude with no errored word in 8,388,608 bits; writes docs/jtol.md and docs/jtol.png
+# (generated) and exits non-zero when a model run can't be read.
+JTOL_BLOCKS ?=
+.PHONY: sweep-jtol
+sweep-jtol: check-corner deps model $(TIA_NET)
+	@status=0; blocks="$(JTOL_BLOCKS)"; \
+	if [ -z "$$blocks" ]; then rm -f $(BLOCKS_JSON); \
+	  signoff sim $(CONFIG) blocks --corner $(CORNER) --samples 0 || status=$$?; blocks=$(BLOCKS_JSON); fi; \
+	test -s "$$blocks" || { echo "make: no block data $$blocks" >&2; exit 1; }; \
+	$(PYTHON) tools/jtol.py --blocks $$blocks --dir build/jtol/$(CORNER) --doc docs/jtol.md --png docs/jtol.png \
+	  --run "make sweep-jtol CORNER=$(CORNER)$(if $(JTOL_BLOCKS), JTOL_BLOCKS=$(JTOL_BLOCKS))" || exit 1; \
+	exit $$status
+
 # Review benches outside CI (each costs 15 to 30 CPU minutes a corner): the settling after a reach-code
 # step [R6], the lane's transient step against a 5 ps run [L3], the interpolator stepped one code a
 # word [R4].

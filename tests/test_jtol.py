@@ -157,3 +157,45 @@ def test_sweep_run_error_stops(tmp_path, monkeypatch):
                                                              "pie": 0.0, "pid": 8.0, "best_margin": 9.0})
     monkeypatch.setattr(run_model, "run", broken)
     assert jtol.main(["--blocks", "x.json", "--dir", str(tmp_path), "--freqs", "1e6"]) == 1
+
+
+# ------------------------------------------------------------------------------- the record
+
+def made_up_record(seed=1):
+    """A sweep record as tools/jtol.py keeps it, with made-up figures: one bracketed point, one that
+    passes at the cap, one that fails at the smallest amplitude, one whose bring-up never locked."""
+    rows = [
+        {"f": 10e3, "tol": None, "fail": None, "status": "never locked", "words": 1000,
+         "log": [(19.3, False, "never locked", -1)]},
+        {"f": 100e3, "tol": 64.0, "fail": None, "status": "cap", "words": 1000,
+         "log": [(32.0, True, "pass", 0), (64.0, True, "pass", 0)]},
+        {"f": 1e6, "tol": 0.5, "fail": 0.545, "status": "bracketed", "words": 1000,
+         "log": [(0.5, True, "pass", 0), (0.545, False, "errors", 3)]},
+        {"f": 20e6, "tol": None, "fail": 0.05, "status": "floor", "words": 1000,
+         "log": [(0.05, False, "errors", 7)]},
+    ]
+    return {"rows": rows, "train": {"reach": 1, "pie": 59, "pid": 3, "margin": 12, "scan": list(range(-5, 7))},
+            "source": "a made-up record (tests)", "run": "pytest", "seed": seed, "min_words": 1000,
+            "date": "2026-12-20 00:00 UTC", "cpu_s": 1.0}
+
+
+def test_redraw_writes_every_row(tmp_path):
+    import json
+    rec = tmp_path / "jtol.json"
+    rec.write_text(json.dumps(made_up_record()))
+    other = tmp_path / "other.json"
+    other.write_text(json.dumps(made_up_record(seed=2)))
+    doc, png = tmp_path / "jtol.md", tmp_path / "jtol.png"
+    assert jtol.main(["--redraw", str(rec), "--compare", str(other), "--doc", str(doc), "--png", str(png)]) == 0
+    text = doc.read_text()
+    assert png.stat().st_size > 1000
+    assert "never locked" in text and "fails at A_MIN" in text and "the search's cap" in text
+    assert "| 1 MHz | 0.5 | 0.545 | 0.15 |" in text
+    assert "Failures (kept in the table): 10 kHz" in text
+    assert "seed 2" in text and "drawn from that sweep's record" in text
+
+
+def test_redraw_of_a_cut_record_fails(tmp_path):
+    rec = tmp_path / "jtol.json"
+    rec.write_text('{"rows": [')
+    assert jtol.main(["--redraw", str(rec), "--doc", str(tmp_path / "d.md")]) == 1
