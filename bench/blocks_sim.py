@@ -21,7 +21,10 @@ Runs (schematic: kit models, estimated wire loads), one ngspice process at a tim
       outputs ending in copies of the ckbuf and pi input diodes. For each code: operating point at
       the mean photocurrent (long 10 uA, short 200 uA): DC levels [R6] and the reach DAC's tail sum,
       the current of the four tails mirrored from the DAC's feedback and dummy diodes (nets nf, nd of
-      the tia) [L6]; .ac from the photodiode to the TIA, S2D and LA outputs, 1 kHz to 20 GHz, 20
+      the tia) [L6] (the levels read at the transient's first point, which is its operating point,
+      and the tails after the .ac, which linearised the same point: no op of their own, one of four
+      a code fewer, the same values to the last digit, notes/cost-block-data.md);
+      .ac from the photodiode to the TIA, S2D and LA outputs, 1 kHz to 20 GHz, 20
       points a decade; .noise at the LA output over the same band (SPARSE solver; the run fails on
       KLU), referred to the photodiode by the 20 MHz transimpedance to the LA output [L1, R9], which
       must exceed sqrt(4kT/R_T x f_3dB), R_T the 20 MHz transimpedance to the TIA output and f_3dB
@@ -46,7 +49,8 @@ Runs (schematic: kit models, estimated wire loads), one ngspice process at a tim
       trip (each trip the midpoint of the two levels around it: offset to +-0.05 mV, hyst to
       +-0.1 mV). A pass without exactly one trip fails the run.
       An evaluation whose q is not at a rail 0.9 T after the clock edge fails the run.
-  interpolators: bench/pi_table.py's pi_tables(), both slices, all four phases, 64 codes.
+  interpolators: bench/pi_table.py's pi_tables(), both slices, all four phases, 64 codes (16 read on
+      the twin slices without mismatch, all 64 of each slice in a mismatch sample).
 
 Transient settings: TMAX (the largest step; ngspice otherwise caps the step at TSTEP) is TMAX_FE,
 TMAX_LA, TMAX_SA below, reltol 1e-3 (1e-4 gave the same pulses within 0.3 % for 12 % more CPU, tt).
@@ -68,6 +72,10 @@ out, 2026-12-20):
     input noise, %                                               0.30/0.25   0.41/0.41   0.22/0.17
     bandwidth, %                                                 0.44/0.29   0.70/0.27   0.30/0.27
   one sampler's input, precharge / balanced / latched, fF        5.8/16.1/16.0  5.7/15.2/15.1  6.0/17.1/17.0
+
+Design-time comparison, no simulation: `python3 bench/blocks_sim.py --compare NEW OLD [--reference
+PI_TABLE_JSON]` prints the largest differences between two blocks.json of one corner (compare()), and
+both interpolator tables against a reference table (the check of notes/cost-block-data.md).
 
 Figures printed by print_figures() (schematic; bench `blocks` is `bench/lane.py --mode blocks`, which adds the
 model's figures; `python3 bench/blocks_sim.py [--check]` alone is a design-time run):
@@ -313,9 +321,18 @@ def _code_alters(k, vdd):
     return [f"alter vr2 dc = {b2 * vdd:g}", f"alter vr1 dc = {b1 * vdd:g}", f"alter vr0 dc = {b0 * vdd:g}"]
 
 
+# the front end's DC levels as ngspice expressions (read at the operating point)
+_DC_LEVELS = [("tia_out", "v(tout)"), ("tia_in", "v(core)"), ("s2d_diff", "v(s2p) - v(s2n)"),
+              ("s2d_cm", "(v(s2p) + v(s2n))/2"), ("la_diff", "v(lap) - v(lan)"), ("la_cm", "(v(lap) + v(lan))/2")]
+# the same at a transient's first point
+_DC_LEVELS_T0 = [(n, re.sub(r"(v\(\w+\))", r"\1[0]", e)) for n, e in _DC_LEVELS]
+
+
 def frontend_deck(corner, reach, netlist_text, tmax, csa, codes=CODES, transient=True, tag=""):
-    """One deck for one reach, all codes: op, ac, noise and one transient (pulse; short reach: then the
-    PRBS) a code (transient=False: no transient). Returns (deck, t_stop, large)."""
+    """One deck for one reach, all codes: ac, noise and one transient (pulse; short reach: then the
+    PRBS) a code, each from the same operating point, whose DC levels are read at the transient's first
+    point and the tails' currents after the .ac (transient=False: no transient, an op of its own for
+    the levels). Returns (deck, t_stop, large)."""
     pwl, t_stop, large = photodiode_pwl(reach, _lane("T_EDGE"))
     tails = dac_tails(netlist_text)
     tail_expr = " + ".join(f"abs(@n.xtia.{d}.nsg13_lv_nmos[ids])" for d in tails)
@@ -326,20 +343,24 @@ def frontend_deck(corner, reach, netlist_text, tmax, csa, codes=CODES, transient
              ".control", "set wr_singlescale", "set wr_vecnames"]
     for k in codes:
         lines += [*_code_alters(k, corner.vdd),
-                  f"echo \"@@ code {k}\"",
-                  "op",
-                  "let tia_out = v(tout)", "let tia_in = v(core)",
-                  "let s2d_diff = v(s2p) - v(s2n)", "let s2d_cm = (v(s2p) + v(s2n))/2",
-                  "let la_diff = v(lap) - v(lan)", "let la_cm = (v(lap) + v(lan))/2",
-                  f"let tail_sum = {tail_expr}",
-                  "print tia_out tia_in s2d_diff s2d_cm la_diff la_cm tail_sum",
-                  f"ac dec {AC_PER_DEC} {F_LO:g} {F_HI:g}",
+                  f"echo \"@@ code {k}\""]
+        if not transient:
+            # no transient to read the levels from: an op of their own
+            lines += ["op", *[f"let {n} = {e}" for n, e in _DC_LEVELS], "print " + " ".join(n for n, _ in _DC_LEVELS)]
+        lines += [f"ac dec {AC_PER_DEC} {F_LO:g} {F_HI:g}",
                   f"wrdata fe_{reach}{tag}_ac_{k}.dat v(tout) v(s2p)-v(s2n) v(lap)-v(lan)",
+                  # the tails' currents at the operating point that the .ac linearised (an op's own)
+                  f"let tail_sum = {tail_expr}",
+                  "print tail_sum",
                   f"noise v(lap,lan) Ipd dec {AC_PER_DEC} {F_LO:g} {F_HI:g}",
                   "print onoise_total"]
         if transient:
+            # the DC levels: the transient's first point is its operating point (run_frontend refuses a
+            # transient that started elsewhere, common.started_from_op)
             lines += [f"tran {_t(DT_OUT / 4)} {_t(t_stop)} 0 {_t(tmax)}",
-                      f"wrdata fe_{reach}{tag}_tran_{k}.dat v(tout) v(s2p)-v(s2n) v(lap)-v(lan)"]
+                      f"wrdata fe_{reach}{tag}_tran_{k}.dat v(tout) v(s2p)-v(s2n) v(lap)-v(lan)",
+                      *[f"let {n} = {e}" for n, e in _DC_LEVELS_T0],
+                      "print " + " ".join(n for n, _ in _DC_LEVELS)]
         lines.append("destroy all")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n", t_stop, large
@@ -1072,12 +1093,67 @@ def checks(corner, out, folder):
         figure(f"check_{name}", value, "{:.3f}")
 
 
+def _table_diff(a, b):
+    """Largest |difference|, rms and mean of two interpolator tables (both slices, four phases), in ps."""
+    d = np.concatenate([np.array(a[s][p]) - np.array(b[s][p]) for s in ("data", "edge") for p in a[s]]) * 1e12
+    return float(np.max(np.abs(d))), float(np.sqrt(np.mean(d ** 2))), float(np.mean(d))
+
+
+def compare(new, old, reference=None):
+    """Design-time: the largest differences between two blocks.json of the same corner (and sample), as
+    (name, value) rows: each front-end code's DC levels (mV), tail sum (%), LA-output .ac to 5 GHz (dB),
+    input noise (%), pulse (% of its peak) and large run (% of its swing); the LA's .ac (dB), static
+    transfer and step (% of the swing) and offset (mV); each sampler's offset and hysteresis (mV); the
+    interpolator tables (ps). reference: a pi_table.json made with bench/pi_table.py's REFERENCE method
+    at that corner, against which both tables are also compared (cost notes, notes/cost-*.md)."""
+    rows = []
+    worst = {}
+    for reach in ("lr", "sr"):
+        for a, b in zip(new["frontend"][reach], old["frontend"][reach]):
+            d = _fe_diff(a, b)
+            d["dc_mv"] = max(abs(a["dc"][k] - b["dc"][k]) for k in a["dc"]) * 1e3
+            d["tail_pct"] = abs(a["tail_sum"] / b["tail_sum"] - 1) * 100
+            for k, v in d.items():
+                worst[f"fe_{reach}_{k}"] = max(worst.get(f"fe_{reach}_{k}", 0.0), v)
+    rows += sorted(worst.items())
+    f = np.array(new["la"]["ac"]["f"])
+    ha = np.array([complex(*z) for z in new["la"]["ac"]["h"]])
+    hb = np.array([complex(*z) for z in old["la"]["ac"]["h"]])
+    keep = f <= 5e9
+    rows.append(("la_ac_db", float(np.max(np.abs(20 * np.log10(np.abs(ha[keep]) / np.abs(hb[keep])))))))
+    for name in ("dc", "step"):
+        va, vb = np.array(new["la"][name]["vout"]), np.array(old["la"][name]["vout"])
+        rows.append((f"la_{name}_pct", float(np.max(np.abs(va - vb)) / np.ptp(vb) * 100)))
+    rows.append(("la_offset_mv", abs(new["la"]["offset_out"] - old["la"]["offset_out"]) * 1e3))
+    rows.append(("sampler_offset_mv", max(abs(x["offset"] - y["offset"]) for x, y in zip(new["sampler"], old["sampler"])) * 1e3))
+    rows.append(("sampler_hyst_mv", max(abs(x["hyst"] - y["hyst"]) for x, y in zip(new["sampler"], old["sampler"])) * 1e3))
+    if "pi" in new and "pi" in old:
+        for tag, (a, b) in (("new_old", (new["pi"], old["pi"])),) + (
+                (("new_ref", (new["pi"], reference)), ("old_ref", (old["pi"], reference))) if reference else ()):
+            mx, rms, mean = _table_diff(a, b)
+            rows += [(f"pi_{tag}_max_ps", mx), (f"pi_{tag}_rms_ps", rms), (f"pi_{tag}_mean_ps", mean)]
+    return rows
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--check", action="store_true",
                     help="also rerun every transient at a quarter of its TMAX, and the front end with the "
                          "real samplers as its load, and print the differences (recorded in the module text)")
+    ap.add_argument("--compare", nargs=2, metavar=("NEW", "OLD"),
+                    help="design-time, no simulation: the differences between two blocks.json of one corner")
+    ap.add_argument("--reference", metavar="PI_TABLE_JSON",
+                    help="with --compare: also both interpolator tables against this reference table")
     a = ap.parse_args()
+    if a.compare:
+        try:
+            new, old = (read_blocks(x) for x in a.compare)
+            ref = json.loads(Path(a.reference).read_text()) if a.reference else None
+            for name, value in compare(new, old, ref):
+                figure(name, value, "{:.3f}")
+        except (BenchError, OSError, ValueError) as error:
+            fail(str(error))
+        return
     corner = Corner()
     try:
         out = simulate_blocks(corner, corner.dir)

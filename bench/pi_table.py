@@ -26,7 +26,8 @@ The deck is the lane's clock path with the slices' registers left out (spice/rx_
 The data slice sits 8 codes after the edge slice at every step, as in the lane (pid = pie + 8), so
 ckbuf is loaded as in the lane.
 
-The lines step through the codes by +1 (one warm-up step leads into the first). Each code is held
+The lines step through the codes by +1 (one warm-up step leads into the first, and into each run of
+codes of the twin walk below). Each code is held
 SETTLE = 2 T, more where a weight is zero (SETTLE_ZERO), and its measured period, in which each phase's
 one rising edge is taken, starts READ_LAG = T/4 later and ends T/4 after the next code's lines: a line
 step moves no edge for ~0.3 T (the mixer's latency), so the last quarter of the period needs no hold of
@@ -47,9 +48,18 @@ inverted and the weights are those of code c, so each mixer's outputs are those 
 ph270(c + 32) = ph90(c) + T. In a slice without mismatch that is exact in every device that the
 exchange maps onto its twin (mixers, converters, taps, loads, and ckbuf's load, which sees each pair's
 gates alike in both states); the one device that is not its own mirror is the /2 divider (and its
-dummy), whose ck and ckb pins load the ph180 and ph0 taps with different gates of equal size. In a
-mismatch sample (mirror=False; pi_tables sees the header's mismatch sections) no device has a twin:
-all 64 codes of both slices are simulated, each slice with its own draws.
+dummy), whose ck and ckb pins load the ph180 and ph0 taps with different gates of equal size.
+Twin slices (CHEAP, without mismatch): the two slices are the same pi_core on the same ckbuf, fed by
+equal bias outputs, with the same wire, sampler and demux loads on every phase (twin_slices() checks
+rx_slice), so a code needs reading on one slice only. The data slice walks TWIN_WALK (codes 0..7 and
+16..23, a warm-up +1 step into each run, the period before the jump ending at it), the edge slice 8
+behind reads 56..63 and 8..15, and each code mod 32 is read once; merge_twins() gives both slices that
+table. The walk is 59 T instead of 106 T (3186 time points instead of 5705 at tt); each slice still
+holds its code against the other's as in the lane (pid = pie + 8). The reference read both slices in
+full: their tables differ by 0.49 ps at most (tt, rms 0.25 ps; the step's alignment at 10 ps), where
+the CI table's own alignment noise is ~0.6 ps rms (notes/cost-block-data.md). In a mismatch sample
+(mirror=False; pi_tables sees the header's mismatch sections) no device has a twin: all 64 codes of
+both slices are simulated, each slice with its own draws.
 
 Command use (signoff): `python3 bench/pi_table.py [--check [--no-mirror]]` prints each slice's figures
 (spacing of the four phases against 90 deg, INL of each phase, the delay at code 0), the correction,
@@ -81,6 +91,8 @@ T = sources.T_CLK
 PHASES = ("ph0", "ph90", "ph180", "ph270")
 TAGS = {"data": "d", "edge": "e"}
 EDGE_LEAD = 8              # the edge slice's code is the data slice's minus 8 (the lane's pid = pie + 8)
+TWIN_WALK = list(range(0, 8)) + list(range(16, 24))   # without mismatch: the data slice reads these, the
+                           # edge slice (8 behind) 56..63 and 8..15, so each code mod 32 is read once
 SETTLE = 2.0 * T           # a code's lines to its measured period (+ READ_LAG): a +1 step leaves < 1 ps
 TMAX = 30e-12              # largest time step; the delay it moves is in correction() (docs/blocks/pi.md)
 TRAN_OPTIONS = "trtol=20"  # no step rejected for its truncation error where TMAX holds the step anyway (the
@@ -131,10 +143,12 @@ class Method:
     lag: float
     correct: bool
     periods: int = 1
+    twins: bool = False    # without mismatch, read each code on one slice only (TWIN_WALK)
+    rewarm: bool = False   # warm-up steps also before a measured code that does not follow the one before
 
 
 # the table as CI makes it
-CHEAP = Method(LOADS, TMAX, TRAN_OPTIONS, SETTLE, SETTLE_ZERO, T_FIRST, WARMUP, READ_LAG, True)
+CHEAP = Method(LOADS, TMAX, TRAN_OPTIONS, SETTLE, SETTLE_ZERO, T_FIRST, WARMUP, READ_LAG, True, twins=True)
 # the table as it was made before (real loads, TMAX 10 ps, 3 T a code, 10 T from the operating point):
 # the reference that --check compares with
 REFERENCE = Method("real", 10e-12, "", 2.0 * T, 3.0 * T, 10.0 * T, 2, 0.0, False)
@@ -351,16 +365,31 @@ def deck(includes, vdd, codes, t_code, t_stop, tmax, wires, n_ff, loads=LOADS, o
 
 # ---- the walk and the reading ----
 
+def walk_of(data_codes, method=CHEAP):
+    """The data slice's codes step by step and whether each step is measured: method.warmup +1 steps lead
+    into the first code and, with method.rewarm, into every code that does not follow the one before it
+    by +1 (so every measured code is entered by a +1 step from a held code)."""
+    walk, measured = [], []
+    for k, c in enumerate(data_codes):
+        if k == 0 or (method.rewarm and (c - walk[-1]) % 64 != 1):
+            for j in range(method.warmup, 0, -1):
+                walk.append((c - j) % 64)
+                measured.append(False)
+        walk.append(c)
+        measured.append(True)
+    return walk, measured
+
+
 def schedule(data_codes, method=CHEAP):
     """A walk: the data slice's codes (warm-up codes first), the edge slice's, the line switching
     times, the start of each step's measured period, the stop time. The warm-up steps lead into the
     first measured code by +1 steps, so no measured code is the one held since the operating point;
     a step where either slice holds a code with a zero weight (c mod 16 = 0) is held zero_extra longer.
     A code's measured period starts settle + lag after its lines and ends lag after the next code's; where
-    the next step swaps a sign, it starts settle after its lines and ends at the next code's."""
+    the next step swaps a sign (or, with method.rewarm, jumps), it starts settle after its lines and ends
+    at the next code's."""
     m = method
-    data = list(data_codes)
-    walk = [(data[0] - k) % 64 for k in range(m.warmup, 0, -1)] + data
+    walk, _ = walk_of(data_codes, m)
     edge = [(c - EDGE_LEAD) % 64 for c in walk]
     t, t_code, t_meas = m.first, [], []
     for k, (dc, ec) in enumerate(zip(walk, edge)):
@@ -368,6 +397,9 @@ def schedule(data_codes, method=CHEAP):
         # the period before it ends at that step, not a lag after it (the steps stay whole periods apart,
         # so every code is read in the same state of the /2 divider as its neighbours' pattern)
         swap = k + 1 < len(walk) and (walk[k + 1] % 16 == 0 or edge[k + 1] % 16 == 0)
+        # with rewarm, a jump of several codes moves the mixer's output sooner than a +1 step: the period
+        # before it ends at the jump as well
+        swap = swap or (m.rewarm and k + 1 < len(walk) and (walk[k + 1] - dc) % 64 != 1)
         hold = m.settle + (m.zero_extra if dc % 16 == 0 or ec % 16 == 0 else 0.0)
         t_code.append(t)
         t_meas.append(t + hold + (0.0 if swap else m.lag))
@@ -383,7 +415,7 @@ def measure(includes, folder, vdd, data_codes, method=CHEAP, name="pi_table", st
     wires = slice_loads()
     n_ff = demux_pin_load()
     data, edge, t_code, t_meas, t_stop = schedule(data_codes, method)
-    warmup = method.warmup
+    _, read = walk_of(data_codes, method)
     codes = {"d": data, "e": edge}
     folder = Path(folder)
     common.run_ngspice(deck(includes, vdd, codes, t_code, t_stop, method.tmax, wires, n_ff, method.loads,
@@ -394,8 +426,9 @@ def measure(includes, folder, vdd, data_codes, method=CHEAP, name="pi_table", st
     if len(ys) != 8:
         raise TableError(f"pi_table.dat holds {len(ys)} vectors, not 8")
     cols = {(tag, p): ys[k * 4 + j] for k, tag in enumerate(("d", "e")) for j, p in enumerate(PHASES)}
-    measured = {tag: c[warmup:] for tag, c in codes.items()}
-    raw = read_edges(t, cols, measured, t_meas[warmup:], vdd, method.periods)
+    measured = {tag: [x for x, r in zip(c, read) if r] for tag, c in codes.items()}
+    t_read = [x for x, r in zip(t_meas, read) if r]
+    raw = read_edges(t, cols, measured, t_read, vdd, method.periods)
     if stats is not None:
         # pulses that start in a code's measured period: the settled duty cycle of every phase (the
         # bench's own line steps, which the slice's registers would time differently, are left out)
@@ -405,7 +438,7 @@ def measure(includes, folder, vdd, data_codes, method=CHEAP, name="pi_table", st
         for (tag, phase), y in cols.items():
             up = rising(t, y, vdd / 2)
             down = rising(t, -y, -vdd / 2)
-            for lo in t_meas[warmup:]:
+            for lo in t_read:
                 hi = lo + method.periods * T
                 u, d = up[up < hi][-1:], down[down < hi][-1:]
                 d_after, u_after = (down[down > u[0]][:1] if len(u) else []), (up[up > d[0]][:1] if len(d) else [])
@@ -562,6 +595,36 @@ def in_mismatch(includes):
     return False
 
 
+def twin_slices():
+    """True when rx_slice gives both slices the same loads on every phase (so without mismatch they are
+    the same circuit on the same ckbuf)."""
+    wires = slice_loads()
+    return all(abs(wires["d"][p] - wires["e"][p]) < 1e-18 for p in PHASES)
+
+
+def table_walk(mirror, method):
+    """(data codes, method, twins) of a table's walk: without mismatch (mirror) and with method.twins,
+    the 16 codes of TWIN_WALK with a warm-up into each run of codes, each code read on one slice
+    (twins: merge_twins makes the table of both); otherwise 32 codes a slice (mirror) or all 64."""
+    if mirror and method.twins and twin_slices():
+        return TWIN_WALK, replace(method, rewarm=True), True
+    return range(32 if mirror else 64), method, False
+
+
+def merge_twins(raw):
+    """One table from a twin walk: each code (mod 32) as whichever slice read it, for both slices."""
+    merged = {}
+    for p in PHASES:
+        merged[p] = dict(raw["d"][p])
+        for c, x in raw["e"][p].items():
+            if c in merged[p] or (c + 32) % 64 in merged[p]:
+                raise TableError(f"code {c} (or its mirror) was read on both slices of a twin walk")
+            merged[p][c] = x
+        if sorted(c % 32 for c in merged[p]) != list(range(32)):
+            raise TableError(f"the twin walk did not read every code mod 32 of {p}")
+    return {"d": merged, "e": merged}
+
+
 def pi_tables(includes, folder, vdd, slices=("data", "edge"), mirror=None, name="pi_table", stats=None,
               method=CHEAP):
     """The code-to-phase tables of the slices named (both are always simulated: ckbuf drives both).
@@ -571,7 +634,10 @@ def pi_tables(includes, folder, vdd, slices=("data", "edge"), mirror=None, name=
     for s in slices:
         if s not in TAGS:
             raise TableError(f"unknown slice {s}")
-    raw = measure(includes, folder, vdd, range(32 if mirror else 64), method, name, stats)
+    codes, walk_method, twins = table_walk(mirror, method)
+    raw = measure(includes, folder, vdd, codes, walk_method, name, stats)
+    if twins:
+        raw = merge_twins(raw)
     shift = 0.0
     if method.correct:
         shift = correction(includes, folder, vdd, method, name=f"{name}_correction")

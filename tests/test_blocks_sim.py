@@ -148,3 +148,38 @@ def test_dac_tails_on_schematic_and_extracted_fingers():
     assert blocks_sim.dac_tails(extracted) == ["x1", "x2", "x3"]
     with pytest.raises(blocks_sim.BenchError):
         blocks_sim.dac_tails(extracted.replace("X7 vss nd nd", "X7 vss nd n9"))
+
+
+class _Corner:
+    name, vdd, temp, seed = "tt", 1.2, 25.0, ""
+
+    def includes(self, extra=()):
+        return "* header\n* netlist"
+
+
+def test_front_end_levels_come_from_the_transients_operating_point():
+    """One op a code fewer: the DC levels at the transient's first point (its operating point; the run
+    refuses a transient that started elsewhere), the tails' currents after the .ac, which linearised
+    the same point; a deck without a transient keeps an op of its own."""
+    tia = (ROOT / "spice" / "tia.sp").read_text()
+    deck, _, _ = blocks_sim.frontend_deck(_Corner(), "lr", tia, 10e-12, 80e-15, codes=(0, 1))
+    ctl = deck[deck.index("\n.control") :].splitlines()
+    assert "op" not in ctl
+    for k in (0, 1):
+        sec = ctl[ctl.index(f'echo "@@ code {k}"'):]
+        sec = sec[: sec.index("destroy all")]
+        order = [next(i for i, line in enumerate(sec) if line.startswith(w)) for w in
+                 ("ac ", "let tail_sum", "noise ", "tran ", "let tia_out")]
+        assert order == sorted(order)
+        assert "let tia_out = v(tout)[0]" in sec and "let la_diff = v(lap)[0] - v(lan)[0]" in sec
+        assert any(line.startswith("print ") and "tail_sum" in line for line in sec)
+    deck, _, _ = blocks_sim.frontend_deck(_Corner(), "sr", tia, 10e-12, 80e-15, codes=(0,), transient=False)
+    ctl = deck[deck.index("\n.control") :].splitlines()
+    assert ctl.count("op") == 1 and "let tia_out = v(tout)" in ctl and not any(l.startswith("tran ") for l in ctl)
+
+
+def test_compare_of_a_case_with_itself_is_zero():
+    d = with_pi(case())
+    rows = dict(blocks_sim.compare(d, d, reference=d["pi"]))
+    assert rows and all(v == 0 for v in rows.values())
+    assert "pi_new_ref_max_ps" in rows and "fe_lr_in_arms_pct" in rows

@@ -162,3 +162,53 @@ def test_two_periods_are_averaged():
     y = square(t, edges, T / 2)
     raw = pt.read_edges(t, {("d", "ph0"): y}, {"d": [3]}, [t0], 1.2, periods=2)
     assert abs(raw["d"]["ph0"][3] - (base + 0.5e-12 - pt.T_CLK0) % T) < 0.3e-12
+
+
+def test_the_twin_walk_reads_every_code_once_mod_32():
+    data = pt.TWIN_WALK
+    edge = [(c - pt.EDGE_LEAD) % 64 for c in data]
+    assert sorted(c % 32 for c in data + edge) == list(range(32))
+
+
+def test_the_twin_walk_enters_each_run_of_codes_by_a_step():
+    method = pt.replace(pt.CHEAP, rewarm=True)
+    walk, read = pt.walk_of(pt.TWIN_WALK, method)
+    assert [c for c, r in zip(walk, read) if r] == pt.TWIN_WALK
+    # a warm-up +1 step before the first code and before the jump to 16
+    assert walk == [63, *range(8), 15, *range(16, 24)] and read.count(False) == 2
+    data, edge, t_code, t_meas, t_stop = pt.schedule(pt.TWIN_WALK, method)
+    assert data == walk
+    # the period before the jump (code 7) ends at the jump, as before a sign swap
+    k = walk.index(7)
+    assert abs(t_meas[k] + pt.T - t_code[k + 1]) < 1e-15
+    # the steps stay whole periods apart
+    assert all(abs(((b - a) / pt.T) - round((b - a) / pt.T)) < 1e-9 for a, b in zip(t_code, t_code[1:]))
+    # without rewarm (pi_spacing's walks) a jump gets no warm-up, as before
+    assert not pt.CHEAP.rewarm and pt.walk_of([0, 16], pt.CHEAP)[0] == [63, 0, 16]
+
+
+def test_which_walk_a_table_takes():
+    # without mismatch the CI table reads 16 codes on the twin slices, the reference 32 a slice;
+    # in a mismatch sample every slice reads all 64
+    codes, method, twins = pt.table_walk(True, pt.CHEAP)
+    assert codes == pt.TWIN_WALK and method.rewarm and twins
+    codes, method, twins = pt.table_walk(True, pt.REFERENCE)
+    assert list(codes) == list(range(32)) and not method.rewarm and not twins
+    codes, method, twins = pt.table_walk(False, pt.CHEAP)
+    assert list(codes) == list(range(64)) and not twins
+    assert pt.twin_slices()
+
+
+def test_twins_merge_into_one_table_for_both_slices():
+    data = ideal_raw(codes=pt.TWIN_WALK)
+    edge = ideal_raw(codes=[(c - pt.EDGE_LEAD) % 64 for c in pt.TWIN_WALK])
+    merged = pt.merge_twins({"d": data, "e": edge})
+    assert merged["d"] is merged["e"]
+    table = pt.unwrap_table(pt.expand_mirror(merged["d"]))
+    for k, p in enumerate(pt.PHASES):
+        assert np.allclose(table[p], [0.65e-9 + c * T / 64 + k * T / 4 for c in range(64)], atol=1e-15)
+    # a code read on both slices (or with its mirror) is refused, and so is a code never read
+    with pytest.raises(pt.TableError, match="both slices"):
+        pt.merge_twins({"d": data, "e": ideal_raw(codes=[3])})
+    with pytest.raises(pt.TableError, match="every code"):
+        pt.merge_twins({"d": data, "e": ideal_raw(codes=[8])})

@@ -39,3 +39,14 @@ at the same corner): largest difference 2.45 / 2.52 / 1.90 ps at tt / ss / ff, r
 a mismatch sample at tt 161 to 183 CPU s (11063 points, all 64 codes). The CPU seconds move by ~25 % with
 the machine's load (the same deck took 83 and 104 s), so the 90 s and 180 s budgets are met only on
 a lightly loaded machine; docs/blocks/pi.md has the figures.
+
+Second cut (notes/cost-block-data.md): the table still cost 83 to 120 CPU s a corner in the CI
+of 58fcd8c (114.9 / 107.5 / 119.6 s at tt / ss / ff inside bench blocks), and every lane-type run pays
+it. Without mismatch the two slices are the same circuit (twin_slices() checks their loads in
+spice/rx_slice.sp), so each code mod 32 is now read on one slice only: the data slice walks 0..7 and
+16..23 (a warm-up step into each run; the period before the jump ends at it), the edge slice 8 behind
+reads 56..63 and 8..15, and both slices get the merged table. 3186 time points instead of 5705 (59 T
+of walk instead of 106 T); a mismatch sample still reads all 64 codes of each slice. Against the
+reference at tt / ss / ff: largest difference 2.45 / 2.66 / 1.96 ps, rms 0.63 / 0.56 / 1.01 ps, mean
+-0.29 / -0.13 / -0.05 ps (before: 2.45 / 2.52 / 1.90, 0.59 / 0.51 / 1.00, -0.22 / -0.06 / -0.04);
+inside bench blocks 66.4 / 69.7 / 77.4 CPU s with the correction (runs/cost/opdrop-C, shared machine).
