@@ -250,7 +250,12 @@ interpolators (2.8 mA a slice) well under theirs. The copied CI run's benches ag
 measure a block alone: bench tia_ac of signoff/tia.toml printed tia_ma 7.041 and s2d_ma 1.616 at tt
 (op, TIA extracted by signoff), bench pi printed idd_slice_ma 2.804 for one interpolator slice
 through its code path (schematic).
-The 5 ps check of this split: STEPCHECK_PLACEHOLDER
+The step: the same split with TMAX 5 ps and trtol 7 (the lane's reference settings, notes/lane-step.md;
+`--tmax 5e-12 --trtol 7`, the same codes and netlists, 1502 CPU s) gave 30.496 mW in all, 0.04 % below
+the 30 ps run; every block within 0.011 mW of it (TIA, S2D, clock buffers, bias unchanged to 1 uW; LA
+10.117, interpolators 6.674, samplers 0.343, demuxes 0.280, transfer 0.058 mW; the clocked CMOS
+blocks move most, by up to 1.7 % of their own small figures). The lane's 30 ps step stands for this
+table.
 
 ## Figures beside the rows
 
