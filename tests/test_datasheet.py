@@ -110,6 +110,8 @@ BROKEN = {
                                          lambda t: t.replace("power_mw = 25.21\n", "")),
     "lane power garbled": lambda c: broken(c, "rx/spec/lane/tt/command.log",
                                            lambda t: t.replace("power_mw = 30.51", "power_mw = 30.51 mW")),
+    "partial run": lambda c: broken(c, "tia/report.json", lambda t: json.dumps(
+        {**json.loads(t), "verdict": "PARTIAL", "not_run": ["faults"]})),
     "margin scan missing": lambda c: broken(c, "rx/spec/blocks/ss/command.log", lambda t: "\n".join(
         ln for ln in t.splitlines() if not ln.startswith("margin scan sr")) + "\n"),
     "code printed twice": lambda c: broken(c, "rx/spec/lane/tt/command.log", lambda t: t + "reach = 4\n"),
@@ -147,6 +149,7 @@ REASON = {
     "marker missing": "one marker pair for section cpu",
     "marker twice": "one marker pair for section rows",
     "margin scan missing": "no margin scan sr line",
+    "partial run": "a partial run (checks not run: faults)",
 }
 
 

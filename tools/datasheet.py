@@ -113,6 +113,9 @@ def load_report(folder):
             raise DatasheetError(f"{path}: no section {key}")
     if "spec" not in report["checks"] or "items" not in report["checks"]["spec"]:
         raise DatasheetError(f"{path}: no spec check with items")
+    if report.get("not_run"):
+        raise DatasheetError(f"{path}: a partial run (checks not run: {', '.join(report['not_run'])}); "
+                             "the datasheet takes a whole signoff run")
     return report
 
 

@@ -407,5 +407,9 @@ build/signoff/tia` rewrites the parts between the `BEGIN GENERATED` and `END GEN
 the run's report.json, spec/values.csv, spec/table.md and its benches' command.log files, and leaves
 the rest. It fails, and writes nothing, on a missing file, section or marker, on a number it cannot
 read, on a row of the configuration that the run does not report, and on a run whose limits differ from
-the configuration's; a row with no figure is printed as such. tests/test_datasheet.py holds it to a
+the configuration's; a row with no figure is printed as such. The configurations are the run's own
+commit's (`--rx-config`, `--tia-config`; default signoff/rx.toml and signoff/tia.toml): the parts above
+were filled with signoff/rx.toml and signoff/tia.toml as they stood at commit 58fcd8c, since later
+commits add rows (sr_pwd, sr_model_agreement with bench frontend_sr) that the copied run does not
+report, and the generator refuses a configuration whose rows the run lacks. tests/test_datasheet.py holds it to a
 run trimmed from the clean-clone CI of commit 58fcd8c and to broken copies of it.
