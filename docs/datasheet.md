@@ -217,7 +217,8 @@ from vdd through a 0 V source of its own, at the codes that the copied CI run's 
 (reach 1, pie 59, pid 3), the TIA extracted (build/extracted/tia_merged.spice, the netlist the copied
 CI run simulated) and the other blocks schematic. Run: `python3 tools/power_split.py --reach 1 --pie
 59 --pid 3` as a bench through `signoff sim ... --corner tt --samples 0` on a design-time
-configuration with signoff/rx.toml's cells, 2026-12-20, 437 CPU s. "op": the operating point
+configuration with signoff/rx.toml's cells, 2026-12-20, 437 CPU s; its leaf netlist is the copied CI
+lane's at tt, subcircuit for subcircuit (compared). "op": the operating point
 before the transient, with the clocks static at their t = 0 levels (the static current alone);
 "mean": the transient's mean over the lane's power window (9.50 to 63.19 ns, PRBS7 at 20 uApp, long
 reach, clocks running; TMAX 30 ps, the lane's setting). The blocks' means add up to the supply's own
