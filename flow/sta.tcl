@@ -19,16 +19,21 @@ proc rx_slack { paths } {
 }
 
 puts "rxsta corner $::env(RX_CORNER)"
-puts "rxsta clocks [join [lsort [get_object_name [all_clocks]]] ,]"
+puts "rxsta clocks [join [lsort [lmap c [all_clocks] {get_name $c}]] ,]"
 puts "rxsta setup [rx_slack [find_timing_paths -path_delay max -group_path_count 1 -sort_by_slack]]"
 puts "rxsta hold [rx_slack [find_timing_paths -path_delay min -group_path_count 1 -sort_by_slack]]"
-# R2: the 16 capture paths from d and e, with the demux bench's delays
+# R2: the 16 capture paths from d and e, with the demux bench's delays (each search's paths are read
+# before the next search, which frees them)
 set ins [get_ports {d[*] e[*]}]
-set in_max [find_timing_paths -from $ins -path_delay max -group_path_count 100 -endpoint_path_count 1 -sort_by_slack]
-set in_min [find_timing_paths -from $ins -path_delay min -group_path_count 100 -endpoint_path_count 1 -sort_by_slack]
-puts "rxsta input_paths [llength $in_max] [llength $in_min]"
-puts "rxsta input_setup [rx_slack $in_max]"
-puts "rxsta input_hold [rx_slack $in_min]"
+set pe [find_timing_paths -from $ins -path_delay max -group_path_count 100 -endpoint_path_count 1 -sort_by_slack]
+set n_max [llength $pe]
+set s_max [rx_slack $pe]
+set pe [find_timing_paths -from $ins -path_delay min -group_path_count 100 -endpoint_path_count 1 -sort_by_slack]
+set n_min [llength $pe]
+set s_min [rx_slack $pe]
+puts "rxsta input_paths $n_max $n_min"
+puts "rxsta input_setup $s_max"
+puts "rxsta input_hold $s_min"
 report_checks -path_delay min_max -format full_clock_expanded -fields {slew cap fanout} -digits 3
 report_checks -from $ins -path_delay min_max -format full_clock_expanded -digits 3
 report_clock_skew -digits 3
