@@ -460,6 +460,39 @@ def plot_eye(path, t, vd, centre, bits_tx):
     fig.savefig(path)
 
 
+def plot_eyes(path, runs, title):
+    """Generator of docs/eye_overload.png (design time, --eyes): the LA output's eye of several lane
+    runs side by side, each folded on the sent bits from its waveform file (runs: [(label, lane.dat)]),
+    each panel titled with its eye, width and pulse-width distortion as analyse()'s functions measure
+    them."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, axes = plt.subplots(1, len(runs), figsize=(3.4 * len(runs), 3.2), dpi=100, sharey=True, squeeze=False)
+    for ax, (label, dat) in zip(axes[0], runs):
+        with open(dat) as stream:
+            names = stream.readline().split()
+        data = np.loadtxt(dat, skiprows=1)
+        col = {name.lower(): data[:, k] for k, name in enumerate(names)}
+        t = data[:, 0]
+        vd = col["v(xrx.lap)"] - col["v(xrx.lan)"]
+        bits = prbs.prbs7_bits(int(round((t[-1] - T_START) / UI)), SEED)
+        t_lo, t_hi = T_GUARD - 6e-9, t[-1] - 0.5e-9
+        height, width, centre = eye(t, vd, bits, t_lo, t_hi)[:3]
+        pwd = pulse_width_distortion(t, vd, t_lo, t_hi)
+        t0 = T_START + centre - UI
+        for n in range(30, len(bits) - 2):
+            a = t0 + n * UI
+            keep = (t >= a) & (t <= a + 2 * UI)
+            ax.plot((t[keep] - a) / UI, vd[keep] * 1e3, color="C0", lw=0.5, alpha=0.5)
+        ax.set_title(f"{label}: {height*1e3:.0f} mVppd, {width:.2f} UI, PWD {pwd:+.3f} UI", fontsize=8)
+        ax.set_xlabel("UI")
+    axes[0][0].set_ylabel("LA output, mV differential")
+    fig.suptitle(title, fontsize=8)
+    fig.tight_layout()
+    fig.savefig(path)
+
+
 def netlist_with_standins(folder, standins, source_netlist=None):
     """Development only: the cells, with some blocks swapped for bench/standin/ stand-ins."""
     text = []
@@ -837,9 +870,21 @@ def main():
     ap.add_argument("--trtol", type=float, default=TRTOL, help="ngspice trtol (step check)")
     ap.add_argument("--options", default="", help="design time: more ngspice options for the transient")
     ap.add_argument("--bits", type=int, default=N_BITS, help="design time: bits sent (step check)")
+    ap.add_argument("--eyes", metavar="LABEL=LANE.DAT,...",
+                    help="design time: draw the eyes of these lane runs' waveform files side by side into "
+                         "--plot (the generator of docs/eye_overload.png) and run nothing")
+    ap.add_argument("--eyes-title", default="lane eyes at the sampler input")
     ap.add_argument("--op-only", action="store_true",
                     help="design time: the staged operating point and the lane's op, no transient")
     a = ap.parse_args()
+    if a.eyes:
+        if not a.plot:
+            fail("--eyes draws into --plot: give it")
+        try:
+            plot_eyes(a.plot, [tuple(item.split("=", 1)) for item in a.eyes.split(",")], a.eyes_title)
+        except (BenchError, OSError, ValueError) as error:
+            fail(f"--eyes: {error}")
+        return
     if a.mode in ("lane", "blocks", "tia_ac", "lane_overload"):
         if a.standin or a.dev or a.op_only or a.reach_mode != "lr" or a.ipp is not None or a.pid is not None:
             fail(f"--mode {a.mode} runs through signoff on the real blocks: --standin, --dev, --op-only, "

@@ -218,3 +218,25 @@ def test_pulse_width_distortion_of_a_known_stream(wider):
 def test_pulse_width_distortion_needs_crossings():
     t = np.linspace(0, TSTOP, 5000)
     assert np.isnan(lane.pulse_width_distortion(t, np.full(len(t), 0.3), 0.0, TSTOP))
+
+
+# ---- the generator of docs/eye_overload.png ----
+
+def test_eyes_draws_the_runs_given(tmp_path, monkeypatch, capsys):
+    waveforms(tmp_path / "a.dat", lane.N_BITS, sent_words(30))
+    out = tmp_path / "eyes.png"
+    monkeypatch.setattr(sys, "argv", ["lane.py", "--eyes", f"tt={tmp_path / 'a.dat'},ss={tmp_path / 'a.dat'}",
+                                      "--plot", str(out)])
+    try:
+        lane.main()
+    except SystemExit as ended:
+        assert ended.code in (0, None)
+    assert out.stat().st_size > 1000
+
+
+def test_eyes_needs_a_plot_and_a_readable_file(tmp_path, monkeypatch, capsys):
+    for argv in (["--eyes", "tt=x.dat"], ["--eyes", f"tt={tmp_path / 'none.dat'}", "--plot", str(tmp_path / "e.png")]):
+        monkeypatch.setattr(sys, "argv", ["lane.py", *argv])
+        with pytest.raises(SystemExit) as ended:
+            lane.main()
+        assert ended.value.code not in (0, None)
