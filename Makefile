@@ -71,6 +71,29 @@ plots:
 	$(PYTHON) tools/plot_channel.py docs/channel_loss.png
 	$(PYTHON) tools/plot_budget.py docs/budget_noise.png $(foreach c,$(CORNERS),build/signoff/rx.sim.budget-$(c)/spec/budget/$(c)/budget_noise_$(c).txt)
 
+# The datasheet's generated parts (docs/datasheet.md, between its BEGIN/END GENERATED markers) and the
+# long-reach eyes (docs/eyes_lr.png) from one signoff run of signoff/rx.toml and signoff/tia.toml:
+#   make datasheet RUN="the clean-clone CI of commit abc1234 (bash .ci/run, empty HOME, 2026-12-21)" TAG="CI abc1234"
+# RX and TIA are the runs' folders (default: what `make signoff` leaves in build/signoff/), RX_CONFIG
+# and TIA_CONFIG the configurations of the run's commit (default: the working tree's). The
+# generator fails, and writes nothing, on a missing file, section, figure or marker; the power by
+# block (make power-split) and the plots list stay hand-written, each naming its run.
+RX ?= build/signoff/rx
+TIA ?= build/signoff/tia
+RX_CONFIG ?= signoff/rx.toml
+TIA_CONFIG ?= signoff/tia.toml
+.PHONY: datasheet power-split
+datasheet: deps
+	@test -n "$(RUN)" && test -n "$(TAG)" || { echo "make: name the run: make datasheet RUN='the clean-clone CI of commit abc1234, 2026-12-21' TAG='CI abc1234'" >&2; exit 2; }
+	$(PYTHON) tools/datasheet.py docs/datasheet.md --run "$(RUN)" --tag "$(TAG)" --rx $(RX) --tia $(TIA) \
+	  --rx-config $(RX_CONFIG) --tia-config $(TIA_CONFIG)
+	$(PYTHON) tools/plot_eyes.py --run "$(TAG)" --lane $(RX)/spec/lane docs/eyes_lr.png
+
+# The slice's supply split by block at one corner (design time, ~440 CPU s plus ~200 s of training):
+# the lane's deck with a 0 V probe on each block's supply, op and transient mean (tools/power_split.py).
+power-split: check-corner deps model $(TIA_NET)
+	signoff sim $(CONFIG) power_split --corner $(CORNER) --samples 0
+
 # The real-number model with the logic, one Verilator binary (build/model/Vtb_rx); remade when an
 # rtl/, model/ or tb/train/ source changes.
 model:
