@@ -415,7 +415,8 @@ def write_doc(doc, rec, png_name, others=(), drawn_by=None):
                     d.append((abs(m[0]["tol"] / r["tol"] - 1) * 100, r["f"]))
             big = max(d) if d else None
             w(f"- seed {o['seed']}, {32 * o['min_words']:,} bits: `{o['run']}`, {o['date']}, "
-              f"{o['cpu_s'] / 60:.1f} CPU minutes, block data {o['source']}. "
+              f"{o['cpu_s'] / 60:.1f} CPU minutes, block data {o['source']}; training found reach code "
+              f"{o['train']['reach']}, pie {o['train']['pie']}, pid {o['train']['pid']}. "
               + (f"Largest difference from this record: {big[0]:.0f} % at {hz(big[1])} (the search's step "
                  f"is {(RESOLUTION - 1) * 100:.0f} % or less)." if big else "No frequency in common."))
         w("")
