@@ -347,7 +347,7 @@ def write_doc(doc, rec, png_name, others=(), drawn_by=None):
         f"and 0.02 UIrms random jitter on, seed {SEED} in every trial.", 104))
     w("")
     w(textwrap.fill(
-        f"Count: {MIN_WORDS} words ({32 * MIN_WORDS:,} bits) at every frequency, which is at least "
+        f"Count: {MIN_WORDS:,} words ({32 * MIN_WORDS:,} bits) at every frequency, which is at least "
         f"{MIN_PERIODS} SJ periods down to {MIN_PERIODS * WORD_RATE / MIN_WORDS / 1e3:.2f} kHz "
         f"({32 * MIN_WORDS * 10e3 / BIT_RATE:.0f} periods at 10 kHz). No error in "
         f"{32 * MIN_WORDS:,} bits bounds the bit error rate below {3.0 / (32 * MIN_WORDS):.1e} at 95 % "
@@ -483,7 +483,8 @@ def analysis(rows, tr):
             continue
         kp, acc = slew_limit(r["f"], KP_CODE), accel_limit(r["f"])
         lines.append(f"{hz(r['f'])}: {r['tol']:.3g} UIpp against {kp:.3g} (KP slew) and {acc:.3g} "
-                     f"(integrator), {r['tol'] / eye_pp:.2f} x the eye's {eye_pp:.3g}")
+                     "(integrator)" + (f", {r['tol'] / eye_pp:.2f} x the eye's {eye_pp:.3g}"
+                                       if r["tol"] < 2 * eye_pp else ""))
     if lines:
         parts.append(textwrap.fill("Each point against those limits: " + "; ".join(lines) + ".", 104))
     hi = [r for r in rows if r["tol"] is not None and r["status"] == "bracketed" and r["f"] >= 1e6]
