@@ -1,5 +1,6 @@
 # anser-rx: make lane CORNER=tt | make test | make bench B=pi CORNER=tt | make train MODE=long |
-#           make model | make logic | make reach-step CORNER=ss | make signoff | make pending | make budget
+#           make model | make logic | make reach-step CORNER=ss | make signoff | make pending | make budget |
+#           make sweep-jtol CORNER=tt | make datasheet RUN=... TAG=... | make power-split CORNER=tt
 CORNERS := tt ss ff
 CORNER ?= tt
 PYTHON ?= python3

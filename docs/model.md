@@ -106,9 +106,13 @@ instants of the cycle that starts three rising edges later (the slice's two line
 decoded-line register). The model counts, as `pi_violations`, any move of more than one code or two
 moves within a word (4 ck311 cycles) at either slice's input, and prints each.
 
-**Clocks** (`mdl_clock`): t(P, k) = t_clk0 + t_0 + P T_rx + tau_k(C) + sigma_j N(0, 1), T_rx = T/(1 + ppm 1e-6)
-(ppm > 0: the receiver's clock is fast), t_0 a start phase, sigma_j = 0.02 UI drawn afresh at every
-sampling instant, seeded.
+**Clocks** (`mdl_clock`): t(P, k) = t_clk0 + t_0 + P T_rx + tau_k(C) + sigma_j N(0, 1) + s(t_n),
+T_rx = T/(1 + ppm 1e-6) (ppm > 0: the receiver's clock is fast), t_0 a start phase, sigma_j = 0.02 UI
+drawn afresh at every sampling instant, seeded. s is sinusoidal jitter, off (0) unless a run asks
+for it (+sj_uipp, +sj_hz; the jitter-tolerance sweep): s(t_n) = r (A/2) UI sin(2 pi f (t_n - t_on)
++ phase), t_n = t_clk0 + t_0 + P T_rx, r ramping from 0 to 1 over t_ramp after t_on. Moving the
+sampling instants by s stands for moving the far end's edges by -s (they differ by the SJ's change
+over the kernel's 16 UI, at most 0.02 A UI at 20 MHz).
 
 **Demux and transfer** (`mdl_demux`): o[m] = sample of sampler k in period j, m = 4j + k (spice/demux.sp).
 The pair sampled in cycle c launches on the falling edge of cycle c + 1 and rx_logic captures it at the
@@ -189,6 +193,10 @@ with other than 0/1 bits (tests/test_model_fit.py holds one case of each).
   run 25,000 bits (10 us), 7 -> 3. settle_ns is the time from the step to the last bit where the
   step's decaying part v_n exceeds 10 % of the new code's signal half swing at 20 uApp, (Ipp/2) g_c;
   settle_peak_mv is the largest |v_n|. A step that never settles prints its length + 1.
+- **jtol** (`tools/jtol.py`, `make sweep-jtol`; docs/jtol.md): the reach code found set, bring-up to
+  locked, 512 words of LOCKED, then SJ of A UIpp at f ramped in over one SJ period and the PRBS7
+  checker's errored words counted over at least 262,144 words; the largest A with none, per
+  frequency, by doubling and geometric bisection to 10 %.
 
 ## Tests and the logic bench
 
