@@ -12,22 +12,25 @@
 .subckt s2d in outp outn vdd vss iref
 * 50 uA diode; L = 0.26u matches the tails' length
 XNref iref iref vss vss sg13_lv_nmos w=4u l=0.26u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-* two tails, 20 x the diode: ~0.83 mA each at tt (they sit at Vds ~0.14 V, near triode)
+* two tails, 20 x the diode: ~0.66 mA each at tt (they sit at Vds ~0.08 V, in triode: see the pair)
 XNt1 s1 iref vss vss sg13_lv_nmos w=80u l=0.26u ng=16 ad=27.2p as=27.2p pd=170.9u ps=170.9u
 XNt2 s2 iref vss vss sg13_lv_nmos w=80u l=0.26u ng=16 ad=27.2p as=27.2p pd=170.9u ps=170.9u
 * input pair 16 um (third cut; 32 um before): at short reach tia.outp swings 0.18 to 1.11 V and the pair
 * goes from cut-off to full current on the TIA's ~860 Ohm stage-3 node; the 32 um pair drew enough
 * charge there to make the ones 0.11 UI wider at ss (notes/s2d-short-reach-pwd.md). At 16 um its Vgs is
 * ~0.66 V (tt), which leaves the tails 0.055 to 0.09 V (ss -40 C to ff): in triode, ~0.52 to 0.78 mA
-* a side instead of 1 mA, as the 32 um pair's 0.09 to 0.14 V already were at ss; short L for bandwidth
+* a side instead of 1 mA, as the 32 um pair's tails at 0.09 to 0.14 V already were (their saturation
+* voltage is 0.15 to 0.2 V); short L for bandwidth
 XM1 outp in s1 vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
 XM2 outn ref s2 vss sg13_lv_nmos w=16u l=0.13u ng=4 ad=5.44p as=5.44p pd=34.72u ps=34.72u
 * degeneration between the sources, ~90 Ohm (half the second cut's): with the 16 um pair's lower gm it
 * keeps the gain near the second cut's (3.4 / 4.1 / 4.5 dB at ss / tt / ff against 3.8 / 3.9 / 4.0);
-* less degeneration also gave less duty error at short reach (0.013 against 0.029 UI at ss, code 1)
+* less degeneration also gave less duty error at short reach (0.013 against 0.029 UI at ss, code 1,
+* both with XCf 4 um; with all of this cut, 0.020 / 0.031 / 0.046 UI at ss / tt / ff, worst code)
 XRS s1 s2 vss rppd w=4u l=1.3u b=0
 * noise bandwidth [L1]: ~32 fF across the outputs (~64 fF a side for the differential signal) takes
-* the stage from ~5.8 to 3.9 / 3.6 / 4.1 GHz at tt / ss / ff (LA-loaded, bench tia_ac), so the chain
+* the stage from ~6.0 / 5.6 / 6.2 to 3.5 / 3.2 / 3.8 GHz at tt / ss / ff (LA-loaded; 3.24 GHz at ss in
+* bench tia_ac, the others from an .ac of bench frontend_sr's deck), so the chain
 * behind the trace ends at 1.8 to 1.9 GHz at code 0 and rolls off steeply instead of passing the input
 * noise, which rises with frequency, on to the LA's ~2.6 GHz. 4.5 um square (4 um in the second cut):
 * the 16 um pair loads the TIA's output less and widened the chain (1.79 to 1.86 GHz at ss, code 0)
