@@ -115,13 +115,30 @@ the twin table does, and where the twin table's codes moved they are the referen
 of four (tt short reach, ss long and short reach; at ff the long-reach reach code, which the margin
 does not separate, comes out 6, 3 and 0, and pie / pid one code from each). The margins are the same
 within one code, the sensitivity within 0.36 uApp (the reference's own distance from the CI table:
-up to 0.39), lock_words within 11 % (the reference within 6 %; limit 4000). The lane's own figures at the codes found are not in this check: bench
-lane was not run here with the new codes (see the report of the cost work).
+up to 0.39), lock_words within 11 % (the reference within 6 %; limit 4000).
+
+Bench lane at the codes found (`signoff sim signoff/rx.toml lane --corner C --samples 0 -j 1` on a
+clean export of 7abdc2d, runs/cost/lane-C, schematic blocks with the TIA extracted, against the CI's
+runs/datasheet/ci_58fcd8c/rx/spec/lane/C): at tt the codes are the CI's and every figure is the
+same; at ss (pie 57, pid 1 against 56, 0) 0 errors in 136 bits, eye 912.4 mVppd and 0.969 UI (915.2,
+0.969), samplers -0.31 codes from the eye centre (-1.29), model_eye_error_pct 0.58 (0.26); at ff
+(reach 3, pie 62, pid 6 against 6, 61, 5) 0 errors, eye 914.6 mVppd and 0.984 UI (900.8, 0.984),
+0.53 codes from the centre (-0.32), model_eye_error_pct 0.55 (0.91), power 36.42 mW (36.36). Every
+row of the lane met at the three corners.
 
 ## Cost after
 
-The same decks run alternately before and after on the shared machine (runs/cost/ab, tt, user CPU s of
-ngspice alone): see runs/cost/ab/out.txt; bench blocks' parts at tt / ss / ff after both changes
-(runs/cost/opdrop-C): interpolator tables 66.4 / 69.7 / 77.4, front end long reach 14.2 / 7.2 / 14.1,
-short reach 42.9 / 32.3 / 44.6, block data 139.7 / 121.2 / 148.6, bench cpu_s 146.3 / 126.9 / 155.4
-(the machine's load moves each by up to ~30 %; the time points and operating points above do not).
+The CPU seconds move with the shared machine's load by up to ~40 % from run to run (the same table
+deck took 76 and 108 s), so the counts are the firm figures: the table 3186 time points instead of
+5705, the front end 24 operating points a deck instead of 32. The decks of runs/cost/base (before) and
+runs/cost/opdrop-tt (after) run alternately, twice each, ngspice alone (runs/cost/ab/run.sh, tt, user
+CPU s): table 108.3 and 76.3 before, 55.9 and 63.8 after; short-reach front end 51.5 and 42.0 before,
+36.7 and 47.6 after; long reach 13.4 and 13.3 before, 11.5 and 12.5 after. Bench blocks' parts after
+both changes (runs/cost/opdrop-C, tt / ss / ff): interpolator tables 66.4 / 69.7 / 77.4, front end
+long reach 14.2 / 7.2 / 14.1, short reach 42.9 / 32.3 / 44.6, block data 139.7 / 121.2 / 148.6, bench
+cpu_s 146.3 / 126.9 / 155.4 (before, CI 58fcd8c: 202.1 / 185.7 / 201.4; runs/cost/base at tt 169.1).
+Bench lane (runs/cost/lane-C above): cpu_s 577.5 / 543.1 / 780.7 at tt / ss / ff, of it the block
+data 114.8 / 121.2 / 118.4 (CI 58fcd8c: 741.7 / 635.4 / 871.6, block data 200.6 / 172.3 / 207.6).
+What is left: the short-reach front end's transients (TMAX 10 ps for the pulse's and the 400 uApp
+run's accuracy, above) and, in a mismatch sample, the 64-code tables of both slices (11063 points)
+and the eight samplers' three passes (~68 CPU s at tt).
