@@ -9,3 +9,9 @@ degeneration 4u/2.6u. Now (bench tia_ac, schematic, loaded by spice/la.sp as it 
 3.9 dB, 5.79 GHz, CM 0.889 V, 1.67 mA at tt; 3.8 dB, 5.45 GHz, CM 0.836 V, 1.47 mA at ss; 4.0 dB,
 6.01 GHz, CM 0.947 V, 1.86 mA at ff. (With the LA input of earlier the same day the bandwidth read 4.27 GHz
 at tt and 4.15 GHz at ss: the figure follows the LA's input capacitance.)
+
+**Later (third cut, notes/s2d-short-reach-pwd.md):** the short reach's duty error brought the pair back
+to 16 um (with XRS halved, loads 4u/6u, XCf 4.5 um square). The tails now sit at 0.055 to 0.091 V (ss
+1.14 V -40 C to ff), in triode as the second cut's 0.09 to 0.14 V already were, and carry 0.52 to 0.78
+mA a side; the outputs' common mode is 0.895 / 0.932 / 0.974 V at ss / tt / ff and 0.910 V at ss 1.14 V
+-40 C, inside 0.8 to 1.0 V (design-time operating points of bench frontend_sr's deck).
