@@ -61,3 +61,7 @@ here; its level shift and current are the designer's), or a smaller S2D input pa
 here, with the S2D's gain, noise and tail headroom at long reach to be checked again), or a lower
 stage-3 load in the TIA. Bench frontend_sr measures any of them at every code and corner. Until
 then the miss is listed (signoff/pending).
+
+**Done** (2026-12-20): the S2D's third cut (input pair 16 um, XRS halved, loads 4u/6u, XCf 4.5 um
+square) gives 0.0195 / 0.0307 / 0.0457 UI at ss / tt / ff, worst code (design-time bench frontend_sr;
+notes/s2d-short-reach-pwd.md).
