@@ -37,7 +37,8 @@ one interpolator code (UI/16 = 25.1 ps), `-min` the smallest (ff) less one code.
 
 Clk-to-q: `signoff sim signoff/rx.toml demux_timing --corner C --samples 0 -j 1 --schematic`,
 2026-12-20, schematic. The bench now prints its clk-to-q against these bounds (sdc_d_max_margin_ps and
-so on); at tt: d 92.9 / 67.2 ps, e 143.9 / 97.2 ps (max / min side).
+so on, max / min side): ss d 25.1 / 122.6 ps, e 25.1 / 200.6 ps; ff d 140.3 / 25.1 ps, e 225.8 /
+25.1 ps (second ss and ff runs, the same clk-to-q to the 0.1 ps); tt d 92.9 / 67.2 ps, e 143.9 / 97.2 ps.
 
 Design choices in the SDC, each stated there: the word transfer ck311 -> word_clk has two ck311
 cycles of setup (a multicycle of 2 from the launch side), and its hold is judged against the capture
@@ -69,6 +70,11 @@ The flow inserts 484 hold buffers after the tree and 32 after global routing; th
 endpoints were the word transfer's (w_e, word: its hold judged one cycle short of the truth, above,
 against word_clk's tree of 6 to 7 levels).
 The detailed router starts at 3,014 violations and ends at 0 after five passes.
+
+Constrained: OpenSTA's check_setup on the routed design (slow, design-time) finds only rst_n without
+an input delay (a false path, above) and the word_clk port without an output delay (a clock); the
+clock latencies are 0.48 .. 0.56 ns for ck311 and 3.28 .. 3.78 ns for word_clk (through its divider
+flip-flop and a tree of 6 to 7 levels) at the slow corner.
 
 `rx_logic_layout.png`: the routed GDS of that run, drawn by tools/layout_png.py (`main(gds, png,
 560)`), generated.
