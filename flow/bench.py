@@ -22,7 +22,7 @@ checks (its own STA, DRC, LVS) do not apply to this models-kind configuration, s
 router's DRC count stand for the logic. Any report that is missing, a line that does not parse, a
 failed flow or STA run ends the bench non-zero.
 
-    python3 flow/bench.py [--work DIR] [--keep]     (signoff: bench flow in signoff/rx.toml)
+    python3 flow/bench.py [--work DIR]     (signoff: bench flow in signoff/rx.toml)
 """
 import argparse
 import math
