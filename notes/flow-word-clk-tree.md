@@ -13,10 +13,20 @@
   transition of many ns at the slow corner, hence the absurd hold figures. The closing notes of
   signoff's help name the same trap on this machine: a generated clock on a divider's own output
   stops the tree builder; create it on a gate after the register.
+- Second symptom: with word_clk generated on the output of an inserted buffer `wc_root2259`
+  (insert_buffer, sg13g2_buf_16, then sg13g2_buf_8), the tree builder still printed `CTS-0105 Net
+  "net2258" already has clock buffer wc_root2259. Skipping...`; hold after the tree was -2.846 ns
+  (buf_16) and -1.598 ns before repair (buf_8), the 941 sinks again on one net.
+- Cause: the tree builder skips a clock net that holds a buffer of its buffer list whose source
+  type is TIMING, which is what insert_buffer gives the instance (read back from the odb: master
+  sg13g2_buf_8, source type TIMING, driving net2258).
 - Fix: `flow/pre_cts.tcl` (PRE_CTS_TCL) moves the flip-flop's clock loads (the pins that are
-  register clocks) behind one sg13g2_buf_16, `wc_root<N>`, placed at the flip-flop, and
-  `flow/rx_logic.sdc` generates word_clk on that buffer's output wherever it exists (on the flip-flop's
-  output before the tree). The port keeps the flip-flop's net and its port buffer. No RTL change.
-- Run: `openroad` on the first run's 3_place.odb with flow/pre_cts.tcl (design-time, run folder):
-  941 sinks behind `wc_root2259`, word_clk's source `wc_root2259/X`; then the bench flow from nothing
-  (see flow/README.md for its figures).
+  register clocks) behind one sg13g2_buf_8, `wc_root<N>`, placed at the flip-flop, and marks it as
+  the netlist's own (`setSourceType NETLIST`); `flow/rx_logic.sdc` generates word_clk on that buffer's
+  output wherever it exists (on the flip-flop's output before the tree). The port keeps the
+  flip-flop's net and its port buffer. No RTL change. The tree builder then built word_clk's tree
+  (941 sinks, 226 buffers, depth 6 to 7) and the repair after it met hold with 484 buffers.
+- Runs (design-time, the flow's run folder): `openroad` on the first run's 3_place.odb with
+  flow/pre_cts.tcl (941 sinks behind `wc_root2259`, word_clk's source `wc_root2259/X`); `flow/run.sh
+  WORK cts` on a bench run's placement with each of the three versions (CTS log lines above); then
+  the bench flow from nothing (flow/README.md).
