@@ -15,8 +15,9 @@
   stops the tree builder; create it on a gate after the register.
 - Second symptom: with word_clk generated on the output of an inserted buffer `wc_root2259`
   (insert_buffer, sg13g2_buf_16, then sg13g2_buf_8), the tree builder still printed `CTS-0105 Net
-  "net2258" already has clock buffer wc_root2259. Skipping...`; hold after the tree was -2.846 ns
-  (buf_16) and -1.598 ns before repair (buf_8), the 941 sinks again on one net.
+  "net2258" already has clock buffer wc_root2259. Skipping...`, the 941 sinks again on one net: worst
+  hold -2.846 ns before the repair with buf_16; with buf_8 the repair inserted 655 hold buffers and
+  stopped with RSZ-0064.
 - Cause: the tree builder skips a clock net that holds a buffer of its buffer list whose source
   type is TIMING, which is what insert_buffer gives the instance (read back from the odb: master
   sg13g2_buf_8, source type TIMING, driving net2258).
@@ -25,7 +26,8 @@
   the netlist's own (`setSourceType NETLIST`); `flow/rx_logic.sdc` generates word_clk on that buffer's
   output wherever it exists (on the flip-flop's output before the tree). The port keeps the
   flip-flop's net and its port buffer. No RTL change. The tree builder then built word_clk's tree
-  (941 sinks, 226 buffers, depth 6 to 7) and the repair after it met hold with 484 buffers.
+  (941 sinks, 226 buffers, depth 6 to 7); the repair after it started from -1.598 ns and met hold
+  with 484 buffers.
 - Runs (design-time, the flow's run folder): `openroad` on the first run's 3_place.odb with
   flow/pre_cts.tcl (941 sinks behind `wc_root2259`, word_clk's source `wc_root2259/X`); `flow/run.sh
   WORK cts` on a bench run's placement with each of the three versions (CTS log lines above); then
