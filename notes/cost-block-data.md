@@ -127,6 +127,12 @@ same; at ss (pie 57, pid 1 against 56, 0) 0 errors in 136 bits, eye 912.4 mVppd 
 0.53 codes from the centre (-0.32), model_eye_error_pct 0.55 (0.91), power 36.42 mW (36.36). Every
 row of the lane met at the three corners.
 
+In a mismatch sample nothing but the front end's op count changes: simulate_blocks() in tt sample 1 on
+the CI's header and cells of lane/tt_sample_1 (runs/cost/msample, design-time) gave a blocks.json equal
+to that folder's in every part `--compare` reads (front end, LA, eight samplers, both 64-code tables:
+11063 time points as before); its parts 2.7 / 13.7 / 42.5 / 3.2 / 56.4 / 157.7 CPU s (load, long and
+short reach, LA, samplers, tables), 276 s in all.
+
 ## Cost after
 
 The CPU seconds move with the shared machine's load by up to ~40 % from run to run (the same table
