@@ -33,8 +33,10 @@ measured on a machine shared with other simulations, so they vary by up to ~30 %
 ## Code-to-phase table (bench pi_table): both slices, all four phases, the lane's loads
 ckbuf and one pi_core a slice, lines driven from the bench, each phase with rx_slice's wire load and
 the sampler's and demux's clock load; the edge slice 8 codes behind the data slice (the lane's
-pid = pie + 8). 32 codes are simulated and the other 32 follow from the mirror (code c + 32 = code c
-with each mixer's outputs exchanged); in a mismatch sample all 64. The table (s, 4 x 64 a slice) is
+pid = pie + 8). Without mismatch the two slices are the same circuit, so each code mod 32 is read on
+one of them (the data slice walks 0..7 and 16..23, the edge slice 8 behind reads 56..63 and 8..15) and
+the other 32 follow from the mirror (code c + 32 = code c with each mixer's outputs exchanged); both
+slices get that table. In a mismatch sample all 64 codes of each slice. The table (s, 4 x 64 a slice) is
 bench/pi_table.py's pi_tables(), which the lane and bench blocks call in every run and the model's
 block data take; the command prints the figures below and writes pi_table.json.
 
@@ -42,7 +44,8 @@ Two ways of making it (bench/pi_table.py, Method):
 - CHEAP, what pi_tables() makes: the sampler's and demux's clock load as capacitors (13 fF, 5 fF),
   TMAX 30 ps and trtol 20, each code entered by a +1 step and held 2 T (3 T at a zero weight), its
   measured period from 2.25 T to 3.25 T after its lines (2 T to 3 T before a sign swap), 2 T from the
-  operating point and one warm-up step; plus correction(), one mixer at code 8 with both its converters
+  operating point and one warm-up step (and one into the second run of codes; the period before that
+  jump ends at it); plus correction(), one mixer at code 8 with both its converters
   and the real loads at 5 ps against the lumped ones at 30 ps (-5.30 / -5.94 / -4.53 ps at tt / ss /
   ff), added to every delay.
 - REFERENCE, the table as it was made at 983a71e (`--check` makes it): the real sampler and demux
@@ -61,19 +64,23 @@ rerun in runs/pi/ref-C with the same figures, to 0.01):
 | shortest high / low pulse, settled, in T | 0.529 / 0.458 | 0.560 / 0.405 | 0.494 / 0.503 | 0.512 / 0.478 | 0.570 / 0.410 | 0.548 / 0.434 | not run |
 | cpu_s | 598 to 626 | 579 to 596 | 671 to 743 | 776 | 713 | 718 | not run |
 
-The CI table against the reference at the same corner (`signoff sim runs/pi/pi.toml pi_table
---corner C`, schematic; compared code by code, both slices, four phases, with runs/pi/ref-C):
+The CI table against the reference at the same corner (design-time `signoff sim signoff/rx.toml
+blocks --corner C --samples 0 -j 1`, runs/cost/opdrop-C, schematic blocks, 2026-12-20; compared code
+by code, both slices, four phases, by `python3 bench/blocks_sim.py --compare ... --reference
+runs/pi/ref-C/pi_table.json`):
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| largest difference, ps | 2.45 | 2.52 | 1.90 |
-| mean / rms difference, ps | -0.22 / 0.59 | -0.06 / 0.51 | -0.04 / 1.00 |
-| INL, data / edge slice, deg | 2.66 / 2.24 | 2.51 / 2.59 | 5.25 / 5.19 |
-| worst spacing error, data / edge, ps | 2.16 / 2.23 | 2.95 / 3.20 | 3.02 / 2.98 |
-| I crossing to ph0 at code 0, data / edge, ps | 909.5 / 909.8 | 1048.2 / 1049.8 | 808.6 / 808.8 |
-| shortest high / low pulse, in T | 0.528 / 0.459 | 0.559 / 0.410 | 0.493 / 0.503 |
-| time points | 5705 | 5705 | 5705 |
-| table_cpu_s (pi_tables() alone) | 83 to 104 | 95 | 111 |
+| largest difference, ps | 2.45 | 2.66 | 1.96 |
+| mean / rms difference, ps | -0.29 / 0.63 | -0.13 / 0.56 | -0.05 / 1.01 |
+| INL, deg (both slices) | 2.56 | 2.47 | 5.13 |
+| worst spacing error, ps (both slices) | 2.18 | 2.76 | 3.02 |
+| I crossing to ph0 at code 0, ps | 909.5 | 1048.2 | 808.6 |
+| time points | 3186 | 3186 | 3187 |
+| pi_tables() with the correction, CPU s (inside bench blocks) | 66.4 | 69.7 | 77.4 |
+
+Before the twin walk (32 codes a slice, 5705 points): 2.45 / 2.52 / 1.90 ps, mean / rms -0.22 / 0.59,
+-0.06 / 0.51, -0.04 / 1.00 ps, 83 to 120 CPU s (notes/cost-block-data.md).
 
 In a mismatch sample (tt, `signoff sim runs/pi/pi.toml pi_table --corner tt --samples 2 -j 1`): all
 64 codes, 11063 time points, 182 and 161 CPU s (samples 1 and 2; 183 s for sample 1 in an earlier
@@ -99,7 +106,7 @@ alignment. Against the lane:
 and 1.4 ps (ph0, ph90, ph180, ph270) after the reference's instants at code 14 (mean of 33-34 edges
 after the guard; the lane steps with TMAX 20 ps; its edges spread 1.3-2.0 ps peak to peak).
 
-Cost: 83 to 111 CPU s at one corner (budget 90 s at tt), 161 to 183 s in a mismatch sample (budget 180 s),
+Cost: 66 to 77 CPU s at one corner without mismatch (budget 90 s at tt; design-time, twin slices; 83 to 111 s before), 161 to 183 s in a mismatch sample (budget 180 s),
 against 580 to 670 s and twice that before; what it took and what was tried: notes/pi-table-cost.md.
 
 ## Spacing over mismatch (bench pi_spacing): both slices, codes 8/24/40/56 (data), 0/16/32/48 (edge)
@@ -195,7 +202,7 @@ flip-flops drive (notes/pi-powerup-ic.md).
 
 ## Open
 - Spacing sigma over mismatch 9.64 ps against the 5 ps target (pending list).
-- Costs: pi_table's CI table 83 to 111 CPU s a corner (budget 90 s at tt) and 161 to 228 s for all 64
+- Costs: pi_table's CI table 66 to 77 CPU s a corner without mismatch (design-time, twin slices) (budget 90 s at tt) and 161 to 228 s for all 64
   codes (budget 180 s in a mismatch sample) on the shared machine; bench pi 238 to 284 s (budget 300 s);
   pi_spacing 21 to 28 s a sample; pi_step ~2 CPU h a corner (a make target, not rerun).
 - INL at ff: 4.77 deg in the reference table, 5.25 in the CI table, 5.95 in bench pi at TMAX 30 ps
