@@ -170,3 +170,16 @@ def test_sdc_input_bounds_missing_line_fails():
 
 def test_committed_sdc_is_generated():
     assert sdc.main(["--check"]) == 0
+
+
+# ---------------- missing files ----------------
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(fb.FlowError):
+        fb.read(tmp_path / "5_route_drc.rpt")
+
+
+def test_sta_without_routed_design_fails(tmp_path):
+    # no 6_final.odb / 6_final.spef under the work folder: fails before any openroad session
+    with pytest.raises(fb.FlowError):
+        fb.run_sta(tmp_path, "slow", str(tmp_path / "none.lib"))
