@@ -1,6 +1,6 @@
 # anser-rx: make lane CORNER=tt | make test | make bench B=pi CORNER=tt | make train MODE=long |
 #           make model | make logic | make reach-step CORNER=ss | make signoff | make pending | make budget |
-#           make sweep-jtol CORNER=tt | make datasheet RUN=... TAG=... | make power-split CORNER=tt
+#           make sweep-jtol CORNER=tt | make datasheet RUN=... TAG=... | make power-split CORNER=tt | make flow
 CORNERS := tt ss ff
 CORNER ?= tt
 PYTHON ?= python3
@@ -9,7 +9,7 @@ CONFIG := signoff/rx.toml
 # when its script, its schematic or the merge changes)
 TIA_NET := build/extracted/tia_merged.spice
 
-.PHONY: lane bench test deps signoff pending budget plots check-corner model logic train reach-step lane-step pi-step check-mode
+.PHONY: lane bench test deps signoff pending budget plots check-corner model logic train reach-step lane-step pi-step check-mode flow
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; \
@@ -99,6 +99,12 @@ power-split: check-corner deps model $(TIA_NET)
 # rtl/, model/ or tb/train/ source changes.
 model:
 	$(MAKE) -s -f model/model.mk
+
+# The logic's ORFS flow (flow/run.sh: the stock flow in $FLOW_HOME with flow/config.mk) into
+# build/flow; the bench with its STA is `make bench B=flow` (no corners). Never `make lvs`: it fails
+# as installed.
+flow:
+	flow/run.sh build/flow
 
 # The logic alone: its self-checking bench around the model and its Icarus reset test.
 logic: deps model $(TIA_NET)
