@@ -616,13 +616,15 @@ STEP_TOLERANCE = {"eye_mvppd": ("pct", 2.0),      # the model's agreement row al
                   "la_offset_mv": ("abs", 0.1)}
 
 
-def step_check(includes, netlist, folder, vdd, reach=REACH, phi=PHI, reach_mode="lr", ipp=None, pid=None):
-    """Run the lane at its own settings (METHOD, RELTOL, TMAX) and at REFERENCE, print both sets of
-    figures and their differences, and fail when the errors differ or a difference exceeds
-    STEP_TOLERANCE (notes/lane-step.md). reach_mode, ipp: the input, as run_lane() takes them (the
-    overload's check: reach_mode "sr", ipp IPP_OVERLOAD, notes/overload-step.md)."""
+def step_check(includes, netlist, folder, vdd, reach=REACH, phi=PHI, reach_mode="lr", ipp=None, pid=None,
+               tmax=TMAX, trtol=TRTOL):
+    """Run the lane at its own settings (METHOD, RELTOL, TMAX, TRTOL, or the tmax and trtol given) and
+    at REFERENCE, print both sets of figures and their differences, and fail when the errors differ
+    or a difference exceeds STEP_TOLERANCE (notes/lane-step.md). reach_mode, ipp: the input, as
+    run_lane() takes them (the overload's check: reach_mode "sr", ipp IPP_OVERLOAD,
+    notes/overload-step.md)."""
     runs = {}
-    for name, settings in (("lane", dict(method=METHOD, reltol=RELTOL, tmax=TMAX, trtol=TRTOL)), ("ref", REFERENCE)):
+    for name, settings in (("lane", dict(method=METHOD, reltol=RELTOL, tmax=tmax, trtol=trtol)), ("ref", REFERENCE)):
         try:
             runs[name] = run_lane(includes, netlist, Path(folder) / name, vdd, reach=reach, phi=phi, pid=pid,
                                   reach_mode=reach_mode, ipp=ipp, **settings)
@@ -864,10 +866,12 @@ def main():
                          "trace; sr, the 130 fF photodiode at the pad")
     ap.add_argument("--ipp", type=float, default=None,
                     help="design time: photocurrent swing, A (default 20u at lr, 400u at sr; the overload 800u)")
-    ap.add_argument("--tmax", type=float, default=TMAX, help="largest transient step, s (step check)")
+    ap.add_argument("--tmax", type=float, default=TMAX, help="largest transient step, s (fixed; stepcheck: the "
+                    "setting checked against the 5 ps run)")
     ap.add_argument("--reltol", type=float, default=RELTOL, help="ngspice reltol (step check)")
     ap.add_argument("--method", choices=["gear", "trap"], default=METHOD, help="integration (step check)")
-    ap.add_argument("--trtol", type=float, default=TRTOL, help="ngspice trtol (step check)")
+    ap.add_argument("--trtol", type=float, default=TRTOL, help="ngspice trtol (fixed; stepcheck: the setting "
+                    "checked)")
     ap.add_argument("--options", default="", help="design time: more ngspice options for the transient")
     ap.add_argument("--bits", type=int, default=N_BITS, help="design time: bits sent (step check)")
     ap.add_argument("--eyes", metavar="LABEL=LANE.DAT,...",
@@ -932,7 +936,8 @@ def main():
     except BenchError as error:
         fail(str(error))
     if a.mode == "stepcheck":
-        step_check(includes, netlist, folder, vdd, a.reach, a.phi, reach_mode=a.reach_mode, ipp=a.ipp, pid=a.pid)
+        step_check(includes, netlist, folder, vdd, a.reach, a.phi, reach_mode=a.reach_mode, ipp=a.ipp, pid=a.pid,
+                   tmax=a.tmax, trtol=a.trtol)
         return
     if a.op_only:
         try:

@@ -240,3 +240,34 @@ def test_eyes_needs_a_plot_and_a_readable_file(tmp_path, monkeypatch, capsys):
         with pytest.raises(SystemExit) as ended:
             lane.main()
         assert ended.value.code not in (0, None)
+
+
+# ---- the step check takes the setting to check ----
+
+def test_step_check_runs_the_setting_given_against_the_5ps_reference(bench, monkeypatch, capsys):
+    fake_lane(monkeypatch, bench)
+    monkeypatch.setattr(sys, "argv", ["lane.py", "--mode", "stepcheck", "--reach-mode", "sr", "--ipp", "800e-6",
+                                      "--reach", "0", "--phi", "60", "--tmax", "20e-12", "--trtol", "7"])
+    try:
+        lane.main()
+    except SystemExit as ended:
+        assert ended.code in (0, None)
+    lines = [d.splitlines() for d in bench["decks"]]
+    trans = [next(x for x in deck if x.startswith("tran ")) for deck in lines]
+    opts = [next(x for x in deck if x.startswith(".options method")) for deck in lines]
+    assert trans[0].endswith(" 0 2e-11") and "trtol=7 " in opts[0]
+    assert trans[1].endswith(" 0 5e-12") and "trtol=7 " in opts[1]
+    assert all("800 uApp, short reach, reach 0, pid 4, pie 60" in deck[0] for deck in lines)
+
+
+def test_step_check_defaults_to_the_lanes_own_settings(bench, monkeypatch, capsys):
+    fake_lane(monkeypatch, bench)
+    monkeypatch.setattr(sys, "argv", ["lane.py", "--mode", "stepcheck"])
+    try:
+        lane.main()
+    except SystemExit as ended:
+        assert ended.code in (0, None)
+    deck = bench["decks"][0].splitlines()
+    assert next(x for x in deck if x.startswith("tran ")).endswith(" 0 3e-11")
+    assert "trtol=20 " in next(x for x in deck if x.startswith(".options method"))
+    assert "20 uApp, long reach" in deck[0]
