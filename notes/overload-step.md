@@ -1,0 +1,34 @@
+# Overload lane: the lane's step settings misplace the eye centre by ~0.47 codes at 800 uApp
+
+- Symptom: the step check at 800 uApp, short reach (`python3 bench/lane.py --mode stepcheck
+  --reach-mode sr --ipp 800e-6`, the lane's settings, Gear, reltol 1e-3, TMAX 30 ps, trtol 20,
+  against the 5 ps run, trtol 7) failed on the data samplers' distance from the eye centre, and on
+  nothing else, at tt and at ff:
+
+  | corner, codes (reach, pie, pid), S2D | errors | eye | eye_ui | power | code distance 30 ps / 5 ps |
+  |---|---|---|---|---|---|
+  | tt, 1, 57, 1, S2D second cut | 0 = 0 of 136 | -0.10 % | +0.016 | +0.02 % | -1.583 / -1.115 (-0.47 codes) |
+  | ff, 0, 60, 4, S2D third cut with XCf 4 um | 0 = 0 of 136 | +0.28 % | +0.016 | -0.04 % | -0.725 / -0.257 (-0.47 codes) |
+
+  Tolerance 0.25 codes (one step of the eye's UI/64 grid). Runs: `signoff sim
+  runs/overload/overload.toml overload_step --corner tt` and `overload_step_ff --corner ff`
+  (design-time copies of signoff/rx.toml with the bench; TIA extracted, other blocks schematic),
+  2026-12-20; 1,921 and 2,240 CPU s. The S2D changed in the shared tree between the runs (its third
+  cut landed meanwhile); each comparison is within one netlist.
+- Cause: at 800 uApp every zero crossing of the LA output comes 13 to 15 ps later in the 30 ps run
+  than in the 5 ps run (tt: rises +14.1 ps, falls +14.8 ps, at most 15.8 and 16.4; ff: +13.4 and
+  +15.0 ps), a constant delay of the data path, not jitter; the data slice's clock edges move by only
+  ~4 ps. The eye centre follows the data, the samplers follow the clock, and the distance moves by
+  ~0.47 codes (~12 ps). At 20 uApp, long reach, the same settings moved it by at most 0.16 codes
+  (notes/lane-step.md): the delay error comes with the large-signal input. Errors, eye height and
+  width, power and the LA offset stay within the check's tolerances, so the row's figure (errors) is
+  not affected; the printed code_distance of lane_overload carries this error.
+- Tried at ff on the S2D's third cut as committed (XCf 4.5 um), one setting at a time, each against
+  the other runs of the same netlist (`signoff sim runs/overload/overload.toml ovl_ff_* --corner
+  ff`, `--mode fixed` at the same codes):
+
+  | setting (TMAX, trtol) | code distance | CPU s (bench) | transient points (rejected) |
+  |---|---|---|---|
+  | 30 ps, 20 (the lane's; bench lane_overload ff) | -0.850 | 679.0 (transient 538.6) | |
+  | 20 ps, 20 | -0.656 | 581.3 | 3,217 (0) |
+  | 30 ps, 7 | -0.67 | 1,006 | 6,382 (2,021) |
