@@ -24,7 +24,8 @@ signoff runs four benches through this command, once a corner and sample; each s
                   nothing): the block simulations and the model as for the lane, SHORT-reach training
                   at 0 ppm (run_model.codes_for_lane, reach "sr"), then the transistor lane with the
                   short-reach input, the 130 fF photodiode straight at the pad (no trace), 800 uApp
-                  PRBS7 (IPP_OVERLOAD, mean 400 uA held until T_START), at the codes found. A training
+                  PRBS7 (IPP_OVERLOAD, mean 400 uA held until T_START), at the codes found, with the
+                  transient's largest step TMAX_OVERLOAD (20 ps; notes/overload-step.md). A training
                   that finds no code fails the bench. It prints the lane's figures below, ipp_uapp,
                   pwd_ui (the LA output's pulse-width distortion: mean falling less mean rising zero
                   crossing, UI, > 0 when ones are wider) and the codes; no model eye (the model's
@@ -169,6 +170,9 @@ TMAX = 30e-12        # largest step (the table in notes/lane-step.md)
 RELTOL = 1e-3
 METHOD = "gear"
 TRTOL = 20           # LTE tolerance 20 x (ngspice default 7): notes/lane-step.md
+TMAX_OVERLOAD = 20e-12  # bench lane_overload's largest step: at 800 uApp, 30 ps delays the data path by
+                        # ~14 ps against the 5 ps run and moves code_distance 0.34 to 0.47 codes (tt, ff);
+                        # 20 ps held at ff (0.15 codes; notes/overload-step.md)
 
 # ---- Staged operating point: the cells of each stage (the bias block serves stages 1 and 2) ----
 STAGES = [("front", ("bias", "pad_esd", "tia", "s2d", "la"), "solve"),
@@ -795,7 +799,7 @@ def mode_lane_overload(corner, plot=None):
     print(f"* short-reach codes from training (model, {corner.name}): reach {found['reach']}, pie {found['pie']}, "
           f"pid {found['pid']}; the transistor lane at {IPP_OVERLOAD*1e6:.0f} uApp follows", flush=True)
     r = run_corner(corner, reach=found["reach"], pie=found["pie"], pid=found["pid"], plot=plot,
-                   reach_mode="sr", ipp=IPP_OVERLOAD)
+                   reach_mode="sr", ipp=IPP_OVERLOAD, tmax=TMAX_OVERLOAD)
     clock.lap("lane")
     if (r["reach"], r["pie"], r["pid"]) != (found["reach"], found["pie"], found["pid"]):
         raise BenchError("the lane did not run the codes that training found")

@@ -131,6 +131,7 @@ def test_overload_runs_the_short_reach_codes_at_800uapp(bench, monkeypatch, caps
         assert name in f, name
     deck = bench["decks"][-1]
     assert "Xtrace" not in deck and re.search(r"^Cpd pad 0 1\.3e-13\b", deck, re.M)
+    assert re.search(r"^tran \S+ \S+ 0 2e-11$", deck, re.M)         # TMAX_OVERLOAD, notes/overload-step.md
     assert max(pwl_points(deck, "pad")[1]) == pytest.approx(800e-6)
     for pin, level in lane.code_levels(4, 13, 5).items():
         assert f"V{pin} {pin} 0 {'{vdd}' if level else '0'}" in deck

@@ -24,11 +24,23 @@
   width, power and the LA offset stay within the check's tolerances, so the row's figure (errors) is
   not affected; the printed code_distance of lane_overload carries this error.
 - Tried at ff on the S2D's third cut as committed (XCf 4.5 um), one setting at a time, each against
-  the other runs of the same netlist (`signoff sim runs/overload/overload.toml ovl_ff_* --corner
-  ff`, `--mode fixed` at the same codes):
+  a 5 ps run (trtol 7) of the same netlist and codes (reach 0, pie 60, pid 4; `signoff sim
+  runs/overload/overload.toml ovl_ff_* --corner ff`, `--mode fixed`; the 30 ps row is bench
+  lane_overload's own ff run):
 
-  | setting (TMAX, trtol) | code distance | CPU s (bench) | transient points (rejected) |
-  |---|---|---|---|
-  | 30 ps, 20 (the lane's; bench lane_overload ff) | -0.850 | 679.0 (transient 538.6) | |
-  | 20 ps, 20 | -0.656 | 581.3 | 3,217 (0) |
-  | 30 ps, 7 | -0.67 | 1,006 | 6,382 (2,021) |
+  | setting (TMAX, trtol) | code distance | against 5 ps | eye, power | CPU s (bench) | points (rejected) |
+  |---|---|---|---|---|---|
+  | 5 ps, 7 (reference) | -0.507 | | 924.96 mVppd, 36.856 mW | 1,678.9 | 12,747 (0) |
+  | 30 ps, 20 (the lane's) | -0.850 | -0.343 (over) | +0.20 %, +0.04 % | 679.0 | 2,377 (440) |
+  | 20 ps, 20 (chosen) | -0.656 | -0.150 | +0.09 %, +0.01 % | 581.3 | 3,217 (0) |
+  | 30 ps, 7 | -0.668 | -0.161 | +0.11 %, -0.01 % | 1,006.0 | 4,361 (2,021) |
+  | 10 ps, 20 | -0.474 | +0.033 | +0.02 %, +0.01 % | 965.7 | 6,379 (0) |
+
+  Errors 0 of 136 and eye width 0.969 UI in every run; pulse-width distortion +0.022 to +0.027 UI.
+- Fix: bench lane_overload runs with TMAX_OVERLOAD = 20 ps (bench/lane.py), trtol 20 as the lane:
+  within the check's tolerances at ff, no dearer than 30 ps there (at 30 ps the LTE rejected 440
+  points), about a quarter dearer in the transient at tt (574 against 415 to 459 s of ngspice's
+  analysis in the runs so far). The long-reach lane keeps TMAX 30 ps (its decks are unchanged). Checked
+  at ff only when this was written; a tt pair (`ovl_tt_ref`, `ovl_tt_t20`, codes 0, 58, 2) was
+  started; `python3 bench/lane.py --mode stepcheck --reach-mode sr --ipp 800e-6 --tmax 20e-12
+  --reach R --phi P` reruns the check at a corner (about 40 CPU min).
