@@ -51,5 +51,6 @@ export TNS_END_PERCENT = 100
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 export USE_FILL = 0
 
-# Two cores at most on the shared machine.
-export NUM_CORES = 2
+# Threads: flow/run.sh passes NUM_CORES (FLOW_CORES, default every core); 2 when the flow is run
+# by hand without it.
+export NUM_CORES ?= 2

@@ -5,7 +5,7 @@ ihp-sg13g2, and the bench `flow` that reads the routed design back.
 
 | file | what it is |
 |---|---|
-| `config.mk` | the ORFS configuration: slang front end, CORNERS = slow fast (1.08 V 125 C and 1.32 V -40 C Liberty), 45 % utilisation, tracks and global-routing adjustment for this kit, CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um, repair after the tree with 50 ps setup and hold margins, two threads |
+| `config.mk` | the ORFS configuration: slang front end, CORNERS = slow fast (1.08 V 125 C and 1.32 V -40 C Liberty), 45 % utilisation, tracks and global-routing adjustment for this kit, CTS_CLUSTER_SIZE 8, CTS_BUF_DISTANCE 100 um, repair after the tree with 50 ps setup and hold margins; threads from flow/run.sh (every core by default) |
 | `rx_logic.sdc` | the constraints, **generated** by `sdc.py` from `demux_tcq.toml` |
 | `sdc.py` | writes the SDC; `--check` fails if the committed SDC is not what the record gives |
 | `demux_tcq.toml` | the demux's clk-to-q from ck311's fall to d and e, as bench demux_timing printed them at ss, ff and tt (schematic) |
@@ -64,7 +64,7 @@ OpenRCX extraction):
 | d and e capture paths [R2] | 16 of 16 timed; setup +1.2267 ns, hold +1.2972 ns (worst of both corners) | - |
 | cells, area | 8,492 cells and 128,402 um^2 after synthesis; 8,983 cells (fill excluded) and 147,727 um^2 routed | - |
 | die | 569.2 x 569.2 um, core at 45 % | - |
-| time | flow 1276 s wall; the bench 1286 s wall and 2212 CPU s (detailed routing 939 s, global routing 160 s) | - |
+| time | flow 1276 s wall; the bench 1286 s wall and 2212 CPU s (detailed routing 939 s, global routing 160 s), on 2 threads; with 6 threads (FLOW_CORES=6, `python3 flow/bench.py --work runs/lead/flow8/orfs`, design-time, the same figures to the last digit) the flow took 668 s wall and the bench 2447 CPU s | - |
 
 The flow inserts 484 hold buffers after the tree and 32 after global routing; the repair's worst
 endpoints were the word transfer's (w_e, word: its hold judged one cycle short of the truth, above,
