@@ -172,7 +172,7 @@ METHOD = "gear"
 TRTOL = 20           # LTE tolerance 20 x (ngspice default 7): notes/lane-step.md
 TMAX_OVERLOAD = 20e-12  # bench lane_overload's largest step: at 800 uApp, 30 ps delays the data path by
                         # ~14 ps against the 5 ps run and moves code_distance 0.34 to 0.47 codes (tt, ff);
-                        # 20 ps held at ff (0.15 codes; notes/overload-step.md)
+                        # 20 ps held at tt and ff (0.15 codes; notes/overload-step.md)
 
 # ---- Staged operating point: the cells of each stage (the bias block serves stages 1 and 2) ----
 STAGES = [("front", ("bias", "pad_esd", "tia", "s2d", "la"), "solve"),

@@ -37,10 +37,12 @@
   | 10 ps, 20 | -0.474 | +0.033 | +0.02 %, +0.01 % | 965.7 | 6,379 (0) |
 
   Errors 0 of 136 and eye width 0.969 UI in every run; pulse-width distortion +0.022 to +0.027 UI.
+- The same at tt (codes 0, 58, 2; `ovl_tt_ref`, `ovl_tt_t20` and bench lane_overload's tt run, one
+  netlist): 5 ps -0.197 codes (1,286.4 CPU s); 30 ps, 20 -0.546 (-0.350, over); 20 ps, 20 -0.342
+  (-0.145; eye -0.05 %, power +0.01 %), 466.0 CPU s with the op, ngspice's analysis 434.9 s against
+  415.5 s at 30 ps.
 - Fix: bench lane_overload runs with TMAX_OVERLOAD = 20 ps (bench/lane.py), trtol 20 as the lane:
-  within the check's tolerances at ff, no dearer than 30 ps there (at 30 ps the LTE rejected 440
-  points), about a quarter dearer in the transient at tt (574 against 415 to 459 s of ngspice's
-  analysis in the runs so far). The long-reach lane keeps TMAX 30 ps (its decks are unchanged). Checked
-  at ff only when this was written; a tt pair (`ovl_tt_ref`, `ovl_tt_t20`, codes 0, 58, 2) was
-  started; `python3 bench/lane.py --mode stepcheck --reach-mode sr --ipp 800e-6 --tmax 20e-12
-  --reach R --phi P` reruns the check at a corner (about 40 CPU min).
+  within the check's tolerances at tt and ff, about 5 % dearer than 30 ps at tt and no dearer at ff
+  (where 30 ps had 440 rejected points). The long-reach lane keeps TMAX 30 ps (its decks are
+  unchanged). Not checked at ss. `python3 bench/lane.py --mode stepcheck --reach-mode sr --ipp 800e-6
+  --tmax 20e-12 --reach R --phi P` reruns the check at a corner (about 40 CPU min).
