@@ -11,3 +11,6 @@
   no thread variable changes; FLOW_CORES still overrides it. The flow's figures do not depend on the
   thread count: 2 and 6 threads gave the same slack, violations, cells and area to the last digit
   (runs/flow/b3 and `FLOW_CORES=6 python3 flow/bench.py`, design-time, flow/README.md).
+- Check: `signoff sim signoff/rx.toml flow --corner tt --samples 0` with the fix (design-time,
+  2026-12-21) started OpenROAD with `-threads 8`; it was stopped after placement to leave the machine
+  to the CI run, so the routed figures at eight threads under signoff are the next CI's.
