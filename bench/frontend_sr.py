@@ -48,7 +48,8 @@ show no trend (within +-0.02 UI of their means, which come from the bits' patter
 
 Design time: `signoff sim CONFIG frontend_sr --corner C --samples 0` on a configuration that lists this
 bench; `--plot FILE` writes the eye at the code found as a PNG (docs/eye_sr.png: plot_eye() on the
-LA output of the design-time tt run of 2026-12-20, reach code 1); `--tmax S` sets the largest step
+LA output of a design-time tt run on commit 0b16d8e, the S2D's third cut, reach code 0, the same
+figures as that commit's CI); `--tmax S` sets the largest step
 (the step check).
 """
 import argparse

@@ -208,3 +208,22 @@ def test_power_split_refuses_unbooked_current(body, reason):
     from common import BenchError
     with pytest.raises(BenchError, match=reason):
         power_split.probe_top(f".subckt rx_slice in out vdd vss\n{body}.ends rx_slice\n")
+
+
+def test_row_in_error_is_printed_as_error(case):
+    """A row that signoff reports as an error (here: pi_spacing_sigma, as an out_of_reach entry that
+    named no file made it) is printed as an error with signoff's words, never as met."""
+    path = case / "rx/report.json"
+    rep = json.loads(path.read_text())
+    found = 0
+    for check in rep["checks"].values():
+        for item in check.get("items", []):
+            if item.get("name") == "pi_spacing_sigma":
+                item["status"] = "error"
+                item["text"] = "out_of_reach of pi_spacing_sigma: there is no file x [open: the reason]"
+                found += 1
+    assert found == 1
+    path.write_text(json.dumps(rep))
+    assert run(case) == 0
+    line = row_line((case / "doc.md").read_text(), "pi_spacing_sigma")
+    assert "**error**: out_of_reach of pi_spacing_sigma: there is no file x |" in line and "| met" not in line

@@ -212,7 +212,9 @@ def run_label(name):
 
 
 def status_of(items, notes, row):
-    """(kind, text): kind met | missed | nofig; text: signoff's own words."""
+    """(kind, text): kind met | missed | error | nofig; text: signoff's own words. "error" is signoff's
+    own status for a row it could not judge (a bad key of the row, say): printed as an error with
+    signoff's words, never as met."""
     if row["stretch"]:
         for note in notes:
             m = re.match(rf"stretch row {re.escape(row['name'])}, ([^:]+): (.*)$", note)
@@ -227,6 +229,8 @@ def status_of(items, notes, row):
         return "met", item["text"]
     if item["status"] == "fail":
         return "missed", item["text"]
+    if item["status"] == "error":
+        return "error", item["text"]
     raise DatasheetError(f"report: row {row['name']} has status {item['status']!r}")
 
 
@@ -338,6 +342,8 @@ def section_rows(rx, tia, tag):
                 raise DatasheetError(f"row {row['name']} is reported met but the run holds no figure for it")
             if kind == "met":
                 status = "met"
+            elif kind == "error":
+                status = "**error**: " + text.split(" [open:")[0].replace("|", "/")
             elif has:
                 status = "**missed**"
             else:

@@ -10,7 +10,7 @@ at quarter rate by two CML phase-interpolator slices (data and edge, 64 codes a 
 20 uApp). No compliance with any standard is claimed.
 
 ```
- bench                            IP (spice/rx_slice.sp)                               RTL (pending)
+ bench                            IP (spice/rx_slice.sp)                               RTL (rtl/rx_logic.sv)
  PD I(t), mean Ipp/2, C_PD ─[trace]─ pad_esd ─ tia ─ s2d ─ la ─┬─ sampler x4 (data) ─ demux (data) ─┐ d[7:0]
                                      150 fF   ^reach          └─ sampler x4 (edge) ─ demux (edge) ─ xfer ─┤ e[7:0]
  I/Q 622.08 MHz, 50 ohm ─ ckbuf ─┬─ pi (data slice) ─ ph0..ph270 ─> data samplers, demux(data) -> ck311 ─┤ ck311
@@ -22,25 +22,28 @@ at quarter rate by two CML phase-interpolator slices (data and edge, 64 codes a 
 ## Results
 
 Figures from `signoff run signoff/rx.toml` and `signoff run signoff/tia.toml` in the clean-clone
-`.ci/run` of this landing (2026-12-20, empty HOME, 8 cores; 2062 s wall, 11322 CPU s; the run before it on the same benches 2235 s, 12105 CPU s), unless the
-row says otherwise. "extracted": the TIA drawn (layout/tia.tcl) and extracted with capacitance only;
-in signoff/rx.toml every bench simulates it with each transistor's fingers merged into one
-multi-finger device, in signoff/tia.toml Magic's single-finger netlist (docs/blocks/tia_layout.md
-compares the two: the same gain, 2.44 against 2.03 GHz at ss). "schematic": the other blocks,
-transistors and kit devices with estimated wire loads. "model": the real-number model fitted to the
-same corner's block simulations, trained in Verilator; "RTL": the logic in Verilator and Icarus.
-Every open item is in `signoff/pending`; the verdict of record is the last line of each `signoff
-run`: SIGNOFF OPEN for rx (every failing item a pending row), SIGNOFF PASS for tia.
+`.ci/run` of commit 0b16d8e (2026-12-20, empty HOME, 8 cores; 4772 s wall and 15038 CPU s, with
+release runs of both configurations beside it), unless the row says otherwise. The datasheet,
+`docs/datasheet.md`, holds the same run's figures in full (its tables generated from that run by
+`make datasheet`). "extracted": the TIA drawn (layout/tia.tcl) and extracted with capacitance only; in
+signoff/rx.toml every bench simulates it with each transistor's fingers merged into one multi-finger
+device, in signoff/tia.toml Magic's single-finger netlist (docs/blocks/tia_layout.md compares the two).
+"schematic": the other blocks, transistors and kit devices with estimated wire loads. "model": the
+real-number model fitted to the same corner's block simulations, trained in Verilator; "RTL": the
+logic in Verilator and Icarus; "flow": the logic through the stock OpenROAD flow, timed by the bench's
+own STA. Every open item is in `signoff/pending`; the verdict of record is the last line of each
+`signoff run`: SIGNOFF OPEN for rx (every failing item a pending row), SIGNOFF PASS for tia.
 
-Codes found by training at each corner (bench lane; long reach, 0 ppm, on the lane's time origin), and
-the data samplers' distance from the transistor eye's centre:
+Codes found by training at each corner (long reach: bench lane, 0 ppm, on the lane's time origin; short
+reach: bench frontend_sr and lane_overload), and the data samplers' distance from the transistor eye's
+centre:
 
-| corner | reach | pie | pid | margin (codes) | distance from eye centre |
-|---|---|---|---|---|---|
-| tt | 1 | 59 | 3 | 12 | -0.99 codes |
-| ss | 0 | 56 | 0 | 12 | -1.29 |
-| ff | 6 | 61 | 5 | 13 | -0.32 |
-| tt, mismatch samples 1..5 | 0, 1, 0, 1, 1 | 61, 60, 59, 59, 59 | 5, 4, 3, 3, 3 | 12 each | 0.69, 0.22, -1.32, -1.08, -0.88 |
+| corner | long reach: reach, pie, pid (margin) | distance from eye centre | short reach: reach, pie, pid (margin) |
+|---|---|---|---|
+| tt | 2, 58, 2 (12 codes) | -1.70 codes | 0, 58, 2 (14) |
+| ss | 0, 57, 1 (12) | -0.06 | 0, 6, 14 (14) |
+| ff | 0, 62, 6 (12) | -0.09 | 0, 60, 4 (14) |
+| tt, mismatch samples 1..5 | reach 0, 1, 0, 4, 2; pie 60, 60, 60, 58, 59; pid 4, 4, 4, 2, 3 (12 each) | -0.38, 0.35, -0.22, -1.28, -0.39 | - |
 
 | row (lock name) | limit | figure | status | run | from |
 |---|---|---|---|---|---|
@@ -48,42 +51,65 @@ the data samplers' distance from the transistor eye's centre:
 | prbs | 0 errors, every corner, codes found | 0 at tt, ss, ff (136 bits each) | met | lane, tt ss ff | as above, codes from the model |
 | prbs_bits | >= 127 bits | 136 in every run | met | lane | as above |
 | prbs_mismatch | 0 errors, 5 samples, tt | 0 in each of the 5 samples (136 bits each) | met | lane, tt samples 1..5 | as above, each sample's codes from its own block data |
-| eye_height | >= 150 mVppd | 900.8 (ff); 913.4 tt, 915.2 ss | met | lane | as above |
-| eye_width | >= 0.6 UI | 0.969 (ss); 1.000 tt, 0.984 ff | met | lane | as above |
-| power | <= 65 mW, tt | 30.51 mW (25.21 ss, 36.36 ff) | met | lane, tt | as above |
-| model_agreement | <= 20 % | 0.91 % (ff); 0.13 tt, 0.26 ss, 0.82 to 3.48 in the samples | met | lane | model against the lane |
+| eye_height | >= 150 mVppd | 908.1 (tt); 910.7 ss, 925.0 ff | met | lane | as above |
+| eye_width | >= 0.6 UI | 0.969 (ss); 0.984 tt, 1.000 ff | met | lane | as above |
+| power | <= 65 mW, tt | 30.15 mW, 12.12 pJ/bit (24.91 ss, 36.26 ff) | met | lane, tt | as above |
+| model_agreement | <= 20 % | 0.73 % (ss); 0.06 tt, 0.69 ff, 0.77 to 3.72 in the samples | met | lane | model against the lane |
 | tia_gain | >= 48 dBOhm, ss | 69.41 dBOhm at the code found (0) | met | tia_ac, ss | extracted TIA (fingers merged) |
-| tia_bw | >= 1.75 GHz, ss | 2.442 GHz at code 0 | met | tia_ac, ss | extracted TIA (fingers merged) |
-| tia_bw_drawn (signoff/tia.toml) | >= 1.75 GHz, tt ss ff | 2.033 GHz (ss, code 0); 3.991 tt (code 2), 3.644 ff (code 0) | met | tia.toml, tia_ac | extracted TIA (Magic's fingers) |
-| sr_eye_width | >= 0.6 UI | none: frontend_sr is not built | pending | - | - |
+| tia_bw | >= 1.75 GHz, ss | 2.767 GHz at code 0 | met | tia_ac, ss | extracted TIA (fingers merged) |
+| tia_bw_drawn (signoff/tia.toml) | >= 1.75 GHz, tt ss ff | 2.814 GHz (ss, code 1); 2.988 tt (code 0), 3.900 ff (code 0) | met | tia.toml, tia_ac | extracted TIA (Magic's fingers) |
+| sr_eye_width | >= 0.6 UI, every corner | 0.953 (ss, ff); 0.969 tt, at the short-reach code found | met | frontend_sr | extracted TIA, schematic elsewhere; codes from the model |
 | pi_monotonic | 0 backward steps | 0 at tt, ss, ff | met | pi | schematic |
 | pi_inl | <= 15 deg | 5.95 deg (ff); 3.77 tt, 4.02 ss | met | pi | schematic |
-| sensitivity | <= 30 uApp | 18.87 (ss); 17.77 tt, 15.73 ff | met | blocks | model estimate on extracted-TIA block data |
-| lock | <= 4000 words | 184 (ff); 169 tt, 171 ss; no run failed to lock | met | blocks | model with the RTL |
+| sensitivity | <= 30 uApp | 19.53 (ss); 17.87 tt, 15.39 ff | met | blocks | model estimate on extracted-TIA block data |
+| lock | <= 4000 words | 199 (ss); 184 tt, 181 ff; no run failed to lock | met | blocks | model with the RTL |
 | logic_bench | 0 failures | 0 of 311 checks, 105 cases | met | logic | RTL around the model |
 | logic_reset | 0 unknown outputs | 0 in 14,036 samples | met | logic | RTL (Icarus) |
-| slack_setup, slack_hold, flow_derate, route_violations | >= 0 ns, >= 0 ns, >= 5 %, 0 | none: the flow is not built | pending | - | OpenROAD flow |
-| sensitivity_stretch, overload_stretch | <= 20 uApp; 0 errors | 18.87 uApp (ss); lane_overload not built | printed, gates nothing | blocks | model |
+| slack_setup | >= 0 ns | +1.1132 ns (slow Liberty); +1.2267 fast | met | flow | routed layout, OpenRCX, 5 % derate |
+| slack_hold | >= 0 ns | +0.0953 ns (fast); +0.2578 slow | met | flow | routed layout, OpenRCX, 5 % derate |
+| flow_derate | >= 5 % | 5 % (as the timer read the SDC back) | met | flow | the SDC |
+| route_violations | 0 | 0 (router DRC 0, antennas 0) | met | flow | routed layout |
+| sensitivity_stretch | <= 20 uApp | 19.53 uApp (ss) | met, printed, gates nothing | blocks | model |
+| overload_stretch | 0 errors at 800 uApp | 0 at tt, ss, ff (136 / 128 / 136 bits) | met, printed, gates nothing | lane_overload | extracted TIA, schematic elsewhere; short-reach codes from the model |
 
-The drawn TIA (signoff/tia.toml): DRC 0 errors on the kit's KLayout deck, LVS match with spice/tia.sp,
-capacitance-only extraction (889.0 fF of wiring), 25448 um2 (185.3 x 137.4 um), the layout fault
-caught by LVS; `docs/tia_layout.png`. The project's own rows (design targets, not locked): droop at
-the LA output over 72 identical bits 2.94 / 4.42 / 2.44 % at tt / ss / ff (max 5 %, met; bench
-droop), the TIA's slow-loop corner there 0.131 / 0.068 / 0.259 MHz; interpolator spacing against 90
-deg 2.69 / 4.56 / 1.46 deg (max 5 deg, met; bench pi); the spacing's sigma over 5 mismatch samples
-9.64 ps (max 5 ps, missed: pending; bench pi_spacing). Behind the trace (bench blocks, extracted TIA):
-input noise at the LA output referred to the photodiode 1.218 / 1.295 / 1.081 uArms at code 0 (target
-1.2: pending), bandwidth 1.86 to 1.96 / 1.79 to 1.98 / 1.86 to 1.92 GHz over the codes, the reach DAC's
-tail sum within 1.88 / 2.37 / 1.49 %. Faults: the planted slips (logic transition check, TIA
-integrator capacitor, S2D reference capacitor, the layout's missing gate via) are each caught by the
-check they aim at; the TIA follower-length slip, which the TIA's second cut tolerates, is a listed
-miss (notes/fault-tia-follower-length.md). Beside the rows: 0 errors among 59 edge bits in every run;
-LA output offset -0.02 / -0.01 / -0.05 mV at tt / ss / ff and -110.3 to +69.1 mV in the samples. The
-lane at the crossed conditions [R11] is in `docs/corners.md` (design-time, the TIA's first cut); the
-review findings and their runs are in `docs/review.md`. The lane's eye at tt (a design-time run of an
-earlier landing; tools/plot_eye.py) is `docs/eye_tt.png`; the trace's loss `docs/channel_loss.png`;
-training traces and margin scans `docs/train_*.png`, `docs/margin_*.png`; `make budget`'s noise
-`docs/budget_noise.png`.
+The project's own rows (design targets, not locked): short reach [R8], pulse-width distortion at the LA
+output at 400 uApp over the eight reach codes at most 0.0307 / 0.0195 / 0.0457 UI at tt / ss / ff (max
+0.1, met; bench frontend_sr, after the S2D's third cut) and the model's eye there 3.64 / 3.73 / 3.87 %
+from the transistors' (max 20 %, met); droop at the LA output over 72 identical bits 3.45 / 3.54 / 3.08 %
+(max 5 %, met; bench droop), the TIA's slow-loop corner there 0.131 / 0.068 / 0.259 MHz; interpolator
+spacing against 90 deg 2.69 / 4.56 / 1.46 deg (max 5 deg, met; bench pi); the spacing's sigma over 5
+mismatch samples 9.64 ps (max 5 ps, missed after three recorded attempts: pending, and out_of_reach in
+the row). The drawn TIA (signoff/tia.toml): DRC 0 errors on the kit's KLayout deck, LVS match with
+spice/tia.sp, capacitance-only extraction (889 fF of wiring), 25448 um2, the layout fault caught by LVS;
+`docs/tia_layout.png`. The logic through the flow (bench flow): 8,492 cells and 128,402 um2 after
+synthesis, 8,983 cells and 147,727 um2 routed on a 569 x 569 um die; the 16 capture paths from d and e,
+whose SDC input delays come from bench demux_timing's clk-to-q at ss and ff plus and minus one code [R2],
+have +1.2267 ns of setup and +1.2972 ns of hold; `flow/rx_logic_layout.png`, flow/README.md. Behind the
+trace (bench blocks, extracted TIA): input noise at the LA output referred to the photodiode 1.226 /
+1.312 / 1.082 uArms at code 0 (target 1.2: pending), bandwidth 1.87 to 1.96 / 1.81 to 1.97 / 1.85 to 1.92
+GHz over the codes, the reach DAC's tail sum within 1.88 / 2.37 / 1.49 %. Faults: the planted slips
+(logic transition check, TIA integrator capacitor, S2D reference capacitor, S2D filter capacitor aimed at
+the model's row sensitivity, the layout's missing gate via) are each caught by the check they aim at;
+the TIA follower-length slip, which the TIA's second cut tolerates, is a listed miss
+(notes/fault-tia-follower-length.md). Beside the rows: 0 errors among 59 edge bits in every corner run;
+LA output offset -0.02 / 0.00 / -0.05 mV at tt / ss / ff and -150.4 to +93.8 mV in the samples.
+Power by block at tt (tools/power_split.py, `make power-split`, design-time) is in the datasheet.
+
+Jitter tolerance (model, `make sweep-jtol`, docs/jtol.md and docs/jtol.png; bench blocks at tt on
+commit 46cfcd4, long reach at 20 uApp, noise and 0.02 UIrms random jitter on, the largest SJ with no
+errored word in 8,388,608 bits): 49.8 / 8.36 / 2.3 / 0.912 / 0.459 / 0.42 / 0.545 / 0.5 UIpp at 10 k /
+30 k / 100 k / 300 k / 1 M / 3 M / 10 M / 20 MHz, no failure. Above 1 MHz the eye sets it, from 30 kHz
+to 1 MHz the CDR's proportional slew (1/8 code a word), at 10 kHz its integrator's step; the curve is
+drawn beside the OC-48 / STM-16 jitter-tolerance mask (Telcordia GR-253-CORE section 5.6, as its values
+could be read), with no compliance claimed.
+
+Plots: long-reach eyes at tt, ss and ff `docs/eyes_lr.png` (this run), the short-reach eye
+`docs/eye_sr.png` and the 800 uApp lane's eyes `docs/eye_overload.png` (design-time), the trace's loss
+`docs/channel_loss.png`, training traces and margin scans `docs/train_*.png`, `docs/margin_*.png`,
+jitter tolerance `docs/jtol.png`, `make budget`'s noise `docs/budget_noise.png`, the TIA's layout
+`docs/tia_layout.png` and the logic's `flow/rx_logic_layout.png`. The lane at the crossed conditions
+[R11] is in `docs/corners.md` (design-time, the TIA's first cut); the review findings and their runs
+are in `docs/review.md`.
 
 ## Set-up
 
@@ -104,7 +130,12 @@ signoff's status); `make logic` runs the logic bench and the reset test; `make b
 budget at tt, ss and ff: the long-reach front end's .noise at the LA output, integrated over 1 MHz
 to 20 GHz and referred to the photodiode, and a sensitivity estimate at BER 1e-12 with its
 assumptions printed (tools/budget.py, docs/budget.md); `make reach-step`,
-`make lane-step`, `make pi-step` (CORNER=...) run the review benches kept out of CI; `make signoff`
+`make lane-step`, `make pi-step` (CORNER=...) run the review benches kept out of CI; `make
+sweep-jtol CORNER=tt` runs bench blocks and then tools/jtol.py (the model's sinusoidal-jitter
+tolerance, docs/jtol.md; about 5 CPU minutes after the bench); `make flow` runs the logic's ORFS flow
+into build/flow (`make bench B=flow` adds its STA); `make datasheet RUN=... TAG=...` fills the
+generated parts of `docs/datasheet.md` from one signoff run; `make power-split CORNER=tt` splits the
+slice's supply by block; `make signoff`
 runs the whole sign-off; `make pending` prints the open items. `make tia-gds` draws the TIA with
 Magic from the kit's device generators (`layout/tia.tcl`) into `build/gds/tia.gds`; `signoff run
 signoff/tia.toml` then runs its DRC, LVS, extraction, layout fault and row tia_bw_drawn on the
@@ -125,6 +156,9 @@ run` directly and passes on its exit status.
   Python 3 with numpy, scipy, matplotlib and pytest.
 - Magic 8.3 and netgen (the TIA's layout, extraction and LVS), KLayout with the klayout Python module
   in `$PYTHON_EXE` (the kit's DRC deck, and the EXTBlock that `layout/tia.tcl` adds to Magic's GDS).
+- OpenROAD-flow-scripts in `$FLOW_HOME` (openroad, yosys with read_slang) for the logic's flow
+  (`flow/`); its `make lvs` fails as installed and is not used: the bench's own STA and the router's
+  DRC and antenna counts stand for the logic.
 
 ## Lane codes
 
@@ -145,15 +179,23 @@ limits, the pending list · `tests/` the project's own tests · `notes/` one des
 `rtl/` the logic (docs/logic.md) · `model/` the real-number model and its fit (docs/model.md) · `tb/`
 the logic bench, the reset test, the unit benches · `docs/blocks/` block datasheets · `docs/corners.md`
 the crossed corners. `docs/budget.md` make budget against the model. `layout/` the TIA's Magic Tcl
-(`layout/tia.tcl`) · `signoff/tia.toml` the drawn TIA's configuration. `flow/` is pending (see `signoff/pending`).
+(`layout/tia.tcl`) · `signoff/tia.toml` the drawn TIA's configuration · `flow/` the logic's ORFS flow
+(config.mk, the SDC generated by flow/sdc.py from the demux's clk-to-q in flow/demux_tcq.toml, run.sh,
+bench.py with its STA a corner; flow/README.md) · `docs/datasheet.md` the slice's datasheet ·
+`docs/jtol.md` the model's jitter tolerance.
 
 ## Sign-off state
 
-The clean-clone `.ci/run` of this landing (2026-12-20) exited 0. `signoff run signoff/rx.toml` ended
-`SIGNOFF OPEN rx (not signed off)`: 18 of the 24 items of check spec met, the other 6 on the pending
-list (the spacing's sigma, and the rows whose parts are not built yet: frontend_sr and the flow's
-four); faults 3 of 4 caught, the fourth (the TIA follower-length slip, which the TIA's second cut
-tolerates) on the pending list. `signoff run signoff/tia.toml` ended `SIGNOFF PASS tia` (DRC, LVS,
-extraction, row tia_bw_drawn at tt, ss and ff, the layout fault caught). The run took 2062 s wall and
-11322 CPU s (2235 s and 12105 CPU s in the run before it), over the 30 minutes and 120 CPU minutes it aims at (listed: target_ci_time). Nothing is
-signed off until the last line of every configuration reads SIGNOFF PASS.
+The clean-clone `.ci/run` of commit 0b16d8e (2026-12-20) exited 0. `signoff run signoff/rx.toml` ended `SIGNOFF OPEN rx (not
+signed off)`: 25 of the 26 items of check spec met, the 26th (the project's row on the interpolator
+spacing's sigma, unmet after three recorded attempts) on the pending list; faults 4 of 5 caught, the
+fifth (the TIA follower-length slip, which the TIA's second cut tolerates) on the pending list.
+`signoff run signoff/tia.toml` ended `SIGNOFF PASS tia` (DRC, LVS, extraction, row tia_bw_drawn at tt,
+ss and ff, the layout fault caught). The run took 4772 s wall and 15038 CPU s (251 CPU minutes) with `signoff run --release` of both
+configurations and design-time runs sharing the 8 cores, and the flow's router on one thread (signoff
+sets OMP_NUM_THREADS=1 and flow/run.sh took its threads from nproc; it now counts the cores it may run
+on, notes/flow-threads-omp.md); the run before it, of commit 4e3710c, took 3558 s and 15684 CPU s.
+Both are over the 30 minutes and 150 CPU minutes CI aims at (listed: target_ci_time); on 2 cores the
+CPU figure alone would come to about 125 to 130 minutes. Every row, cell and fault of the
+specification is built: `signoff/pending` lists no unbuilt part. RELEASE Nothing is signed off until the
+last line of every configuration reads SIGNOFF PASS.
