@@ -188,7 +188,8 @@ bench.py with its STA a corner; flow/README.md) · `docs/datasheet.md` the slice
 
 The clean-clone `.ci/run` of commit 0b16d8e (2026-12-20) exited 0. `signoff run signoff/rx.toml` ended `SIGNOFF OPEN rx (not
 signed off)`: 25 of the 26 items of check spec met, the 26th (the project's row on the interpolator
-spacing's sigma, unmet after three recorded attempts) on the pending list; faults 4 of 5 caught, the
+spacing's sigma, unmet after three recorded attempts, which that run reported as an error over its
+out_of_reach entry, below) on the pending list; faults 4 of 5 caught, the
 fifth (the TIA follower-length slip, which the TIA's second cut tolerates) on the pending list.
 `signoff run signoff/tia.toml` ended `SIGNOFF PASS tia` (DRC, LVS, extraction, row tia_bw_drawn at tt,
 ss and ff, the layout fault caught). The run took 4772 s wall and 15038 CPU s (251 CPU minutes) with `signoff run --release` of both
@@ -197,5 +198,5 @@ sets OMP_NUM_THREADS=1 and flow/run.sh took its threads from nproc; it now count
 on, notes/flow-threads-omp.md); the run before it, of commit 4e3710c, took 3558 s and 15684 CPU s.
 Both are over the 30 minutes and 150 CPU minutes CI aims at (listed: target_ci_time); on 2 cores the
 CPU figure alone would come to about 125 to 130 minutes. Every row, cell and fault of the
-specification is built: `signoff/pending` lists no unbuilt part. RELEASE Nothing is signed off until the
+specification is built: `signoff/pending` lists no unbuilt part. Release bars, `signoff run --release` (design-time on commit 0b16d8e, 2026-12-20): signoff/tia.toml SIGNOFF PASS (DRC, LVS, extraction, row tia_bw_drawn, the layout fault; lock compared with the specification's); signoff/rx.toml SIGNOFF FAIL: spec 25 of 26 items met, pi_spacing_sigma in error (its out_of_reach then held the three attempts as text where signoff reads record files; the row now names the three records, notes/pi-spacing-attempt-1.md to -3.md, not yet read by a release run), and faults 4 of 5 (the TIA follower-length slip not caught). No release can be cut while the follower fault stands: a row may stand at a release with its three recorded attempts, an uncaught fault may not. Nothing is signed off until the
 last line of every configuration reads SIGNOFF PASS.
