@@ -257,13 +257,6 @@ def plot_eye(path, t, v, centre, bits, t_lo, t_hi, title):
     fig.savefig(path)
 
 
-def model_eye_error(model_mvppd, mvppd):
-    """|model - transistors| / transistors x 100 [R8]."""
-    if not mvppd > 0:
-        raise BenchError(f"the transistor eye {mvppd} mVppd is not open: no agreement to measure")
-    return abs(model_mvppd - mvppd) / mvppd * 100
-
-
 def body(corner, tmax=TMAX, plot=None):
     clock = lane_bench.Clock()
     out = lane_bench.block_data(corner, clock)
@@ -307,7 +300,7 @@ def body(corner, tmax=TMAX, plot=None):
         figure("bits", r["bits"], "{:d}")
         figure("model_eye_mvppd", me["model_eye_mvppd"], "{:.1f}")
         figure("model_eye_ui", me["model_eye_ui"], "{:.3f}")
-        figure("model_eye_error_pct", model_eye_error(me["model_eye_mvppd"], r["eye_mvppd"]), "{:.2f}")
+        figure("model_eye_error_pct", lane_bench.model_eye_error(me["model_eye_mvppd"], r["eye_mvppd"]), "{:.2f}")
     for k in CODES:
         if k in res:
             figure(f"eye_ui_c{k}", res[k]["eye_ui"], "{:.3f}")

@@ -28,7 +28,8 @@ signoff runs four benches through this command, once a corner and sample; each s
                   transient's largest step TMAX_OVERLOAD (20 ps; notes/overload-step.md). A training
                   that finds no code fails the bench. It prints the lane's figures below, ipp_uapp,
                   pwd_ui (the LA output's pulse-width distortion: mean falling less mean rising zero
-                  crossing, UI, > 0 when ones are wider) and the codes; no model eye (the model's
+                  crossing, UI, > 0 when ones are wider: how far each one is stretched, half of the
+                  ones-minus-zeros width that bench frontend_sr's pwd_ui and row sr_pwd hold) and the codes; no model eye (the model's
                   large-signal curve is fitted at 400 uApp).
   --mode fixed    design time: the transistor lane alone at the codes given (--reach, --phi: pie = phi,
                   pid = phi + 8, or --pid), open loop at 0 ppm; --reach-mode sr (--ipp) for the

@@ -166,9 +166,10 @@ def test_ringing_through_zero_is_counted():
 
 
 def test_model_eye_error():
-    assert F.model_eye_error(90.0, 100.0) == pytest.approx(10.0)
+    """The bench takes the lane's measure (bench/lane.py model_eye_error), not a copy of its own."""
+    assert F.lane_bench.model_eye_error(90.0, 100.0) == pytest.approx(10.0)
     with pytest.raises(BenchError):
-        F.model_eye_error(90.0, 0.0)
+        F.lane_bench.model_eye_error(90.0, 0.0)
 
 
 def test_deck_runs_every_code_from_the_mean():
