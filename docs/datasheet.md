@@ -83,8 +83,14 @@ The reach code trades the TIA's transimpedance against its bandwidth: a higher c
 feedback devices harder (a constant-sum DAC keeps the load currents unchanged). After reset the
 sequencer waits for the bias, then the reach search tries each code 0..7 (settle, acquire, a margin
 scan of the data offset -8..+7 in two passes) and keeps the lowest code within half a code of the
-widest margin; the loop then locks with that code. `fail` rises when no code locks. The codes the
-logic found at each corner are in "Codes found", below.
+widest margin; the loop then locks with that code. The bias wait (BIAS_WORDS, 26.3 us) does not
+cover a power-on: the TIA's slow loop then charges the sink's gate from 0 V at about 5 mV/us (~40 nA
+into 8 pF) to 0.88 V at long reach, and up to 1.02 V at 400 uA (ss), so the front end passes no data
+for roughly 200 us, and a search started sooner scores its first codes at zero margin (MARGIN reads 0
+for codes that work) and keeps a later code. After a power-on, hold rst_n low for 250 us after the
+supply is up, or write CTRL.start after that. These times are the slew over the gate's level: no
+bench of the project powers up (the lane starts from its operating point). `fail` rises when no code
+locks. The codes the logic found at each corner are in "Codes found", below.
 
 ## Sign-off state
 
@@ -383,7 +389,7 @@ figure and where it comes from. Every row, cell and fault of the specification i
 | sampler clk-to-q, 1 mV overdrive | 495 ps at ss, 641 ps at ss 1.14 V -40 C (stage 1 keeps 405 ps of setup) | 240 ps (design target) | bench/sampler.sp, demux_timing, schematic |
 | interpolator INL | 5.32 deg at ff (2.65 tt, 1.74 ss) | 5 deg (design target; the limit, 15 deg, is met) | bench pi in the CI run above, schematic |
 | interpolator spacing sigma | 9.64 ps over 5 samples at tt (8.37 best of three attempts on this slice; 8.20 on a 1.68 mA slice not kept) | 5 ps (the project's own row) | bench pi_spacing in the CI run above, schematic |
-| TIA mean-current loop slew | ~5 mV/us: a large step of the mean current settles over tens of us | - | notes/tia-slow-loop-corner.md |
+| TIA mean-current loop slew | ~5 mV/us: a large step of the mean current settles over tens of us; a power-on, roughly 200 us (see "Modes") | - | notes/tia-slow-loop-corner.md |
 | model's reach-code settle | 0 ns against 141 ns of bench reach_step at ss | within 20 % | model against schematic; the sequencer's 4.1 us wait covers it |
 | CI time | 2207 s wall on 8 cores, 12018 CPU s (200 CPU minutes; about 100 minutes on 2 cores) | 6,000 CPU s (ceiling 9,000) | the CI run above, its per-bench table in the README |
 | bench cost | lane 448.7 CPU s at tt (360), its transient 278.7 s for 156 bits, 1.79 s a bit (1.5); blocks 191.2 to 214.7 (120); pi 176.3 to 186.1 (180) | in brackets | the CI run above (table "CPU" below) |

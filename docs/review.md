@@ -1,4 +1,4 @@
-# Review table: the plan's design review (R1 to R12), its second review (cases 1 to 4), the review of the first lane (L1 to L13), the review of the whole slice (V1 to V22) and the review of the changes after it (A1 to A5)
+# Review table: the plan's design review (R1 to R12), its second review (cases 1 to 4), the review of the first lane (L1 to L13), the review of the whole slice (V1 to V22), the review of the changes after it (A1 to A5) and a finding after the reviews (P1)
 
 Each finding with the test or run that covers it in the project, its result and its final status at
 the landing that completes the specification. Figures come from the schematic (transistors, kit
@@ -92,3 +92,9 @@ that belong to later work (the front end's repairs, the logic in mission, layout
 | A3 the budgets did not add up | as V2; the per-bench CPU table in the README | see V2 | see pending target_ci_time |
 | A4 the drawn LA's row in the order planned | the interpolator's current cut tried with its spacing (V3): the 1.68 mA slice was not kept (notes/pi-lean-slice-step-jump.md); the LA later | the slice stays at 2.8 mA | the interpolator's power and the LA later work (pending: review_energy) |
 | A5 one rst_n cannot both set and walk | por_n and rst_n apart in rtl/; the Icarus reset test drives both; logic-bench case reset_after_lock | rows logic_reset and logic_bench met (CI) | closed (CI) |
+
+## Found after the reviews
+
+| finding | test or run | result | final status |
+|---|---|---|---|
+| P1 bias wait shorter than a power-on | no bench powers up; slow-loop slew ~5 mV/us to the sink's gate level, 0.88 to 1.02 V | ~200 us without data; a search sooner keeps a later code | documented (datasheet, Modes) |
