@@ -88,9 +88,10 @@ cover a power-on: the TIA's slow loop then charges the sink's gate from 0 V at a
 into 8 pF) to 0.88 V at long reach, and up to 1.02 V at 400 uA (ss), so the front end passes no data
 for roughly 200 us, and a search started sooner scores its first codes at zero margin (MARGIN reads 0
 for codes that work) and keeps a later code. After a power-on, hold rst_n low for 250 us after the
-supply is up, or write CTRL.start after that. These times are the slew over the gate's level: no
-bench of the project powers up (the lane starts from its operating point). `fail` rises when no code
-locks. The codes the logic found at each corner are in "Codes found", below.
+supply is up, or write CTRL.start after that. These times are the slew over the gate's level
+(schematic figures of the TIA's page and netlist): no bench of the project powers up (the lane
+starts from its operating point). `fail` rises when no code locks. The codes the logic found at
+each corner are in "Codes found", below.
 
 ## Sign-off state
 

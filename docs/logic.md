@@ -81,7 +81,7 @@ and each select by its next rise (see the lines below).
 
 | parameter | default | meaning |
 |---|---|---|
-| BIAS_WORDS | 2048 | bias wait after reset, words (26.3 us); it does not cover a power-on, where the TIA's slow loop brings the front end up in roughly 200 us (the sink's gate from 0 V to 0.88 to 1.02 V at ~5 mV/us; the datasheet, "Modes"): after a power-on hold rst_n low for 250 us after the supply is up, or write CTRL.start after that |
+| BIAS_WORDS | 2048 | bias wait after reset, words (26.3 us); it does not cover a power-on, after which the front end passes no data for roughly 200 us (the datasheet, "Modes"): then hold rst_n low for 250 us after the supply is up, or write CTRL.start after that |
 | SETTLE_WORDS | 320 | wait after each reach-code step, votes frozen and integrator held at 0 (4.1 us); >= 1.5 x the settle time of bench reach_step [R6]: 0 -> 7 settles in 2206 ns at ss, 1183 ns at ff and 2534 ns at the crossed corner ff 1.14 V 85 C (schematic, `signoff sim ... reach_step`), 1.5 x 2534 ns = 296 words |
 | ACQ_TIMEOUT | 2048 | acquire time-out of each code in the search, words |
 | FINAL_TIMEOUT | 4096 | final acquire time-out, words (the lock row is 4,000) |
